@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------
+# cell.py                   common views of every drawn cell
+# ------------------------------------------------------------------
+import subprocess
+import tempfile
+from pathlib import Path
+
+import jinja2
+
+from sailet import kit
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+_env = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(TEMPLATES),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+class Cell:
+    """A sized cell: subclasses give `name`, `template`, `check()` and `draw()`."""
+
+    kit_name = kit.NAME
+
+    def views(self):
+        """The netlist and the Magic script, or KitError before anything is written."""
+        kit.check_kit(self.kit_name)
+        self.check()
+        netlist = _env.get_template(self.template).render(cell=self.name, size=self)
+        script = self.draw()
+        return netlist, script
+
+    def write(self, build):
+        """Write build/netlist/NAME.spice and build/magic/NAME.tcl."""
+        netlist, script = self.views()
+        build = Path(build)
+        paths = {
+            "netlist": build / "netlist" / f"{self.name}.spice",
+            "script": build / "magic" / f"{self.name}.tcl",
+        }
+        gds = (build / "gds" / f"{self.name}.gds").resolve()
+        for path in paths.values():
+            path.parent.mkdir(parents=True, exist_ok=True)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        paths["netlist"].write_text(netlist)
+        paths["script"].write_text(script.finish(gds))
+        return paths
+
+
+def run_magic(script_path, log_path=None):
+    """Run one Magic script in batch; fail on a Tcl error or a missing GDS."""
+    script_path = Path(script_path).resolve()
+    with tempfile.TemporaryDirectory() as work:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script_path)],
+            cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+        )
+    output = result.stdout + result.stderr
+    if log_path:
+        Path(log_path).write_text(output)
+    failed = [line for line in output.splitlines() if line.startswith(("Error", "invalid command"))]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"magic failed on {script_path.name}: {failed[:3] or result.returncode}")
+    return output

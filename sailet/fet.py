@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------
+# fet.py                    placed lv MOS from the kit generator
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from sailet import kit
+from sailet.magic import Rect
+
+# ----------------------- generator geometry -----------------------
+# Offsets of the sg13g2 MOS generator at L = 0.13 um, gate contacts on
+# one side and conn_gates set, measured from its GDS (tests/test_fet.py).
+PITCH         = 0.51
+STRIP_WIDTH   = 0.26
+STRIP_INSET   = 0.07
+FIRST_STRIP   = 0.15
+DIFF_END      = 0.30
+WELL_MARGIN   = 0.31
+CONTACT_SIDE  = 0.37
+POLY_END      = 0.18
+BAR_NEAR      = 0.14
+BAR_FAR       = 0.30
+
+
+@dataclass
+class Fet:
+    """One generated lv MOS, placed by the lower-left corner of its diffusion."""
+
+    name: str
+    kind: str          # "nmos" or "pmos"
+    width: float       # total W in um
+    fingers: int
+    x: float
+    y: float
+    gate_top: bool     # gate contacts above the diffusion
+    length: float = kit.MOS_L_MIN
+
+    def __post_init__(self):
+        if self.kind not in ("nmos", "pmos"):
+            raise kit.KitError(f"{self.name}: unknown MOS kind {self.kind!r}")
+        if self.length != kit.MOS_L_MIN:
+            raise kit.KitError(f"{self.name}: the drawn geometry is known for L = {kit.MOS_L_MIN} um only")
+        if not 1 <= self.fingers <= kit.MOS_FINGER_MAX:
+            raise kit.KitError(f"{self.name}: {self.fingers} fingers is out of range")
+        kit.check_grid(f"{self.name} W", self.width)
+        if self.finger_width < kit.MOS_W_MIN:
+            raise kit.KitError(f"{self.name}: finger width {self.finger_width:g} um is under {kit.MOS_W_MIN} um")
+        kit.check_grid(f"{self.name} finger width", round(self.finger_width, 6))
+
+    @property
+    def finger_width(self):
+        return self.width / self.fingers
+
+    @property
+    def device(self):
+        return f"sg13_lv_{self.kind}"
+
+    @property
+    def diffusion(self):
+        return Rect(self.x, self.y, self.x + self.fingers * PITCH + DIFF_END, self.y + self.finger_width)
+
+    def strip_x(self, index):
+        return self.x + FIRST_STRIP + index * PITCH
+
+    def strip(self, index):
+        x = self.strip_x(index)
+        diff = self.diffusion
+        return Rect(x - STRIP_WIDTH / 2, diff.y0 + STRIP_INSET, x + STRIP_WIDTH / 2, diff.y1 - STRIP_INSET)
+
+    def gate_x(self, finger):
+        return self.strip_x(finger) + PITCH / 2
+
+    @property
+    def sources(self):
+        return list(range(0, self.fingers + 1, 2))
+
+    @property
+    def drains(self):
+        return list(range(1, self.fingers + 1, 2))
+
+    @property
+    def gate_bar(self):
+        diff = self.diffusion
+        x0, x1 = self.strip_x(0), self.strip_x(self.fingers)
+        if self.gate_top:
+            return Rect(x0, diff.y1 + BAR_NEAR, x1, diff.y1 + BAR_FAR)
+        return Rect(x0, diff.y0 - BAR_FAR, x1, diff.y0 - BAR_NEAR)
+
+    def origin(self):
+        """Lower-left corner of the generated cell's bounding box."""
+        margin = WELL_MARGIN if self.kind == "pmos" else 0.0
+        below = CONTACT_SIDE if not self.gate_top else (WELL_MARGIN if self.kind == "pmos" else POLY_END)
+        return self.x - margin, self.y - below
+
+    def place(self, script):
+        x, y = self.origin()
+        script.gencell(
+            self.device, self.name, x, y,
+            w=f"{self.finger_width:.3f}", l=f"{self.length:.2f}", nf=self.fingers,
+            topc=int(self.gate_top), botc=int(not self.gate_top),
+            conn_gates=1, viasrc=0, viadrn=0, viagate=0,
+        )
+
+    def spice(self, drain, gate, source, body):
+        return (f"X{self.name} {drain} {gate} {source} {body} {self.device} "
+                f"w={self.width:g}u l={self.length:g}u ng={self.fingers} m=1")

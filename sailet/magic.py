@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------
+# magic.py                  Magic 8.3 Tcl writer for drawn cells
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from sailet import kit
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise kit.KitError(f"empty rectangle {self}")
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+
+def centred(x, y, width, height=None):
+    height = width if height is None else height
+    return Rect(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def um(value):
+    """A length in um, snapped to the 5 nm grid, as Magic reads it."""
+    nm = round(value * 1000 / kit.GRID_NM) * kit.GRID_NM
+    return f"{nm / 1000:.3f}um"
+
+
+# --------------------------- via sizes ----------------------------
+# Magic draws a via as a contact area; the cut and its enclosures are
+# generated on GDS output.
+VIA_SIDE = {"via1": 0.26, "via2": 0.26, "via3": 0.26, "via4": 0.26}
+METAL = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6"]
+VIAS  = ["via1", "via2", "via3", "via4", "via5"]
+
+
+class Script:
+    """Collects the Tcl that draws one top cell and writes its GDS."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = [
+            f"# {cell}.tcl, written by sailet; do not edit",
+            "drc off",
+            "snap internal",
+            f"cellname rename (UNNAMED) {cell}",
+        ]
+
+    def _box(self, rect):
+        self.lines.append(f"box {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}")
+
+    def paint(self, layer, rect):
+        self._box(rect)
+        self.lines.append(f"paint {layer}")
+
+    def via(self, lower, x, y, side=None):
+        """A via from metal `lower` (1 to 4) to the metal above, centred at x, y."""
+        name = VIAS[lower - 1]
+        side = side or VIA_SIDE[name]
+        self.paint(name, centred(x, y, side))
+
+    def stack(self, lower, upper, x, y, pad=0.5):
+        """Vias from metal `lower` up to `upper` with a pad on every metal between."""
+        for level in range(lower, upper):
+            self.via(level, x, y)
+            if level + 1 < upper:
+                self.paint(METAL[level], centred(x, y, pad))
+
+    def gencell(self, device, instance, x, y, **params):
+        self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
+        words = " ".join(f"{key} {value}" for key, value in params.items())
+        self.lines.append(f"magic::gencell sg13g2::{device} {instance} {words}")
+
+    def port(self, name, layer, rect, index):
+        self._box(rect)
+        self.lines.append(f"paint {layer}")
+        self.lines.append(f"label {name} c {layer}")
+        self.lines.append(f"port make {index}")
+
+    def finish(self, gds_path):
+        self.lines += [
+            "select top cell",
+            "expand",
+            f"gds write {gds_path}",
+            "quit -noprompt",
+        ]
+        return "\n".join(self.lines) + "\n"
