@@ -69,6 +69,9 @@ class ScpaUnit(Cell):
             ("drv2", self.drv2_wn, self.drv2_nfn, self.drv2_wp, self.drv2_nfp),
             ("out",  self.out_wn, self.out_nfn, self.out_wp, self.out_nfp),
         ]
+        for tag, wn, nfn, wp, nfp in [("nand", self.nand_wn, 1, self.nand_wp, 1)] + plan:
+            Fet(f"MN_{tag}", "nmos", wn, nfn, 0.0, 0.0, gate_top=True, length=self.length)
+            Fet(f"MP_{tag}", "pmos", wp, nfp, 0.0, 0.0, gate_top=False, length=self.length)
         widest_n = max(self.nand_wn, *(p[1] / p[2] for p in plan))
         widest_p = max(self.nand_wp, *(p[3] / p[4] for p in plan))
         self.y_n = RAIL + ROW_GAP

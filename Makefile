@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------
+# Makefile                  build, test and sign off Sailet
+# ------------------------------------------------------------------
+PYTHON   ?= python3
+BUILD    := build
+VENV     := $(BUILD)/venv
+PY       := $(VENV)/bin/python
+CONFIGS  := primitives scpa bias tile
+SOURCES  := $(shell find sailet -name '*.py' -o -name '*.j2')
+CELLS     = $(shell $(PY) -m sailet.build --list)
+
+.PHONY: all test install views pytest signoff report clean
+.DELETE_ON_ERROR:
+
+all: install views
+	$(MAKE) signoff
+	$(MAKE) report
+
+test: install views pytest
+	$(MAKE) signoff
+	$(MAKE) report
+
+# ---------------------------- install -----------------------------
+install: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------- views ------------------------------
+# Every cell's netlist, Magic script and GDS.
+views: install
+	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+
+$(BUILD)/gds/%.gds: $(SOURCES)
+	$(PY) -m sailet.build --out $(BUILD) $*
+
+# ----------------------------- tests ------------------------------
+pytest: install
+	$(PY) -m pytest -q tests
+
+# ---------------------------- sign-off ----------------------------
+# The configurations run side by side; each keeps its exit code and
+# wall time so that report can print them all before it fails.
+signoff:
+	$(MAKE) -j $(words $(CONFIGS)) $(foreach config,$(CONFIGS),$(BUILD)/verdict/$(config))
+
+$(BUILD)/verdict/%: FORCE
+	@mkdir -p $(BUILD)/verdict
+	@start=$$(date +%s); \
+	signoff run signoff/$*.toml > $@.out 2>&1; echo $$? > $@.status; \
+	echo $$(( $$(date +%s) - start )) > $@.seconds; \
+	echo "signoff $*: $$(tail -n 1 $@.out) ($$(cat $@.seconds) s)"
+	@touch $@
+
+report:
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  out=$(BUILD)/verdict/$$config.out; \
+	  echo "=== signoff run signoff/$$config.toml"; \
+	  if [ -f $$out ]; then cat $$out; else echo "no run of $$config"; failed=1; continue; fi; \
+	  status=$$(cat $(BUILD)/verdict/$$config.status); \
+	  case "$$(tail -n 1 $$out)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) failed=1;; esac; \
+	  [ "$$status" = 0 ] || failed=1; \
+	done; \
+	echo "=== wall time"; \
+	for config in $(CONFIGS); do \
+	  printf '%-12s %5s s  %s\n' $$config "$$(cat $(BUILD)/verdict/$$config.seconds 2>/dev/null)" \
+	    "$$(tail -n 1 $(BUILD)/verdict/$$config.out 2>/dev/null)"; \
+	done; \
+	echo "=== signoff/pending"; cat signoff/pending; \
+	exit $$failed
+
+FORCE:
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------
+# cells.py                  every cell that make builds
+# ------------------------------------------------------------------
+from sailet.scpa.unit import ScpaUnit
+
+CELLS = {cell.name: cell for cell in [
+    ScpaUnit(),
+]}

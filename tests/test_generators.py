@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------
+# test_generators.py        cell views and refused sizes
+# ------------------------------------------------------------------
+import re
+from dataclasses import replace
+
+import klayout.db as kdb
+import pytest
+
+from sailet import kit
+from sailet.cell import run_magic
+from sailet.fet import Fet
+from sailet.magic import Script
+from sailet.scpa.unit import ScpaUnit
+
+SMALL = ScpaUnit(name="scpa_unit_small", drv2_wn=2.0, drv2_wp=6.0, drv2_nfp=2,
+                 out_wn=7.5, out_wp=22.5, out_nfn=3, out_nfp=5, cap_side=8.0)
+
+
+def subckt_devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+
+
+# ------------------------- two sizes ------------------------------
+@pytest.mark.parametrize("cell", [ScpaUnit(), SMALL], ids=["default", "small"])
+def test_writes_netlist_and_script(cell, tmp_path):
+    paths = cell.write(tmp_path)
+    netlist = paths["netlist"].read_text()
+    assert f".subckt {cell.name} lo d out vdd_pa vdd_drv vss" in netlist
+    devices = subckt_devices(netlist)
+    assert len(devices) == 11
+    assert f"w={cell.out_wn}u" in devices["XMN_out"] and f"ng={cell.out_nfn}" in devices["XMN_out"]
+    assert f"w={cell.out_wp}u" in devices["XMP_out"] and " vdd_pa vdd_pa " in devices["XMP_out"]
+    assert devices["XC_unit"].split()[1:3] == ["out", "bottom"]
+    script = paths["script"].read_text()
+    assert script.count("magic::gencell sg13g2::") == 11
+    assert "gds write" in script and script.rstrip().endswith("quit -noprompt")
+
+
+def test_sizes_reach_the_layout(tmp_path, magic):
+    paths = SMALL.write(tmp_path)
+    run_magic(paths["script"])
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "scpa_unit_small.gds"))
+    mim = layout.top_cell().begin_shapes_rec(layout.find_layer(36, 0))
+    boxes = []
+    while not mim.at_end():
+        boxes.append(mim.shape().bbox().transformed(mim.trans()).to_dtype(layout.dbu))
+        mim.next()
+    assert [(round(b.width(), 3), round(b.height(), 3)) for b in boxes] == [(8.0, 8.0)]
+
+
+def test_default_unit_is_plan_size():
+    cell = ScpaUnit()
+    assert (cell.out_wn, cell.out_wp, cell.length) == (15.0, 45.0, 0.13)
+    assert cell.cap_ff == pytest.approx(194, rel=0.03)
+
+
+# ------------------------ refused sizes ---------------------------
+@pytest.mark.parametrize("change, words", [
+    ({"nand_wn": 0.10}, "under 0.15"),
+    ({"out_wn": 0.6, "out_nfn": 6}, "under 0.15"),
+    ({"out_wn": 15.003}, "off the 5 nm grid"),
+    ({"out_wp": 45.0, "out_nfp": 7}, "off the 5 nm grid"),
+    ({"cap_side": 11.202}, "off the 5 nm grid"),
+    ({"cap_side": 1.5}, "outside"),
+    ({"cap_side": 31.0}, "outside"),
+    ({"out_nfn": 0}, "out of range"),
+    ({"length": 0.26}, "L = 0.13"),
+])
+def test_refused_size_writes_nothing(change, words, tmp_path):
+    cell = replace(ScpaUnit(), **change)
+    with pytest.raises(kit.KitError, match=re.escape(words)):
+        cell.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_kit_refused(tmp_path):
+    cell = ScpaUnit()
+    cell.kit_name = "nokit"
+    with pytest.raises(kit.KitError, match="nokit"):
+        cell.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.magicrc()
+
+
+def test_failed_magic_script_raises(tmp_path, magic):
+    script = tmp_path / "broken.tcl"
+    script.write_text("box 0 0 1um 1um\npaint nolayer\nnosuchcommand\nquit -noprompt\n")
+    with pytest.raises(RuntimeError, match="magic failed"):
+        run_magic(script)
+
+
+# --------------------- generator geometry -------------------------
+@pytest.mark.parametrize("kind, width, fingers, gate_top", [
+    ("nmos", 2.5, 2, True), ("pmos", 3.75, 1, False), ("pmos", 9.0, 2, False), ("nmos", 1.0, 1, True),
+])
+def test_fet_model_matches_generator(kind, width, fingers, gate_top, tmp_path, magic):
+    fet = Fet("MX", kind, width, fingers, x=1.0, y=2.0, gate_top=gate_top)
+    script = Script("probe")
+    fet.place(script)
+    gds = tmp_path / "probe.gds"
+    (tmp_path / "probe.tcl").write_text(script.finish(gds))
+    run_magic(tmp_path / "probe.tcl")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    metal1 = kdb.Region(top.begin_shapes_rec(layout.find_layer(8, 0))).merged()
+    drawn = sorted((round(b.left * layout.dbu, 3), round(b.bottom * layout.dbu, 3),
+                    round(b.right * layout.dbu, 3), round(b.top * layout.dbu, 3))
+                   for b in (p.bbox() for p in metal1.each()))
+    model = sorted((round(r.x0, 3), round(r.y0, 3), round(r.x1, 3), round(r.y1, 3))
+                   for r in [fet.strip(i) for i in range(fingers + 1)] + [fet.gate_bar])
+    assert drawn == model
+    active = kdb.Region(top.begin_shapes_rec(layout.find_layer(1, 0))).merged().bbox()
+    diffusion = fet.diffusion
+    assert (round(active.left * layout.dbu, 3), round(active.bottom * layout.dbu, 3)) == (diffusion.x0, diffusion.y0)
+    assert round(active.top * layout.dbu, 3) == round(diffusion.y1, 3)
