@@ -1,0 +1,110 @@
+==========================
+Sailet design review table
+==========================
+
+1 Scope
+=======
+
+This table follows every finding of the plan's design review and of the
+second review of the plan. Each row gives the failing case, its severity,
+the fix or the reason there is none, and the test or sign-off run that
+covers it. A row whose part is not built yet names the part that will carry
+it and stays open in ``signoff/pending``.
+
+2 Findings of the design review
+===============================
+
+The nine findings of the plan's design review are listed below in its own
+order and with its own severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 28 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 1.1
+     - Peak-power budget left out the inductor's resistance
+     - high
+     - R_on 3.5 ohm, R_l 14 ohm, 4 pF and Q = 15 give 10.05 dBm at tt and
+       8.05 to 8.7 dBm at ss_hot, with the inductor's 2.60 ohm in the loop.
+     - Stage of 15/45 um units, C_total 6 pF, R_l 10 ohm, 2.06 nH with
+       2.07 ohm, shunt 2.65 pF. ``sailet/scpa/network.py`` computes the
+       elements from R_l, C_total and Q.
+     - ``tests/test_network.py`` (both reference points and a second
+       impedance calculation). The power figures: not built yet, carried by
+       the codes bench of the core (``scpa:spec:peak_power``).
+   * - 1.2
+     - On and off units see different resistances, so AM-AM bows
+     - high
+     - A switching unit sees about 1.5 times the static resistance of a
+       parked unit, giving 0.38 LSB INL at tt and 0.50 LSB at ss_hot.
+     - Ratio of switching to static resistance held within 1.1, printed by
+       the beta study, and a phasor model compared with the codes bench.
+       The unit's output-gate edges are set by the driver sizes, which the
+       ``unit`` bench measures (row ``unit_gate_edge``).
+     - Not built yet: the beta study (``build:scpa:beta_study``) and the
+       codes bench (``scpa:spec:inl``).
+   * - 1.3
+     - CML headroom used the wrong VBE
+     - high
+     - VBE taken at 10 uA instead of 0.36 to 1 mA leaves the tails at
+       0.03 to 0.09 V at ss_cold, in triode.
+     - Pairs of Nx = 4, bases biased from VDD through rppd, 190 ohm loads,
+       rows lo_tail_headroom, lo_saturation and lo_swing, ss_cold on the
+       tile.
+     - Not built yet: the lo bench of the LO buffer
+       (``bias:spec:lo_tail_headroom``, ``bias:spec:lo_saturation``).
+   * - 1.4
+     - The settle figure could pass a dead reference
+     - high
+     - A reference stuck at zero settles in zero time, and LO ripple keeps
+       a working design outside 1 % for ever.
+     - Period-averaged tail currents, final value checked against the
+       EN-high operating point and the design current, at least 1.5 us
+       after EN, no clamp at zero.
+     - Not built yet: the enable post script and its tests
+       (``bias:spec:settling``).
+   * - 1.5
+     - EN low turned the start-up on and left the clocks at their trip point
+     - medium
+     - The disabled block drew current through the start-up, and the
+       self-biased inverters rested near 0.55 V.
+     - Start-up gated by EN, clocks held low with EN low, row off_current.
+     - Not built yet: the enable bench (``bias:spec:off_current``).
+   * - 1.6
+     - The quarter-width NMOS fault may not fail the efficiency row
+     - medium
+     - The model gives 43 % at tt and 29 to 34 % at ss_hot for the faulted
+       copy, so the 30 % row catches it only at ss_hot.
+     - Two fault entries with the same patch, on peak_efficiency and on
+       peak_power, with the faulted efficiency recorded at every corner.
+     - Not built yet: ``build:scpa:fault_quarter_nmos``.
+   * - 1.7
+     - The half-area capacitor fault cannot reach 0.5 LSB on its own
+     - medium
+     - A half-area unit 1 gives 30/61 = 0.492 LSB of INL and 0.492 LSB of
+       DNL with an ideal array.
+     - None, because the design is not made worse to catch a fault. The
+       entry uses unit 1 and its figure is recorded.
+     - Not built yet: ``build:scpa:fault_half_capacitor``.
+   * - 1.8
+     - CI time did not close on a 2-core machine
+     - high
+     - Twelve extracted codes runs of 4 to 13 core-minutes each, with the
+       rest, come to about 105 core-minutes.
+     - Budget of 90 core-minutes on 2 cores, codes held 3 + 3 periods,
+       timed benches, wall time of each configuration printed by
+       ``make test``.
+     - ``make report`` prints each configuration's wall time. The budget
+       check on 2 cores is not run yet, because the core is not built.
+   * - 1.9
+     - The plan claimed bias samples at four corners
+     - low
+     - The spread rows have samples and no corners, so they run at tt only.
+     - The plan's text and budget say so.
+     - Not built yet: the mismatch bench (``bias:spec:spread_tail1``).

@@ -1,0 +1,55 @@
+# Sailet
+
+Sailet is a Python layout-primitive library for the IHP SG13G2 process and the two RF blocks built from it, a 5-bit switched-capacitor power amplifier (SCPA) core and its bias and LO buffer, for a 2.4 GHz digital I/Q transmitter test tile. Every cell is described once in Python. The description renders a Jinja2 SPICE subcircuit (the schematic that LVS compares against) and a Magic 8.3 Tcl script that places the kit's own device generators, wires them and writes the GDS.
+
+## 1 Commands
+
+The two commands below do all of the set-up, including the Python packages.
+
+| Command | What it does |
+|---|---|
+| `make` | The main job. Installs the Python packages into `build/venv`, builds every netlist and layout, runs `signoff run` on every configuration and prints each verdict, its wall time and `signoff/pending`. |
+| `make test` | The test command. Does the same build, runs pytest on `tests/`, then runs `signoff run` on every configuration. It fails when any configuration ends in SIGNOFF FAIL or SIGNOFF ERROR. |
+
+CI runs `.ci/run`, which installs the system packages it needs and calls `make test`.
+
+## 2 Sign-off
+
+Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` for each configuration. Each configuration includes its locked limits file `signoff/NAME.limits.toml`, which is a copy of the locked specification and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, with its reason.
+
+| Configuration | Content | Cells built now |
+|---|---|---|
+| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | none |
+| `scpa` | 5-bit SCPA core | `scpa_unit` |
+| `bias` | delta-VBE reference, tail mirrors, CML quadrature LO buffer | none |
+| `tile` | bias, LO buffer and the I and Q cores on one output | none |
+
+## 3 Tools
+
+The tools below must be installed on the machine. The versions are those of the build machine on which the figures in `doc/` were made.
+
+| Tool | Version | Use |
+|---|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | as installed | device generators, models, DRC and LVS decks |
+| Magic | 8.3.629 | layout from the generated Tcl, extraction |
+| netgen | 1.5.321 | LVS, called by `signoff` |
+| KLayout and its Python module `klayout` | 0.30 | DRC, called by `signoff`, and GDS reads in the tests |
+| ngspice | 45 | every bench, one thread a run |
+| `signoff` | 1.6c | the project's sign-off |
+| Python with `venv`, GNU make, patch | 3.11 | build and tests |
+
+The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pytest) and are installed by `make`.
+
+## 4 Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `sailet/` | cell descriptions, the Magic Tcl writer and the kit facts |
+| `sailet/templates/` | Jinja2 SPICE templates, one for each cell |
+| `benches/` | ngspice decks run by `signoff` |
+| `models/` | the project's own models for testbenches |
+| `signoff/` | configurations, locked limits files and the pending list |
+| `tests/` | pytest cases, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
+| `doc/` | datasheets and the design review table |
+
+Nothing under `build/` is committed.
