@@ -19,13 +19,14 @@ ROW_GAP     = 0.50    # rail to diffusion
 STAGE_GAP   = 0.70    # diffusion to diffusion between stages
 SERIES_GAP  = 0.40    # diffusion gap between the NAND2 inputs
 WELL_GAP    = 0.62    # NW.b between the vdd_drv and vdd_pa wells
-GATE_GAP    = 1.40    # between the NMOS and PMOS gate bars, two M2 tracks
+GATE_GAP    = 2.40    # between the NMOS and PMOS gate bars, four tracks
 STRAP       = 0.26    # M2 drain strap and track height
 STRAP_END   = 0.20    # strap run past its outer vias
 VIA_LEFT    = 0.20    # input via left of the first strip
 STRAP_RISE  = 0.43    # first drain strap centre inside the diffusion
 STRAP_PITCH = 0.50    # between drain straps of one row
-TRACK_PITCH = 0.50    # between M2 tracks in the gate region
+TRACK_PITCH = 0.50    # between tracks in the gate region
+DROP_PAD    = (0.42, 0.36)  # M2 under a via2 drop, M2.d area
 
 
 @dataclass
@@ -54,9 +55,15 @@ def alternate(fingers, rail, output):
 
 @dataclass
 class ScpaUnit(Cell):
-    """One thermometer unit: NAND2(lo, d), two drivers, output inverter, cap_cmim."""
+    """One thermometer unit: data latch, NAND2 with lo, two drivers, output inverter, cap_cmim."""
 
     name: str = "scpa_unit"
+    latch_wn: float = 2.0
+    latch_wp: float = 2.0
+    latch_q_wn: float = 4.0
+    latch_q_wp: float = 4.0
+    lob_wn: float = 2.0
+    lob_wp: float = 4.0
     nand_wn: float = 4.0
     nand_wp: float = 4.0
     drv1_wn: float = 4.0
@@ -92,9 +99,23 @@ class ScpaUnit(Cell):
     def stages(self):
         """Every stage with its MOS placed; raises KitError on a size the kit cannot draw."""
         nf = self.nand_fingers
+        vdd = "vdd_drv"
         stages = [
+            Stage("lob", vdd, "lob", [Slot("lob", "lo", ["vss", "lob"], [vdd, "lob"])]),
+            Stage("latch_a", vdd, "a", [
+                Slot("a_d", "d", ["vss", "ma"], [vdd, "a"]),
+                Slot("a_lob", "lob", ["ma", "a"], ["a", vdd]),
+            ]),
+            Stage("latch_b", vdd, "b", [
+                Slot("b_q", "q", ["vss", "mb"], [vdd, "b"]),
+                Slot("b_lo", "lo", ["mb", "b"], ["b", vdd]),
+            ]),
+            Stage("latch_q", vdd, "q", [
+                Slot("q_a", "a", ["vss", "mq"], [vdd, "q"]),
+                Slot("q_b", "b", ["mq", "q"], ["q", vdd]),
+            ]),
             Stage("nand", "vdd_drv", "nand", [
-                Slot("nand_d", "d", ["vss", "mid", "vss"], ["vdd_drv", "nand", "vdd_drv"]),
+                Slot("nand_q", "q", ["vss", "mid", "vss"], ["vdd_drv", "nand", "vdd_drv"]),
                 Slot("nand_lo", "lo", ["nand", "mid", "nand"], ["vdd_drv", "nand", "vdd_drv"]),
             ]),
             Stage("drv1", "vdd_drv", "drv1", [Slot("drv1", "nand", alternate(self.drv1_nfn, "vss", "drv1"),
@@ -104,8 +125,12 @@ class ScpaUnit(Cell):
             Stage("out", "vdd_pa", "bottom", [Slot("out", "drv2", alternate(self.out_nfn, "vss", "bottom"),
                                                    alternate(self.out_nfp, "vdd_pa", "bottom"))]),
         ]
+        latch = (self.latch_wn, 1, self.latch_wp, 1)
         sizes = {
-            "nand_d": (self.nand_wn, nf, self.nand_wp, nf),
+            "lob": (self.lob_wn, 1, self.lob_wp, 1),
+            "a_d": latch, "a_lob": latch, "b_q": latch, "b_lo": latch,
+            "q_a": (self.latch_q_wn, 1, self.latch_q_wp, 1), "q_b": (self.latch_q_wn, 1, self.latch_q_wp, 1),
+            "nand_q": (self.nand_wn, nf, self.nand_wp, nf),
             "nand_lo": (self.nand_wn, nf, self.nand_wp, nf),
             "drv1": (self.drv1_wn, self.drv1_nfn, self.drv1_wp, self.drv1_nfp),
             "drv2": (self.drv2_wn, self.drv2_nfn, self.drv2_wp, self.drv2_nfp),
@@ -145,8 +170,11 @@ class ScpaUnit(Cell):
                 slot.pmos.place(s)
 
         rail_top = self.y_p + ROW_GAP
-        tracks = {"lo": self.nmos_top + 0.45 + TRACK_PITCH}
-        track_low = self.nmos_top + 0.45
+        # Nets that pass other stages' risers run on Metal3; the rest on Metal2.
+        low = self.nmos_top + 0.45
+        tracks = {net: (3, low + level * TRACK_PITCH)
+                  for level, nets in enumerate([["lo"], ["d", "a"], ["q"]], start=1) for net in nets}
+        local = (2, low)
 
         # supply rails, taps and wells
         s.paint("metal1", Rect(0, 0, self.width, RAIL))
@@ -172,7 +200,7 @@ class ScpaUnit(Cell):
             s.paint("nwell", Rect(x0, y0, x1, rail_top + RAIL - TAP_INSET + WELL_OVER))
 
         # rows: sources to rails, drain straps and the stage's riser
-        points = {}
+        risers = {}
         for stage in stages:
             for slot in stage.slots:
                 for index, net in enumerate(slot.n_nets):
@@ -188,40 +216,50 @@ class ScpaUnit(Cell):
             n_level = self._row_straps(s, stage, "n_nets", "nmos", "vss", x_out, +1)
             p_level = self._row_straps(s, stage, "p_nets", "pmos", stage.rail, x_out, -1)
             s.paint("metal2", Rect(x_out - STRAP / 2, n_level, x_out + STRAP / 2, p_level))
-            points.setdefault(stage.output, []).append(x_out)
+            risers.setdefault(stage.output, []).append(x_out)
 
-        # gates: connector, stub and input via on an M2 track
+        # gates: connector, stub and input via, dropped from Metal3 where the net runs there
+        sinks = {}
         for stage in stages:
             for slot in stage.slots:
                 n, p = slot.nmos, slot.pmos
-                track = tracks.get(slot.gate, track_low)
+                metal, track = tracks.get(slot.gate, local)
                 gate = n.gate_x(0)
                 s.paint("metal1", Rect(gate - 0.13, n.gate_bar.y0, gate + 0.13, p.gate_bar.y1))
                 via_x = n.strip_x(0) - VIA_LEFT
                 s.paint("metal1", Rect(via_x - STRAP_END, track - STRAP / 2, gate + 0.13, track + STRAP / 2))
                 s.via(1, via_x, track)
-                points.setdefault(slot.gate, []).append(via_x)
+                if metal == 3:
+                    s.paint("metal2", centred(via_x, track, *DROP_PAD))
+                    s.via(2, via_x, track)
+                sinks.setdefault(slot.gate, []).append(via_x)
+
+        # tracks: risers join Metal3 through via2; primary inputs start at the left edge
         ports = {}
         for net in ("d", "lo"):
-            points[net].append(0.0)
-            ports[net] = Rect(0, tracks.get(net, track_low) - STRAP / 2, 0.4, tracks.get(net, track_low) + STRAP / 2)
-        for net, xs in points.items():
-            if len(xs) < 2:
-                continue
-            track = tracks.get(net, track_low)
-            s.paint("metal2", Rect(min(xs) - STRAP_END, track - STRAP / 2, max(xs) + STRAP_END, track + STRAP / 2))
+            metal, track = tracks.get(net, local)
+            ports[net] = (f"metal{metal}", Rect(0, track - STRAP / 2, 0.4, track + STRAP / 2))
+            sinks[net].append(0.0)
+        for net, xs in sinks.items():
+            metal, track = tracks.get(net, local)
+            if metal == 3:
+                for x in risers.get(net, []):
+                    s.via(2, x, track)
+            xs = xs + risers.get(net, [])
+            s.paint(f"metal{metal}", Rect(min(xs) - STRAP_END, track - STRAP / 2,
+                                          max(xs) + STRAP_END, track + STRAP / 2))
 
         # bottom plate: stack from the output riser to the cap's Metal5
         side = self.cap_side + 1.2
         cap_x = self.width - side
         s.gencell("cap_cmim", "C_unit", cap_x, 0.0, w=f"{self.cap_side:.3f}", l=f"{self.cap_side:.3f}")
-        s.stack(2, 5, points["bottom"][0], tracks["lo"])
+        s.stack(2, 5, risers["bottom"][0], local[1])
 
         # ports
         order = ["lo", "d", "out", "vdd_pa", "vdd_drv", "vss"]
         port_rects = {
-            "lo": ("metal2", ports["lo"]),
-            "d": ("metal2", ports["d"]),
+            "lo": ports["lo"],
+            "d": ports["d"],
             "out": ("metal6", centred(cap_x + side / 2, side / 2, 2.0)),
             "vdd_pa": ("metal1", Rect(rails["vdd_pa"][0], rail_top, rails["vdd_pa"][1], rail_top + RAIL)),
             "vdd_drv": ("metal1", Rect(rails["vdd_drv"][0], rail_top, rails["vdd_drv"][1], rail_top + RAIL)),

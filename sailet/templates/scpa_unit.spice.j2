@@ -3,11 +3,27 @@
 * ------------------------------------------------------------------
 .subckt {{ cell }} lo d out vdd_pa vdd_drv vss
 
-* NAND2 of lo and d
+* data latch, transparent while lo is low: q = nand(nand(d, lob), nand(q, lo))
+XMN_lob lob lo vss vss sg13_lv_nmos w={{ size.lob_wn }}u l={{ size.length }}u ng=1 m=1
+XMP_lob lob lo vdd_drv vdd_drv sg13_lv_pmos w={{ size.lob_wp }}u l={{ size.length }}u ng=1 m=1
+XMN_a_d   ma d   vss vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ size.length }}u ng=1 m=1
+XMN_a_lob a  lob ma  vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ size.length }}u ng=1 m=1
+XMP_a_d   a  d   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_wp }}u l={{ size.length }}u ng=1 m=1
+XMP_a_lob a  lob vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_wp }}u l={{ size.length }}u ng=1 m=1
+XMN_b_q   mb q   vss vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ size.length }}u ng=1 m=1
+XMN_b_lo  b  lo  mb  vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ size.length }}u ng=1 m=1
+XMP_b_q   b  q   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_wp }}u l={{ size.length }}u ng=1 m=1
+XMP_b_lo  b  lo  vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_wp }}u l={{ size.length }}u ng=1 m=1
+XMN_q_a   mq a   vss vss sg13_lv_nmos w={{ size.latch_q_wn }}u l={{ size.length }}u ng=1 m=1
+XMN_q_b   q  b   mq  vss sg13_lv_nmos w={{ size.latch_q_wn }}u l={{ size.length }}u ng=1 m=1
+XMP_q_a   q  a   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_q_wp }}u l={{ size.length }}u ng=1 m=1
+XMP_q_b   q  b   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_q_wp }}u l={{ size.length }}u ng=1 m=1
+
+* NAND2 of lo and the latched bit
 XMN_nand_lo nand lo  mid vss sg13_lv_nmos w={{ size.nand_wn }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
-XMN_nand_d  mid  d   vss vss sg13_lv_nmos w={{ size.nand_wn }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
+XMN_nand_q  mid  q   vss vss sg13_lv_nmos w={{ size.nand_wn }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
 XMP_nand_lo nand lo  vdd_drv vdd_drv sg13_lv_pmos w={{ size.nand_wp }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
-XMP_nand_d  nand d   vdd_drv vdd_drv sg13_lv_pmos w={{ size.nand_wp }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
+XMP_nand_q  nand q   vdd_drv vdd_drv sg13_lv_pmos w={{ size.nand_wp }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
 
 * tapered drivers
 XMN_drv1 drv1 nand vss vss sg13_lv_nmos w={{ size.drv1_wn }}u l={{ size.length }}u ng={{ size.drv1_nfn }} m=1
