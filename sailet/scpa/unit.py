@@ -64,6 +64,10 @@ class ScpaUnit(Cell):
     latch_q_wp: float = 4.0
     lob_wn: float = 2.0
     lob_wp: float = 4.0
+    lod1_wn: float = 2.0
+    lod1_wp: float = 4.0
+    lod2_wn: float = 4.0
+    lod2_wp: float = 8.0
     nand_wn: float = 4.0
     nand_wp: float = 4.0
     drv1_wn: float = 4.0
@@ -114,9 +118,11 @@ class ScpaUnit(Cell):
                 Slot("q_a", "a", ["vss", "mq"], [vdd, "q"]),
                 Slot("q_b", "b", ["mq", "q"], ["q", vdd]),
             ]),
+            Stage("lod1", vdd, "lo1", [Slot("lod1", "lo", ["vss", "lo1"], [vdd, "lo1"])]),
+            Stage("lod2", vdd, "lod", [Slot("lod2", "lo1", alternate(2, "vss", "lod"), alternate(2, vdd, "lod"))]),
             Stage("nand", "vdd_drv", "nand", [
                 Slot("nand_q", "q", ["vss", "mid", "vss"], ["vdd_drv", "nand", "vdd_drv"]),
-                Slot("nand_lo", "lo", ["nand", "mid", "nand"], ["vdd_drv", "nand", "vdd_drv"]),
+                Slot("nand_lo", "lod", ["nand", "mid", "nand"], ["vdd_drv", "nand", "vdd_drv"]),
             ]),
             Stage("drv1", "vdd_drv", "drv1", [Slot("drv1", "nand", alternate(self.drv1_nfn, "vss", "drv1"),
                                                    alternate(self.drv1_nfp, "vdd_drv", "drv1"))]),
@@ -128,6 +134,8 @@ class ScpaUnit(Cell):
         latch = (self.latch_wn, 1, self.latch_wp, 1)
         sizes = {
             "lob": (self.lob_wn, 1, self.lob_wp, 1),
+            "lod1": (self.lod1_wn, 1, self.lod1_wp, 1),
+            "lod2": (self.lod2_wn, 2, self.lod2_wp, 2),
             "a_d": latch, "a_lob": latch, "b_q": latch, "b_lo": latch,
             "q_a": (self.latch_q_wn, 1, self.latch_q_wp, 1), "q_b": (self.latch_q_wn, 1, self.latch_q_wp, 1),
             "nand_q": (self.nand_wn, nf, self.nand_wp, nf),
