@@ -5,12 +5,12 @@ Vpa  vdd_pa  0 {vdd}
 Vdrv vdd_drv 0 {vdd}
 
 * ------------------------------ drive -----------------------------
-* d rises a quarter period into the LO high phase of period 4 and falls
-* a quarter period into that of period 10.
+* d rises midway through the LO high phase of period 4 and falls midway
+* through that of period 10.
 .param period = {1/2.4e9}
 .param edge   = 20p
 Vlo lo 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
-Vd  d  0 PULSE(0 {vdd} {4.125*period} {edge} {edge} {6*period - edge} {40*period})
+Vd  d  0 PULSE(0 {vdd} {4.25*period} {edge} {edge} {6*period - edge} {40*period})
 
 * ------------------------------ load ------------------------------
 .param rshare = {31*10}

@@ -108,3 +108,71 @@ order and with its own severity.
      - The spread rows have samples and no corners, so they run at tt only.
      - The plan's text and budget say so.
      - Not built yet: the mismatch bench (``bias:spec:spread_tail1``).
+
+3 Cases of the second review
+============================
+
+The second review of the plan was made by reading the plan and the
+specification, without simulation. Each case that held is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 28 14
+
+   * - No.
+     - Case
+     - Status
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The I/Q tile can transmit in one quadrant only
+     - not built yet
+     - Each core takes an unsigned code and one fixed clock, so every output
+       lies between 0 and 90 degrees, and a baseband point such as I = -10,
+       Q = +5 cannot be reached. No row sees it, because tile_iq measures
+       each core alone at code 31.
+     - Each core gets a sign input that selects its true or inverted clock
+       through matched paths, switched while that core's clock is held low.
+       The rule stands in the reasons of ``build:bias:lo_buffer``,
+       ``build:tile:assembly`` and ``tile:spec:tile_iq_phase``.
+     - Not built yet: the LO buffer and the tile.
+   * - 2
+     - Data is not retimed to the LO
+     - fixed
+     - With the data bit on the NAND2 directly, a bit that rises midway
+       through the LO high phase gives a first pulse of 21 % of a period at
+       tt and 23 % at ff_cold instead of 50 %, and seven pulses for six
+       periods. At ss_hot the partial pulse is lost and five pulses come
+       out. These figures are from ``signoff sim`` of the ``unit_retime``
+       bench on the extracted unit as it was before the latch.
+     - Each unit holds a latch, transparent while LO is low, ahead of the
+       NAND2, and the NAND2 takes LO through two inverters so that the latch
+       output settles before it (section 4 of the unit datasheet
+       ``doc/scpa_unit.rst`` gives the set-up and hold times).
+     - Rows ``unit_retime_first``, ``unit_retime_last`` and
+       ``unit_retime_count`` of ``signoff/scpa.toml``, and the fault entry
+       ``latch_bypassed``, which they catch at all three corners.
+   * - 3
+     - The PA has no on-chip supply decoupling
+     - not built yet
+     - The output stage draws about 53 mA peak at 2.4 GHz from VDD_PA. With
+       0.5 nH of supply connection the rail moves by about 0.4 V, while the
+       benches use ideal sources. Holding the droop to 60 mV needs about
+       120 pF.
+     - The core and the tile budget and lay out VDD_PA and VDD_DRV
+       decoupling, and their benches feed them through supply inductance.
+       The rule stands in the reasons of ``build:scpa:core`` and
+       ``build:tile:assembly``.
+     - Not built yet: the core and the tile.
+   * - 4
+     - The INL formula does not use the endpoint line
+     - fixed
+     - With A(0) = 0.10, A(31) = 31.10 and A(16) = 15.55 LSB, the plan's
+       formula gives 0.45 LSB and passes a core whose INL against the
+       endpoint line is 0.55 LSB.
+     - ``sailet/measure/codes.py`` takes INL as the largest
+       abs((A(n) - A(0))/LSB - n). The codes post script will use it.
+     - ``tests/test_codes_measure.py`` (this case, cases either side of
+       0.5 LSB and the half-area unit by hand). The codes bench itself is not
+       built yet (``scpa:spec:inl``).

@@ -28,12 +28,14 @@ def test_writes_netlist_and_script(cell, tmp_path):
     netlist = paths["netlist"].read_text()
     assert f".subckt {cell.name} lo d out vdd_pa vdd_drv vss" in netlist
     devices = subckt_devices(netlist)
-    assert len(devices) == 11
+    slots = [slot.tag for stage in cell.stages() for slot in stage.slots]
+    assert set(devices) == {f"XM{kind}_{tag}" for tag in slots for kind in "NP"} | {"XC_unit"}
     assert f"w={cell.out_wn}u" in devices["XMN_out"] and f"ng={cell.out_nfn}" in devices["XMN_out"]
     assert f"w={cell.out_wp}u" in devices["XMP_out"] and " vdd_pa vdd_pa " in devices["XMP_out"]
     assert devices["XC_unit"].split()[1:3] == ["out", "bottom"]
     script = paths["script"].read_text()
-    assert script.count("magic::gencell sg13g2::") == 11
+    placed = re.findall(r"magic::gencell sg13g2::\S+ (\S+)", script)
+    assert sorted(placed) == sorted(name[1:] for name in devices)
     assert "gds write" in script and script.rstrip().endswith("quit -noprompt")
 
 

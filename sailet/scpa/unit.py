@@ -254,7 +254,7 @@ class ScpaUnit(Cell):
                 for x in risers.get(net, []):
                     s.via(2, x, track)
             xs = xs + risers.get(net, [])
-            s.paint(f"metal{metal}", Rect(min(xs) - STRAP_END, track - STRAP / 2,
+            s.paint(f"metal{metal}", Rect(max(0.0, min(xs) - STRAP_END), track - STRAP / 2,
                                           max(xs) + STRAP_END, track + STRAP / 2))
 
         # bottom plate: stack from the output riser to the cap's Metal5
