@@ -1,4 +1,7 @@
 * unit: one SCPA unit switching at 2.4 GHz into its share of the load
+* ------------------------------------------------------------------
+* unit.sp                   one unit switching into its load share
+* ------------------------------------------------------------------
 
 * ---------------------------- supplies ----------------------------
 Vpa  vdd_pa  0 {vdd}

@@ -1,4 +1,7 @@
 * unit_retime: one SCPA unit whose data bit changes while LO is high
+* ------------------------------------------------------------------
+* unit_retime.sp            data bit changing in the LO high phase
+* ------------------------------------------------------------------
 
 * ---------------------------- supplies ----------------------------
 Vpa  vdd_pa  0 {vdd}

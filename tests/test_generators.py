@@ -13,7 +13,7 @@ from sailet.fet import Fet
 from sailet.magic import Script
 from sailet.scpa.unit import ScpaUnit
 
-SMALL = ScpaUnit(name="scpa_unit_small", drv2_wn=2.0, drv2_wp=6.0, drv2_nfp=2,
+SMALL = ScpaUnit(name="scpa_unit_small", drv2_wn=2.0, drv2_wp=6.0, drv2_nfn=2, drv2_nfp=2,
                  out_wn=7.5, out_wp=22.5, out_nfn=3, out_nfp=5, cap_side=8.0)
 
 
@@ -69,6 +69,7 @@ def test_default_unit_is_plan_size():
     ({"cap_side": 31.0}, "outside"),
     ({"out_nfn": 0}, "out of range"),
     ({"length": 0.26}, "L = 0.13"),
+    ({"latch_wn": 0.8}, "too short for 2 drain strap levels"),
 ])
 def test_refused_size_writes_nothing(change, words, tmp_path):
     cell = replace(ScpaUnit(), **change)

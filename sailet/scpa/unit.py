@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from sailet import kit
 from sailet.cell import Cell
-from sailet.fet import BAR_FAR, Fet
+from sailet.fet import BAR_FAR, WELL_MARGIN, Fet
 from sailet.magic import Rect, Script, centred
 
 # ---------------------------- layout ------------------------------
@@ -120,14 +120,14 @@ class ScpaUnit(Cell):
             ]),
             Stage("lod1", vdd, "lo1", [Slot("lod1", "lo", ["vss", "lo1"], [vdd, "lo1"])]),
             Stage("lod2", vdd, "lod", [Slot("lod2", "lo1", alternate(2, "vss", "lod"), alternate(2, vdd, "lod"))]),
-            Stage("nand", "vdd_drv", "nand", [
-                Slot("nand_q", "q", ["vss", "mid", "vss"], ["vdd_drv", "nand", "vdd_drv"]),
-                Slot("nand_lo", "lod", ["nand", "mid", "nand"], ["vdd_drv", "nand", "vdd_drv"]),
+            Stage("nand", vdd, "nand", [
+                Slot("nand_q", "q", ["vss", "mid", "vss"], [vdd, "nand", vdd]),
+                Slot("nand_lo", "lod", ["nand", "mid", "nand"], [vdd, "nand", vdd]),
             ]),
-            Stage("drv1", "vdd_drv", "drv1", [Slot("drv1", "nand", alternate(self.drv1_nfn, "vss", "drv1"),
-                                                   alternate(self.drv1_nfp, "vdd_drv", "drv1"))]),
-            Stage("drv2", "vdd_drv", "drv2", [Slot("drv2", "drv1", alternate(self.drv2_nfn, "vss", "drv2"),
-                                                   alternate(self.drv2_nfp, "vdd_drv", "drv2"))]),
+            Stage("drv1", vdd, "drv1", [Slot("drv1", "nand", alternate(self.drv1_nfn, "vss", "drv1"),
+                                             alternate(self.drv1_nfp, vdd, "drv1"))]),
+            Stage("drv2", vdd, "drv2", [Slot("drv2", "drv1", alternate(self.drv2_nfn, "vss", "drv2"),
+                                             alternate(self.drv2_nfp, vdd, "drv2"))]),
             Stage("out", "vdd_pa", "bottom", [Slot("out", "drv2", alternate(self.out_nfn, "vss", "bottom"),
                                                    alternate(self.out_nfp, "vdd_pa", "bottom"))]),
         ]
@@ -157,7 +157,7 @@ class ScpaUnit(Cell):
         for stage in stages:
             x = right + STAGE_GAP
             if stage.rail != stages[0].rail:
-                x = right + 2 * 0.31 + WELL_GAP
+                x = right + 2 * WELL_MARGIN + WELL_GAP
             for slot in stage.slots:
                 wn, nfn, wp, nfp = sizes[slot.tag]
                 slot.nmos = Fet(f"MN_{slot.tag}", "nmos", wn, nfn, x, self.y_n, gate_top=True, length=self.length)
@@ -165,7 +165,7 @@ class ScpaUnit(Cell):
                                 gate_top=False, length=self.length)
                 right = max(slot.nmos.diffusion.x1, slot.pmos.diffusion.x1)
                 x = right + SERIES_GAP
-        self.width = right + 0.31 + WELL_INSET
+        self.width = right + WELL_MARGIN + WELL_INSET
         return stages
 
     # --------------------------- drawing --------------------------
@@ -191,9 +191,9 @@ class ScpaUnit(Cell):
         rails = {}
         for stage in stages:
             pmos = [slot.pmos for slot in stage.slots]
-            x0 = min(p.diffusion.x0 for p in pmos) - 0.31
-            x1 = max(p.diffusion.x1 for p in pmos) + 0.31
-            y0 = min(p.diffusion.y0 for p in pmos) - 0.31
+            x0 = min(p.diffusion.x0 for p in pmos) - WELL_MARGIN
+            x1 = max(p.diffusion.x1 for p in pmos) + WELL_MARGIN
+            y0 = min(p.diffusion.y0 for p in pmos) - WELL_MARGIN
             if stage.rail in rails:
                 old = rails[stage.rail]
                 x0, x1, y0 = min(x0, old[0]), max(x1, old[1]), min(y0, old[2])
@@ -233,9 +233,9 @@ class ScpaUnit(Cell):
                 n, p = slot.nmos, slot.pmos
                 metal, track = tracks.get(slot.gate, local)
                 gate = n.gate_x(0)
-                s.paint("metal1", Rect(gate - 0.13, n.gate_bar.y0, gate + 0.13, p.gate_bar.y1))
+                s.paint("metal1", Rect(gate - STRAP / 2, n.gate_bar.y0, gate + STRAP / 2, p.gate_bar.y1))
                 via_x = n.strip_x(0) - VIA_LEFT
-                s.paint("metal1", Rect(via_x - STRAP_END, track - STRAP / 2, gate + 0.13, track + STRAP / 2))
+                s.paint("metal1", Rect(via_x - STRAP_END, track - STRAP / 2, gate + STRAP / 2, track + STRAP / 2))
                 s.via(1, via_x, track)
                 if metal == 3:
                     s.paint("metal2", centred(via_x, track, *DROP_PAD))
@@ -290,6 +290,12 @@ class ScpaUnit(Cell):
         base = self.y_n + STRAP_RISE if sense > 0 else self.y_p - STRAP_RISE
         for level, net in enumerate(order):
             y = base + sense * level * STRAP_PITCH
+            for slot in stage.slots:
+                fet = getattr(slot, fet_key)
+                reach = fet.strip(0).y1 - y if sense > 0 else y - fet.strip(0).y0
+                if net in getattr(slot, nets_key) and reach < STRAP / 2 + 0.05:
+                    raise kit.KitError(f"{fet.name}: fingers of {fet.finger_width:g} um are too short "
+                                       f"for {len(order)} drain strap levels")
             xs = strips[net] + ([x_out] if net == stage.output else [])
             for x in strips[net]:
                 s.via(1, x, y)
