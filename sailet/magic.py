@@ -74,13 +74,6 @@ class Script:
         side = side or VIA_SIDE[name]
         self.paint(name, centred(x, y, side))
 
-    def stack(self, lower, upper, x, y, pad=0.5):
-        """Vias from metal `lower` up to `upper` with a pad on every metal between."""
-        for level in range(lower, upper):
-            self.via(level, x, y)
-            if level + 1 < upper:
-                self.paint(METAL[level], centred(x, y, pad))
-
     def gencell(self, device, instance, x, y, **params):
         self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")
         words = " ".join(f"{key} {value}" for key, value in params.items())

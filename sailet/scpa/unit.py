@@ -223,7 +223,14 @@ class ScpaUnit(Cell):
                         for index, net in enumerate(slot.n_nets) if net == stage.output)
             n_level = self._row_straps(s, stage, "n_nets", "nmos", "vss", x_out, +1)
             p_level = self._row_straps(s, stage, "p_nets", "pmos", stage.rail, x_out, -1)
-            s.paint("metal2", Rect(x_out - STRAP / 2, n_level, x_out + STRAP / 2, p_level))
+            riser = Rect(x_out - STRAP / 2, n_level, x_out + STRAP / 2, p_level)
+            if stage.rail == "vdd_pa":
+                # The output current flows here, so the riser covers every NMOS drain strip.
+                first = min(slot.nmos.strip_x(index) for slot in stage.slots
+                            for index, net in enumerate(slot.n_nets) if net == stage.output)
+                riser = Rect(first - STRAP / 2, n_level, x_out + STRAP / 2, p_level)
+                plate = riser
+            s.paint("metal2", riser)
             risers.setdefault(stage.output, []).append(x_out)
 
         # gates: connector, stub and input via, dropped from Metal3 where the net runs there
@@ -261,7 +268,11 @@ class ScpaUnit(Cell):
         side = self.cap_side + 1.2
         cap_x = self.width - side
         s.gencell("cap_cmim", "C_unit", cap_x, 0.0, w=f"{self.cap_side:.3f}", l=f"{self.cap_side:.3f}")
-        s.stack(2, 5, risers["bottom"][0], local[1])
+        stack = Rect(plate.x0 + 0.1, self.nmos_top + 0.3, plate.x1 - 0.1, self.nmos_top + GATE_GAP - 0.3)
+        for level in (2, 3, 4):
+            s.paint(f"via{level}", stack)
+            if level < 4:
+                s.paint(f"metal{level + 1}", stack.grow(0.05))
 
         # ports
         order = ["lo", "d", "out", "vdd_pa", "vdd_drv", "vss"]
