@@ -174,5 +174,5 @@ specification, without simulation. Each case that held is listed below.
      - ``sailet/measure/codes.py`` takes INL as the largest
        abs((A(n) - A(0))/LSB - n). The codes post script will use it.
      - ``tests/test_codes_measure.py`` (this case, cases either side of
-       0.5 LSB and the half-area unit by hand). The codes bench itself is not
+       0.5 LSB and the half-area unit in closed form). The codes bench itself is not
        built yet (``scpa:spec:inl``).

@@ -102,6 +102,14 @@ The unit capacitor is a cap_cmim of 11.2 um by 11.2 um, 197 fF by the kit's
 area and perimeter values, drawn over the output stage. The drawn cell is
 30.7 um by 13.9 um (427 um2).
 
+The output current leaves the drain straps through a Metal2 riser that covers
+every NMOS drain strip of the output inverter, and reaches the bottom plate
+on Metal5 through via arrays. With a single 0.26 um riser and one via at each
+level, the extracted unit drew 5 % less ``vdd_pa`` current than its schematic
+in the ``unit`` bench at tt (0.722 mA against 0.760 mA). As drawn now it draws
+0.768 mA, from ``signoff sim signoff/scpa.toml unit --corner tt`` on the
+extracted netlist.
+
 4 Data timing
 =============
 
@@ -109,9 +117,9 @@ The data bit may change at any time from the LO rising edge until the set-up
 time before the next LO rising edge. A change at the rising edge or after it
 is ignored until the next LO low phase. The set-up times below are the
 latest data edge, sampled every 0.05 of a period, whose first pulse is
-within 1 % of a period of its full length. They come from runs of the
-``unit_retime`` deck on the extracted unit with the data edge moved across
-the LO low phase.
+less than 1 % of a period shorter than its full length. They come from runs
+of the ``unit_retime`` deck on the extracted unit with the data edge moved
+across the LO low phase.
 
 .. list-table::
    :header-rows: 1
@@ -123,13 +131,13 @@ the LO low phase.
      - 104 ps
      - 313 ps
    * - ss_hot
-     - 167 ps
-     - 250 ps
+     - 188 ps
+     - 229 ps
    * - ff_cold
      - 63 ps
      - 354 ps
 
-A data edge inside the set-up time can give one short pulse (31 % of a
+A data edge inside the set-up time can give one short pulse (30 % of a
 period at ss_hot for an edge 125 ps before LO rises) or move the change to
 the next period.
 
@@ -162,7 +170,7 @@ capacitor, which is the unit's share of the 10 ohm array load.
      - 49.9 %
    * - last pulse before a data fall midway through LO high (``unit_retime_last``)
      - at least 40 %
-     - 49.6 %
+     - 49.5 %
      - 49.5 %
      - 49.2 %
    * - pulses for six periods of data high (``unit_retime_count``)
@@ -172,12 +180,12 @@ capacitor, which is the unit's share of the 10 ohm array load.
      - 6
    * - slower 10 to 90 % edge at the output gate (``unit_gate_edge``, stretch)
      - at most 80 ps
-     - 53.7 ps
-     - 79.2 ps
-     - 39.4 ps
+     - 53.9 ps
+     - 79.4 ps
+     - 39.7 ps
    * - LO rising to the bottom plate rising (``unit_delay``, stretch)
      - none
-     - 174 ps
+     - 175 ps
      - 264 ps
      - 121 ps
 

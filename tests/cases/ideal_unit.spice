@@ -4,7 +4,7 @@
 * Test input for the unit benches' measures. Every node the benches
 * probe is an ideal source. The gate edges come from .params and the
 * bottom-plate points replace @BOTTOM_PWL@, both set by the test, so
-* the measured figures are known by hand.
+* the measured figures follow in closed form.
 .subckt scpa_unit lo d out vdd_pa vdd_drv vss
 
 * output-stage gate: falls gate_fall_at after each period start

@@ -38,7 +38,7 @@ The tools below must be installed on the machine. The versions are those of the 
 | `signoff` | 1.6c | the project's sign-off |
 | Python with `venv`, GNU make, patch | 3.11 | build and tests |
 
-The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pytest) and are installed by `make`.
+The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pytest) and are installed by `make`. OpenVAF, which will compile the Verilog-A handover models, is not used yet.
 
 ## 4 Layout of the repository
 
@@ -50,6 +50,6 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 | `models/` | the project's own models for testbenches |
 | `signoff/` | configurations, locked limits files and the pending list |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheets and the design review table |
+| `doc/` | datasheets (`scpa_unit.rst`) and the design review table (`design_review.rst`) |
 
 Nothing under `build/` is committed.
