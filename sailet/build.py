@@ -32,7 +32,7 @@ def main(argv=None):
             print(f"{name}: {error}", file=sys.stderr)
             return 1
         if not args.netlist_only:
-            run_magic(paths["script"], paths["script"].with_suffix(".log"))
+            run_magic(paths["script"], paths["script"].with_suffix(".log"), paths["gds"])
         print(f"{name}: {paths['netlist']} {paths['script']}")
     return 0
 

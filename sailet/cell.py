@@ -34,7 +34,7 @@ class Cell:
         return netlist, script
 
     def write(self, build):
-        """Write build/netlist/NAME.spice and build/magic/NAME.tcl."""
+        """Write build/netlist/NAME.spice and build/magic/NAME.tcl, and name the GDS that the script writes."""
         netlist, script = self.views()
         build = Path(build)
         paths = {
@@ -47,12 +47,15 @@ class Cell:
         gds.parent.mkdir(parents=True, exist_ok=True)
         paths["netlist"].write_text(netlist)
         paths["script"].write_text(script.finish(gds))
+        paths["gds"] = gds
         return paths
 
 
-def run_magic(script_path, log_path=None):
-    """Run one Magic script in batch; fail on a Tcl error or a missing GDS."""
+def run_magic(script_path, log_path=None, gds_path=None):
+    """Run one Magic script in batch; fail on a Tcl error or, where given, a GDS it did not write."""
     script_path = Path(script_path).resolve()
+    if gds_path:
+        Path(gds_path).unlink(missing_ok=True)
     with tempfile.TemporaryDirectory() as work:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script_path)],
@@ -64,4 +67,6 @@ def run_magic(script_path, log_path=None):
     failed = [line for line in output.splitlines() if line.startswith(("Error", "invalid command"))]
     if result.returncode != 0 or failed:
         raise RuntimeError(f"magic failed on {script_path.name}: {failed[:3] or result.returncode}")
+    if gds_path and not Path(gds_path).is_file():
+        raise RuntimeError(f"magic wrote no {Path(gds_path).name} from {script_path.name}")
     return output

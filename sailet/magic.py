@@ -41,12 +41,10 @@ def um(value):
     return f"{nm / 1000:.3f}um"
 
 
-# --------------------------- via sizes ----------------------------
-# Magic draws a via as a contact area; the cut and its enclosures are
-# generated on GDS output.
-VIA_SIDE = {"via1": 0.26, "via2": 0.26, "via3": 0.26, "via4": 0.26}
-METAL = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6"]
-VIAS  = ["via1", "via2", "via3", "via4", "via5"]
+# ------------------------------ vias ------------------------------
+# Magic draws a via as a contact area; the cuts and their enclosures are
+# generated on GDS output, as an array where the area is large.
+VIA_SIDE = 0.26
 
 
 class Script:
@@ -68,11 +66,11 @@ class Script:
         self._box(rect)
         self.lines.append(f"paint {layer}")
 
-    def via(self, lower, x, y, side=None):
-        """A via from metal `lower` (1 to 4) to the metal above, centred at x, y."""
-        name = VIAS[lower - 1]
-        side = side or VIA_SIDE[name]
-        self.paint(name, centred(x, y, side))
+    def via(self, lower, x, y):
+        """One via from metal `lower` (1 to 4) to the metal above, centred at x, y."""
+        if lower not in (1, 2, 3, 4):
+            raise kit.KitError(f"no via above metal {lower}")
+        self.paint(f"via{lower}", centred(x, y, VIA_SIDE))
 
     def gencell(self, device, instance, x, y, **params):
         self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")

@@ -41,7 +41,7 @@ def test_writes_netlist_and_script(cell, tmp_path):
 
 def test_sizes_reach_the_layout(tmp_path, magic):
     paths = SMALL.write(tmp_path)
-    run_magic(paths["script"])
+    run_magic(paths["script"], gds_path=paths["gds"])
     layout = kdb.Layout()
     layout.read(str(tmp_path / "gds" / "scpa_unit_small.gds"))
     mim = layout.top_cell().begin_shapes_rec(layout.find_layer(36, 0))
@@ -90,6 +90,13 @@ def test_missing_pdk_root_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         kit.magicrc()
+
+
+def test_script_without_gds_raises(tmp_path, magic):
+    script = tmp_path / "silent.tcl"
+    script.write_text("box 0 0 1um 1um\npaint metal1\nquit -noprompt\n")
+    with pytest.raises(RuntimeError, match="wrote no silent.gds"):
+        run_magic(script, gds_path=tmp_path / "silent.gds")
 
 
 def test_failed_magic_script_raises(tmp_path, magic):
