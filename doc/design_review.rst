@@ -100,8 +100,10 @@ order and with its own severity.
      - Budget of 90 core-minutes on 2 cores, codes held 3 + 3 periods,
        timed benches, wall time of each configuration printed by
        ``make test``.
-     - ``make report`` prints each configuration's wall time. The budget
-       check on 2 cores is not run yet, because the core is not built.
+     - ``make report`` prints each configuration's wall time. With only
+       the unit cell built, ``make test`` under ``taskset -c 0,1`` took
+       4 min 21 s of wall time and 7.1 core-minutes. The budget check that
+       matters comes with the extracted core, which is not built yet.
    * - 1.9
      - The plan claimed bias samples at four corners
      - low
