@@ -31,9 +31,9 @@ $(VENV)/installed: requirements.txt
 # ----------------------------- views ------------------------------
 # Every cell's netlist, Magic script and GDS.
 views: install
-	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/netlist/$(cell).spice)
 
-$(BUILD)/gds/%.gds: $(SOURCES)
+$(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice: $(SOURCES)
 	$(PY) -m sailet.build --out $(BUILD) $*
 
 # ----------------------------- tests ------------------------------
