@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # cell.py                   common views of every drawn cell
 # ------------------------------------------------------------------
+import os
 import subprocess
 import tempfile
 from pathlib import Path
@@ -57,9 +58,11 @@ def run_magic(script_path, log_path=None, gds_path=None):
     if gds_path:
         Path(gds_path).unlink(missing_ok=True)
     with tempfile.TemporaryDirectory() as work:
+        # Magic crashes where HOME is unset, so the run gets its own folder as HOME.
+        env = dict(os.environ, HOME=os.environ.get("HOME") or work)
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script_path)],
-            cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
+            cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600,
         )
     output = result.stdout + result.stderr
     if log_path:
