@@ -13,7 +13,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sailet.build")
     parser.add_argument("cells", nargs="*", help="cell names (default: all)")
     parser.add_argument("--out", default="build", help="build folder")
-    parser.add_argument("--netlist-only", action="store_true", help="write views, run no Magic")
     parser.add_argument("--list", action="store_true", help="print the cell names")
     args = parser.parse_args(argv)
 
@@ -31,8 +30,7 @@ def main(argv=None):
         except kit.KitError as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1
-        if not args.netlist_only:
-            run_magic(paths["script"], paths["script"].with_suffix(".log"), paths["gds"])
+        run_magic(paths["script"], paths["script"].with_suffix(".log"), paths["gds"])
         print(f"{name}: {paths['netlist']} {paths['script']}")
     return 0
 

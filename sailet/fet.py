@@ -8,7 +8,7 @@ from sailet.magic import Rect
 
 # ----------------------- generator geometry -----------------------
 # Offsets of the sg13g2 MOS generator at L = 0.13 um, gate contacts on
-# one side and conn_gates set, measured from its GDS (tests/test_fet.py).
+# one side and conn_gates set, measured from its GDS (tests/test_generators.py).
 PITCH         = 0.51
 STRIP_WIDTH   = 0.26
 STRIP_INSET   = 0.07
@@ -70,14 +70,6 @@ class Fet:
         return self.strip_x(finger) + PITCH / 2
 
     @property
-    def sources(self):
-        return list(range(0, self.fingers + 1, 2))
-
-    @property
-    def drains(self):
-        return list(range(1, self.fingers + 1, 2))
-
-    @property
     def gate_bar(self):
         diff = self.diffusion
         x0, x1 = self.strip_x(0), self.strip_x(self.fingers)
@@ -99,7 +91,3 @@ class Fet:
             topc=int(self.gate_top), botc=int(not self.gate_top),
             conn_gates=1, viasrc=0, viadrn=0, viagate=0,
         )
-
-    def spice(self, drain, gate, source, body):
-        return (f"X{self.name} {drain} {gate} {source} {body} {self.device} "
-                f"w={self.width:g}u l={self.length:g}u ng={self.fingers} m=1")

@@ -17,14 +17,6 @@ class Rect:
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise kit.KitError(f"empty rectangle {self}")
 
-    @property
-    def cx(self):
-        return (self.x0 + self.x1) / 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) / 2
-
     def grow(self, dx, dy=None):
         dy = dx if dy is None else dy
         return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
