@@ -8,15 +8,16 @@ PY       := $(VENV)/bin/python
 CONFIGS  := primitives scpa bias tile
 SOURCES  := $(shell find sailet -name '*.py' -o -name '*.j2')
 CELLS     = $(shell $(PY) -m sailet.build --list)
+RINGS     = $(filter substrate_ring_%,$(CELLS))
 
-.PHONY: all test install views pytest signoff report clean
+.PHONY: all test install views checks pytest signoff report clean
 .DELETE_ON_ERROR:
 
-all: install views
+all: install views checks
 	$(MAKE) signoff
 	$(MAKE) report
 
-test: install views pytest
+test: install views checks pytest
 	$(MAKE) signoff
 	$(MAKE) report
 
@@ -35,6 +36,12 @@ views: install
 
 $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice: $(SOURCES)
 	$(PY) -m sailet.build --out $(BUILD) $*
+
+# ------------------------- own layout checks ----------------------
+# signoff's lvs refuses a cell with no device, so the closed-ring check
+# stands in for it on the ring-only cells (signoff/pending).
+checks: views
+	$(PY) -m sailet.checks.taps $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds)
 
 # ----------------------------- tests ------------------------------
 pytest: install

@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------
 # cells.py                  every cell that make builds
 # ------------------------------------------------------------------
+from sailet.primitives.catalogue import PRIMITIVES
 from sailet.scpa.unit import ScpaUnit
 
 CELLS = {cell.name: cell for cell in [
     ScpaUnit(),
+    *PRIMITIVES,
 ]}

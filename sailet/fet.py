@@ -7,9 +7,10 @@ from sailet import kit
 from sailet.magic import Rect
 
 # ----------------------- generator geometry -----------------------
-# Offsets of the sg13g2 MOS generator at L = 0.13 um, gate contacts on
-# one side and conn_gates set, measured from its GDS (tests/test_generators.py).
-PITCH         = 0.51
+# Offsets of the sg13g2 MOS generator with gate contacts on one side and
+# conn_gates set, measured from its GDS (tests/test_generators.py). The
+# finger pitch is L plus one contacted strip.
+STRIP_PITCH   = 0.38
 STRIP_WIDTH   = 0.26
 STRIP_INSET   = 0.07
 FIRST_STRIP   = 0.15
@@ -37,8 +38,10 @@ class Fet:
     def __post_init__(self):
         if self.kind not in ("nmos", "pmos"):
             raise kit.KitError(f"{self.name}: unknown MOS kind {self.kind!r}")
-        if self.length != kit.MOS_L_MIN:
-            raise kit.KitError(f"{self.name}: the drawn geometry is known for L = {kit.MOS_L_MIN} um only")
+        if not kit.MOS_L_MIN <= self.length <= kit.MOS_L_MAX:
+            raise kit.KitError(f"{self.name}: L = {self.length:g} um is outside "
+                               f"{kit.MOS_L_MIN} to {kit.MOS_L_MAX} um")
+        kit.check_grid(f"{self.name} L", self.length)
         if not 1 <= self.fingers <= kit.MOS_FINGER_MAX:
             raise kit.KitError(f"{self.name}: {self.fingers} fingers is out of range")
         kit.check_grid(f"{self.name} W", self.width)
@@ -51,15 +54,19 @@ class Fet:
         return self.width / self.fingers
 
     @property
+    def pitch(self):
+        return round(self.length + STRIP_PITCH, 6)
+
+    @property
     def device(self):
         return f"sg13_lv_{self.kind}"
 
     @property
     def diffusion(self):
-        return Rect(self.x, self.y, self.x + self.fingers * PITCH + DIFF_END, self.y + self.finger_width)
+        return Rect(self.x, self.y, self.x + self.fingers * self.pitch + DIFF_END, self.y + self.finger_width)
 
     def strip_x(self, index):
-        return self.x + FIRST_STRIP + index * PITCH
+        return self.x + FIRST_STRIP + index * self.pitch
 
     def strip(self, index):
         x = self.strip_x(index)
@@ -67,7 +74,7 @@ class Fet:
         return Rect(x - STRIP_WIDTH / 2, diff.y0 + STRIP_INSET, x + STRIP_WIDTH / 2, diff.y1 - STRIP_INSET)
 
     def gate_x(self, finger):
-        return self.strip_x(finger) + PITCH / 2
+        return self.strip_x(finger) + self.pitch / 2
 
     @property
     def gate_bar(self):
@@ -87,7 +94,7 @@ class Fet:
         x, y = self.origin()
         script.gencell(
             self.device, self.name, x, y,
-            w=f"{self.finger_width:.3f}", l=f"{self.length:.2f}", nf=self.fingers,
+            w=f"{self.finger_width:.3f}", l=f"{self.length:.3f}", nf=self.fingers,
             topc=int(self.gate_top), botc=int(not self.gate_top),
             conn_gates=1, viasrc=0, viadrn=0, viagate=0,
         )

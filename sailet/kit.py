@@ -11,6 +11,7 @@ GRID_NM = 5
 
 # ---------------------------- devices -----------------------------
 MOS_L_MIN      = 0.13
+MOS_L_MAX      = 10.0
 MOS_W_MIN      = 0.15
 MOS_FINGER_MAX = 50
 CMIM_SIDE_MIN  = 2.0

@@ -68,7 +68,8 @@ def test_default_unit_is_plan_size():
     ({"cap_side": 1.5}, "outside"),
     ({"cap_side": 31.0}, "outside"),
     ({"out_nfn": 0}, "out of range"),
-    ({"length": 0.26}, "L = 0.13"),
+    ({"length": 0.12}, "outside 0.13 to 10.0"),
+    ({"length": 0.1325}, "off the 5 nm grid"),
     ({"latch_wn": 0.8}, "too short for 2 drain strap levels"),
 ])
 def test_refused_size_writes_nothing(change, words, tmp_path):
@@ -107,11 +108,13 @@ def test_failed_magic_script_raises(tmp_path, magic):
 
 
 # --------------------- generator geometry -------------------------
-@pytest.mark.parametrize("kind, width, fingers, gate_top", [
-    ("nmos", 2.5, 2, True), ("pmos", 3.75, 1, False), ("pmos", 9.0, 2, False), ("nmos", 1.0, 1, True),
+@pytest.mark.parametrize("kind, width, fingers, gate_top, length", [
+    ("nmos", 2.5, 2, True, 0.13), ("pmos", 3.75, 1, False, 0.13), ("pmos", 9.0, 2, False, 0.13),
+    ("nmos", 1.0, 1, True, 0.13), ("nmos", 16.0, 2, True, 0.5), ("nmos", 4.0, 2, False, 1.0),
+    ("pmos", 8.0, 2, True, 1.0), ("pmos", 10.0, 2, False, 0.5),
 ])
-def test_fet_model_matches_generator(kind, width, fingers, gate_top, tmp_path, magic):
-    fet = Fet("MX", kind, width, fingers, x=1.0, y=2.0, gate_top=gate_top)
+def test_fet_model_matches_generator(kind, width, fingers, gate_top, length, tmp_path, magic):
+    fet = Fet("MX", kind, width, fingers, x=1.0, y=2.0, gate_top=gate_top, length=length)
     script = Script("probe")
     fet.place(script)
     gds = tmp_path / "probe.gds"

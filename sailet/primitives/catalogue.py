@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------
+# catalogue.py              the two sizes of every primitive
+# ------------------------------------------------------------------
+from sailet.primitives.mos import MosMirror, MosPair
+from sailet.primitives.ring import SubstrateRing
+
+# The large NMOS mirror is the tail bank of the bias block: one input unit
+# and four outputs of six units, 1 mA each. Each output holds three mirrored
+# position pairs about the input, chosen so that the four outputs see nearly
+# the same mean rail drop.
+TAIL_BANK = "dCDBEBEEDDCCBABCCDDEEBEBDCd"
+
+PRIMITIVES = [
+    MosMirror(name="nmos_mirror_small", kind="nmos", finger_width=2.0, length=1.0,
+              pattern="dABBAd", current_ua=20.0),
+    MosMirror(name="nmos_mirror_large", kind="nmos", finger_width=8.0, length=0.5,
+              pattern=TAIL_BANK, strap=0.8, rail_height=3.0, current_ua=1000.0 / 6),
+    MosMirror(name="pmos_mirror_small", kind="pmos", finger_width=2.0, length=1.0,
+              pattern="dABBAd", current_ua=20.0),
+    MosMirror(name="pmos_mirror_large", kind="pmos", finger_width=4.0, length=1.0,
+              pattern="dABCCBAd", current_ua=20.0),
+    MosPair(name="nmos_pair_small", kind="nmos", finger_width=2.0, length=0.5,
+            pattern="dABBAd", current_ua=40.0),
+    MosPair(name="nmos_pair_large", kind="nmos", finger_width=5.0, length=0.5,
+            pattern="dABBAABBAd", current_ua=200.0),
+    MosPair(name="pmos_pair_small", kind="pmos", finger_width=2.0, length=0.5,
+            pattern="dABBAd", current_ua=40.0),
+    MosPair(name="pmos_pair_large", kind="pmos", finger_width=5.0, length=0.5,
+            pattern="dABBAABBAd", current_ua=200.0),
+    SubstrateRing(name="substrate_ring_small", inner_width=10.0, inner_height=10.0),
+    SubstrateRing(name="substrate_ring_large", inner_width=60.0, inner_height=20.0),
+]

@@ -1,0 +1,144 @@
+# ------------------------------------------------------------------
+# test_primitives.py        primitive views and refused sizes
+# ------------------------------------------------------------------
+import re
+from dataclasses import replace
+
+import klayout.db as kdb
+import pytest
+
+from sailet import kit
+from sailet.cell import run_magic
+from sailet.primitives.catalogue import PRIMITIVES
+from sailet.primitives.mos import MosMirror, MosPair
+from sailet.primitives.ring import SubstrateRing
+
+BY_NAME = {cell.name: cell for cell in PRIMITIVES}
+PORTS = {
+    "nmos_mirror_small": "in out1 vss",
+    "nmos_mirror_large": "in out1 out2 out3 out4 vss",
+    "pmos_mirror_small": "in out1 vdd",
+    "pmos_mirror_large": "in out1 out2 vdd",
+    "nmos_pair_small": "d1 d2 g1 g2 s vss",
+    "nmos_pair_large": "d1 d2 g1 g2 s vss",
+    "pmos_pair_small": "d1 d2 g1 g2 s vdd",
+    "pmos_pair_large": "d1 d2 g1 g2 s vdd",
+    "substrate_ring_small": "sub",
+    "substrate_ring_large": "sub",
+}
+
+
+def devices(netlist):
+    return {line.split()[0]: line.split() for line in netlist.splitlines() if line.startswith("X")}
+
+
+def width(words):
+    return float(next(word for word in words if word.startswith("w="))[2:-1])
+
+
+def fingers(words):
+    return int(next(word for word in words if word.startswith("ng="))[3:])
+
+
+# ------------------------- both sizes -----------------------------
+def test_catalogue_holds_two_sizes_of_each():
+    assert sorted(BY_NAME) == sorted(PORTS)
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_writes_netlist_and_script(name, tmp_path):
+    cell = BY_NAME[name]
+    paths = cell.write(tmp_path)
+    netlist = paths["netlist"].read_text()
+    assert f".subckt {name} {PORTS[name]}\n" in netlist
+    script = paths["script"].read_text()
+    placed = re.findall(r"magic::gencell sg13g2::(\S+) (\S+)", script)
+    if isinstance(cell, SubstrateRing):
+        assert devices(netlist) == {} and placed == []
+        return
+    assert len(placed) == len(cell.pattern)
+    assert {device for device, _ in placed} == {f"sg13_lv_{cell.kind}"}
+    drawn = sum(fingers(words) for words in devices(netlist).values())
+    assert drawn == 2 * len(cell.pattern)
+    for words in devices(netlist).values():
+        assert width(words) == pytest.approx(cell.finger_width * fingers(words))
+        assert f"l={cell.length}u" in words
+    labels = re.findall(r"^label (\S+) c", script, re.M)
+    assert labels == PORTS[name].split()
+
+
+def test_mirror_ratios_and_dummies():
+    large = BY_NAME["nmos_mirror_large"]
+    rows = {name: (drain, gate, count) for name, drain, gate, _, count in large.devices()}
+    assert rows["MIN"] == ("in", "in", 2)
+    assert all(rows[f"MOUT{k}"] == (f"out{k}", "in", 12) for k in range(1, 5))
+    assert large.dummy_fingers() == 4
+
+
+def test_tail_bank_is_centred_on_the_input():
+    pattern = BY_NAME["nmos_mirror_large"].pattern
+    middle = len(pattern) // 2
+    assert pattern == pattern[::-1] and pattern[middle] == "A"
+    for letter in "BCDE":
+        offsets = sorted(index - middle for index, found in enumerate(pattern) if found == letter)
+        assert offsets == sorted(-offset for offset in offsets)
+    squares = [sum((index - middle) ** 2 for index, found in enumerate(pattern) if found == letter)
+               for letter in "BCDE"]
+    assert max(squares) - min(squares) <= 0.06 * min(squares)
+
+
+@pytest.mark.parametrize("name", ["nmos_pair_large", "pmos_mirror_large", "nmos_mirror_small"])
+def test_common_centroid(name):
+    pattern = BY_NAME[name].pattern
+    centres = {letter: sum(i for i, found in enumerate(pattern) if found == letter) / pattern.count(letter)
+               for letter in set(pattern)}
+    assert len(set(centres.values())) == 1
+
+
+def test_small_pair_reaches_the_layout(tmp_path, magic):
+    cell = BY_NAME["nmos_pair_small"]
+    paths = cell.write(tmp_path)
+    run_magic(paths["script"], gds_path=paths["gds"])
+    layout = kdb.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.top_cell()
+    poly = kdb.Region(top.begin_shapes_rec(layout.find_layer(5, 0)))
+    active = kdb.Region(top.begin_shapes_rec(layout.find_layer(1, 0)))
+    gates = (poly & active).merged()
+    assert gates.count() == 2 * len(cell.pattern)
+    assert {round(box.width() * layout.dbu, 3) for box in (p.bbox() for p in gates.each())} == {cell.length}
+    assert {round(box.height() * layout.dbu, 3) for box in (p.bbox() for p in gates.each())} == {
+        cell.finger_width}
+
+
+# ------------------------ refused sizes ---------------------------
+@pytest.mark.parametrize("base, change, words", [
+    ("nmos_mirror_small", {"finger_width": 0.1}, "under 0.15"),
+    ("nmos_mirror_small", {"finger_width": 2.0025}, "off the 5 nm grid"),
+    ("nmos_mirror_small", {"length": 0.12}, "outside 0.13 to 10.0"),
+    ("nmos_mirror_small", {"length": 10.5}, "outside 0.13 to 10.0"),
+    ("nmos_mirror_small", {"length": 0.5025}, "off the 5 nm grid"),
+    ("nmos_mirror_small", {"pattern": "ABBA"}, "dummy at both sides"),
+    ("nmos_mirror_small", {"pattern": "dAAd"}, "at least one output"),
+    ("nmos_mirror_small", {"pattern": "dAXd"}, "other than d and A to H"),
+    ("nmos_mirror_small", {"kind": "nfet"}, "unknown MOS kind"),
+    ("nmos_mirror_large", {"finger_width": 3.0}, "too short for 5 straps"),
+    ("nmos_mirror_small", {"strap": 0.2}, "under 0.26"),
+    ("nmos_pair_small", {"pattern": "dABBBd"}, "equal numbers"),
+    ("nmos_pair_small", {"pattern": "dACCAd"}, "equal numbers"),
+    ("substrate_ring_small", {"inner_width": 0.4}, "under 0.6"),
+    ("substrate_ring_small", {"inner_height": 10.0025}, "off the 5 nm grid"),
+])
+def test_refused_size_writes_nothing(base, change, words, tmp_path):
+    cell = replace(BY_NAME[base], **change)
+    with pytest.raises(kit.KitError, match=re.escape(words)):
+        cell.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cell", [MosMirror(), MosPair(), SubstrateRing()], ids=["mirror", "pair", "ring"])
+def test_unknown_kit_refused(cell, tmp_path):
+    cell.kit_name = "nokit"
+    with pytest.raises(kit.KitError, match="nokit"):
+        cell.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
