@@ -1,0 +1,279 @@
+=====================================
+Sailet primitives, lv MOS and rings
+=====================================
+
+1 Design
+========
+
+The primitive library holds the matched devices from which the bias block
+and the SCPA drivers are built. Each primitive is generated at two sizes,
+each size its own cell in ``signoff/primitives.toml``. This part of the
+datasheet covers the lv MOS mirrors and pairs and the substrate ring. The
+npn13G2 pairs, the rppd strings, the cap_cmim arrays and the buried-layer
+ring are not built yet and stay in ``signoff/pending``.
+
+Every MOS primitive is one row of units. A unit is one sg13_lv_nmos or
+sg13_lv_pmos of two fingers from the kit's Magic generator, with its drain
+in the middle and a source strip at each end. All units of a cell have the
+same finger width and length, so that a device is a whole number of units
+and the ratios are set by count alone. The row carries a dummy unit at each
+end, whose gate, source and drain are tied to the rail, so that every
+active finger has a poly neighbour of the same pitch. The order of the units
+is common-centroid. The NMOS cells sit in a closed ptap ring, which is the
+bulk. The PMOS cells sit in one nwell with a closed ntap ring, which is the
+bulk.
+
+The drains (and the pair's source) run along the row on Metal2 straps, one
+strap for each net, with one via on every strip of that net. Straps 0.6 um
+wide or more are doubled on Metal3. In a mirror the sources drop on Metal1
+to a rail over the ring's bottom bar, stacked from Metal1 to Metal4. The
+mirror's gates are joined by one Metal1 bar along the row, and the input's
+strap is the top one, so that its rise to the gate crosses no other strap.
+A pair takes each gate up to its own Metal3 bus above the row.
+
+2 Cells
+=======
+
+The cells below are the sizes that sign-off holds. Finger widths and
+lengths are drawn values. The design current is the one at which the
+``mos_match`` and ``mos_match_small`` benches run each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Finger W / L
+     - Unit order
+     - Devices
+     - Design current
+     - Size
+   * - ``nmos_mirror_small``
+     - 2 um / 1 um
+     - ``dABBAd``
+     - in 8/1, out1 8/1
+     - 20 uA
+     - 25.3 by 6.9 um
+   * - ``nmos_mirror_large``
+     - 8 um / 0.5 um
+     - ``dCDBEBEEDDCCBABCCDDEEBEBDCd``
+     - in 16/0.5, out1 to out4 96/0.5 each
+     - 167 uA in, 1 mA an output
+     - 69.9 by 14.7 um
+   * - ``pmos_mirror_small``
+     - 2 um / 1 um
+     - ``dABBAd``
+     - in 8/1, out1 8/1
+     - 20 uA
+     - 25.7 by 7.3 um
+   * - ``pmos_mirror_large``
+     - 4 um / 1 um
+     - ``dABCCBAd``
+     - in 16/1, out1 and out2 16/1 each
+     - 20 uA
+     - 32.5 by 9.3 um
+   * - ``nmos_pair_small``
+     - 2 um / 0.5 um
+     - ``dABBAd``
+     - 8/0.5 each side
+     - 40 uA tail
+     - 19.3 by 7.3 um
+   * - ``nmos_pair_large``
+     - 5 um / 0.5 um
+     - ``dABBAABBAd``
+     - 40/0.5 each side
+     - 200 uA tail
+     - 29.0 by 10.3 um
+   * - ``pmos_pair_small``
+     - 2 um / 0.5 um
+     - ``dABBAd``
+     - 8/0.5 each side
+     - 40 uA tail
+     - 19.7 by 7.7 um
+   * - ``pmos_pair_large``
+     - 5 um / 0.5 um
+     - ``dABBAABBAd``
+     - 40/0.5 each side
+     - 200 uA tail
+     - 29.4 by 10.7 um
+   * - ``substrate_ring_small``
+     - none
+     - none
+     - ptap ring, 10 by 10 um inside
+     - none
+     - 11.6 by 11.6 um
+   * - ``substrate_ring_large``
+     - none
+     - none
+     - ptap ring, 60 by 20 um inside
+     - none
+     - 61.6 by 21.6 um
+
+In the unit order, ``d`` is a dummy, ``A`` the mirror's input or the pair's
+first side, and ``B`` onwards the outputs or the pair's second side.
+
+The large NMOS mirror is the tail bank of the bias block: one input unit and
+four outputs of six units, 1 mA each at a ratio of 6. The input sits in the
+middle. Each output holds three mirrored pairs of positions about it, chosen
+so that the sums of the squared distances of the four outputs lie within
+6 % of each other, because the rail's drop grows with the square of the
+distance from the ``vss`` label. The large PMOS mirror is the reference
+mirror, with an input and two outputs at 20 uA. The rail of the large NMOS
+mirror is 3 um tall, that of the other mirrors 1.2 um, and the straps of the
+large NMOS mirror are 0.8 um wide for their 1 mA.
+
+3 Ports
+=======
+
+The ports of each cell are listed below in the order of its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Layers
+   * - mirrors
+     - ``in``, ``out1`` to ``outk``, ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - drains on Metal2 at the left end of their straps, the rail on Metal1
+       in the middle of the bottom bar
+   * - pairs
+     - ``d1``, ``d2``, ``g1``, ``g2``, ``s``, ``vss`` (NMOS) or ``vdd`` (PMOS)
+     - ``d1`` and ``g1`` at the left, ``d2`` and ``g2`` at the right, ``s``
+       in the middle of its strap, the ring on Metal1 along the bottom bar
+   * - rings
+     - ``sub``
+     - Metal1 along the bottom bar
+
+4 Figures
+=========
+
+The binding rows of the specification are the systematic errors of the
+large cells after extraction with resistance and capacitance, at the three
+corners. The mirror error is the output current over the input current
+times the ratio, less one, with every output held at the input's voltage.
+Where a mirror has more than one output, the figure is the signed error of
+the output farthest from its ratio. The pair offset is the voltage of
+``g2`` less that of ``g1`` at which the drain currents are equal, with the
+drains held at fixed voltages (NMOS 0.3 V below VDD, PMOS 0.3 V). The
+project holds the small cells to the same bars in rows of its own. The sigma
+rows are stretch rows over 20 mismatch samples at tt.
+
+The figures below are from ``signoff run signoff/primitives.toml`` in
+``make test`` on a clean clone of commit c606e29, on the cells extracted
+with resistance and capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - large NMOS mirror (``nmos_mirror_error``)
+     - -1 to 1 %
+     - -0.452 %
+     - -0.357 %
+     - -0.537 %
+   * - large PMOS mirror (``pmos_mirror_error``)
+     - -1 to 1 %
+     - 0.006 %
+     - 0.005 %
+     - 0.006 %
+   * - large NMOS pair (``nmos_pair_error``)
+     - -1 to 1 mV
+     - 0.024 mV
+     - 0.025 mV
+     - 0.024 mV
+   * - large PMOS pair (``pmos_pair_error``)
+     - -1 to 1 mV
+     - -0.024 mV
+     - -0.025 mV
+     - -0.024 mV
+   * - small NMOS mirror (``nmos_mirror_small_error``, own)
+     - -1 to 1 %
+     - 0.002 %
+     - 0.002 %
+     - 0.003 %
+   * - small PMOS mirror (``pmos_mirror_small_error``, own)
+     - -1 to 1 %
+     - 0.001 %
+     - 0.001 %
+     - 0.002 %
+   * - small NMOS pair (``nmos_pair_small_error``, own)
+     - -1 to 1 mV
+     - -0.009 mV
+     - -0.009 mV
+     - -0.009 mV
+   * - small PMOS pair (``pmos_pair_small_error``, own)
+     - -1 to 1 mV
+     - 0.010 mV
+     - 0.010 mV
+     - 0.010 mV
+
+The sigma rows of the same run, over 20 mismatch samples at tt, are given
+below. They are stretch rows and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sigma
+   * - ``nmos_mirror_large``
+     - 1.67 %
+   * - ``pmos_mirror_large``
+     - 0.94 %
+   * - ``nmos_pair_large``
+     - 1.11 mV
+   * - ``pmos_pair_large``
+     - 0.86 mV
+   * - ``nmos_mirror_small``
+     - 2.91 %
+   * - ``pmos_mirror_small``
+     - 0.74 %
+   * - ``nmos_pair_small``
+     - 3.21 mV
+   * - ``pmos_pair_small``
+     - 1.72 mV
+
+The large NMOS mirror is the only cell whose systematic error is a sizeable
+share of its limit. At tt its four outputs give -0.370, -0.357, -0.419 and
+-0.452 %, all of one sign, while its schematic gives -0.0001 %. The error is
+the IR drop of the rail, which carries 6.2 mA to the ``vss`` label. In an
+operating point of the extracted netlist at ff_cold, run once outside
+sign-off on the layout before the rail gained Metal4 and the straps Metal3,
+the input's sources sat 0.2 mV above ``vss`` and the outputs' 0.45 to
+0.53 mV, and the output drains 2 to 3 mV below their ports. Metal4 on the
+rail and Metal3 on the straps moved the figure at tt only from -0.467 to
+-0.452 %. The share of the source drop and of the drain drop (through
+channel-length modulation) was not separated further. Where the bias block
+joins ``vss`` along the whole rail, the source drop will differ from the
+bench's single label, and this is not measured yet.
+
+The sigma of the large NMOS mirror is set by its single input unit
+(16/0.5 um), against six units in each output. The small NMOS mirror and
+pair run at 20 uA a device, near weak inversion, so their current mismatch
+for a given threshold mismatch is larger than that of the PMOS cells of the
+same area.
+
+The mirror figure was checked against a calculation from the currents that
+the same run printed. At tt the bench printed 166.667 uA at the input and
+995.480 uA at ``out4``, and 995.480 / (6 x 166.667) - 1 is -0.452 %, the
+printed figure. ``tests/test_mos_match.py`` runs the deck on ideal cells of
+known error, with the worst output in each position and of either sign,
+either side of the limits, with an offset outside the sweep (no figure) and
+with the cells missing (no figure).
+
+5 Substrate ring
+================
+
+``substrate_ring`` is a closed ptap ring 0.8 um wide on Metal1, with the
+tap diffusion and a row of contacts under it. The MOS generators draw the
+same ring around their rows, ptap for NMOS and ntap in the nwell for PMOS.
+
+The ring holds no device, and signoff's lvs refuses a schematic without
+one. The ring-only cells therefore stay open in ``signoff/pending`` as a
+tool row, and ``make`` runs ``python -m sailet.checks.taps`` on them in its
+place. The check reads the GDS and fails a ring whose Metal1 or tap
+diffusion is not one closed loop, a bar without a contact, and a ``sub``
+label that is missing or off the ring.

@@ -8,8 +8,8 @@ The two commands below do all of the set-up, including the Python packages.
 
 | Command | What it does |
 |---|---|
-| `make` | The main job. Installs the Python packages into `build/venv`, builds every netlist and layout, runs `signoff run` on every configuration and prints each verdict, its wall time and `signoff/pending`. |
-| `make test` | The test command. Does the same build, runs pytest on `tests/`, then runs `signoff run` on every configuration. It fails when any configuration ends in SIGNOFF FAIL or SIGNOFF ERROR. |
+| `make` | The main job. Installs the Python packages into `build/venv`, builds every netlist and layout, runs the project's own layout checks and `signoff run` on every configuration and prints each verdict, its wall time and `signoff/pending`. |
+| `make test` | The test command. Does the same build, runs the project's own layout checks and pytest on `tests/`, then runs `signoff run` on every configuration. It fails when an own check or a test fails, or when any configuration ends in SIGNOFF FAIL or SIGNOFF ERROR. |
 
 CI runs `.ci/run`, which installs the system packages it needs and calls `make test`.
 
@@ -19,7 +19,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` f
 
 | Configuration | Content | Cells built now |
 |---|---|---|
-| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | none |
+| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair` and `substrate_ring`, each `_small` and `_large` |
 | `scpa` | 5-bit SCPA core | `scpa_unit` |
 | `bias` | delta-VBE reference, tail mirrors, CML quadrature LO buffer | none |
 | `tile` | bias, LO buffer and the I and Q cores on one output | none |
@@ -45,11 +45,13 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 | Folder | Content |
 |---|---|
 | `sailet/` | cell descriptions, the Magic Tcl writer and the kit facts |
+| `sailet/primitives/` | the primitive library and its two sizes (`catalogue.py`) |
+| `sailet/checks/` | the project's own layout checks (`taps.py`, the closed-ring check that stands in for lvs on ring-only cells) |
 | `sailet/templates/` | Jinja2 SPICE templates, one for each cell |
 | `benches/` | ngspice decks run by `signoff` |
 | `models/` | the project's own models for testbenches |
 | `signoff/` | configurations, locked limits files and the pending list |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheets (`scpa_unit.rst`) and the design review table (`design_review.rst`) |
+| `doc/` | datasheets (`scpa_unit.rst`, `primitives.rst`) and the design review table (`design_review.rst`) |
 
 Nothing under `build/` is committed.
