@@ -9,6 +9,8 @@ CONFIGS  := primitives scpa bias tile
 SOURCES  := $(shell find sailet -name '*.py' -o -name '*.j2')
 CELLS     = $(shell $(PY) -m sailet.build --list)
 RINGS     = $(filter substrate_ring_%,$(CELLS))
+BURIED    = $(filter buried_ring_%,$(CELLS))
+GUARDED   = $(filter npn_pair_% cmim_array_%,$(CELLS))
 
 .PHONY: all test install views checks pytest signoff report clean
 .DELETE_ON_ERROR:
@@ -39,9 +41,13 @@ $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice: $(SOURCES)
 
 # ------------------------- own layout checks ----------------------
 # signoff's lvs refuses a cell with no device, so the closed-ring check
-# stands in for it on the ring-only cells (signoff/pending).
+# stands in for it on the ring-only cells (signoff/pending). An extracted
+# netlist cannot show a missing guard ring, so the ring check reads the
+# GDS of every HBT pair and capacitor array.
 checks: views
 	$(PY) -m sailet.checks.taps $(foreach cell,$(RINGS),$(BUILD)/gds/$(cell).gds)
+	$(PY) -m sailet.checks.taps --tap ntap --port iso --buried $(foreach cell,$(BURIED),$(BUILD)/gds/$(cell).gds)
+	$(PY) -m sailet.checks.rings $(foreach cell,$(GUARDED),$(BUILD)/gds/$(cell).gds)
 
 # ----------------------------- tests ------------------------------
 pytest: install

@@ -34,8 +34,14 @@ class Cell:
         script = self.draw()
         return netlist, script
 
+    def prepare(self, build):
+        """Build what the script reads, such as placed PCells; nothing for most cells."""
+
     def write(self, build):
         """Write build/netlist/NAME.spice and build/magic/NAME.tcl, and name the GDS that the script writes."""
+        kit.check_kit(self.kit_name)
+        self.check()
+        self.prepare(build)
         netlist, script = self.views()
         build = Path(build)
         paths = {

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -10,7 +11,9 @@ import pytest
 from sailet import kit
 from sailet.cell import run_magic
 from sailet.primitives.catalogue import PRIMITIVES
+from sailet import pcells
 from sailet.primitives.mos import MosMirror, MosPair
+from sailet.primitives.npn import BuriedRingCell, NpnPair
 from sailet.primitives.ring import SubstrateRing
 
 BY_NAME = {cell.name: cell for cell in PRIMITIVES}
@@ -25,6 +28,10 @@ PORTS = {
     "pmos_pair_large": "d1 d2 g1 g2 s vdd",
     "substrate_ring_small": "sub",
     "substrate_ring_large": "sub",
+    "npn_pair_small": "c1 b1 e1 c2 b2 e2 sub iso",
+    "npn_pair_large": "c1 b1 e1 c2 b2 e2 sub iso",
+    "buried_ring_small": "iso",
+    "buried_ring_large": "iso",
 }
 
 
@@ -53,8 +60,17 @@ def test_writes_netlist_and_script(name, tmp_path):
     assert f".subckt {name} {PORTS[name]}\n" in netlist
     script = paths["script"].read_text()
     placed = re.findall(r"magic::gencell sg13g2::(\S+) (\S+)", script)
-    if isinstance(cell, SubstrateRing):
+    labels = re.findall(r"^label (\S+) c", script, re.M)
+    assert labels == PORTS[name].split()
+    if isinstance(cell, (SubstrateRing, BuriedRingCell)):
         assert devices(netlist) == {} and placed == []
+        return
+    if isinstance(cell, NpnPair):
+        assert placed == []
+        assert re.findall(r"^getcell (\S+)", script, re.M) == [f"npn13g2_nx{cell.nx}"] * 2
+        assert [words[1:6] for words in devices(netlist).values()] == [
+            ["c1", "b1", "e1", "sub", "npn13G2"], ["c2", "b2", "e2", "sub", "npn13G2"]]
+        assert all(f"Nx={cell.nx}" in words for words in devices(netlist).values())
         return
     assert len(placed) == len(cell.pattern)
     assert {device for device, _ in placed} == {f"sg13_lv_{cell.kind}"}
@@ -63,8 +79,6 @@ def test_writes_netlist_and_script(name, tmp_path):
     for words in devices(netlist).values():
         assert width(words) == pytest.approx(cell.finger_width * fingers(words))
         assert f"l={cell.length}u" in words
-    labels = re.findall(r"^label (\S+) c", script, re.M)
-    assert labels == PORTS[name].split()
 
 
 def test_mirror_ratios_and_dummies():
@@ -128,6 +142,9 @@ def test_small_pair_reaches_the_layout(tmp_path, magic):
     ("nmos_pair_small", {"pattern": "dACCAd"}, "equal numbers"),
     ("substrate_ring_small", {"inner_width": 0.4}, "under 0.6"),
     ("substrate_ring_small", {"inner_height": 10.0025}, "off the 5 nm grid"),
+    ("npn_pair_small", {"nx": 3}, "Nx = 3 has no PCell entry"),
+    ("buried_ring_small", {"inner_width": 1.0}, "under 1.5 um"),
+    ("buried_ring_small", {"inner_height": 10.0025}, "off the 5 nm grid"),
 ])
 def test_refused_size_writes_nothing(base, change, words, tmp_path):
     cell = replace(BY_NAME[base], **change)
@@ -136,9 +153,28 @@ def test_refused_size_writes_nothing(base, change, words, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("cell", [MosMirror(), MosPair(), SubstrateRing()], ids=["mirror", "pair", "ring"])
+@pytest.mark.parametrize("cell", [MosMirror(), MosPair(), SubstrateRing(), NpnPair(), BuriedRingCell()],
+                         ids=["mirror", "pair", "ring", "npn", "buried"])
 def test_unknown_kit_refused(cell, tmp_path):
     cell.kit_name = "nokit"
     with pytest.raises(kit.KitError, match="nokit"):
         cell.write(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+# ---------------------- PCells and their pins ----------------------
+def test_pcell_pins_of_one_emitter(tmp_path):
+    pins = pcells.pins(pcells.build("npn13g2_nx1", tmp_path))
+    assert pins["bbox"] == pytest.approx((-3.35, -3.33, 3.35, 3.78))
+    assert pins["B"][3] < pins["E"][1] < pins["E"][3] < pins["C"][1]
+
+
+def test_unknown_pcell_is_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="no PCell entry 'npn13g2_nx9'"):
+        pcells.build("npn13g2_nx9", tmp_path)
+
+
+def test_datasheet_lists_every_pcell():
+    sheet = (Path(__file__).resolve().parents[1] / "doc" / "primitives.rst").read_text()
+    for cell in pcells.PCELLS.values():
+        assert f"``{cell.name}``" in sheet and f"Nx = {cell.params['Nx']}" in sheet

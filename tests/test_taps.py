@@ -102,3 +102,34 @@ def test_one_bad_ring_fails_the_run_in_either_order(tmp_path, capsys, order):
 def test_all_good_rings_pass(tmp_path):
     paths = [write_ring(tmp_path / f"ring{k}.gds") for k in range(2)]
     assert taps.main([str(path) for path in paths]) == 0
+
+
+def add_nbulay(path, gap=False):
+    """Lay an nBuLay loop under the ring in `path`, cut on its left bar where `gap`."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    region = kdb.Region()
+    for x0, y0, x1, y1 in ring_bars().values():
+        region.insert(box(x0, y0, x1, y1))
+    if gap:
+        region -= kdb.Region(box(-1, 4.0, 20, 6.0)) & kdb.Region(box(-1, -1, 1.0, 20))
+    cell.shapes(layout.layer(32, 0)).insert(region)
+    layout.write(str(path))
+    return path
+
+
+def test_ntap_drawn_without_nsd_counts_as_ntap(tmp_path):
+    path = write_ring(tmp_path / "ring.gds", implant=(63, 0), label="iso")
+    assert taps.ring_faults(path, tap="ntap", port="iso") == []
+
+
+def test_buried_ring_needs_a_closed_nbulay_loop(tmp_path):
+    good = add_nbulay(write_ring(tmp_path / "good.gds", implant=(7, 0), label="iso"))
+    assert taps.ring_faults(good, tap="ntap", port="iso", buried=True) == []
+    cut = add_nbulay(write_ring(tmp_path / "cut.gds", implant=(7, 0), label="iso"), gap=True)
+    assert taps.ring_faults(cut, tap="ntap", port="iso", buried=True) == [
+        "ring: nBuLay of the ring is not one closed loop"]
+    bare = write_ring(tmp_path / "bare.gds", implant=(7, 0), label="iso")
+    assert taps.ring_faults(bare, tap="ntap", port="iso", buried=True) == [
+        "ring: nBuLay of the ring is not one closed loop"]

@@ -10,14 +10,40 @@ import klayout.db as kdb
 ACTIV    = (1, 0)
 CONT     = (6, 0)
 METAL1   = (8, 0)
+NBULAY   = (32, 0)
 IMPLANTS = {"ptap": (14, 0), "ntap": (7, 0)}
 
 
-def _region(layout, cell, layer):
+def load(gds):
+    """The layout read from `gds` and no fault, or None and the fault that stops the check."""
+    path = Path(gds)
+    if not path.is_file():
+        return None, f"{path}: no such GDS"
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines() or ["no reason given"]
+        return None, f"{path.name}: unreadable GDS ({reason[0]})"
+    return layout, None
+
+
+def layer_region(layout, cell, layer):
+    """Merged shapes of one layer, taken through the hierarchy below `cell`."""
     index = layout.find_layer(*layer)
     if index is None:
         return kdb.Region()
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def tap_diffusion(layout, cell, tap):
+    """Tap diffusion of one kind, merged."""
+    activ = layer_region(layout, cell, ACTIV)
+    psd = layer_region(layout, cell, IMPLANTS["ptap"])
+    if tap == "ptap":
+        return activ & psd
+    # Magic writes an ntap as Activ outside pSD with no nSD, so either one marks n+.
+    return ((activ & layer_region(layout, cell, IMPLANTS["ntap"])) + (activ - psd)).merged()
 
 
 def _texts(layout, cell):
@@ -30,35 +56,36 @@ def _texts(layout, cell):
             shapes.next()
 
 
+def loops(region):
+    """Polygons of the region that hold at least one hole."""
+    return [polygon for polygon in region.each() if polygon.holes()]
+
+
 def _one_loop(region):
     """True when the region is a single polygon with a single hole."""
-    polygons = list(region.each())
-    return len(polygons) == 1 and polygons[0].holes() == 1
+    return region.count() == 1 and [polygon.holes() for polygon in loops(region)] == [1]
 
 
-def ring_faults(gds, tap="ptap", port="sub"):
-    """Faults of the one tap ring in the top cell of `gds`; an empty list is a pass."""
-    path = Path(gds)
-    if not path.is_file():
-        return [f"{path}: no such GDS"]
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return [f"{path.name}: unreadable GDS ({str(error).splitlines()[0]})"]
+def ring_faults(gds, tap="ptap", port="sub", buried=False):
+    """Faults of the one tap ring in the top cell of `gds`, over an nBuLay loop where `buried`; none is a pass."""
+    layout, fault = load(gds)
+    if fault:
+        return [fault]
     if layout.cells() == 0 or len(layout.top_cells()) != 1:
-        return [f"{path.name}: needs exactly one top cell"]
+        return [f"{Path(gds).name}: needs exactly one top cell"]
     cell = layout.top_cell()
     faults = []
 
-    metal = _region(layout, cell, METAL1)
-    diffusion = _region(layout, cell, ACTIV) & _region(layout, cell, IMPLANTS[tap])
+    metal = layer_region(layout, cell, METAL1)
+    diffusion = tap_diffusion(layout, cell, tap)
+    if buried and not _one_loop(layer_region(layout, cell, NBULAY)):
+        faults.append(f"{cell.name}: nBuLay of the ring is not one closed loop")
     if not _one_loop(metal):
         faults.append(f"{cell.name}: Metal1 of the ring is not one closed loop")
     if not _one_loop(diffusion):
         faults.append(f"{cell.name}: {tap} diffusion of the ring is not one closed loop")
     else:
-        contacts = _region(layout, cell, CONT) & diffusion & metal
+        contacts = layer_region(layout, cell, CONT) & diffusion & metal
         for side, bar in _bars(list(diffusion.each())[0]).items():
             if (contacts & kdb.Region(bar)).is_empty():
                 faults.append(f"{cell.name}: no contact on the {side} bar of the ring")
@@ -87,10 +114,11 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--tap", choices=sorted(IMPLANTS), default="ptap")
     parser.add_argument("--port", default="sub")
+    parser.add_argument("--buried", action="store_true", help="the ring lies over a closed nBuLay loop")
     args = parser.parse_args(argv)
     failed = 0
     for gds in args.gds:
-        faults = ring_faults(gds, args.tap, args.port)
+        faults = ring_faults(gds, args.tap, args.port, args.buried)
         for fault in faults:
             print(f"FAIL {fault}")
         if not faults:

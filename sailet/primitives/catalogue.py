@@ -2,6 +2,7 @@
 # catalogue.py              the two sizes of every primitive
 # ------------------------------------------------------------------
 from sailet.primitives.mos import MosMirror, MosPair
+from sailet.primitives.npn import BuriedRingCell, NpnPair
 from sailet.primitives.ring import SubstrateRing
 
 # The large NMOS mirror is the tail bank of the bias block: one input unit
@@ -29,4 +30,8 @@ PRIMITIVES = [
             pattern="dABBAABBAd", current_ua=200.0),
     SubstrateRing(name="substrate_ring_small", inner_width=10.0, inner_height=10.0),
     SubstrateRing(name="substrate_ring_large", inner_width=60.0, inner_height=20.0),
+    NpnPair(name="npn_pair_small", nx=1, current_ua=100.0),
+    NpnPair(name="npn_pair_large", nx=4, current_ua=500.0),
+    BuriedRingCell(name="buried_ring_small", inner_width=10.0, inner_height=10.0),
+    BuriedRingCell(name="buried_ring_large", inner_width=30.0, inner_height=16.0),
 ]
