@@ -1,16 +1,16 @@
-=====================================
-Sailet primitives, lv MOS and rings
-=====================================
+=================
+Sailet primitives
+=================
 
 1 Design
 ========
 
 The primitive library holds the matched devices from which the bias block
 and the SCPA drivers are built. Each primitive is generated at two sizes,
-each size its own cell in ``signoff/primitives.toml``. This part of the
-datasheet covers the lv MOS mirrors and pairs and the substrate ring. The
-npn13G2 pairs, the rppd strings, the cap_cmim arrays and the buried-layer
-ring are not built yet and stay in ``signoff/pending``.
+each size its own cell in ``signoff/primitives.toml``. This datasheet
+covers the lv MOS mirrors and pairs, the npn13G2 pairs and the two guard
+rings. The rppd strings and the cap_cmim arrays are not built yet and stay
+in ``signoff/pending``.
 
 Every MOS primitive is one row of units. A unit is one sg13_lv_nmos or
 sg13_lv_pmos of two fingers from the kit's Magic generator, with its drain
@@ -277,3 +277,128 @@ tool row, and ``make`` runs ``python -m sailet.checks.taps`` on them in its
 place. The check reads the GDS and fails a ring whose Metal1 or tap
 diffusion is not one closed loop, a bar without a contact, and a ``sub``
 label that is missing or off the ring.
+
+6 HBT pair and buried ring
+==========================
+
+``npn_pair`` holds two npn13G2 of equal Nx side by side, the second
+mirrored about the line between them, inside one ptap ring (``sub``) and,
+outside that, one buried-layer ring (``iso``). The buried ring is an nBuLay
+loop 1.6 um wide under an nwell loop of the same shape, with a 1 um ntap
+and Metal1 along it. It collects carriers injected into the substrate near
+the pair, and the block that uses the pair is meant to tie it to its
+highest supply. ``buried_ring`` is the same loop as a cell of its own.
+
+Magic's npn13G2 generator writes GDS that the kit's DRC deck refuses, so
+each HBT is placed from the kit's SG13_dev PCell through ``klayout.db``
+into ``build/pcells/NAME.gds``, flattened into one cell, and read into
+Magic after ``gds readonly true``. The writer takes the pin boxes (C and B
+on Metal1, E on Metal2) from that GDS. The collectors leave upwards and the
+bases downwards on Metal2 across both rings, and each emitter leaves on
+Metal3 towards its own side, so that the two halves are mirror images.
+``sailet/pcells.py`` holds the one list of cells built this way, given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - PCell of SG13_dev
+     - Parameters
+     - Used by
+   * - ``npn13g2_nx1``
+     - npn13G2
+     - Nx = 1
+     - ``npn_pair_small``
+   * - ``npn13g2_nx4``
+     - npn13G2
+     - Nx = 4
+     - ``npn_pair_large``
+
+The cells and their sizes are listed below. The ports of ``npn_pair`` are
+``c1``, ``b1``, ``e1``, ``c2``, ``b2``, ``e2``, ``sub`` and ``iso``, in that
+order. The plan's port list has no ``iso``. It was added because the
+buried ring must be tied to a supply from outside the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Design current
+     - Size
+   * - ``npn_pair_small``
+     - two npn13G2, Nx = 1
+     - 100 uA each
+     - 21.4 by 15.1 um
+   * - ``npn_pair_large``
+     - two npn13G2, Nx = 4 (the CML pair of the LO buffer)
+     - 500 uA each
+     - 32.5 by 15.1 um
+   * - ``buried_ring_small``
+     - nBuLay ring, 10 by 10 um inside
+     - none
+     - 13.2 by 13.2 um
+   * - ``buried_ring_large``
+     - nBuLay ring, 30 by 16 um inside
+     - none
+     - 33.2 by 19.2 um
+
+The ``npn_match`` bench forces each collector current from a source and
+makes each base follow its collector, so that VCB is zero, with the
+emitters, ``sub`` and ``iso`` at their rails. The figure is the VBE of the
+first device less that of the second. The figures below are from
+``signoff run signoff/primitives.toml`` on commit 72c23e3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - large pair (``npn_pair_error``)
+     - -1 to 1 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+   * - small pair (``npn_pair_small_error``, own)
+     - -1 to 1 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+   * - large pair, sigma of 20 samples at tt (``npn_pair_sigma``, stretch)
+     - none
+     - 3.96 mV
+     - not run
+     - not run
+   * - small pair, sigma of 20 samples at tt (own, stretch)
+     - none
+     - 4.26 mV
+     - not run
+     - not run
+
+The systematic figures are zero to within 1e-9 mV because signoff's
+extraction gives the wires of an npn13G2 no resistance. The row therefore
+sees the devices and their connection, but not an IR drop in the emitter
+path. At 500 uA, 2 ohm of difference between the two emitter paths would
+be 1 mV, so the two emitter routes are drawn as mirror images. Their
+resistance has not been extracted or computed.
+
+``make`` runs ``python -m sailet.checks.rings`` on every ``npn_pair`` (and,
+once built, every ``cmim_array``) GDS. It fails a cell whose contacted
+ptap ring (Activ, pSD, Metal1 and contacts) or, for the pair, whose nBuLay
+ring with its ntap is missing, open, or does not hold every device in its
+hole. The PCell's own Activ loop, which carries no contact, does not count
+as a ring. The fault entry ``npn_ring_deleted_check`` draws
+``npn_pair_large`` without its ptap ring, and the check prints
+``FAIL npn_pair_large: substrate ring missing``. The same patch fails
+lvs (entry ``npn_ring_deleted_lvs``), because ``sub`` then reaches neither
+device. Both entries were caught in the run above.
+
+The buried-ring cells hold no device either, so they stay open in
+``signoff/pending`` as a tool row, and ``make`` runs
+``python -m sailet.checks.taps --tap ntap --port iso --buried`` on them,
+which fails an nBuLay or ntap loop that is not closed, a bar without a
+contact and an ``iso`` label that is missing or off the ring.

@@ -19,7 +19,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` f
 
 | Configuration | Content | Cells built now |
 |---|---|---|
-| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair` and `substrate_ring`, each `_small` and `_large` |
+| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair`, `npn_pair`, `substrate_ring` and `buried_ring`, each `_small` and `_large` |
 | `scpa` | 5-bit SCPA core | `scpa_unit` |
 | `bias` | delta-VBE reference, tail mirrors, CML quadrature LO buffer | none |
 | `tile` | bias, LO buffer and the I and Q cores on one output | none |
@@ -33,7 +33,7 @@ The tools below must be installed on the machine. The versions are those of the 
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | as installed | device generators, models, DRC and LVS decks |
 | Magic | 8.3.629 | layout from the generated Tcl, extraction |
 | netgen | 1.5.321 | LVS, called by `signoff` |
-| KLayout and its Python module `klayout` | 0.30 | DRC, called by `signoff`, and GDS reads in the tests |
+| KLayout and its Python module `klayout` | 0.30 | DRC, called by `signoff`, the npn13G2 PCells of the kit, the project's own ring checks, and GDS reads in the tests |
 | ngspice | 45 | every bench, one thread a run |
 | `signoff` | 1.6c | the project's sign-off |
 | Python with `venv`, GNU make, patch | 3.11 | build and tests |
@@ -46,7 +46,8 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 |---|---|
 | `sailet/` | cell descriptions, the Magic Tcl writer and the kit facts |
 | `sailet/primitives/` | the primitive library and its two sizes (`catalogue.py`) |
-| `sailet/checks/` | the project's own layout checks (`taps.py`, the closed-ring check that stands in for lvs on ring-only cells) |
+| `sailet/checks/` | the project's own layout checks: `taps.py`, the closed-ring check that stands in for lvs on ring-only cells, and `rings.py`, the guard-ring check of HBT pairs and capacitor arrays |
+| `sailet/pcells.py` | the devices placed from the kit's KLayout PCells |
 | `sailet/templates/` | Jinja2 SPICE templates, one for each cell |
 | `benches/` | ngspice decks run by `signoff` |
 | `models/` | the project's own models for testbenches |
