@@ -11,8 +11,9 @@ CELLS     = $(shell $(PY) -m sailet.build --list)
 RINGS     = $(filter substrate_ring_%,$(CELLS))
 BURIED    = $(filter buried_ring_%,$(CELLS))
 GUARDED   = $(filter npn_pair_% cmim_array_%,$(CELLS))
+RESISTORS = $(filter rppd_string_%,$(CELLS))
 
-.PHONY: all test install views checks pytest signoff report clean
+.PHONY: all test install views extblock checks pytest signoff report clean
 .DELETE_ON_ERROR:
 
 all: install views checks
@@ -35,6 +36,12 @@ $(VENV)/installed: requirements.txt
 # Every cell's netlist, Magic script and GDS.
 views: install
 	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/netlist/$(cell).spice)
+	$(MAKE) extblock
+
+# Magic writes rppd without EXTBlock (111/0), which the kit's extraction
+# needs to see a resistor, so this step adds it to every written GDS.
+extblock:
+	$(PY) -m sailet.fixups.extblock $(foreach cell,$(RESISTORS),$(BUILD)/gds/$(cell).gds)
 
 $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice: $(SOURCES)
 	$(PY) -m sailet.build --out $(BUILD) $*

@@ -7,10 +7,9 @@ Sailet primitives
 
 The primitive library holds the matched devices from which the bias block
 and the SCPA drivers are built. Each primitive is generated at two sizes,
-each size its own cell in ``signoff/primitives.toml``. This datasheet
-covers the lv MOS mirrors and pairs, the npn13G2 pairs and the two guard
-rings. The rppd strings and the cap_cmim arrays are not built yet and stay
-in ``signoff/pending``.
+each size its own cell in ``signoff/primitives.toml``: the lv MOS mirrors
+and pairs, the npn13G2 pairs, the rppd strings, the cap_cmim arrays and the
+two guard rings.
 
 Every MOS primitive is one row of units. A unit is one sg13_lv_nmos or
 sg13_lv_pmos of two fingers from the kit's Magic generator, with its drain
@@ -402,3 +401,166 @@ The buried-ring cells hold no device either, so they stay open in
 ``python -m sailet.checks.taps --tap ntap --port iso --buried`` on them,
 which fails an nBuLay or ntap loop that is not closed, a bar without a
 contact and an ``iso`` label that is missing or off the ring.
+
+7 rppd string
+=============
+
+``rppd_string`` is a row of equal rppd segments joined in series,
+alternately at the top and at the bottom, with a tap ``t0`` to ``tN`` at
+each end and joint. A dummy segment at each end of the row has both heads
+tied to the ring, and the whole row sits in a ptap ring (``sub``). Each
+segment is placed from Magic's rppd generator with ``bar 0`` and no guard
+ring of its own. The ports are ``t0`` to ``tN`` and ``sub``, all on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Segments
+     - Segment W / L
+     - Size
+   * - ``rppd_string_small``
+     - 4 and 2 dummies
+     - 1 um / 4 um
+     - 14.6 by 8.9 um
+   * - ``rppd_string_large``
+     - 8 and 2 dummies
+     - 2 um / 8 um
+     - 32.6 by 12.9 um
+
+Magic writes rppd without the EXTBlock layer (111/0), without which the
+kit's extraction finds no resistor. The Makefile step ``extblock`` runs
+``python -m sailet.fixups.extblock`` on every rppd string after Magic has
+written it. It draws over each rppd body the box around the body's pSD and
+SalBlock, which is the box that the kit's own rppd PCell draws
+(``tests/test_primitives.py`` compares the two), and fails when a body is
+left uncovered, when a GDS holds no rppd body, and on a missing or garbled
+file. The test of the step builds a string with Magic and finds all six
+bodies uncovered before the step and none after it.
+
+The ``rppd_match`` bench holds each string across the supply from ``t0`` to
+its last tap and takes the error of the middle tap against half the string
+voltage, signed. The figures below are from ``signoff run
+signoff/primitives.toml`` on the working tree that became commit
+@COMMIT@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - large string (``rppd_string_error``)
+     - -0.5 to 0.5 %
+     - -0.0001 %
+     - -0.0001 %
+     - -0.0001 %
+   * - small string (``rppd_string_small_error``, own)
+     - -0.5 to 0.5 %
+     - -0.0001 %
+     - -0.0001 %
+     - -0.0001 %
+   * - large string, sigma of 20 samples at tt (stretch)
+     - none
+     - 0.14 %
+     - not run
+     - not run
+   * - small string, sigma of 20 samples at tt (own, stretch)
+     - none
+     - 0.38 %
+     - not run
+     - not run
+
+Both strings together drew 413.1 uA from 1.2 V at tt. The 260 ohm sheet of
+Magic's generator gives 1040 ohm a segment, 8.32 kohm and 4.16 kohm for the
+two strings, and 432.7 uA. The run is 4.5 % lower, which is the resistance
+of the contact heads and the drawn width of the model; no figure of the
+specification rests on it.
+
+8 cap_cmim array
+================
+
+``cmim_array`` holds unit cap_cmim in rows. Each core row belongs to
+capacitor A or B, in the common-centroid order ``ABBA``, and a ring of
+dummy units surrounds the core. The unit side, the row order and the number
+of core columns are parameters of ``CmimArray``. In each core row the
+Metal5 bottom plates and the TopMetal1 top plates of its units are joined
+across the gaps. The top plates of A and of B are taken up to a TopMetal2
+strap each, over the first and the last core column, and the bottom plates
+down to a Metal4 strap each, in the first and the last gap between
+columns. The dummy ring's plates are joined into one Metal5 loop and one
+TopMetal1 loop and tied to the ptap ring at one place, so every dummy
+unit is a shorted capacitor on ``sub``. The ports are ``a_top`` and
+``b_top`` on TopMetal2 at the top edge, ``a_bot`` and ``b_bot`` on Metal4 at
+the bottom edge, and ``sub`` on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Unit side
+     - Core
+     - Units of A, B, dummy
+     - Size
+   * - ``cmim_array_small``
+     - 4 um
+     - 4 rows by 2 columns
+     - 4, 4, 16
+     - 29.2 by 44.8 um
+   * - ``cmim_array_large``
+     - 6 um
+     - 4 rows by 4 columns
+     - 8, 8, 20
+     - 54.8 by 56.8 um
+
+The ``cmim_match`` bench ramps each top plate by VDD over 1 us in turn,
+with the other top plate still, and reads the current out of the bottom
+plate, which is the capacitance times the slope. The figure is C(A) over
+C(B), less one, in %. The figures below come from the same run as those of
+section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - large array (``cmim_array_error``)
+     - -1 to 1 %
+     - -0.054 %
+     - -0.049 %
+     - -0.060 %
+   * - small array (``cmim_array_small_error``, own)
+     - -1 to 1 %
+     - -0.083 %
+     - -0.076 %
+     - -0.092 %
+   * - large array, sigma of 20 samples at tt (stretch)
+     - none
+     - 0.085 %
+     - not run
+     - not run
+   * - small array, sigma of 20 samples at tt (own, stretch)
+     - none
+     - 0.19 %
+     - not run
+     - not run
+
+The capacitance that the bench printed was checked by hand against the
+kit's ngspice model of cap_cmim, 1.5 fF/um2 and 0.04 fF/um of perimeter.
+A 6 um unit is 54.96 fF, so the eight units of A in the large array are
+439.7 fF at tt, 483.6 fF at ss_hot and 395.7 fF at ff_cold, where the
+corners scale the model by 1.1 and 0.9. The bench printed 446.8, 490.2 and
+403.5 fF, 1.6 to 2.0 % more, which is the extracted wiring between the two
+plates' nets. The small array's A (four 4 um units, 98.6 fF) printed
+100.6 fF at tt. Magic's generator assumes 0.19 fF/um of perimeter, which
+would give 470 fF for the large A.
+
+The fault entry ``cmim_top_short`` joins the TopMetal2 straps of A and B in
+``cmim_array_large`` with a bar above the array, and lvs fails on it. It was
+caught in the run above. ``python -m sailet.checks.rings`` covers both array
+sizes in ``make``.

@@ -98,8 +98,10 @@ kit's Magic generator. The sizes below are the defaults of ``ScpaUnit`` in
      - 15.0 um / 6
      - 45.0 um / 10
 
-The unit capacitor is a cap_cmim of 11.2 um by 11.2 um, 197 fF by the kit's
-area and perimeter values, drawn over the output stage. The drawn cell is
+The unit capacitor is a cap_cmim of 11.2 um by 11.2 um, drawn over the
+output stage. The kit's ngspice model gives it 190 fF (1.5 fF/um2 and
+0.04 fF/um of perimeter). Magic's generator assumes 0.19 fF/um of
+perimeter and labels it 197 fF. The drawn cell is
 30.7 um by 13.9 um (427 um2).
 
 The output current leaves the drain straps through a Metal2 riser that covers

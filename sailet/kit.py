@@ -17,7 +17,7 @@ MOS_FINGER_MAX = 50
 CMIM_SIDE_MIN  = 2.0
 CMIM_SIDE_MAX  = 30.0
 CMIM_AREA_FF   = 1.5
-CMIM_PERIM_FF  = 0.19
+CMIM_PERIM_FF  = 0.04    # the kit's ngspice model; Magic's generator assumes 0.19
 
 
 class KitError(ValueError):

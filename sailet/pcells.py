@@ -61,6 +61,9 @@ def build(name, out):
         script.write_text(PLACE.format(name=name, pcell=cell.pcell, library=LIBRARY,
                                        params=cell.params, path=str(path)))
         env.setdefault("HOME", work)
+        # The kit's PCell library writes its preprocessed modules under fixed names in
+        # TMPDIR, so two runs sharing one TMPDIR remove each other's files.
+        env["TMPDIR"] = work
         result = subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=work, env=env,
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
     if result.returncode != 0 or not path.is_file():

@@ -2,6 +2,7 @@
 # test_primitives.py        primitive views and refused sizes
 # ------------------------------------------------------------------
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -12,9 +13,12 @@ from sailet import kit
 from sailet.cell import run_magic
 from sailet.primitives.catalogue import PRIMITIVES
 from sailet import pcells
+from sailet.fixups import extblock
+from sailet.primitives.cmim import CmimArray
 from sailet.primitives.mos import MosMirror, MosPair
 from sailet.primitives.npn import BuriedRingCell, NpnPair
 from sailet.primitives.ring import SubstrateRing
+from sailet.primitives.rppd import RppdString
 
 BY_NAME = {cell.name: cell for cell in PRIMITIVES}
 PORTS = {
@@ -32,6 +36,10 @@ PORTS = {
     "npn_pair_large": "c1 b1 e1 c2 b2 e2 sub iso",
     "buried_ring_small": "iso",
     "buried_ring_large": "iso",
+    "rppd_string_small": "t0 t1 t2 t3 t4 sub",
+    "rppd_string_large": "t0 t1 t2 t3 t4 t5 t6 t7 t8 sub",
+    "cmim_array_small": "a_top a_bot b_top b_bot sub",
+    "cmim_array_large": "a_top a_bot b_top b_bot sub",
 }
 
 
@@ -64,6 +72,22 @@ def test_writes_netlist_and_script(name, tmp_path):
     assert labels == PORTS[name].split()
     if isinstance(cell, (SubstrateRing, BuriedRingCell)):
         assert devices(netlist) == {} and placed == []
+        return
+    if isinstance(cell, RppdString):
+        assert [device for device, _ in placed] == ["rppd"] * (cell.segments + 2)
+        rows = devices(netlist)
+        assert len(rows) == cell.segments + 2
+        ends = [sorted(words[1:3]) for name, words in rows.items() if not name.startswith("XRD")]
+        assert ends == [sorted([f"t{k}", f"t{k + 1}"]) for k in range(cell.segments)]
+        assert all(words[1:4] == ["sub"] * 3 for name, words in rows.items() if name.startswith("XRD"))
+        return
+    if isinstance(cell, CmimArray):
+        assert len(placed) == (len(cell.rows) + 2) * (cell.columns + 2)
+        rows = devices(netlist)
+        assert rows["XCA"][1:3] == ["a_top", "a_bot"] and rows["XCB"][1:3] == ["b_top", "b_bot"]
+        count = {name: int(words[-1][2:]) for name, words in rows.items()}
+        assert count["XCA"] == count["XCB"] == cell.rows.count("A") * cell.columns
+        assert sum(count.values()) == len(placed)
         return
     if isinstance(cell, NpnPair):
         assert placed == []
@@ -145,6 +169,15 @@ def test_small_pair_reaches_the_layout(tmp_path, magic):
     ("npn_pair_small", {"nx": 3}, "Nx = 3 has no PCell entry"),
     ("buried_ring_small", {"inner_width": 1.0}, "under 1.5 um"),
     ("buried_ring_small", {"inner_height": 10.0025}, "off the 5 nm grid"),
+    ("rppd_string_small", {"segments": 3}, "even number"),
+    ("rppd_string_small", {"segments": 0}, "even number"),
+    ("rppd_string_small", {"width": 0.45}, "under 0.5 by 0.5 um"),
+    ("rppd_string_small", {"length": 4.0025}, "off the 5 nm grid"),
+    ("cmim_array_small", {"side": 1.5}, "outside 2.0 to 30.0"),
+    ("cmim_array_small", {"side": 4.0025}, "off the 5 nm grid"),
+    ("cmim_array_small", {"rows": "AABB"}, "not common-centroid"),
+    ("cmim_array_small", {"rows": "ABCA"}, "must hold A and B"),
+    ("cmim_array_small", {"columns": 1}, "at least 2"),
 ])
 def test_refused_size_writes_nothing(base, change, words, tmp_path):
     cell = replace(BY_NAME[base], **change)
@@ -153,8 +186,9 @@ def test_refused_size_writes_nothing(base, change, words, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("cell", [MosMirror(), MosPair(), SubstrateRing(), NpnPair(), BuriedRingCell()],
-                         ids=["mirror", "pair", "ring", "npn", "buried"])
+@pytest.mark.parametrize("cell", [MosMirror(), MosPair(), SubstrateRing(), NpnPair(), BuriedRingCell(),
+                                  RppdString(), CmimArray()],
+                         ids=["mirror", "pair", "ring", "npn", "buried", "rppd", "cmim"])
 def test_unknown_kit_refused(cell, tmp_path):
     cell.kit_name = "nokit"
     with pytest.raises(kit.KitError, match="nokit"):
@@ -178,3 +212,65 @@ def test_datasheet_lists_every_pcell():
     sheet = (Path(__file__).resolve().parents[1] / "doc" / "primitives.rst").read_text()
     for cell in pcells.PCELLS.values():
         assert f"``{cell.name}``" in sheet and f"Nx = {cell.params['Nx']}" in sheet
+
+
+def test_pcells_placed_side_by_side(tmp_path):
+    """The kit's PCell library writes fixed names in TMPDIR; parallel builds must not collide."""
+    with ThreadPoolExecutor(4) as pool:
+        paths = list(pool.map(lambda k: pcells.build("npn13g2_nx4", tmp_path / str(k)), range(4)))
+    assert all(path.is_file() for path in paths)
+
+
+# --------------------------- fix-ups ------------------------------
+def test_extblock_fixup(tmp_path, magic):
+    """Magic's rppd has no EXTBlock; the fix-up adds the box that the kit's PCell draws."""
+    paths = BY_NAME["rppd_string_small"].write(tmp_path)
+    run_magic(paths["script"], gds_path=paths["gds"])
+    assert len(extblock.uncovered(paths["gds"])) == 6
+    assert extblock.add_extblock(paths["gds"]) == 6
+    assert extblock.uncovered(paths["gds"]) == []
+    assert extblock.add_extblock(paths["gds"]) == 6
+    layout = kdb.Layout()
+    layout.read(str(paths["gds"]))
+    blocks = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(111, 0))).merged()
+    assert blocks.count() == 6
+
+
+def test_extblock_matches_the_kit_pcell(tmp_path, magic):
+    """The fix-up's rule against the kit's own rppd PCell, where EXTBlock is the pSD and SalBlock box."""
+    entry = pcells.Pcell("rppd_probe", "rppd", {"w": "1u", "l": "4u"})
+    pcells.PCELLS[entry.name] = entry
+    try:
+        path = pcells.build(entry.name, tmp_path)
+    finally:
+        del pcells.PCELLS[entry.name]
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    region = {layer: kdb.Region(top.begin_shapes_rec(layout.find_layer(*layer))).merged()
+              for layer in (extblock.PSD, extblock.SALBLOCK, extblock.EXTBLOCK)}
+    assert region[extblock.EXTBLOCK].bbox() == (region[extblock.PSD] + region[extblock.SALBLOCK]).bbox()
+
+
+@pytest.mark.parametrize("content, words", [(None, "no such GDS"), (b"not a stream", "unreadable GDS")])
+def test_extblock_refuses_missing_and_garbled(tmp_path, content, words):
+    path = tmp_path / "bad.gds"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(ValueError, match=words):
+        extblock.add_extblock(path)
+    assert extblock.main([str(path)]) == 1
+
+
+def test_extblock_refuses_a_gds_without_rppd(tmp_path):
+    layout = kdb.Layout()
+    layout.create_cell("empty").shapes(layout.layer(8, 0)).insert(kdb.Box(0, 0, 100, 100))
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(ValueError, match="holds no rppd body"):
+        extblock.add_extblock(tmp_path / "empty.gds")
+
+
+# ------------------------ capacitor value -------------------------
+def test_unit_capacitance_by_the_kit_model():
+    """1.5 fF/um2 and 0.04 fF/um of the kit's cmim_core, for the 6 um unit of the large array."""
+    assert BY_NAME["cmim_array_large"].unit_ff == pytest.approx(1.5 * 36 + 0.04 * 24)

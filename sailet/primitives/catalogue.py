@@ -1,9 +1,11 @@
 # ------------------------------------------------------------------
 # catalogue.py              the two sizes of every primitive
 # ------------------------------------------------------------------
+from sailet.primitives.cmim import CmimArray
 from sailet.primitives.mos import MosMirror, MosPair
 from sailet.primitives.npn import BuriedRingCell, NpnPair
 from sailet.primitives.ring import SubstrateRing
+from sailet.primitives.rppd import RppdString
 
 # The large NMOS mirror is the tail bank of the bias block: one input unit
 # and four outputs of six units, 1 mA each. Each output holds three mirrored
@@ -34,4 +36,8 @@ PRIMITIVES = [
     NpnPair(name="npn_pair_large", nx=4, current_ua=500.0),
     BuriedRingCell(name="buried_ring_small", inner_width=10.0, inner_height=10.0),
     BuriedRingCell(name="buried_ring_large", inner_width=30.0, inner_height=16.0),
+    RppdString(name="rppd_string_small", segments=4, width=1.0, length=4.0),
+    RppdString(name="rppd_string_large", segments=8, width=2.0, length=8.0),
+    CmimArray(name="cmim_array_small", side=4.0, rows="ABBA", columns=2),
+    CmimArray(name="cmim_array_large", side=6.0, rows="ABBA", columns=4),
 ]

@@ -19,7 +19,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` f
 
 | Configuration | Content | Cells built now |
 |---|---|---|
-| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair`, `npn_pair`, `substrate_ring` and `buried_ring`, each `_small` and `_large` |
+| `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair`, `npn_pair`, `rppd_string`, `cmim_array`, `substrate_ring` and `buried_ring`, each `_small` and `_large` |
 | `scpa` | 5-bit SCPA core | `scpa_unit` |
 | `bias` | delta-VBE reference, tail mirrors, CML quadrature LO buffer | none |
 | `tile` | bias, LO buffer and the I and Q cores on one output | none |
@@ -48,6 +48,7 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 | `sailet/primitives/` | the primitive library and its two sizes (`catalogue.py`) |
 | `sailet/checks/` | the project's own layout checks: `taps.py`, the closed-ring check that stands in for lvs on ring-only cells, and `rings.py`, the guard-ring check of HBT pairs and capacitor arrays |
 | `sailet/pcells.py` | the devices placed from the kit's KLayout PCells |
+| `sailet/fixups/` | GDS fix-ups run by `make` after Magic (`extblock.py`) |
 | `sailet/templates/` | Jinja2 SPICE templates, one for each cell |
 | `benches/` | ngspice decks run by `signoff` |
 | `models/` | the project's own models for testbenches |
