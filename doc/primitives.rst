@@ -442,7 +442,7 @@ The ``rppd_match`` bench holds each string across the supply from ``t0`` to
 its last tap and takes the error of the middle tap against half the string
 voltage, signed. The figures below are from ``signoff run
 signoff/primitives.toml`` on the working tree that became commit
-@COMMIT@.
+726775e.
 
 .. list-table::
    :header-rows: 1
