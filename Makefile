@@ -13,7 +13,7 @@ BURIED    = $(filter buried_ring_%,$(CELLS))
 GUARDED   = $(filter npn_pair_% cmim_array_%,$(CELLS))
 RESISTORS = $(filter rppd_string_%,$(CELLS))
 
-.PHONY: all test install views extblock checks pytest signoff report clean
+.PHONY: all test install views extblock checks pytest signoff report study clean
 .DELETE_ON_ERROR:
 
 all: install views checks
@@ -91,6 +91,20 @@ report:
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; \
 	exit $$failed
+
+# ------------------------------ study -----------------------------
+# The beta study of the unit runs in sign-off too; this target renews the
+# study's tables and plots in doc/ and adds the 31-unit transients that
+# check the phasor model, which cost several core-minutes each.
+STUDY := $(BUILD)/study
+
+study: views
+	signoff extract signoff/scpa.toml scpa_unit
+	signoff sim signoff/scpa.toml beta_study --samples 0
+	$(PY) -m sailet.scpa.phasor_check --unit $(BUILD)/extracted/scpa_unit.spice --out $(STUDY)/phasor \
+	  --corners tt ss_hot --codes 1 15 31 -j 6
+	$(PY) -m sailet.scpa.report --beta $(BUILD)/signoff/scpa.sim.beta_study/spec/beta_study \
+	  --phasor $(STUDY)/phasor --out doc
 
 FORCE:
 

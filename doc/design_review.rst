@@ -47,8 +47,13 @@ order and with its own severity.
        the beta study, and a phasor model compared with the codes bench.
        The unit's output-gate edges are set by the driver sizes, which the
        ``unit`` bench measures (row ``unit_gate_edge``).
-     - Not built yet: the beta study (``build:scpa:beta_study``) and the
-       codes bench (``scpa:spec:inl``).
+     - The beta study (row ``study_ron_ratio``, ``doc/scpa_study.rst``):
+       1.017 at tt, 0.867 at ff_cold, 1.161 at ss_hot, where it is missed
+       (0.135 LSB INL and 2.0 degrees AM-PM by the phasor model). The
+       phasor model against 31 extracted units: amplitude within 2 %, but
+       the transient shows -13 and -26 degrees of AM-PM at code 1 (tt,
+       ss_hot) that the model does not. The codes bench (``scpa:spec:inl``)
+       is not built yet.
    * - 1.3
      - CML headroom used the wrong VBE
      - high

@@ -13,6 +13,8 @@ The two commands below do all of the set-up, including the Python packages.
 
 CI runs `.ci/run`, which installs the system packages it needs and calls `make test`.
 
+`make study` renews the generated tables and plots of the beta study in `doc/` (`scpa_study_figures.rst` and `scpa_study_eta_*.svg`) and runs the 31-unit transients that check the phasor model. It takes several core-minutes a run and is not part of CI.
+
 ## 2 Sign-off
 
 Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` for each configuration. Each configuration includes its locked limits file `signoff/NAME.limits.toml`, which is a copy of the locked specification and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, with its reason.
@@ -54,6 +56,6 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 | `models/` | the project's own models for testbenches |
 | `signoff/` | configurations, locked limits files and the pending list |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheets (`scpa_unit.rst`, `primitives.rst`) and the design review table (`design_review.rst`) |
+| `doc/` | datasheets (`scpa_unit.rst`, `primitives.rst`), the beta study (`scpa_study.rst`) and the design review table (`design_review.rst`) |
 
 Nothing under `build/` is committed.
