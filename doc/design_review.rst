@@ -183,3 +183,88 @@ specification, without simulation. Each case that held is listed below.
      - ``tests/test_codes_measure.py`` (this case, cases either side of
        0.5 LSB and the half-area unit in closed form). The codes bench itself is not
        built yet (``scpa:spec:inl``).
+
+4 Findings of the review of the second revision
+===============================================
+
+The plan was revised after the unit cell was built, and one more review
+checked the revision by arithmetic, without simulation. Its findings are
+listed below by their numbers in that review, with the part of the project
+that carries each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 28 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 3.1
+     - The self-biased clock inverters drew current with EN low
+     - high
+     - With every mirror and tail off, the four self-biased inverters of
+       the LO buffer stay at their trip point, 20 to 35 uA each, against the
+       10 uA of the off_current row.
+     - EN low cuts each inverter's supply through a header and pulls its
+       input to VSS, and the enable bench shows the recovery within the
+       settling row.
+     - Not built yet: the LO buffer and the enable bench
+       (``bias:spec:off_current``, ``bias:spec:settling``).
+   * - 3.2
+     - The sign input moved every unit's data window by half a period
+     - high
+     - With sign high the unit latches close on lo_n, so the two sign
+       states share about 20 ps of the 229 ps data window at ss_hot, and the
+       codes bench's data edge falls inside the set-up time.
+     - d[30:0] and sign are registered together on lo_p at the core
+       boundary and passed into the selected clock's domain at a fixed
+       offset. The sign bench changes code and sign at the same edge.
+     - Not built yet: the boundary registers of the core and the sign bench
+       (rows sign_first_pct and sign_pulse_pct).
+   * - 3.3
+     - The clock switch had half a period for its hand-over
+     - medium
+     - lo_n falls 208 ps after lo_p. Releasing one clock and enabling the
+       other takes four to six gate delays, 176 to 264 ps at ss_hot by the
+       unit datasheet, so a late enable gives a runt at the tree root.
+     - The new clock is gated on no earlier than one whole period after the
+       old one is released, and the sign bench steps the registered sign
+       at eight phases at every corner.
+     - Not built yet: the clock selection and the sign bench (row
+       sign_pulse_pct).
+   * - 3.4
+     - The run-time budget left out the decoupling devices
+     - high
+     - 200 pF of MOS decoupling in fingers 5 to 10 um wide is 1400 to 2800
+       more extracted devices beside the units' 1550, so a core period costs
+       1.9 to 2.8 times the budget's figure.
+     - Decoupling fingers 20 to 40 um wide with the gate contacted at both
+       ends, and one codes run of the complete core timed before the bench
+       is frozen. The cost of a core period is a figure of the core
+       datasheet.
+     - Not built yet: the decoupling and the codes bench. One transient of
+       31 extracted units without decoupling took 162 s for ten periods on
+       one core at tt (``doc/scpa_study.rst``, section 7).
+   * - 3.5
+     - The decoupling was sized at the limit of its own ripple rows
+     - medium
+     - 35 mW of driver power is a 61 mV step on 100 pF at tt and 67 mV at
+       ff_cold against 60 mV, and a sign change rings VDD_DRV by about 80 mV
+       at the bond resonance.
+     - About 150 pF on each rail, sized at ff_cold, with at most 0.2 ohm of
+       series resistance on VDD_PA, and the ripple rows held in the codes
+       and the sign bench.
+     - Not built yet: the decoupling and the rows vdd_pa_ripple_mv and
+       vdd_drv_ripple_mv. ``sailet/scpa/network.py`` takes the VSS bond
+       inductance (``tests/test_network.py``).
+   * - 3.6
+     - The codes bench's settling
+     - low
+     - The network's loaded Q is about 2, so two settle periods leave about
+       4 % of a one-code step.
+     - Three settle periods (about 0.015 LSB), measured once against a
+       code held for 12 periods.
+     - Not built yet: the codes bench.

@@ -244,8 +244,13 @@ sign-off on the layout before the rail gained Metal4 and the straps Metal3,
 the input's sources sat 0.2 mV above ``vss`` and the outputs' 0.45 to
 0.53 mV, and the output drains 2 to 3 mV below their ports. Metal4 on the
 rail and Metal3 on the straps moved the figure at tt only from -0.467 to
--0.452 %. The share of the source drop and of the drain drop (through
-channel-length modulation) was not separated further. Where the bias block
+-0.452 %. The deck of the tt run was then run twice more outside sign-off,
+once with every resistance of the ``vss`` net of the extracted netlist set
+to 1 uohm and once with those of the drain nets. The worst output moved to
+-0.089 % and to -0.369 %, so the source drop along the rail carries about
+0.36 % of the error and the drain drop (through channel-length modulation)
+about 0.08 %. A source connection of equal resistance from every unit to
+the label would remove most of it, and was not drawn. Where the bias block
 joins ``vss`` along the whole rail, the source drop will differ from the
 bench's single label, and this is not measured yet.
 
@@ -475,9 +480,9 @@ signoff/primitives.toml`` on the working tree that became commit
 
 Both strings together drew 413.1 uA from 1.2 V at tt. The 260 ohm sheet of
 Magic's generator gives 1040 ohm a segment, 8.32 kohm and 4.16 kohm for the
-two strings, and 432.7 uA. The run is 4.5 % lower, which is the resistance
-of the contact heads and the drawn width of the model; no figure of the
-specification rests on it.
+two strings, and 432.7 uA. The run is 4.5 % lower. The contact heads and
+the model's width offset are the likely causes. They were not separated,
+because no figure of the specification rests on the current.
 
 8 cap_cmim array
 ================

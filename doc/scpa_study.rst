@@ -44,8 +44,9 @@ printed figures into the study's figures.
        over f VDD^2, so it holds the short-circuit loss too, as the
        thesis's P_switch does.
    * - static resistance
-     - unit with its bit low. A 200 uA sine at 2.4 GHz into the top plate;
-       the in-phase part of the top-plate voltage over the current.
+     - unit with its bit low. A 200 uA sine at 2.4 GHz flows into the top
+       plate, and the in-phase part of the top-plate voltage over the
+       current is the resistance.
    * - lossless sweep
      - nine units with shares of 100 to 900 ohm behind lossless resonating
        coils. Drain efficiency is the load power over the ``vdd_pa`` power.
@@ -94,7 +95,7 @@ at alpha = 5.4 by (3.24). At ss_hot the gap is 10.9 points (73.0 against
 higher alpha. The thesis finds the same sign of error in its own check and
 gives the reason: (3.14) charges the whole of C_p at every edge, while under
 load part of the bottom-plate swing is carried by the load current. The gap
-is largest at ss_hot, where R_on0 is largest (83 ohm); why it grows with
+is largest at ss_hot, where R_on0 is largest (83 ohm). Why it grows with
 R_on0 was not studied further. The model's beta is therefore a pessimistic
 bound on the stage's loss, and the sweep, not the model, is the figure to
 carry into the core's budget.
@@ -131,7 +132,13 @@ section 3 gives the amplitude of codes 1 and 15 relative to code 31, scaled
 by 31, and their phase from code 31, against the phasor model with the
 same corner's R_on0, static resistance and unit capacitor.
 
-The model predicts the amplitudes within 2 % at code 1 and 0.5 % at code 15
+The same transient with the ideal stage of section 2 in place of the
+extracted unit gives the model's amplitudes within 0.1 % and its phases
+within 0.01 degree (``tests/test_study_report.py``), so the method itself
+turns no phase.
+
+With the extracted unit, the model predicts the amplitudes within 2 % at
+code 1 and 0.5 % at code 15
 at tt (4 % and 2 % at ss_hot), but it misses the phase. The transient turns
 code 1 by -13.0 degrees from code 31 at tt and by -25.8 degrees at ss_hot,
 and code 15 by about half as much, so the AM-PM of the stage grows with the

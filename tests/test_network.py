@@ -59,3 +59,29 @@ def test_garbled_inputs_fail(args):
 def test_garbled_keywords_fail(key):
     with pytest.raises(ValueError):
         match(10.0, 6e-12, **{key: 0})
+
+
+# --------------------------- bond wire ----------------------------
+def test_bond_takes_its_share_of_the_coil():
+    """0.25 nH of VSS bond: the coil is 2.06 less 0.25 nH, its r that of 1.81 nH at Q = 15."""
+    plain, bonded = match(10.0, 6e-12), match(10.0, 6e-12, l_bond=0.25e-9)
+    assert bonded.inductance == pytest.approx(plain.inductance - 0.25e-9, rel=1e-12)
+    assert bonded.resistance == pytest.approx(2 * math.pi * F_LO * bonded.inductance / 15, rel=1e-12)
+    assert bonded.resistance == pytest.approx(1.82, abs=0.01)
+    assert bonded.shunt == plain.shunt
+
+
+def test_array_sees_r_array_through_coil_and_bond():
+    omega = 2 * math.pi * F_LO
+    net = match(10.0, 6e-12, q_coil=1e12, l_bond=0.25e-9)
+    load = 1 / (1 / 50 + 1j * omega * net.shunt)
+    seen = load + 1j * omega * (net.inductance + 0.25e-9) + 1 / (1j * omega * 6e-12)
+    assert seen.real == pytest.approx(10.0, rel=1e-6)
+    assert abs(seen.imag) < 1e-6
+
+
+@pytest.mark.parametrize("l_bond, words", [(-1e-12, "not below zero"), (3e-9, "leaves no coil"),
+                                           (float("nan"), "not below zero"), ("0.25n", "must be a number")])
+def test_bad_bond_refused(l_bond, words):
+    with pytest.raises(ValueError, match=words):
+        match(10.0, 6e-12, l_bond=l_bond)

@@ -5,12 +5,14 @@ import math
 import re
 import shutil
 import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import pytest
 
-from sailet.scpa import network, phasor_check, report
+from sailet.scpa import network, phasor, phasor_check, report
 from tests.test_study import run_bench
 
+ROOT = Path(__file__).resolve().parents[1]
 MATCH = network.match(10.0, 31 * 190e-15)
 
 
@@ -85,3 +87,16 @@ def test_report_fails_on_a_missing_corner(beta_runs, tmp_path, capsys):
     shutil.rmtree(partial / "ff_cold")
     assert report.main(["--beta", str(partial), "--out", str(tmp_path)]) == 1
     assert "no such ngspice output" in capsys.readouterr().err
+
+
+def test_phasor_check_of_an_ideal_stage_is_the_model(tmp_path):
+    """31 ideal stages behind a known resistance: the transient must give the model's amplitude and phase."""
+    unit = tmp_path / "ideal_unit.spice"
+    stage = (ROOT / "tests" / "cases" / "ideal_stage.spice").read_text()
+    unit.write_text(".param r_known=51 c_known=58f\n" + stage)
+    measured = {code: phasor_check.run(code, "tt", unit, tmp_path) for code in (1, 15, 31)}
+    amplitudes, phases = phasor.sweep(51.01, 51.01, 190e-15, MATCH, 1.2)
+    assert measured[31][0] == pytest.approx(amplitudes[31], rel=2e-3)
+    for code in (1, 15):
+        assert measured[code][0] / measured[31][0] == pytest.approx(amplitudes[code] / amplitudes[31], rel=1e-3)
+        assert measured[code][1] - measured[31][1] == pytest.approx(phases[code] - phases[31], abs=0.01)

@@ -40,7 +40,6 @@ class MosArray(Cell):
     pattern: str = "dABBAd"
     strap: float = 0.26
     rail_height: float = 0.0
-    current_ua: float = 20.0
 
     # ------------------------ nets of a unit ----------------------
     @property

@@ -83,7 +83,6 @@ class NpnPair(Cell):
 
     name: str = "npn_pair"
     nx: int = 1
-    current_ua: float = 100.0
 
     template = "npn_pair.spice.j2"
 

@@ -32,10 +32,6 @@ class RppdString(Cell):
 
     template = "rppd_string.spice.j2"
 
-    @property
-    def sheet_ohm(self):
-        return 260.0
-
     def check(self):
         if self.segments < 2 or self.segments % 2:
             raise kit.KitError(f"{self.name}: {self.segments} segments; a string needs an even number, "

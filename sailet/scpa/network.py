@@ -26,9 +26,22 @@ def _positive(name, value):
     return float(value)
 
 
-def match(r_array, c_total, q_coil=Q_COIL, f=F_LO, r_load=R_LOAD):
-    """Series L (resonating C_total) and shunt C that present r_array to the array."""
+def _not_negative(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number, not {value!r}")
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{name} must be finite and not below zero, not {value!r}")
+    return float(value)
+
+
+def match(r_array, c_total, q_coil=Q_COIL, f=F_LO, r_load=R_LOAD, l_bond=0.0):
+    """Series L (resonating C_total) and shunt C that present r_array to the array.
+
+    A bond inductance l_bond in the same series branch takes its share of the
+    series reactance, and the coil's resistance is that of the coil alone.
+    """
     r_array = _positive("r_array", r_array)
+    l_bond = _not_negative("l_bond", l_bond)
     c_total = _positive("c_total", c_total)
     q_coil = _positive("q_coil", q_coil)
     f = _positive("f", f)
@@ -39,10 +52,12 @@ def match(r_array, c_total, q_coil=Q_COIL, f=F_LO, r_load=R_LOAD):
     omega = 2 * math.pi * f
     q_match = math.sqrt(r_load / r_array - 1)
     reactance = q_match * r_array + 1 / (omega * c_total)
-    inductance = reactance / omega
+    inductance = reactance / omega - l_bond
+    if inductance <= 0:
+        raise ValueError(f"a bond of {l_bond:g} H leaves no coil for {reactance:g} ohm of series reactance")
     return Network(
         inductance=inductance,
-        resistance=reactance / q_coil,
+        resistance=omega * inductance / q_coil,
         shunt=q_match / (omega * r_load),
         q_match=q_match,
     )
