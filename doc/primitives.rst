@@ -555,15 +555,15 @@ section 7.
      - not run
      - not run
 
-The capacitance that the bench printed was checked by hand against the
-kit's ngspice model of cap_cmim, 1.5 fF/um2 and 0.04 fF/um of perimeter.
-A 6 um unit is 54.96 fF, so the eight units of A in the large array are
-439.7 fF at tt, 483.6 fF at ss_hot and 395.7 fF at ff_cold, where the
+The capacitance that the bench printed was compared with a calculation from
+the values of the kit's ngspice model of cap_cmim, 1.5 fF/um2 and 0.04 fF/um
+of perimeter. A 6 um unit is 54.96 fF, so the eight units of A in the large
+array are 439.7 fF at tt, 483.6 fF at ss_hot and 395.7 fF at ff_cold, where the
 corners scale the model by 1.1 and 0.9. The bench printed 446.8, 490.2 and
-403.5 fF, 1.6 to 2.0 % more, which is the extracted wiring between the two
-plates' nets. The small array's A (four 4 um units, 98.6 fF) printed
+403.5 fF, 1.6 to 2.0 % more. The extracted wiring between the two plates'
+nets would explain the excess, and it was not separated further. The small array's A (four 4 um units, 98.6 fF) printed
 100.6 fF at tt. Magic's generator assumes 0.19 fF/um of perimeter, which
-would give 470 fF for the large A.
+would give 469 fF for the large A.
 
 The fault entry ``cmim_top_short`` joins the TopMetal2 straps of A and B in
 ``cmim_array_large`` with a bar above the array, and lvs fails on it. It was
