@@ -17,3 +17,11 @@ def magic():
     path = shutil.which("magic")
     assert path, "magic is not on PATH"
     return path
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    """ngspice must be installed; a missing tool fails the test rather than skipping it."""
+    path = shutil.which("ngspice")
+    assert path, "ngspice is not on PATH"
+    return path

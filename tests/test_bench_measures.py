@@ -2,7 +2,6 @@
 # test_bench_measures.py    unit bench measures on known waveforms
 # ------------------------------------------------------------------
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,13 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1 / 2.4e9
 VDD = 1.2
-
-
-@pytest.fixture(scope="session")
-def ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
 
 
 def pulse_train(starts, widths, edge=20e-12, stop=16 * PERIOD):

@@ -1,38 +1,16 @@
 # ------------------------------------------------------------------
 # test_mos_match.py         mos_match figures on known currents
 # ------------------------------------------------------------------
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.benchrun import run_deck
+
 CLEAN = {"err_n1": 0, "err_n2": 0, "err_n3": 0, "err_n4": 0, "err_p1": 0, "err_p2": 0,
          "os_n": 0, "os_p": 0}
 
 
-@pytest.fixture(scope="session")
-def ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
-
-
 def run_bench(tmp_path, params, cells="ideal_mos.spice"):
-    """The bench as signoff runs it, with ideal cells in place of the extracted ones."""
-    deck = (ROOT / "benches" / "mos_match.sp").read_text().splitlines()
-    lines = [deck[0], ".param vdd=1.2"]
-    lines += [f".param {name}={value}" for name, value in {**CLEAN, **params}.items()]
-    if cells:
-        lines.append(f".include {ROOT / 'tests' / 'cases' / cells}")
-    lines += deck[1:]
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result.stdout + result.stderr
+    return run_deck(tmp_path, "mos_match.sp", {**CLEAN, **params}, cells)
 
 
 # --------------------------- mirrors ------------------------------

@@ -2,37 +2,16 @@
 # test_npn_match.py         npn_match figures on known junctions
 # ------------------------------------------------------------------
 import math
-import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.benchrun import run_deck
+
 THERMAL = 0.0258653
 
 
-@pytest.fixture(scope="session")
-def ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
-
-
 def run_bench(tmp_path, params, cells="ideal_npn.spice"):
-    """The bench as signoff runs it, with ideal pairs in place of the extracted ones."""
-    deck = (ROOT / "benches" / "npn_match.sp").read_text().splitlines()
-    lines = [deck[0], ".param vdd=1.2"]
-    lines += [f".param {name}={value}" for name, value in {"os_large": 0, "os_small": 0, **params}.items()]
-    if cells:
-        lines.append(f".include {ROOT / 'tests' / 'cases' / cells}")
-    lines += deck[1:]
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result.stdout + result.stderr
+    return run_deck(tmp_path, "npn_match.sp", {"os_large": 0, "os_small": 0, **params}, cells)
 
 
 @pytest.mark.parametrize("large, small", [(0.4e-3, -0.7e-3), (-0.4e-3, 0.7e-3), (1.05e-3, -1.05e-3)])

@@ -1,37 +1,15 @@
 # ------------------------------------------------------------------
 # test_passive_match.py     rppd_match and cmim_match on known values
 # ------------------------------------------------------------------
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.benchrun import run_deck
+
 DEFAULTS = {"low_large": 1, "low_small": 1, "ca": "440f", "cb": "440f", "csa": "100f", "csb": "100f"}
 
 
-@pytest.fixture(scope="session")
-def ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
-
-
 def run_bench(tmp_path, bench, params, cells="ideal_passives.spice"):
-    """The bench as signoff runs it, with ideal cells in place of the extracted ones."""
-    deck = (ROOT / "benches" / bench).read_text().splitlines()
-    lines = [deck[0], ".param vdd=1.2"]
-    lines += [f".param {name}={value}" for name, value in {**DEFAULTS, **params}.items()]
-    if cells:
-        lines.append(f".include {ROOT / 'tests' / 'cases' / cells}")
-    lines += deck[1:]
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result.stdout + result.stderr
+    return run_deck(tmp_path, bench, {**DEFAULTS, **params}, cells)
 
 
 def tap_error(low):

@@ -2,33 +2,16 @@
 # test_study.py             beta study figures on an ideal stage
 # ------------------------------------------------------------------
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from sailet.scpa import efficiency, study
-
-ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="session")
-def ngspice():
-    path = shutil.which("ngspice")
-    assert path, "ngspice is not on PATH"
-    return path
+from tests.benchrun import run_deck
 
 
 def run_bench(tmp_path, r_known, c_known):
-    """The bench as signoff runs it, with the ideal stage in place of the extracted unit."""
-    deck = (ROOT / "benches" / "beta_study.sp").read_text().splitlines()
-    lines = [deck[0], ".param vdd=1.2", f".param r_known={r_known}", f".param c_known={c_known}",
-             f".include {ROOT / 'tests' / 'cases' / 'ideal_stage.spice'}"] + deck[1:]
-    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
-    (tmp_path / "run.log").write_text(result.stdout + result.stderr)
+    """The bench with the ideal stage in place of the extracted unit; its figures as the post script reads them."""
+    run_deck(tmp_path, "beta_study.sp", {"r_known": r_known, "c_known": c_known}, "ideal_stage.spice")
     return study.read_figures(tmp_path / "run.log")
 
 

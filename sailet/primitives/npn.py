@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from sailet import kit, pcells
 from sailet.cell import Cell
 from sailet.magic import Rect, Script
-from sailet.primitives.ring import RING_WIDTH, Ring
+from sailet.primitives.ring import RING_WIDTH, Ring, SubstrateRing
 
 # ---------------------------- geometry ----------------------------
 DEVICE_CLEAR = 0.60    # PCell outline to the ptap ring
@@ -51,30 +51,20 @@ class BuriedRing:
 
 
 @dataclass
-class BuriedRingCell(Cell):
+class BuriedRingCell(SubstrateRing):
     """A buried-layer ring on its own, at the inner size that it clears."""
 
     name: str = "buried_ring"
-    inner_width: float = 10.0
-    inner_height: float = 10.0
 
     template = "buried_ring.spice.j2"
+    port = "iso"
+    bar = BURIED_WIDTH
 
-    def ring(self):
-        for what, value in (("inner width", self.inner_width), ("inner height", self.inner_height)):
-            kit.check_grid(f"{self.name} {what}", value)
-        return BuriedRing(Rect(BURIED_WIDTH, BURIED_WIDTH, BURIED_WIDTH + self.inner_width,
-                               BURIED_WIDTH + self.inner_height))
+    def make(self, inner):
+        return BuriedRing(inner)
 
-    def check(self):
-        self.ring()
-
-    def draw(self):
-        ring = self.ring()
-        s = Script(self.name)
-        ring.draw(s)
-        s.port("iso", "metal1", ring.bars()[0].grow(-NTAP_INSET), 1)
-        return s
+    def port_rect(self, ring):
+        return ring.bars()[0].grow(-NTAP_INSET)
 
 
 @dataclass

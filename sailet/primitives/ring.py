@@ -64,11 +64,19 @@ class SubstrateRing(Cell):
     inner_height: float = 10.0
 
     template = "substrate_ring.spice.j2"
+    port = "sub"
+    bar = RING_WIDTH
+
+    def make(self, inner):
+        return Ring(inner, "ptap")
+
+    def port_rect(self, ring):
+        return ring.bars()[0]
 
     def ring(self):
         for what, value in (("inner width", self.inner_width), ("inner height", self.inner_height)):
             kit.check_grid(f"{self.name} {what}", value)
-        return Ring(Rect(RING_WIDTH, RING_WIDTH, RING_WIDTH + self.inner_width, RING_WIDTH + self.inner_height))
+        return self.make(Rect(self.bar, self.bar, self.bar + self.inner_width, self.bar + self.inner_height))
 
     def check(self):
         self.ring()
@@ -77,6 +85,5 @@ class SubstrateRing(Cell):
         ring = self.ring()
         s = Script(self.name)
         ring.draw(s)
-        bottom = ring.bars()[0]
-        s.port("sub", "metal1", bottom, 1)
+        s.port(self.port, "metal1", self.port_rect(ring), 1)
         return s

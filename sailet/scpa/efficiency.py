@@ -6,62 +6,48 @@ in CMOS Technology", section 3.2.1, equations (3.17) to (3.31)."""
 import math
 import numbers
 
-
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be finite and above zero, not {value!r}")
-    return float(value)
+from sailet import values
 
 
-def _not_negative(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value < 0:
-        raise ValueError(f"{name} must be finite and not below zero, not {value!r}")
-    return float(value)
-
-
-def _finite(name, values):
+def _finite(name, sequence):
     try:
-        values = list(values)
+        sequence = list(sequence)
     except TypeError:
         raise ValueError(f"{name} must be a sequence of numbers") from None
-    for value in values:
+    for value in sequence:
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise ValueError(f"{name} holds {value!r}, which is not a number")
         if not math.isfinite(value):
             raise ValueError(f"{name} holds {value!r}, which is not finite")
-    return [float(value) for value in values]
+    return [float(value) for value in sequence]
 
 
 # ------------------------- stage and beta -------------------------
 def fundamental(vdd):
     """V_f of a 0 to VDD square wave, (3.17)."""
-    return 2 / math.pi * _positive("vdd", vdd)
+    return 2 / math.pi * values.positive("vdd", vdd)
 
 
 def beta(r_on, p_switch, vdd):
     """beta of a whole stage from its R_on and open-load supply power, (3.23)."""
-    r_on = _positive("r_on", r_on)
-    p_switch = _positive("p_switch", p_switch)
+    r_on = values.positive("r_on", r_on)
+    p_switch = values.positive("p_switch", p_switch)
     return 2 * r_on * p_switch / fundamental(vdd) ** 2
 
 
 def beta_from_unit(r_on0, c_p0, f, t_sc=0.0, r_sc0=None):
     """beta from one inverter's R_on0, C_p0 and short-circuit terms, (3.28)."""
-    r_on0 = _positive("r_on0", r_on0)
-    c_p0 = _positive("c_p0", c_p0)
-    f = _positive("f", f)
-    t_sc = _not_negative("t_sc", t_sc)
+    r_on0 = values.positive("r_on0", r_on0)
+    c_p0 = values.positive("c_p0", c_p0)
+    f = values.positive("f", f)
+    t_sc = values.not_negative("t_sc", t_sc)
 
     # short-circuit term
     if t_sc > 0 and r_sc0 is None:
         raise ValueError("a short-circuit time t_sc needs its resistance r_sc0")
     short = 0.0
     if r_sc0 is not None:
-        short = 2 * t_sc / _positive("r_sc0", r_sc0)
+        short = 2 * t_sc / values.positive("r_sc0", r_sc0)
 
     return 2 * r_on0 * f * (c_p0 + short) / (2 / math.pi) ** 2
 
@@ -69,20 +55,20 @@ def beta_from_unit(r_on0, c_p0, f, t_sc=0.0, r_sc0=None):
 # ------------------------ efficiency curve ------------------------
 def efficiency(alpha, beta):
     """eta at alpha = R_l / R_on, (3.24)."""
-    alpha = _positive("alpha", alpha)
-    beta = _positive("beta", beta)
+    alpha = values.positive("alpha", alpha)
+    beta = values.positive("beta", beta)
     return alpha / (beta * (1 + alpha) ** 2 + (1 + alpha))
 
 
 def alpha_max(beta):
     """alpha of greatest efficiency, (3.30)."""
-    beta = _positive("beta", beta)
+    beta = values.positive("beta", beta)
     return math.sqrt((beta + 1) / beta)
 
 
 def eta_max(beta):
     """Greatest efficiency with beta + 1 taken as 1, (3.31)."""
-    beta = _positive("beta", beta)
+    beta = values.positive("beta", beta)
     return 1 / (1 + 2 * math.sqrt(beta))
 
 

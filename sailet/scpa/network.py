@@ -2,8 +2,9 @@
 # network.py                L match from 50 ohm down to the array
 # ------------------------------------------------------------------
 import math
-import numbers
 from dataclasses import dataclass
+
+from sailet import values
 
 F_LO    = 2.4e9
 R_LOAD  = 50.0
@@ -18,34 +19,18 @@ class Network:
     q_match: float
 
 
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be finite and above zero, not {value!r}")
-    return float(value)
-
-
-def _not_negative(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value < 0:
-        raise ValueError(f"{name} must be finite and not below zero, not {value!r}")
-    return float(value)
-
-
 def match(r_array, c_total, q_coil=Q_COIL, f=F_LO, r_load=R_LOAD, l_bond=0.0):
     """Series L (resonating C_total) and shunt C that present r_array to the array.
 
     A bond inductance l_bond in the same series branch takes its share of the
     series reactance, and the coil's resistance is that of the coil alone.
     """
-    r_array = _positive("r_array", r_array)
-    l_bond = _not_negative("l_bond", l_bond)
-    c_total = _positive("c_total", c_total)
-    q_coil = _positive("q_coil", q_coil)
-    f = _positive("f", f)
-    r_load = _positive("r_load", r_load)
+    r_array = values.positive("r_array", r_array)
+    l_bond = values.not_negative("l_bond", l_bond)
+    c_total = values.positive("c_total", c_total)
+    q_coil = values.positive("q_coil", q_coil)
+    f = values.positive("f", f)
+    r_load = values.positive("r_load", r_load)
     if r_array >= r_load:
         raise ValueError(f"an L match cannot step {r_load:g} ohm down to {r_array:g} ohm")
 

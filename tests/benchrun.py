@@ -1,0 +1,25 @@
+# ------------------------------------------------------------------
+# benchrun.py               a bench deck run on ideal cells
+# ------------------------------------------------------------------
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_deck(tmp_path, bench, params, cells, vdd=1.2):
+    """The bench as signoff runs it, with .params and the ideal cells of tests/cases ahead of its body."""
+    deck = (ROOT / "benches" / bench).read_text().splitlines()
+    lines = [deck[0], f".param vdd={vdd}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    if cells:
+        lines.append(f".include {ROOT / 'tests' / 'cases' / cells}")
+    lines += deck[1:]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (tmp_path / "run.log").write_text(log)
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
+    return {name: float(value) for name, value in figures.items()}, log
