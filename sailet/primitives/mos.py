@@ -182,9 +182,11 @@ class MosArray(Cell):
         # gates: Metal1 bars of each unit, tied along the row or taken up to Metal3 buses
         self.draw_gates(s, fets, levels, buses, ports, left, right)
 
-        rail_label = Rect(inner.x0, 0.0, inner.x1, RING_WIDTH) if not self.rail_height else \
-            centred((inner.x0 + inner.x1) / 2, RING_WIDTH / 2, LABEL, RING_WIDTH)
-        ports[rail] = ("metal1", rail_label)
+        if self.rail_height:
+            # The stack carries the rail's current along the row, so the port sits on its top metal.
+            ports[rail] = ("metal4", centred((inner.x0 + inner.x1) / 2, rail_top / 2, LABEL, LABEL))
+        else:
+            ports[rail] = ("metal1", Rect(inner.x0, 0.0, inner.x1, RING_WIDTH))
         for index, net in enumerate(self.ports(), start=1):
             layer, rect = ports[net]
             s.port(net, layer, rect, index)
