@@ -25,7 +25,8 @@ bulk.
 The drains (and the pair's source) run along the row on Metal2 straps, one
 strap for each net, with one via on every strip of that net. Straps 0.6 um
 wide or more are doubled on Metal3. In a mirror the sources drop on Metal1
-to a rail over the ring's bottom bar, stacked from Metal1 to Metal4. The
+to a rail over the ring's bottom bar, stacked from Metal1 to Metal4, with
+the rail's port on Metal4. The
 mirror's gates are joined by one Metal1 bar along the row, and the input's
 strap is the top one, so that its rise to the gate crosses no other strap.
 A pair takes each gate up to its own Metal3 bus above the row.
@@ -133,8 +134,8 @@ The ports of each cell are listed below in the order of its subcircuit.
      - Layers
    * - mirrors
      - ``in``, ``out1`` to ``outk``, ``vss`` (NMOS) or ``vdd`` (PMOS)
-     - drains on Metal2 at the left end of their straps, the rail on Metal1
-       in the middle of the bottom bar
+     - drains on Metal2 at the left end of their straps, the rail on Metal4
+       in the middle of the rail stack
    * - pairs
      - ``d1``, ``d2``, ``g1``, ``g2``, ``s``, ``vss`` (NMOS) or ``vdd`` (PMOS)
      - ``d1`` and ``g1`` at the left, ``d2`` and ``g2`` at the right, ``s``
@@ -157,9 +158,8 @@ drains held at fixed voltages (NMOS 0.3 V below VDD, PMOS 0.3 V). The
 project holds the small cells to the same bars in rows of its own. The sigma
 rows are stretch rows over 20 mismatch samples at tt.
 
-The figures below are from ``signoff run signoff/primitives.toml`` in
-``make test`` on a clean clone of commit c606e29, on the cells extracted
-with resistance and capacitance.
+The figures below are from ``signoff run signoff/primitives.toml`` on
+commit bf9c423, on the cells extracted with resistance and capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +171,9 @@ with resistance and capacitance.
      - ff_cold
    * - large NMOS mirror (``nmos_mirror_error``)
      - -1 to 1 %
-     - -0.452 %
-     - -0.357 %
-     - -0.537 %
+     - -0.162 %
+     - -0.133 %
+     - -0.189 %
    * - large PMOS mirror (``pmos_mirror_error``)
      - -1 to 1 %
      - 0.006 %
@@ -219,7 +219,7 @@ below. They are stretch rows and gate nothing.
    * - Cell
      - Sigma
    * - ``nmos_mirror_large``
-     - 1.67 %
+     - 1.66 %
    * - ``pmos_mirror_large``
      - 0.94 %
    * - ``nmos_pair_large``
@@ -235,24 +235,20 @@ below. They are stretch rows and gate nothing.
    * - ``pmos_pair_small``
      - 1.72 mV
 
-The large NMOS mirror is the only cell whose systematic error is a sizeable
-share of its limit. At tt its four outputs give -0.370, -0.357, -0.419 and
--0.452 %, all of one sign, while its schematic gives -0.0001 %. The error is
-the IR drop of the rail, which carries 6.2 mA to the ``vss`` label. In an
-operating point of the extracted netlist at ff_cold, run once outside
-sign-off on the layout before the rail gained Metal4 and the straps Metal3,
-the input's sources sat 0.2 mV above ``vss`` and the outputs' 0.45 to
-0.53 mV, and the output drains 2 to 3 mV below their ports. Metal4 on the
-rail and Metal3 on the straps moved the figure at tt only from -0.467 to
--0.452 %. The deck of the tt run was then run twice more outside sign-off,
-once with every resistance of the ``vss`` net of the extracted netlist set
-to 1 uohm and once with those of the drain nets. The worst output moved to
--0.089 % and to -0.369 %, so the source drop along the rail carries about
-0.36 % of the error and the drain drop (through channel-length modulation)
-about 0.08 %. A source connection of equal resistance from every unit to
-the label would remove most of it, and was not drawn. Where the bias block
-joins ``vss`` along the whole rail, the source drop will differ from the
-bench's single label, and this is not measured yet.
+The large NMOS mirror is the only cell whose systematic error is a visible
+share of its limit. At tt its four outputs give -0.147, -0.130, -0.145 and
+-0.162 %, all of one sign, while its schematic gives -0.0001 %. The error is
+the IR drop of the rail, which carries 6.2 mA to the ``vss`` port. With the
+port on Metal1 at the middle of the ring's bottom bar, ``make test`` on
+commit c606e29 gave -0.452, -0.357 and -0.537 % at the three corners. Two runs of
+that tt deck outside sign-off, one with every resistance of the ``vss`` net
+of the extracted netlist set to 1 uohm and one with those of the drain
+nets, moved the worst output to -0.089 % and to -0.369 %. So the source drop
+carried about 0.36 % and the drain drop (through channel-length modulation)
+about 0.08 %. The port now sits on Metal4 at the middle of the rail stack,
+which carries the current along the row, and the block that uses the mirror
+must feed ``vss`` there. A source connection of equal resistance from every
+unit to the port would remove most of the rest, and was not drawn.
 
 The sigma of the large NMOS mirror is set by its single input unit
 (16/0.5 um), against six units in each output. The small NMOS mirror and
@@ -262,7 +258,7 @@ same area.
 
 The mirror figure was checked against a calculation from the currents that
 the same run printed. At tt the bench printed 166.667 uA at the input and
-995.480 uA at ``out4``, and 995.480 / (6 x 166.667) - 1 is -0.452 %, the
+998.381 uA at ``out4``, and 998.381 / (6 x 166.667) - 1 is -0.162 %, the
 printed figure. ``tests/test_mos_match.py`` runs the deck on ideal cells of
 known error, with the worst output in each position and of either sign,
 either side of the limits, with an offset outside the sweep (no figure) and
