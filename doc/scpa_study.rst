@@ -153,6 +153,13 @@ crosses. The AM-PM row of the core (5 degrees, stretch) is at risk from
 this, and the codes bench of the core must measure it. The phasor model
 remains a fair tool for the amplitude.
 
+Two more runs of ``python -m sailet.scpa.phasor_check`` at tt, made once
+outside ``make study``, used netlists rendered from ``ScpaUnit`` in place of
+the extracted unit. The schematic unit turned code 1 by -13.9 degrees from
+code 31, so the effect is in the circuit and not in the extraction. With
+both drivers doubled in width and fingers it turned code 1 by -12.1
+degrees, so faster output-gate edges move it little.
+
 7 Run time
 ==========
 
