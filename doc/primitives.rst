@@ -26,10 +26,10 @@ The drains (and the pair's source) run along the row on Metal2 straps, one
 strap for each net, with one via on every strip of that net. Straps 0.6 um
 wide or more are doubled on Metal3. In a mirror the sources drop on Metal1
 to a rail over the ring's bottom bar, stacked from Metal1 to Metal4, with
-the rail's port on Metal4. The
-mirror's gates are joined by one Metal1 bar along the row, and the input's
-strap is the top one, so that its rise to the gate crosses no other strap.
-A pair takes each gate up to its own Metal3 bus above the row.
+the rail's port on Metal4. The mirror's gates are joined by one Metal1 bar
+along the row, and the input's strap is the top one, so that its rise to
+the gate crosses no other strap. A pair takes each gate up to its own
+Metal3 bus above the row.
 
 2 Cells
 =======
@@ -238,12 +238,13 @@ below. They are stretch rows and gate nothing.
 The large NMOS mirror is the only cell whose systematic error is a visible
 share of its limit. At tt its four outputs give -0.147, -0.130, -0.145 and
 -0.162 %, all of one sign, while its schematic gives -0.0001 %. The error is
-the IR drop of the rail, which carries 6.2 mA to the ``vss`` port. With the
+IR drop, in the rail that carries 6.2 mA to the ``vss`` port and in the
+drain straps. With the
 port on Metal1 at the middle of the ring's bottom bar, ``make test`` on
-commit c606e29 gave -0.452, -0.357 and -0.537 % at the three corners. Two runs of
-that tt deck outside sign-off, one with every resistance of the ``vss`` net
-of the extracted netlist set to 1 uohm and one with those of the drain
-nets, moved the worst output to -0.089 % and to -0.369 %. So the source drop
+commit c606e29 gave -0.452, -0.357 and -0.537 % at the three corners. Two
+runs of that tt deck outside sign-off, one with every resistance of the
+``vss`` net of the extracted netlist set to 1 uohm and one with those of
+the drain nets, moved the worst output to -0.089 % and to -0.369 %. So the source drop
 carried about 0.36 % and the drain drop (through channel-length modulation)
 about 0.08 %. The port now sits on Metal4 at the middle of the rail stack,
 which carries the current along the row, and the block that uses the mirror
@@ -252,9 +253,9 @@ unit to the port would remove most of the rest, and was not drawn.
 
 The sigma of the large NMOS mirror is set by its single input unit
 (16/0.5 um), against six units in each output. The small NMOS mirror and
-pair run at 20 uA a device, near weak inversion, so their current mismatch
-for a given threshold mismatch is larger than that of the PMOS cells of the
-same area.
+pair run at 20 uA a device, near weak inversion, which is the likely reason
+that their mismatch is larger than that of the PMOS cells of the same area.
+It was not studied further.
 
 The mirror figure was checked against a calculation from the currents that
 the same run printed. At tt the bench printed 166.667 uA at the input and
