@@ -10,9 +10,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as kdb
-
-from sailet import kit
+from sailet import gds, kit
 
 LIBRARY = "SG13_dev"
 
@@ -73,15 +71,11 @@ def build(name, out):
 
 def pins(path):
     """Bounding box and pin boxes (um) of a placed npn13G2: C and B on Metal1, E on Metal2."""
-    layout = kdb.Layout()
-    layout.read(str(path))
+    layout = gds.read(path)
     top = layout.top_cell()
 
     def boxes(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return []
-        region = kdb.Region(top.begin_shapes_rec(index)).merged()
+        region = gds.layer_region(layout, top, layer)
         return sorted((box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
                       for box in (polygon.bbox() for polygon in region.each()))
 

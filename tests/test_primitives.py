@@ -14,6 +14,7 @@ from sailet.cell import run_magic
 from sailet.primitives.catalogue import PRIMITIVES
 from sailet import pcells
 from sailet.fixups import extblock
+from sailet.primitives import cmim, rppd
 from sailet.primitives.cmim import CmimArray
 from sailet.primitives.mos import MosMirror, MosPair
 from sailet.primitives.npn import BuriedRingCell, NpnPair
@@ -234,6 +235,44 @@ def test_extblock_fixup(tmp_path, magic):
     layout.read(str(paths["gds"]))
     blocks = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(111, 0))).merged()
     assert blocks.count() == 6
+
+
+def boxes(path, layer):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*layer)
+    region = kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return sorted(tuple(round(value * layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top))
+                  for box in (polygon.bbox() for polygon in region.each()))
+
+
+def test_rppd_model_matches_generator(tmp_path, magic):
+    """Bodies (PolyRes) lie HEAD above the row's origin, one a segment pitch apart."""
+    cell = BY_NAME["rppd_string_small"]
+    paths = cell.write(tmp_path)
+    run_magic(paths["script"], gds_path=paths["gds"])
+    x0 = rppd.RING_WIDTH + rppd.SIDE_CLEAR
+    y0 = rppd.RING_WIDTH + rppd.ROW_CLEAR + rppd.HEAD
+    pitch = cell.width + rppd.SEGMENT_GAP
+    assert boxes(paths["gds"], (128, 0)) == [
+        (round(x0 + k * pitch, 3), round(y0, 3), round(x0 + k * pitch + cell.width, 3), round(y0 + cell.length, 3))
+        for k in range(cell.segments + 2)]
+
+
+def test_cmim_model_matches_generator(tmp_path, magic):
+    """Each MIM lies PLATE_OVER inside its unit's Metal5 plate, TopMetal1 TOP_INSET inside the plate."""
+    cell = CmimArray(name="cmim_probe", side=4.0, rows="ABBA", columns=2)
+    paths = cell.write(tmp_path)
+    run_magic(paths["script"], gds_path=paths["gds"])
+    mims = boxes(paths["gds"], (36, 0))
+    assert len(mims) == (len(cell.rows) + 2) * (cell.columns + 2)
+    assert {(round(box[2] - box[0], 3), round(box[3] - box[1], 3)) for box in mims} == {(cell.side, cell.side)}
+    first = mims[0]
+    base = cmim.LABEL + cmim.RING_WIDTH + cmim.ARRAY_CLEAR + cmim.PLATE_OVER
+    assert first[:2] == (round(base, 3), round(base, 3))
+    assert sorted({box[0] for box in mims})[1] - first[0] == pytest.approx(cell.pitch)
+    top = boxes(paths["gds"], (126, 0))
+    assert min(box[0] for box in top) == pytest.approx(base - cmim.PLATE_OVER + cmim.TOP_INSET)
 
 
 def test_extblock_matches_the_kit_pcell(tmp_path, magic):

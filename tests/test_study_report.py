@@ -100,3 +100,13 @@ def test_phasor_check_of_an_ideal_stage_is_the_model(tmp_path):
     for code in (1, 15):
         assert measured[code][0] / measured[31][0] == pytest.approx(amplitudes[code] / amplitudes[31], rel=1e-3)
         assert measured[code][1] - measured[31][1] == pytest.approx(phases[code] - phases[31], abs=0.01)
+
+
+def test_corners_come_from_the_locked_limits(tmp_path):
+    assert phasor_check.CORNERS["ss_hot"] == ("ss", 1.08, 125, "wcs")
+    assert phasor_check.CORNERS["tt"] == ("tt", 1.2, 27, "typ")
+    (tmp_path / "empty.toml").write_text('kind = "analog"\n')
+    with pytest.raises(ValueError, match="holds no corner"):
+        phasor_check.corners(tmp_path / "empty.toml")
+    with pytest.raises(ValueError, match="cannot read"):
+        phasor_check.corners(tmp_path / "none.toml")

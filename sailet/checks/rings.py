@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from sailet.checks.taps import ACTIV, CONT, IMPLANTS, METAL1, NBULAY, layer_region, load, loops, tap_diffusion
+from sailet.checks.taps import ACTIV, CONT, IMPLANTS, METAL1, NBULAY, load, loops, tap_diffusion
+from sailet.gds import layer_region
 
 TRANS      = (26, 0)
 MIM        = (36, 0)

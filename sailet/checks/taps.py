@@ -7,6 +7,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sailet import gds as gds_file
+from sailet.gds import layer_region
+
 ACTIV    = (1, 0)
 CONT     = (6, 0)
 METAL1   = (8, 0)
@@ -16,24 +19,10 @@ IMPLANTS = {"ptap": (14, 0), "ntap": (7, 0)}
 
 def load(gds):
     """The layout read from `gds` and no fault, or None and the fault that stops the check."""
-    path = Path(gds)
-    if not path.is_file():
-        return None, f"{path}: no such GDS"
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines() or ["no reason given"]
-        return None, f"{path.name}: unreadable GDS ({reason[0]})"
-    return layout, None
-
-
-def layer_region(layout, cell, layer):
-    """Merged shapes of one layer, taken through the hierarchy below `cell`."""
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+        return gds_file.read(gds), None
+    except ValueError as error:
+        return None, str(error)
 
 
 def tap_diffusion(layout, cell, tap):

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sailet import gds
+from sailet.gds import layer_region
+
 POLYRES  = (128, 0)
 PSD      = (14, 0)
 SALBLOCK = (28, 0)
@@ -17,23 +20,13 @@ EXTBLOCK = (111, 0)
 
 
 def _region(layout, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return layer_region(layout, layout.top_cell(), layer)
 
 
 def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such GDS")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"{path.name}: unreadable GDS ({str(error).splitlines()[0]})") from None
+    layout = gds.read(path)
     if len(layout.top_cells()) != 1:
-        raise ValueError(f"{path.name}: needs exactly one top cell")
+        raise ValueError(f"{Path(path).name}: needs exactly one top cell")
     return layout
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from sailet import kit
 from sailet.cell import Cell
-from sailet.fet import BAR_FAR, BAR_NEAR, Fet
+from sailet.fet import BAR_FAR, Fet
 from sailet.magic import Rect, Script, centred
 from sailet.primitives.ring import RING_WIDTH, Ring
 
@@ -60,9 +60,6 @@ class MosArray(Cell):
         raise NotImplementedError
 
     def source_net(self):
-        raise NotImplementedError
-
-    def gate_net(self, letter):
         raise NotImplementedError
 
     def check(self):
@@ -132,9 +129,8 @@ class MosArray(Cell):
         inner = Rect(RING_WIDTH, RING_WIDTH, inner_x1, inner_y1)
         ring = Ring(inner, "ptap" if self.kind == "nmos" else "ntap")
         ring.draw(s)
-        self.width, self.height = ring.outer.x1, ring.outer.y1
 
-        # rail over the ring's bottom bar, stacked to Metal3 where it is tall
+        # rail over the ring's bottom bar, stacked up to Metal4
         rail_top = RING_WIDTH + self.rail_height
         if self.rail_height:
             body = Rect(inner.x0, RING_WIDTH - 0.01, inner.x1, rail_top)

@@ -101,7 +101,6 @@ class NpnPair(Cell):
         ring = Ring(devices.grow(DEVICE_CLEAR), "ptap")
         buried = BuriedRing(ring.outer.grow(RING_GAP))
         outer = buried.outer
-        self.width, self.height = outer.x1, outer.y1
 
         s = Script(self.name)
         s.lines.append("gds readonly true")
@@ -124,13 +123,13 @@ class NpnPair(Cell):
                 middle = (box.y0 + box.y1) / 2
                 strip = Rect(box.x0 + VIA_INSET, middle - VIA_HEIGHT / 2, box.x1 - VIA_INSET, middle + VIA_HEIGHT / 2)
                 s.paint("via1", strip)
-                x0, x1 = strip.x0 - END_CAP, strip.x1 + END_CAP
+                wire = strip.grow(END_CAP, 0)
                 if up:
-                    s.paint("metal2", Rect(x0, strip.y0, x1, outer.y1))
-                    ports[net] = ("metal2", Rect(x0, outer.y1 - LABEL, x1, outer.y1))
+                    s.paint("metal2", Rect(wire.x0, strip.y0, wire.x1, outer.y1))
+                    ports[net] = ("metal2", Rect(wire.x0, outer.y1 - LABEL, wire.x1, outer.y1))
                 else:
-                    s.paint("metal2", Rect(x0, outer.y0, x1, strip.y1))
-                    ports[net] = ("metal2", Rect(x0, outer.y0, x1, outer.y0 + LABEL))
+                    s.paint("metal2", Rect(wire.x0, outer.y0, wire.x1, strip.y1))
+                    ports[net] = ("metal2", Rect(wire.x0, outer.y0, wire.x1, outer.y0 + LABEL))
 
             # emitter up to Metal3 and out to its own side
             box = place(pins["E"])

@@ -12,7 +12,6 @@ from sailet.primitives.ring import RING_WIDTH, Ring
 # Offsets of the sg13g2 rppd generator with bar 0 and no guard ring,
 # measured from its GDS (tests/test_primitives.py).
 HEAD        = 0.43    # poly contact head below and above the body
-HEAD_METAL  = (0.07, 0.23)
 SEGMENT_GAP = 1.00    # poly to poly between segments
 SIDE_CLEAR  = 1.00    # ring to the outer poly
 ROW_CLEAR   = 1.20    # ring to the heads, room for the dummies' drops

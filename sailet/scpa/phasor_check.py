@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,12 +20,23 @@ R_ARRAY = 10.0
 C_UNIT  = 190e-15
 PERIODS = 10
 
-# corner: process, vdd, temperature, res/cap/hbt case, as the locked specification gives them
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ"),
-    "ss_hot": ("ss", 1.08, 125, "wcs"),
-    "ff_cold": ("ff", 1.32, -40, "bcs"),
-}
+LIMITS  = Path(__file__).resolve().parents[2] / "signoff" / "scpa.limits.toml"
+
+
+def corners(limits=LIMITS):
+    """Process, VDD, temperature and res/cap/hbt case of each corner of the locked specification."""
+    try:
+        spec = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the corners of {limits}: {error}") from None
+    table = {corner["name"]: (corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"))
+             for corner in spec.get("corner", [])}
+    if not table:
+        raise ValueError(f"{limits} holds no corner")
+    return table
+
+
+CORNERS = corners()
 
 DECK = """\
 * phasor_check: {units} extracted units at code {code}, {corner}
@@ -80,8 +92,8 @@ def deck(code, corner, unit_netlist, match):
 
 def load_phasor(figures):
     """Load voltage phasor (amplitude, degrees) from the one-period DFT that the deck prints."""
-    cos_part = study._need(figures, "load_cos") * 2 * F_LO
-    sin_part = study._need(figures, "load_sin") * 2 * F_LO
+    cos_part = study.need(figures, "load_cos") * 2 * F_LO
+    sin_part = study.need(figures, "load_sin") * 2 * F_LO
     return math.hypot(cos_part, sin_part), math.degrees(math.atan2(cos_part, sin_part))
 
 

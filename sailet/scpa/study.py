@@ -38,7 +38,7 @@ def read_figures(path):
     return figures
 
 
-def _need(figures, name):
+def need(figures, name):
     if name not in figures:
         raise ValueError(f"the ngspice output has no {name}")
     return figures[name]
@@ -46,24 +46,24 @@ def _need(figures, name):
 
 def sweep(figures):
     """alpha and drain efficiency of each lossless load point, alpha against the measured R_on0."""
-    ron0 = _need(figures, "ron0_ohm")
+    ron0 = need(figures, "ron0_ohm")
     if ron0 <= 0:
         raise ValueError(f"R_on0 of {ron0} ohm is not a resistance")
     alphas, etas = [], []
     for index in range(1, SHARES + 1):
-        power = _need(figures, f"pdc{index}")
+        power = need(figures, f"pdc{index}")
         if power <= 0:
             raise ValueError(f"supply power pdc{index} = {power} W is not a load")
-        alphas.append(_need(figures, f"rshare{index}") / ron0)
-        etas.append(_need(figures, f"pout{index}") / power)
+        alphas.append(need(figures, f"rshare{index}") / ron0)
+        etas.append(need(figures, f"pout{index}") / power)
     return alphas, etas
 
 
 def study(figures):
     """The study's figures of one run, by model and by sweep."""
-    ron0 = _need(figures, "ron0_ohm")
-    cp0 = _need(figures, "cp0_ff") * 1e-15
-    rstatic = _need(figures, "rstatic_ohm")
+    ron0 = need(figures, "ron0_ohm")
+    cp0 = need(figures, "cp0_ff") * 1e-15
+    rstatic = need(figures, "rstatic_ohm")
     if rstatic <= 0:
         raise ValueError(f"static resistance of {rstatic} ohm is not a resistance")
 
@@ -83,8 +83,8 @@ def study(figures):
 
     # Q = 15 coil: the array's power is the unit's times the unit count
     for index, load in enumerate(Q_LOADS, start=1):
-        power = _need(figures, f"poutq{index}")
-        supply = _need(figures, f"pdcq{index}")
+        power = need(figures, f"poutq{index}")
+        supply = need(figures, f"pdcq{index}")
         if power <= 0 or supply <= 0:
             raise ValueError(f"Q = 15 point {index} has no power")
         tag = f"{load:g}ohm"
