@@ -25,9 +25,7 @@ DRV_NODE  = "v(drv_core)"
 VSS_NODE  = "v(vss_core)"
 
 
-# ------------------------------------------------------------------
-# wrdata reader
-# ------------------------------------------------------------------
+# ------------------------- wrdata reader --------------------------
 def _lines(path, what):
     try:
         text = Path(path).read_text()
@@ -86,9 +84,7 @@ def read_wrdata(path):
     return waves
 
 
-# ------------------------------------------------------------------
-# one-period measures
-# ------------------------------------------------------------------
+# ---------------------- one-period measures -----------------------
 def _window(times, values, start, period):
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -144,9 +140,7 @@ def peak_to_peak(times, values, start, period):
     return float(np.ptp(values[inside]))
 
 
-# ------------------------------------------------------------------
-# figures
-# ------------------------------------------------------------------
+# ---------------------------- figures -----------------------------
 def _wave(waves, name, end, period):
     if name not in waves:
         raise ValueError(f"the waveforms hold no {name}")
@@ -237,9 +231,7 @@ def figures(waves, vdd_pa, vdd_drv, period=1 / 2.4e9, startup=3, hold=4, settle=
     return results
 
 
-# ------------------------------------------------------------------
-# command line
-# ------------------------------------------------------------------
+# -------------------------- command line --------------------------
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
         raise ValueError(message)
