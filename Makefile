@@ -8,6 +8,7 @@ PY       := $(VENV)/bin/python
 CONFIGS  := primitives scpa bias tile
 SOURCES  := $(shell find sailet -name '*.py' -o -name '*.j2')
 CELLS     = $(shell $(PY) -m sailet.build --list)
+SCHEMATICS = $(shell $(PY) -m sailet.build --schematics)
 RINGS     = $(filter substrate_ring_%,$(CELLS))
 BURIED    = $(filter buried_ring_%,$(CELLS))
 GUARDED   = $(filter npn_pair_% cmim_array_%,$(CELLS))
@@ -33,9 +34,11 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # ----------------------------- views ------------------------------
-# Every cell's netlist, Magic script and GDS.
+# Every cell's netlist, Magic script and GDS, and the netlists of blocks
+# not drawn yet.
 views: install
-	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/netlist/$(cell).spice)
+	$(MAKE) $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/netlist/$(cell).spice) \
+	  $(foreach cell,$(SCHEMATICS),$(BUILD)/netlist/$(cell).spice)
 	$(MAKE) extblock
 
 # Magic writes rppd without EXTBlock (111/0), which the kit's extraction

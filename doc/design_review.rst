@@ -36,8 +36,10 @@ order and with its own severity.
        2.07 ohm, shunt 2.65 pF. ``sailet/scpa/network.py`` computes the
        elements from R_l, C_total and Q.
      - ``tests/test_network.py`` (both reference points and a second
-       impedance calculation). The power figures: not built yet, carried by
-       the codes bench of the core (``scpa:spec:peak_power``).
+       impedance calculation). The codes bench on the core's schematic with
+       the supply feed: 11.87, 10.50 and 12.36 dBm at tt, ss_hot and ff_cold
+       (``doc/scpa_core.rst``, section 5.1). The extracted core is not
+       measured yet (``scpa:spec:peak_power``).
    * - 1.2
      - On and off units see different resistances, so AM-AM bows
      - high
@@ -52,8 +54,10 @@ order and with its own severity.
        (0.135 LSB INL and 2.0 degrees AM-PM by the phasor model). The
        phasor model against 31 extracted units: amplitude within 2 %, but
        the transient shows -13 and -26 degrees of AM-PM at code 1 (tt,
-       ss_hot) that the model does not. The codes bench (``scpa:spec:inl``)
-       is not built yet.
+       ss_hot) that the model does not. The codes bench on the core's
+       schematic gives 0.142, 0.267 and 0.182 LSB of INL, and 19.5, 32.9 and
+       6.8 degrees of AM-PM, much of it from the VSS bond's bounce at the
+       lowest codes (``doc/scpa_core.rst``, section 5.1).
    * - 1.3
      - CML headroom used the wrong VBE
      - high
@@ -222,8 +226,9 @@ that carries each.
      - d[30:0] and sign are registered together on lo_p at the core
        boundary and passed into the selected clock's domain at a fixed
        offset. The sign bench changes code and sign at the same edge.
-     - Not built yet: the boundary registers of the core and the sign bench
-       (rows sign_first_pct and sign_pulse_pct).
+     - The registers and the sign bench on the schematic
+       (``doc/scpa_core.rst``, sections 3.2 and 5.2). Their layout is not
+       drawn yet (``build:scpa:core``).
    * - 3.3
      - The clock switch had half a period for its hand-over
      - medium
@@ -233,8 +238,10 @@ that carries each.
      - The new clock is gated on no earlier than one whole period after the
        old one is released, and the sign bench steps the registered sign
        at eight phases at every corner.
-     - Not built yet: the clock selection and the sign bench (row
-       sign_pulse_pct).
+     - The clock selection on the schematic, where the tree root is low
+       for two periods at every sign change, and the sign bench's row
+       sign_pulse_pct at three corners (``doc/scpa_core.rst``, section 5.2).
+       Its layout is not drawn yet.
    * - 3.4
      - The run-time budget left out the decoupling devices
      - high
@@ -245,9 +252,11 @@ that carries each.
        ends, and one codes run of the complete core timed before the bench
        is frozen. The cost of a core period is a figure of the core
        datasheet.
-     - Not built yet: the decoupling and the codes bench. One transient of
-       31 extracted units without decoupling took 162 s for ten periods on
-       one core at tt (``doc/scpa_study.rst``, section 7).
+     - The decoupling is 394 fingers of 30 um on each rail. One codes run
+       of the schematic took 572 to 657 s on one core, and the extracted core
+       is estimated at about 3340 devices and 42 core-minutes a codes run,
+       above the budget (``doc/scpa_core.rst``, section 7). The extracted
+       run is not timed yet, because the layout is not drawn.
    * - 3.5
      - The decoupling was sized at the limit of its own ripple rows
      - medium
@@ -257,8 +266,11 @@ that carries each.
      - About 150 pF on each rail, sized at ff_cold, with at most 0.2 ohm of
        series resistance on VDD_PA, and the ripple rows held in the codes
        and the sign bench.
-     - Not built yet: the decoupling and the rows vdd_pa_ripple_mv and
-       vdd_drv_ripple_mv. ``sailet/scpa/network.py`` takes the VSS bond
+     - The codes bench holds the ripple under 30 mV at every corner, but
+       the sign bench, whose code steps from 31 to 1 with every sign change,
+       rings both rails by far more than 60 mV (``doc/scpa_core.rst``,
+       section 5.2). The ripple rows are the core's own stretch rows and are
+       not met there. ``sailet/scpa/network.py`` takes the VSS bond
        inductance (``tests/test_network.py``).
    * - 3.6
      - The codes bench's settling
@@ -267,4 +279,5 @@ that carries each.
        4 % of a one-code step.
      - Three settle periods (about 0.015 LSB), measured once against a
        code held for 12 periods.
-     - Not built yet: the codes bench.
+     - The codes bench and its settling error against a code held for
+       12 periods (``doc/scpa_core.rst``, section 6).

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # cell.py                   common views of every drawn cell
 # ------------------------------------------------------------------
+import math
 import os
 import subprocess
 import tempfile
@@ -19,6 +20,25 @@ _env = jinja2.Environment(
     trim_blocks=True,
     lstrip_blocks=True,
 )
+
+
+# Wide devices are drawn in fingers of at most this width, as a layout
+# would draw them. A single wide finger carries twice the drain junction
+# of a folded device, enough to shrink a 2.4 GHz clock pulse at ss_hot.
+FINGER_W_MAX = 4.0
+
+
+def fingers(width):
+    """Finger count for a device of this total width: the fewest of at most FINGER_W_MAX um on the grid."""
+    count = max(1, math.ceil(width / FINGER_W_MAX - 1e-9))
+    while not kit.on_grid(round(width / count, 6)) and count < kit.MOS_FINGER_MAX:
+        count += 1
+    if not kit.on_grid(round(width / count, 6)):
+        raise kit.KitError(f"W = {width} um splits into no fingers on the {kit.GRID_NM} nm grid")
+    return count
+
+
+_env.globals["fingers"] = fingers
 
 
 class Cell:
@@ -56,6 +76,25 @@ class Cell:
         paths["script"].write_text(script.finish(gds))
         paths["gds"] = gds
         return paths
+
+
+class Schematic:
+    """A sized block with a netlist and no layout yet: subclasses give `name`, `template` and `check()`."""
+
+    kit_name = kit.NAME
+
+    def netlist(self):
+        kit.check_kit(self.kit_name)
+        self.check()
+        return _env.get_template(self.template).render(cell=self.name, size=self)
+
+    def write(self, build):
+        """Write build/netlist/NAME.spice, or raise KitError before anything is written."""
+        text = self.netlist()
+        path = Path(build) / "netlist" / f"{self.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        return {"netlist": path}
 
 
 def run_magic(script_path, log_path=None, gds_path=None):

@@ -2,9 +2,15 @@
 # cells.py                  every cell that make builds
 # ------------------------------------------------------------------
 from sailet.primitives.catalogue import PRIMITIVES
+from sailet.scpa.core import ScpaCore
 from sailet.scpa.unit import ScpaUnit
 
 CELLS = {cell.name: cell for cell in [
     ScpaUnit(),
     *PRIMITIVES,
+]}
+
+# netlist only, until their layouts are drawn
+SCHEMATICS = {cell.name: cell for cell in [
+    ScpaCore(),
 ]}

@@ -1,0 +1,118 @@
+* sign: SCPA core with code and sign stepped together at eight phases of the LO period
+* ------------------------------------------------------------------
+* sign.sp                   sign hand-over of the SCPA core
+* ------------------------------------------------------------------
+
+* -------------------------- supply feed ---------------------------
+Vpa   pa_src   0        {vdd}
+Lpa   pa_src   pa_mid   0.5n
+Rpa   pa_mid   pa_core  0.1
+Vdrv  drv_src  0        {vdd}
+Ldrv  drv_src  drv_mid  0.5n
+Rdrv  drv_mid  drv_core 0.1
+Lvss  vss_core vss_mid  0.25n
+Rvss  vss_mid  0        0.05
+
+* ------------------------------ drive -----------------------------
+.param f      = 2.4e9
+.param period = {1/f}
+.param edge   = 20p
+Vlop  lo_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
+
+* Code 31 with sign low for 9 periods, then eight blocks of 16 periods.
+* Block k starts at 9 + 16k periods. At phase k/8 + 1/16 of its first
+* period the code falls to 1 and the sign toggles; eight periods later, at
+* the same phase, the code returns to 31 with the new sign. The sign
+* hand-over and the core's latency take up to about seven of those
+* periods at ss_hot, where a change just after the boundary clock edge
+* waits a period to be registered.
+Vone  one 0 {vdd}
+Vcode code 0 PWL(
++ 0 {vdd}
++ {(9 + 0/8 + 1/16)*period} {vdd}
++ {(9 + 0/8 + 1/16)*period + edge} 0
++ {(17 + 0/8 + 1/16)*period} 0
++ {(17 + 0/8 + 1/16)*period + edge} {vdd}
++ {(25 + 1/8 + 1/16)*period} {vdd}
++ {(25 + 1/8 + 1/16)*period + edge} 0
++ {(33 + 1/8 + 1/16)*period} 0
++ {(33 + 1/8 + 1/16)*period + edge} {vdd}
++ {(41 + 2/8 + 1/16)*period} {vdd}
++ {(41 + 2/8 + 1/16)*period + edge} 0
++ {(49 + 2/8 + 1/16)*period} 0
++ {(49 + 2/8 + 1/16)*period + edge} {vdd}
++ {(57 + 3/8 + 1/16)*period} {vdd}
++ {(57 + 3/8 + 1/16)*period + edge} 0
++ {(65 + 3/8 + 1/16)*period} 0
++ {(65 + 3/8 + 1/16)*period + edge} {vdd}
++ {(73 + 4/8 + 1/16)*period} {vdd}
++ {(73 + 4/8 + 1/16)*period + edge} 0
++ {(81 + 4/8 + 1/16)*period} 0
++ {(81 + 4/8 + 1/16)*period + edge} {vdd}
++ {(89 + 5/8 + 1/16)*period} {vdd}
++ {(89 + 5/8 + 1/16)*period + edge} 0
++ {(97 + 5/8 + 1/16)*period} 0
++ {(97 + 5/8 + 1/16)*period + edge} {vdd}
++ {(105 + 6/8 + 1/16)*period} {vdd}
++ {(105 + 6/8 + 1/16)*period + edge} 0
++ {(113 + 6/8 + 1/16)*period} 0
++ {(113 + 6/8 + 1/16)*period + edge} {vdd}
++ {(121 + 7/8 + 1/16)*period} {vdd}
++ {(121 + 7/8 + 1/16)*period + edge} 0
++ {(129 + 7/8 + 1/16)*period} 0
++ {(129 + 7/8 + 1/16)*period + edge} {vdd}
++ )
+Vsign sign 0 PWL(
++ 0 0
++ {(9 + 0/8 + 1/16)*period} 0
++ {(9 + 0/8 + 1/16)*period + edge} {vdd}
++ {(25 + 1/8 + 1/16)*period} {vdd}
++ {(25 + 1/8 + 1/16)*period + edge} 0
++ {(41 + 2/8 + 1/16)*period} 0
++ {(41 + 2/8 + 1/16)*period + edge} {vdd}
++ {(57 + 3/8 + 1/16)*period} {vdd}
++ {(57 + 3/8 + 1/16)*period + edge} 0
++ {(73 + 4/8 + 1/16)*period} 0
++ {(73 + 4/8 + 1/16)*period + edge} {vdd}
++ {(89 + 5/8 + 1/16)*period} {vdd}
++ {(89 + 5/8 + 1/16)*period + edge} 0
++ {(105 + 6/8 + 1/16)*period} 0
++ {(105 + 6/8 + 1/16)*period + edge} {vdd}
++ {(121 + 7/8 + 1/16)*period} {vdd}
++ {(121 + 7/8 + 1/16)*period + edge} 0
++ )
+
+* ----------------------------- core -------------------------------
+Xdut lo_p lo_n sign
++ one code code code code code code code code code code code code code code code
++ code code code code code code code code code code code code code code code
++ out pa_core drv_core vss_core scpa_core
+
+* ---------------------------- network -----------------------------
+* The codes bench's network (benches/codes.sp).
+.param lcoil = 1.8231n
+Xcoil out load inductor_q15 l={lcoil}
+Xshunt1 load 0 cap_cmim w=20.97u l=20.97u
+Xshunt2 load 0 cap_cmim w=20.97u l=20.97u
+Xshunt3 load 0 cap_cmim w=20.97u l=20.97u
+Xshunt4 load 0 cap_cmim w=20.97u l=20.97u
+Rload load 0 50
+
+* ---------------------------- analysis ----------------------------
+.options klu
+.tran 5p {137*period} 0 5p
+
+.control
+run
+set numdgt=12
+wrdata sign.txt v(load) v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
+echo v(load) > sign.txt.names
+echo v(root) >> sign.txt.names
+echo v(bottom1) >> sign.txt.names
+echo v(pa_core) >> sign.txt.names
+echo v(drv_core) >> sign.txt.names
+echo v(vss_core) >> sign.txt.names
+.endc
+
+.end

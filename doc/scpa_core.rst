@@ -1,0 +1,287 @@
+==========================
+scpa_core, 5-bit SCPA core
+==========================
+
+1 Design
+========
+
+``scpa_core`` is the switched-capacitor power amplifier of one transmitter
+path. Its 31 ``scpa_unit`` cells share one output node, the top plates of
+their capacitors. Thermometer code n turns on units 1 to n, so the
+fundamental at ``out`` grows with n/31 (Analysis and Design of a Transmitter
+for Wireless Communications in CMOS Technology, sections 3.1.3 and 3.2.1).
+The core holds, besides the units, the boundary registers and the clock
+selection, an LO tree to every unit and the decoupling of both supplies.
+Each of these is a description of its own in ``sailet/scpa/blocks.py``
+with its own netlist template, and the core in ``sailet/scpa/core.py``
+places them.
+
+This datasheet covers the schematic. The layout of the core and of its
+own blocks is not drawn yet, so every figure below comes from the
+schematic netlist with the units' schematic, fed through the bond wires of
+the benches. None of them is a figure of an extracted layout.
+
+2 Ports
+=======
+
+The ports are listed below in the order of the subcircuit. The plan's bus
+``d[30:0]`` is written ``d0`` to ``d30``, and bit k turns on unit k + 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``lo_p``, ``lo_n``
+     - in
+     - complementary LO clocks, CMOS levels, 2.4 GHz
+   * - ``sign``
+     - in
+     - high selects ``lo_n``, which turns the output phase by 180 degrees;
+       registered with ``d``
+   * - ``d0`` to ``d30``
+     - in
+     - thermometer code, registered on ``lo_p`` rising
+   * - ``out``
+     - inout
+     - common top plate
+   * - ``vdd_pa``
+     - supply
+     - output inverters of the units
+   * - ``vdd_drv``
+     - supply
+     - unit latches and drivers, registers, clock selection and LO tree
+   * - ``vss``
+     - supply
+     - ground and substrate
+
+3 Blocks
+========
+
+3.1 Units and switching order
+-----------------------------
+
+The units stand on a grid of 4 columns by 8 rows. Slot s is in row s // 4
+and column s % 4, and slot 13 is free for the clock selection. Unit k takes
+the slot that keeps the centroid of units 1 to k nearest the grid centre,
+ties going to the slot nearest the centre and then to the lower slot
+number. From two units on, the centroid stays within 0.25 slot of the
+centre (``tests/test_core.py``). The order is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Slots
+   * - 1 to 8
+     - 14, 17, 18, 9, 21, 10, 22, 12
+   * - 9 to 16
+     - 15, 16, 19, 8, 23, 5, 25, 11
+   * - 17 to 24
+     - 20, 6, 26, 4, 27, 7, 24, 1
+   * - 25 to 31
+     - 29, 2, 30, 0, 31, 3, 28
+
+A switching order or grid that does not hold 31 units and one free slot,
+that names a slot twice or that names the free slot is refused with an
+error before any netlist is written.
+
+3.2 Boundary registers and clock selection
+------------------------------------------
+
+``d0`` to ``d30`` and ``sign`` are registered together on ``lo_p`` rising,
+in true single-phase flip-flops clocked through a chain of four inverters.
+A second bank of the same flip-flops takes the code into the selected
+clock's domain. It is clocked from the tree's tap through four more
+inverters, so that it samples about two gate delays after the first bank
+changes with sign low, and half a period later with sign high. Its outputs
+change a little after each unit's LO rises, while the unit latch is
+closed, which leaves each unit its full set-up time before the next edge.
+
+The clock selection gates ``lo_p`` and ``lo_n`` with two NAND2 gates whose
+enables come from latches that are open only while their own clock is low,
+so each gated clock stops or starts with a whole pulse. Each enable latch
+is fed by a flip-flop on its own clock, so its input has settled a whole
+period before the latch closes. The ``lo_p`` side asks to run only while
+the sign is low and the ``lo_n`` side's enable is low, and the ``lo_n``
+side asks only while the sign is high and the ``lo_p`` side's enable is
+low. Each side sees the other's enable one period late, so the new clock
+starts at its falling edge 1.5 periods after the old one stopped, and the
+tree root is low for two periods at every sign change. A symmetric NAND2,
+its series stack split in two of opposite order, joins the gated clocks at
+the tree root.
+
+A sign change takes effect at the output about one period after a code
+change registered at the same edge. The first pulses after a change that
+moves both can therefore carry the new code with the old phase. No row of
+the specification measures this, and it is not corrected here.
+
+3.3 LO tree
+-----------
+
+Four levels of inverters carry the selected clock from the root to the
+units: one inverter, one driving four, four each driving two, and eight,
+each driving the 2 by 2 quad of slots around it. The register bank's
+clock leaves the second level (the tap). The free slot's quad carries a
+load equal to a unit's LO input, so that every quad has four equal loads.
+
+Every clock stage keeps a fanout near 2 and a PMOS width about 2.25 times
+the NMOS width, and its devices are folded into fingers of at most 4 um.
+At ss_hot a chain of lv inverters at fanout 3 shrinks a 2.4 GHz pulse from
+stage to stage until it vanishes, and a single wide finger, with twice the
+drain junction of a folded device, did the same to the first versions of
+this tree. Both were seen in scratch runs of the tree with lumped unit
+loads, which are not part of the project.
+
+3.4 Decoupling
+--------------
+
+Each supply has its own bank of lv NMOS gate capacitance to ``vss``:
+394 fingers of 30 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
+1 um long because the kit's MOS model is quasi-static and would show a
+longer finger's channel resistance as nothing. A finger longer than 1 um
+or wider than 40 um is refused. The banks are the cells
+``scpa_decap_pa`` and ``scpa_decap_drv``.
+
+4 Benches
+=========
+
+Both benches feed ``vdd_pa`` and ``vdd_drv`` from ideal sources through
+0.5 nH and 0.1 ohm each, and ``vss`` through 0.25 nH and 0.05 ohm, and load
+``out`` with the L match from 50 ohm down to R_l = 10 ohm. The series coil,
+1.823 nH with the resistance of Q = 15, is the output of
+``sailet.scpa.network.match`` for C_total = 31 x 189.95 fF less the VSS
+bond, and the shunt capacitor is four cap_cmim of 20.97 um, 2.65 pF in all.
+A test checks the decks' values against ``network.match``.
+
+``benches/codes.sp`` steps the code from 0 to 31, one code every four
+periods after three periods at code 0, with sign low and 20 ps LO edges,
+131 periods in all. Each data change comes a quarter period after lo_p
+falls, 2.25 periods before its code's first period, because the first
+bottom-plate pulse of a newly registered code follows 1.6 to 2.3 periods
+after the registering edge. ``sailet.measure.codes_post`` takes one
+coherent DFT a code over the fourth period.
+
+``benches/sign.sp`` holds code 31 with sign low for 9 periods and then
+runs eight blocks of 16 periods. At phase k/8 + 1/16 of the first period
+of block k, the code falls to 1 and the sign toggles; eight periods later,
+at the same phase, the code returns to 31. ``sailet.measure.sign_post``
+takes the DFT of code 31 in the last period of each block and compares
+each block with the one before.
+
+5 Figures of the schematic
+==========================
+
+5.1 Codes bench
+---------------
+
+The figures below come from ``signoff sim signoff/scpa.toml codes sign -j 6
+--schematic`` on the committed netlists (run folder
+``build/signoff/sim_corners``). Rows in the first four lines are binding,
+the others are the specification's stretch rows and the core's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - pout_dbm
+     - 11.87
+     - 10.50
+     - 12.36
+     - at least 8
+   * - drain_eff_pct
+     - 59.9
+     - 57.0
+     - 60.1
+     - at least 30
+   * - inl_lsb
+     - 0.142
+     - 0.267
+     - 0.182
+     - at most 0.5
+   * - dnl_lsb
+     - 0.104
+     - 0.188
+     - 0.182
+     - at most 0.5
+   * - ampm_deg (stretch)
+     - 19.5
+     - 32.9
+     - 6.8
+     - at most 5
+   * - eff_6db_pct (stretch)
+     - 29.7
+     - 26.3
+     - 28.6
+     - at least 15
+   * - total_eff_pct (own, stretch)
+     - 19.5
+     - 18.6
+     - 17.8
+     - none
+   * - vdd_pa_ripple_mv (own)
+     - 26.1
+     - 18.2
+     - 29.6
+     - at most 60
+   * - vdd_drv_ripple_mv (own)
+     - 25.9
+     - 20.0
+     - 27.5
+     - at most 60
+
+The pre-layout gate of the plan asks for at least 11 dBm at tt and 9.5 dBm
+at ss_hot from the schematic with the supply feed. The schematic gives
+11.87 and 10.50 dBm, so the gate is met at the first attempt and the unit,
+C_total, R_l and the decoupling were not resized.
+
+AM-PM is not met. Code 0 gives 3.4, 6.4 and 12.4 mV of fundamental at tt,
+ss_hot and ff_cold (0.09, 0.19 and 0.30 LSB), although every bottom plate
+is then held at ``vss``. The drivers, registers and tree draw their
+current through the VSS bond, whose 0.25 nH is 3.8 ohm at 2.4 GHz, and
+``vss`` carries every parked bottom plate with it. This vector adds to
+every code, so the phase of the lowest codes is pulled furthest: the
+largest AM-PM falls at code 1 or 2 at every corner, while code 16 lies
+6.4, 11.0 and 0.6 degrees from code 31. The worst INL falls at code 2 at
+tt and ss_hot for the same reason. The switching units' own AM-PM, about
+13 degrees at code 1 at tt with ideal supplies (``doc/scpa_study.rst``),
+comes on top.
+
+Total efficiency is 18 to 20 %. At code 31 VDD_DRV draws 2.1 to 2.4 times
+the power of VDD_PA, about 53 mW at tt against the plan's estimate of
+35 mW, because the registers and the LO tree switch every period besides
+the units' drivers.
+
+5.2 Sign bench
+--------------
+
+To be filled from the sign runs.
+
+6 Bench settings
+================
+
+To be filled from ``python -m sailet.scpa.bench_check``.
+
+7 Cost of a run
+===============
+
+One codes run of the schematic took 618 s at tt, 572 s at ss_hot and
+657 s at ff_cold, each on one core of the 8-core machine while seven other
+runs shared it (file times of the run folders of
+``build/signoff/sim_corners``). A sign run took 551 to 627 s.
+
+The schematic holds 2372 device instances, 3623 with every finger counted.
+An extraction keeps every finger, so the extracted core holds about 3340
+devices: 31 units of 50 MOS and one capacitor, 804 in the registers and
+clock selection, 171 in the tree and 788 in the decoupling. That is 2.1
+times the 31 units alone, whose transient costs about 9 core-seconds a
+period with KLU and a 5 ps step, so one extracted codes run is estimated
+at about 42 core-minutes, above the 20 to 30 of the plan's budget. The
+largest levers are the decoupling fingers (40 um instead of 30 um saves
+about 200 devices) and the register banks (804 devices, most of them in
+62 flip-flops).

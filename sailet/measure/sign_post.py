@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------
+# sign_post.py              figures of the sign bench transient
+# ------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sailet.measure.codes import CODES, wrap_deg
+from sailet.measure.codes_post import TOLERANCE, _Parser, fundamental, peak_to_peak, read_wrdata
+
+TOP_CODE  = CODES - 1
+
+# a low stretch of unit 1 longer than this, in periods, is the clock hand-over
+GAP       = 1.25
+
+LOAD      = "v(load)"
+ROOT      = "v(root)"
+BOTTOM    = "v(bottom1)"
+PA_NODE   = "v(pa_core)"
+DRV_NODE  = "v(drv_core)"
+VSS_NODE  = "v(vss_core)"
+
+
+# --------------------------- crossings ----------------------------
+def _samples(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
+        raise ValueError("times and values must be equal one-dimensional arrays of two or more samples")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("a sample is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("sample times do not increase")
+    return times, values
+
+
+def crossings(times, values, level):
+    """Instants where the straight lines between samples pass level, and whether each rises."""
+    times, values = _samples(times, values)
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    before, after = values[index], values[index + 1]
+    spacing = times[index + 1] - times[index]
+    return times[index] + (level - before) / (after - before) * spacing, above[index + 1]
+
+
+def intervals(times, values, level, start, stop):
+    """High and low stretches as (begin, end, high), both crossings between start and stop."""
+    instants, rising = crossings(times, values, level)
+    inside = (instants >= start) & (instants <= stop)
+    instants, rising = instants[inside], rising[inside]
+    return [(float(instants[index]), float(instants[index + 1]), bool(rising[index]))
+            for index in range(len(instants) - 1)]
+
+
+def first_pulse(instants, rising, change, release, period):
+    """Width of the pulse after the longest low stretch that ends between change and release.
+
+    The stretch is measured whole, since the old clock can stop before the sign changes.
+    """
+    ends = np.flatnonzero(rising & (instants > change) & (instants <= release))
+    ends = ends[ends > 0]
+    lengths = instants[ends] - instants[ends - 1]
+    if not len(ends) or lengths.max() <= GAP * period:
+        longest = f"{lengths.max() / period:.3g} periods" if len(ends) else "none"
+        raise ValueError(
+            f"no hand-over gap in {BOTTOM} between {change:.6g} s and {release:.6g} s, "
+            f"longest low stretch {longest}")
+    rise = ends[np.argmax(lengths)]
+    if rise + 1 >= len(instants):
+        raise ValueError(f"{BOTTOM} has no complete pulse after the hand-over gap")
+    return float(instants[rise + 1] - instants[rise])
+
+
+# ---------------------------- figures -----------------------------
+def _wave(waves, name, end, period):
+    if name not in waves:
+        raise ValueError(f"the waveforms hold no {name}")
+    try:
+        times, values = _samples(*waves[name])
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from None
+    if times[-1] < end - TOLERANCE * period:
+        raise ValueError(f"{name} ends at {times[-1]:.6g} s, before the run ends at {end:.6g} s")
+    return times, values
+
+
+def _against_vss(waves, node, end, period):
+    times, values = _wave(waves, node, end, period)
+    vss_times, vss = _wave(waves, VSS_NODE, end, period)
+    if len(times) != len(vss_times) or np.any(times != vss_times):
+        raise ValueError(f"{node} and {VSS_NODE} are not sampled at the same times")
+    return times, values - vss
+
+
+def figures(waves, vdd, period=1 / 2.4e9, startup=9, block=16, steps=8, offset=8):
+    """Sign phase and gain, clock pulse widths and rail ripple over every step."""
+    vdd = float(vdd)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"VDD must be a positive voltage, not {vdd}")
+    if not (period > 0 and math.isfinite(period)):
+        raise ValueError(f"the period must be positive, not {period}")
+    if startup < 1:
+        raise ValueError(f"a start-up of {startup} periods leaves no reference period")
+    if int(steps) != steps or steps < 1:
+        raise ValueError(f"the run needs one or more whole steps, not {steps}")
+    if not 0 < offset <= block - 2:
+        raise ValueError(f"code 1 held {offset} periods leaves no DFT period in a block of {block}")
+    end = (startup + block * steps) * period
+    load = _wave(waves, LOAD, end, period)
+    root = _against_vss(waves, ROOT, end, period)
+    bottom = _against_vss(waves, BOTTOM, end, period)
+    pa_rail = _against_vss(waves, PA_NODE, end, period)
+    drv_rail = _against_vss(waves, DRV_NODE, end, period)
+    begins = [startup + block * step for step in range(steps)]
+    phases = [(step + 0.5) / steps for step in range(steps)]
+
+    # code 31 before the first step, then at the end of every block
+    reference = fundamental(*load, (startup - 1) * period, period)
+    if not reference[0] > 0:
+        raise ValueError(f"{LOAD} has no reference amplitude before the first step")
+    lsb = reference[0] / TOP_CODE
+    windows = [reference] + [fundamental(*load, (begin + block - 1) * period, period)
+                             for begin in begins]
+
+    # sign high in the windows of even steps
+    phase_error, gain_error = [], []
+    for step in range(steps):
+        high, low = windows[step + 1], windows[step]
+        if step % 2:
+            high, low = low, high
+        phase_error.append(wrap_deg(high[1] - low[1] - 180.0))
+        gain_error.append((high[0] - low[0]) / lsb)
+
+    # root clock from the first step on
+    stretches = intervals(*root, vdd / 2, begins[0] * period, end)
+    if not stretches:
+        raise ValueError(f"{ROOT} crosses VDD/2 fewer than twice after {begins[0] * period:.6g} s")
+    shortest = min(stop - start for start, stop, _ in stretches)
+
+    # first pulse of the new sign on unit 1
+    instants, rising = crossings(*bottom, vdd / 2)
+    first = []
+    for step, (begin, phase) in enumerate(zip(begins, phases)):
+        change, release = (begin + phase) * period, (begin + offset + phase) * period
+        try:
+            first.append(first_pulse(instants, rising, change, release, period))
+        except ValueError as error:
+            raise ValueError(f"step {step}: {error}") from None
+
+    # rails against VSS from each block start
+    pa_ripple = [peak_to_peak(*pa_rail, begin * period, offset * period) for begin in begins]
+    drv_ripple = [peak_to_peak(*drv_rail, begin * period, offset * period) for begin in begins]
+
+    results = {
+        "sign_phase_deg":    max(abs(value) for value in phase_error),
+        "sign_gain_lsb":     max(abs(value) for value in gain_error),
+        "sign_pulse_pct":    100 * shortest / period,
+        "sign_first_pct":    100 * min(first) / period,
+        "vdd_pa_ripple_mv":  1e3 * max(pa_ripple),
+        "vdd_drv_ripple_mv": 1e3 * max(drv_ripple),
+    }
+    for step in range(steps):
+        results[f"step{step}_phase_deg"] = phase_error[step]
+        results[f"step{step}_gain_lsb"] = gain_error[step]
+        results[f"step{step}_first_pct"] = 100 * first[step] / period
+        results[f"step{step}_pa_ripple_mv"] = 1e3 * pa_ripple[step]
+        results[f"step{step}_drv_ripple_mv"] = 1e3 * drv_ripple[step]
+    return results
+
+
+# -------------------------- command line --------------------------
+def _arguments(argv):
+    parser = _Parser(prog="sign_post", description="Figures of the sign bench.")
+    parser.add_argument("wavefile", nargs="?", help="wrdata output with its .names companion")
+    parser.add_argument("--vdd", type=float, help="VDD in volts, whose half is the clock threshold")
+    arguments = parser.parse_args(argv)
+
+    if arguments.wavefile is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise ValueError("give the waveform file or set SIGNOFF_DIR")
+        arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "sign.txt"
+    if arguments.vdd is None:
+        if not os.environ.get("SIGNOFF_VDD"):
+            raise ValueError("give --vdd or set SIGNOFF_VDD")
+        try:
+            arguments.vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            raise ValueError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    return arguments
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        arguments = _arguments(argv)
+        results = figures(read_wrdata(arguments.wavefile), arguments.vdd)
+    except ValueError as error:
+        print(f"sign_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------
+# bench_check.py            solver, step and settling of the codes bench
+# ------------------------------------------------------------------
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sailet import kit
+from sailet.measure.codes_post import LOAD_OHM, average, fundamental, read_wrdata
+from sailet.scpa.phasor_check import CORNERS
+
+ROOT   = Path(__file__).resolve().parents[2]
+BENCH  = ROOT / "benches" / "codes.sp"
+PERIOD = 1 / 2.4e9
+LEAD   = 2.25
+
+# (name, options, step, largest step)
+SETTINGS = {
+    "sparse_0p5":  ("", "0.5p", "0.5p"),
+    "klu_5ps":     ("klu", "5p", "5p"),
+    "klu_10ps":    ("klu", "10p", "10p"),
+}
+
+# code held from each start period, with the run's length in periods
+SOLVER = ([(0, 3), (16, 3), (31, 8)], 13)
+SETTLE = ([(0, 3), (15, 3), (16, 10)], 22)
+
+HEADER = """\
+* bench_check: {what}, {setting}, {corner}
+.lib {models}/cornerMOSlv.lib mos_{process}
+.lib {models}/cornerMOShv.lib mos_{process}
+.lib {models}/cornerRES.lib res_{case}
+.lib {models}/cornerCAP.lib cap_{case}
+.lib {models}/cornerHBT.lib hbt_{case}
+.lib {models}/cornerDIO.lib dio_{process}
+.temp {temp}
+.param vdd={vdd}
+.include {root}/models/inductor_q15.lib
+.include {netlists}/scpa_unit.spice
+.include {netlists}/scpa_core.spice
+"""
+
+
+# The feed's bond wires ring with the decoupling for tens of periods after
+# the start-up and every code step, and the start-up depends on which state
+# the operating point gives the registers, which differs between solvers.
+# The solver comparison therefore runs on ideal supplies.
+IDEAL_FEED = "Vpa pa_core 0 {vdd}\nVdrv drv_core 0 {vdd}\nVvss vss_core 0 0"
+FEED = re.compile(r"(Vpa|Lpa|Rpa|Vdrv|Ldrv|Rdrv|Lvss|Rvss)\s")
+
+
+def bench_body(text, feed=True):
+    """The codes bench less its data sources, analysis and control block, with or without its feed."""
+    body, skip = [], False
+    for line in text.splitlines():
+        if line.startswith(".control"):
+            skip = True
+        dropped = re.match(r"(Vd\d+\s|\.param lead|\.options|\.tran|\.end\b|\* codes:)", line)
+        if not skip and not dropped and (feed or not FEED.match(line)):
+            body.append(line)
+        if line.startswith(".endc"):
+            skip = False
+    if not feed:
+        body.append(IDEAL_FEED)
+    return "\n".join(body)
+
+
+def data_sources(schedule):
+    """One step source a bit, each rising 1.25 periods before its code starts."""
+    lines = []
+    for bit in range(31):
+        start = next((begin for code, begin in schedule if code > bit), None)
+        if start is None:
+            lines.append(f"Vd{bit} d{bit} 0 0")
+        else:
+            lines.append(f"Vd{bit} d{bit} 0 PULSE(0 {{vdd}} {{{start - LEAD}*period}} {{edge}} {{edge}} 1 2)")
+    return "\n".join(lines)
+
+
+def deck(what, setting, corner, netlists, feed=True):
+    schedule, periods = {"solver": SOLVER, "settle": SETTLE}[what]
+    solver, step, largest = SETTINGS[setting]
+    process, vdd, temp, case = CORNERS[corner]
+    header = HEADER.format(what=what, setting=setting, corner=corner, process=process, vdd=vdd, temp=temp,
+                           case=case, models=kit.pdk_root() / "libs.tech" / "ngspice" / "models",
+                           root=ROOT, netlists=Path(netlists).resolve())
+    options = f".options {solver}\n" if solver else ""
+    return (f"{header}\n{bench_body(BENCH.read_text(), feed)}\n{data_sources(schedule)}\n{options}"
+            f".tran {step} {{{periods}*period}} 0 {largest}\n"
+            ".control\nrun\nrusage all\nset numdgt=12\nwrdata wave.txt v(load) i(vpa)\n"
+            "echo v(load) > wave.txt.names\necho i(vpa) >> wave.txt.names\n.endc\n.end\n")
+
+
+def run(what, setting, corner, netlists, out, feed):
+    """One run in its own folder, one thread; returns its waveforms and CPU seconds."""
+    folder = Path(out) / f"{what}_{setting}_{corner}_{'feed' if feed else 'ideal'}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(what, setting, corner, netlists, feed))
+    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                            timeout=6 * 3600)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "error" in log.lower().replace("reltol", ""):
+        raise RuntimeError(f"ngspice failed on {folder.name}; see {folder / 'run.log'}")
+    seconds = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
+    if not seconds:
+        raise RuntimeError(f"{folder / 'run.log'} gives no analysis time")
+    return read_wrdata(folder / "wave.txt"), float(seconds.group(1))
+
+
+def solver_figures(waves, vdd):
+    """Power and drain efficiency at code 31, and code 16's amplitude and phase."""
+    load, feed = waves["v(load)"], waves["i(vpa)"]
+    top, top_phase = fundamental(*load, 12 * PERIOD, PERIOD)
+    mid, mid_phase = fundamental(*load, 7 * PERIOD, PERIOD)
+    power = top ** 2 / (2 * LOAD_OHM)
+    supplied = -vdd * average(*feed, 12 * PERIOD, PERIOD)
+    return {"pout_dbm": 10 * math.log10(power / 1e-3), "drain_eff_pct": 100 * power / supplied,
+            "a31_v": top, "a16_v": mid, "phase16_deg": mid_phase - top_phase}
+
+
+def settle_figures(waves):
+    """Code 16 three periods after its start against the same code held 11."""
+    load = waves["v(load)"]
+    early, early_phase = fundamental(*load, 13 * PERIOD, PERIOD)
+    late, late_phase = fundamental(*load, 21 * PERIOD, PERIOD)
+    lsb = late / 16
+    return {"a16_settle3_v": early, "a16_settle11_v": late,
+            "settle_error_lsb": (early - late) / lsb, "settle_phase_deg": early_phase - late_phase}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sailet.scpa.bench_check")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--settings", nargs="+", default=list(SETTINGS), choices=list(SETTINGS))
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    for name in ("scpa_core.spice", "scpa_unit.spice"):
+        if not (Path(args.netlists) / name).is_file():
+            print(f"bench_check: no {name} in {args.netlists}", file=sys.stderr)
+            return 1
+
+    vdd = CORNERS[args.corner][1]
+    # the slowest run first
+    jobs = ([("solver", setting, False) for setting in args.settings]
+            + [("settle", "klu_5ps", False), ("settle", "klu_5ps", True)])
+    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        results = list(pool.map(lambda job: run(job[0], job[1], args.corner, args.netlists, args.out, job[2]), jobs))
+    for (what, setting, feed), (waves, seconds) in zip(jobs, results):
+        figures = solver_figures(waves, vdd) if what == "solver" else settle_figures(waves)
+        print(f"{what} {setting} {args.corner} {'feed' if feed else 'ideal supplies'}: cpu {seconds:.0f} s, "
+              + ", ".join(f"{name} {value:.5g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------
+# blocks.py                 registers, LO tree and decoupling of the core
+# ------------------------------------------------------------------
+import math
+from dataclasses import dataclass, fields
+
+from sailet import kit
+from sailet.cell import Schematic
+
+# lv NMOS gate capacitance at VGS = 1.2 V, tt, from the kit model
+GATE_FF_PER_UM2 = 12.7
+
+# Decoupling fingers stay short because the kit's MOS model is quasi-static
+# and shows no channel resistance; a long finger would simulate better
+# than it works.
+DECAP_L_MAX = 1.0
+
+# Wider fingers cut the extracted device count, but past about 40 um the
+# gate resistance, even contacted at both ends, is no longer small.
+DECAP_W_MAX = 40.0
+
+
+def check_widths(block, names):
+    """Every named width on the grid and at least the kit's least W."""
+    for name in names:
+        width = getattr(block, name)
+        if not width >= kit.MOS_W_MIN:
+            raise kit.KitError(f"{block.name}: {name} = {width} um is under {kit.MOS_W_MIN} um")
+        kit.check_grid(f"{block.name} {name}", width)
+
+
+def check_length(block, length, high=kit.MOS_L_MAX):
+    if not kit.MOS_L_MIN <= length <= high:
+        raise kit.KitError(f"{block.name}: L = {length} um is outside {kit.MOS_L_MIN} to {high} um")
+    kit.check_grid(f"{block.name} L", length)
+
+
+def width_fields(block):
+    return [field.name for field in fields(block) if field.name.endswith(("_wn", "_wp"))]
+
+
+# ------------------------ boundary registers ----------------------
+@dataclass
+class Registers(Schematic):
+    """d and sign registered on lo_p rising, the clock selection and the selected-clock bank."""
+
+    name: str = "scpa_registers"
+    bits: int = 31
+    flop_wn: float = 1.0
+    flop_wp: float = 1.5
+    out_wn: float = 1.0
+    out_wp: float = 2.25
+    latch_wn: float = 1.0
+    latch_wp: float = 2.25
+    keep_wn: float = 0.3
+    keep_wp: float = 0.3
+    enable_wn: float = 3.0
+    enable_wp: float = 6.75
+    nand_wn: float = 2.0
+    nand_wp: float = 2.25
+    gate_wn: float = 20.0
+    gate_wp: float = 15.75
+    root_wn: float = 10.0
+    root_wp: float = 22.5
+    leaf_wn: float = 5.0
+    leaf_wp: float = 11.0
+    # (Wn, Wp) of the inverter chains from lo_p to the boundary bank and
+    # from the tree tap to the selected-clock bank, each at a fanout near 2
+    boundary_chain: tuple = ((4.0, 9.0), (8.0, 18.0), (16.0, 36.0), (30.0, 67.5))
+    bank_chain: tuple = ((4.0, 9.0), (8.0, 18.0), (16.0, 36.0), (30.0, 67.5))
+    length: float = kit.MOS_L_MIN
+
+    template = "scpa_registers.spice.j2"
+
+    def check(self):
+        if self.bits != 31:
+            raise kit.KitError(f"{self.name}: the core has 31 thermometer bits, not {self.bits}")
+        check_length(self, self.length)
+        check_widths(self, width_fields(self))
+        for chain in ("boundary_chain", "bank_chain"):
+            stages = getattr(self, chain)
+            if not stages or len(stages) % 2:
+                raise kit.KitError(f"{self.name}: {chain} needs an even number of inverters, not {len(stages)}")
+            for index, widths in enumerate(stages):
+                for what, width in zip(("Wn", "Wp"), widths):
+                    if not width >= kit.MOS_W_MIN:
+                        raise kit.KitError(f"{self.name}: {chain} stage {index} {what} = {width} um "
+                                           f"is under {kit.MOS_W_MIN} um")
+                    kit.check_grid(f"{self.name} {chain} stage {index} {what}", width)
+
+
+# ----------------------------- LO tree ----------------------------
+@dataclass
+class LoTree(Schematic):
+    """Inverter tree from the selected clock to one leaf a grid slot."""
+
+    name: str = "scpa_lo_tree"
+    columns: int = 4
+    rows: int = 8
+    # (fanout, Wn, Wp) of each level from the root; leaves per driver last
+    levels: tuple = ((1, 16.0, 36.0), (4, 32.0, 72.0), (2, 12.0, 27.0), (4, 12.0, 27.0))
+    tap_level: int = 1
+    length: float = kit.MOS_L_MIN
+
+    template = "scpa_lo_tree.spice.j2"
+
+    @property
+    def slots(self):
+        return self.columns * self.rows
+
+    def check(self):
+        check_length(self, self.length)
+        if len(self.levels) % 2:
+            raise kit.KitError(f"{self.name}: {len(self.levels)} inverting levels leave the leaves "
+                               "in antiphase with the root")
+        for level, (fanout, wn, wp) in enumerate(self.levels):
+            if int(fanout) != fanout or fanout < 1:
+                raise kit.KitError(f"{self.name}: level {level} fanout {fanout} is not a whole number of 1 or more")
+            for what, width in (("Wn", wn), ("Wp", wp)):
+                if not width >= kit.MOS_W_MIN:
+                    raise kit.KitError(f"{self.name}: level {level} {what} = {width} um is under {kit.MOS_W_MIN} um")
+                kit.check_grid(f"{self.name} level {level} {what}", width)
+        if math.prod(fanout for fanout, _, _ in self.levels) != self.slots:
+            raise kit.KitError(f"{self.name}: the levels give "
+                               f"{math.prod(f for f, _, _ in self.levels)} leaves for {self.slots} slots")
+        if not 0 <= self.tap_level < len(self.levels) - 1 or math.prod(
+                fanout for fanout, _, _ in self.levels[:self.tap_level]) != 1:
+            raise kit.KitError(f"{self.name}: the register clock tap must be a level above the "
+                               f"last with one driver, not level {self.tap_level}")
+        if self.columns % 2 or self.rows % 2 or self.levels[-1][0] != 4:
+            raise kit.KitError(f"{self.name}: the last level drives a 2 by 2 quad, so the grid "
+                               "needs even columns and rows and a last fanout of 4")
+
+    def quad_of(self, slot):
+        """Last-level output that drives a slot: 2 by 2 quads, row by row."""
+        row, column = divmod(slot, self.columns)
+        return f"quad{(row // 2) * (self.columns // 2) + column // 2}"
+
+    def drivers(self):
+        """Every inverter as (input, output, Wn, Wp), and the last level's outputs."""
+        inverters = []
+        sources, parent_fanout = ["root"], 1
+        last = len(self.levels) - 1
+        for level, (fanout, wn, wp) in enumerate(self.levels):
+            outputs = []
+            for index in range(len(sources) * parent_fanout):
+                net = f"quad{index}" if level == last else "tap" if level == self.tap_level else f"t{level}_{index}"
+                inverters.append((sources[index // parent_fanout], net, wn, wp))
+                outputs.append(net)
+            sources, parent_fanout = outputs, fanout
+        return inverters, sources
+
+
+# --------------------------- decoupling ---------------------------
+@dataclass
+class Decoupling(Schematic):
+    """lv NMOS gate capacitance between one rail and vss."""
+
+    name: str = "scpa_decap"
+    fingers: int = 394
+    finger_w: float = 30.0
+    finger_l: float = 1.0
+
+    template = "scpa_decap.spice.j2"
+
+    @property
+    def cap_pf(self):
+        return self.fingers * self.finger_w * self.finger_l * GATE_FF_PER_UM2 / 1000
+
+    def check(self):
+        check_length(self, self.finger_l, DECAP_L_MAX)
+        if not kit.MOS_W_MIN <= self.finger_w <= DECAP_W_MAX:
+            raise kit.KitError(f"{self.name}: finger W = {self.finger_w} um is outside "
+                               f"{kit.MOS_W_MIN} to {DECAP_W_MAX} um")
+        kit.check_grid(f"{self.name} finger W", self.finger_w)
+        if isinstance(self.fingers, bool) or int(self.fingers) != self.fingers or self.fingers < 1:
+            raise kit.KitError(f"{self.name}: {self.fingers!r} fingers is not a whole number of 1 or more")

@@ -1,0 +1,104 @@
+* ------------------------------------------------------------------
+* {{ cell }}.spice    boundary registers and clock selection, by sailet
+* ------------------------------------------------------------------
+{% set l = size.length %}
+{% set vdd = "vdd_drv" %}
+{% macro inv(name, a, y, wn, wp, supply="vdd") %}
+XMN_{{ name }} {{ y }} {{ a }} vss vss sg13_lv_nmos w={{ wn }}u l={{ l }}u ng={{ fingers(wn) }} m=1
+XMP_{{ name }} {{ y }} {{ a }} {{ supply }} {{ supply }} sg13_lv_pmos w={{ wp }}u l={{ l }}u ng={{ fingers(wp) }} m=1
+{% endmacro %}
+{% macro nand(name, a, b, y, wn, wp, supply="vdd") %}
+XMN_{{ name }}_a {{ y }} {{ a }} {{ name }}_m vss sg13_lv_nmos w={{ wn }}u l={{ l }}u ng={{ fingers(wn) }} m=1
+XMN_{{ name }}_b {{ name }}_m {{ b }} vss vss sg13_lv_nmos w={{ wn }}u l={{ l }}u ng={{ fingers(wn) }} m=1
+XMP_{{ name }}_a {{ y }} {{ a }} {{ supply }} {{ supply }} sg13_lv_pmos w={{ wp }}u l={{ l }}u ng={{ fingers(wp) }} m=1
+XMP_{{ name }}_b {{ y }} {{ b }} {{ supply }} {{ supply }} sg13_lv_pmos w={{ wp }}u l={{ l }}u ng={{ fingers(wp) }} m=1
+{% endmacro %}
+* true single-phase flip-flop on ck rising, inverting: qb = not d
+.subckt {{ cell }}_flop d qb ck vdd vss
+XMP_d1 n1 d  vdd vdd sg13_lv_pmos w={{ size.flop_wp }}u l={{ l }}u ng={{ fingers(size.flop_wp) }} m=1
+XMP_d2 x  ck n1  vdd sg13_lv_pmos w={{ size.flop_wp }}u l={{ l }}u ng={{ fingers(size.flop_wp) }} m=1
+XMN_d  x  d  vss vss sg13_lv_nmos w={{ size.flop_wn }}u l={{ l }}u ng={{ fingers(size.flop_wn) }} m=1
+XMP_e  y  ck vdd vdd sg13_lv_pmos w={{ size.flop_wp }}u l={{ l }}u ng={{ fingers(size.flop_wp) }} m=1
+XMN_e1 y  x  n2  vss sg13_lv_nmos w={{ size.flop_wn }}u l={{ l }}u ng={{ fingers(size.flop_wn) }} m=1
+XMN_e2 n2 ck vss vss sg13_lv_nmos w={{ size.flop_wn }}u l={{ l }}u ng={{ fingers(size.flop_wn) }} m=1
+XMP_q  qb y  vdd vdd sg13_lv_pmos w={{ size.out_wp }}u l={{ l }}u ng={{ fingers(size.out_wp) }} m=1
+XMN_q1 qb ck n3  vss sg13_lv_nmos w={{ size.out_wn }}u l={{ l }}u ng={{ fingers(size.out_wn) }} m=1
+XMN_q2 n3 y  vss vss sg13_lv_nmos w={{ size.out_wn }}u l={{ l }}u ng={{ fingers(size.out_wn) }} m=1
+.ends {{ cell }}_flop
+
+* latch open while on is high and off is low, static, inverting at x:
+* q = d and x = not d
+.subckt {{ cell }}_latch d x q on off vdd vss
+XMP_in1 p1 d   vdd vdd sg13_lv_pmos w={{ size.latch_wp }}u l={{ l }}u ng={{ fingers(size.latch_wp) }} m=1
+XMP_in2 x  off p1  vdd sg13_lv_pmos w={{ size.latch_wp }}u l={{ l }}u ng={{ fingers(size.latch_wp) }} m=1
+XMN_in2 x  on  n1  vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ l }}u ng={{ fingers(size.latch_wn) }} m=1
+XMN_in1 n1 d   vss vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ l }}u ng={{ fingers(size.latch_wn) }} m=1
+{{ inv("out", "x", "q", size.enable_wn, size.enable_wp) }}
+XMP_k1 p2 q   vdd vdd sg13_lv_pmos w={{ size.keep_wp }}u l={{ l }}u ng={{ fingers(size.keep_wp) }} m=1
+XMP_k2 x  on  p2  vdd sg13_lv_pmos w={{ size.keep_wp }}u l={{ l }}u ng={{ fingers(size.keep_wp) }} m=1
+XMN_k2 x  off n2  vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng={{ fingers(size.keep_wn) }} m=1
+XMN_k1 n2 q   vss vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng={{ fingers(size.keep_wn) }} m=1
+.ends {{ cell }}_latch
+
+.subckt {{ cell }} lo_p lo_n sign {% for bit in range(size.bits) %}d{{ bit }} {% endfor %}leaf tap root {% for bit in range(size.bits) %}q{{ bit }} {% endfor %}vdd_drv vss
+* Clock inverters keep a fanout near 2 and Wp near 2.25 Wn, because at
+* ss_hot a chain at fanout 3 shrinks the 2.4 GHz pulse until it vanishes.
+* boundary bank clock; lo_n drives a copy of its first inverter so that
+* both ports see one load
+{% for wn, wp in size.boundary_chain %}
+{{ inv("ckp" ~ loop.index, "lo_p" if loop.first else "ckp" ~ (loop.index - 1), "ckp" if loop.last else "ckp" ~ loop.index, wn, wp, vdd) }}
+{% endfor %}
+{{ inv("ckn1", "lo_n", "ckn1", size.boundary_chain[0][0], size.boundary_chain[0][1], vdd) }}
+
+* boundary bank on lo_p rising: rb = not d
+{% for bit in range(size.bits) %}
+Xd{{ bit }} d{{ bit }} rb{{ bit }} ckp {{ vdd }} vss {{ cell }}_flop
+{% endfor %}
+Xsign sign sign_rb ckp {{ vdd }} vss {{ cell }}_flop
+
+* clock selection
+* Each side's request is a flop on its own clock, so its enable latch,
+* open while that clock is low, sees the request settled a whole period
+* before it closes. A side asks to run only while the other side's
+* enable is low, which it sees one period late, so the new clock starts
+* at its falling edge 1.5 periods after the old one stops.
+Xsign_l sign_rb sign_l sign_lb lo_n lo_p {{ vdd }} vss {{ cell }}_latch
+{{ nand("want_a", "sign_rb", "enb_x", "want_a", size.nand_wn, size.nand_wp, vdd) }}
+{{ nand("want_b", "sign_l", "ena_x", "want_b", size.nand_wn, size.nand_wp, vdd) }}
+Xreq_a want_a req_a lo_p {{ vdd }} vss {{ cell }}_flop
+Xreq_b want_b req_b lo_n {{ vdd }} vss {{ cell }}_flop
+Xena req_a ena_x ena lo_n lo_p {{ vdd }} vss {{ cell }}_latch
+Xenb req_b enb_x enb lo_p lo_n {{ vdd }} vss {{ cell }}_latch
+
+* gated clocks
+XMN_ga_lo ga   lo_p ga_m vss sg13_lv_nmos w={{ size.gate_wn }}u l={{ l }}u ng={{ fingers(size.gate_wn) }} m=1
+XMN_ga_en ga_m ena  vss  vss sg13_lv_nmos w={{ size.gate_wn }}u l={{ l }}u ng={{ fingers(size.gate_wn) }} m=1
+XMP_ga_lo ga lo_p {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.gate_wp }}u l={{ l }}u ng={{ fingers(size.gate_wp) }} m=1
+XMP_ga_en ga ena  {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.gate_wp }}u l={{ l }}u ng={{ fingers(size.gate_wp) }} m=1
+XMN_gb_lo gb   lo_n gb_m vss sg13_lv_nmos w={{ size.gate_wn }}u l={{ l }}u ng={{ fingers(size.gate_wn) }} m=1
+XMN_gb_en gb_m enb  vss  vss sg13_lv_nmos w={{ size.gate_wn }}u l={{ l }}u ng={{ fingers(size.gate_wn) }} m=1
+XMP_gb_lo gb lo_n {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.gate_wp }}u l={{ l }}u ng={{ fingers(size.gate_wp) }} m=1
+XMP_gb_en gb enb  {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.gate_wp }}u l={{ l }}u ng={{ fingers(size.gate_wp) }} m=1
+
+* root: NAND of the gated clocks, its series stack split in two of
+* opposite order so that both inputs see the same delay
+XMN_root_a1 root ga root_m1 vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng={{ fingers(size.root_wn) }} m=1
+XMN_root_b1 root_m1 gb vss vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng={{ fingers(size.root_wn) }} m=1
+XMN_root_b2 root gb root_m2 vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng={{ fingers(size.root_wn) }} m=1
+XMN_root_a2 root_m2 ga vss vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng={{ fingers(size.root_wn) }} m=1
+XMP_root_a root ga {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.root_wp }}u l={{ l }}u ng={{ fingers(size.root_wp) }} m=1
+XMP_root_b root gb {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.root_wp }}u l={{ l }}u ng={{ fingers(size.root_wp) }} m=1
+
+* The free slot's leaf gets the load of a unit's LO input, so its quad
+* switches with the others.
+{{ inv("leaf", "leaf", "leaf_load", size.leaf_wn, size.leaf_wp, vdd) }}
+
+* selected-clock bank, clocked from the tree's tap so that it samples
+* about two gate delays after the boundary bank changes: q = d
+{% for wn, wp in size.bank_chain %}
+{{ inv("ck2" ~ loop.index, "tap" if loop.first else "ck2" ~ (loop.index - 1), "ck2" if loop.last else "ck2" ~ loop.index, wn, wp, vdd) }}
+{% endfor %}
+{% for bit in range(size.bits) %}
+Xq{{ bit }} rb{{ bit }} q{{ bit }} ck2 {{ vdd }} vss {{ cell }}_flop
+{% endfor %}
+.ends {{ cell }}

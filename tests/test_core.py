@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------
+# test_core.py              core netlist, switching order, refused sizes
+# ------------------------------------------------------------------
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from sailet import kit
+from sailet.cell import fingers
+from sailet.scpa import network
+from sailet.scpa.blocks import Decoupling, LoTree, Registers
+from sailet.scpa.core import ScpaCore, centred_order, centroid_error
+from sailet.measure import codes_post, sign_post
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 2.4e9
+
+
+def instances(netlist, cell):
+    return [line.split() for line in netlist.splitlines() if line.startswith("X") and line.split()[-1] == cell]
+
+
+# ----------------------------- netlist ----------------------------
+def test_core_places_every_unit_once_on_its_own_bit():
+    core = ScpaCore()
+    units = instances(core.netlist(), "scpa_unit")
+    assert [unit[0] for unit in units] == [f"Xunit{number:02d}" for number in range(1, 32)]
+    assert [unit[2] for unit in units] == [f"q{bit}" for bit in range(31)]
+    assert sorted(core.order) == sorted(set(range(32)) - {core.free})
+    for (number, slot, net), unit in zip(core.placements(), units):
+        assert unit[1] == net == core.tree.quad_of(slot)
+
+
+def test_core_ports_follow_the_plan():
+    header = next(line for line in ScpaCore().netlist().splitlines() if line.startswith(".subckt scpa_core "))
+    ports = header.split()[2:]
+    assert ports == ["lo_p", "lo_n", "sign"] + [f"d{bit}" for bit in range(31)] + ["out", "vdd_pa", "vdd_drv", "vss"]
+
+
+def test_register_leaf_has_a_unit_load_on_its_quad():
+    core = ScpaCore()
+    loads = [net for _, _, net in core.placements()] + [core.tree.quad_of(core.free)]
+    assert all(loads.count(net) == 4 for net in set(loads))
+    leaf_width = core.registers.leaf_wn + core.registers.leaf_wp
+    unit_width = sum(getattr(core.unit, name) for name in ("lob_wn", "lob_wp", "latch_wn", "latch_wp", "lod1_wn", "lod1_wp"))
+    assert leaf_width == unit_width
+
+
+def test_tree_leaves_are_in_phase_and_each_quad_is_driven_once():
+    tree = LoTree()
+    inverters, outputs = tree.drivers()
+    assert len(inverters) == 14 and outputs == [f"quad{index}" for index in range(8)]
+    assert [net for _, net, _, _ in inverters].count("tap") == 1
+    assert sorted({tree.quad_of(slot) for slot in range(32)}) == sorted(outputs)
+    depth = {"root": 0}
+    for source, net, _, _ in inverters:
+        depth[net] = depth[source] + 1
+    assert {depth[net] for net in outputs} == {4}
+
+
+def test_decoupling_is_near_150_pf_on_each_rail():
+    core = ScpaCore()
+    for decap in (core.decap_pa, core.decap_drv):
+        assert 145 < decap.cap_pf < 155
+        assert decap.finger_l <= 1.0
+
+
+# ------------------------- switching order ------------------------
+def test_centred_order_beats_row_order():
+    order = centred_order(4, 8, 13)
+    rows = [slot for slot in range(32) if slot != 13]
+    assert centroid_error(order, 4, 8) == pytest.approx(math.sqrt(0.5))
+    assert centroid_error(rows, 4, 8) > 3
+
+
+def test_centroid_stays_within_a_quarter_slot_from_two_units_on():
+    order = centred_order(4, 8, 13)
+    for count in range(2, 32):
+        x = sum(slot % 4 for slot in order[:count]) / count
+        y = sum(slot // 4 for slot in order[:count]) / count
+        assert math.hypot(x - 1.5, y - 3.5) <= 0.25
+
+
+def test_centroid_of_the_first_two_units_is_the_centre():
+    order = centred_order(4, 8, 13)
+    x = sum(slot % 4 for slot in order[:2]) / 2
+    y = sum(slot // 4 for slot in order[:2]) / 2
+    assert (x, y) == (1.5, 3.5)
+
+
+# --------------------------- refused sizes ------------------------
+@pytest.mark.parametrize("change, words", [
+    (dict(order=list(range(31))), "free slot"),
+    (dict(order=[0] * 31), "twice"),
+    (dict(order=list(range(30))), "30 slots"),
+    (dict(order=[slot for slot in range(34) if slot not in (13, 0, 1)]), "off the grid"),
+    (dict(columns=5, rows=8, order=list(range(31))), "does not hold"),
+    (dict(free=32, order=list(range(31))), "does not hold"),
+])
+def test_core_refuses_a_bad_grid_or_order(change, words):
+    core = replace(ScpaCore(), **change)
+    with pytest.raises(kit.KitError, match=words):
+        core.netlist()
+
+
+@pytest.mark.parametrize("block, words", [
+    (Decoupling(finger_l=1.05), "outside 0.13 to 1.0"),
+    (Decoupling(finger_l=0.1), "outside 0.13 to 1.0"),
+    (Decoupling(finger_w=40.5), "outside 0.15 to 40.0"),
+    (Decoupling(finger_w=0.1), "outside 0.15 to 40.0"),
+    (Decoupling(finger_w=30.001), "grid"),
+    (Decoupling(fingers=0), "whole number"),
+    (Decoupling(fingers=2.5), "whole number"),
+    (Registers(bits=30), "31 thermometer bits"),
+    (Registers(flop_wn=0.1), "flop_wn"),
+    (Registers(out_wp=1.003), "grid"),
+    (Registers(length=0.12), "outside"),
+    (LoTree(levels=((1, 2.0, 4.0), (4, 5.0, 10.0), (8, 6.0, 12.0))), "antiphase"),
+    (LoTree(levels=((1, 2.0, 4.0), (4, 5.0, 10.0), (1, 4.0, 8.0), (4, 6.0, 12.0))), "16 leaves"),
+    (LoTree(levels=((1, 2.0, 4.0), (4, 5.0, 10.0), (4, 4.0, 8.0), (2, 6.0, 12.0))), "2 by 2 quad"),
+    (LoTree(levels=((1, 0.1, 4.0), (4, 5.0, 10.0), (2, 4.0, 8.0), (4, 6.0, 12.0))), "under"),
+])
+def test_blocks_refuse_what_the_kit_or_the_plan_cannot_take(block, words):
+    with pytest.raises(kit.KitError, match=words):
+        block.netlist()
+
+
+def test_core_refuses_a_tree_for_another_grid():
+    core = replace(ScpaCore(), tree=LoTree(columns=8, rows=4))
+    with pytest.raises(kit.KitError, match="drawn for a 8 by 4 grid"):
+        core.netlist()
+
+
+def test_a_wrong_kit_is_refused():
+    core = ScpaCore()
+    core.kit_name = "nokit"
+    with pytest.raises(kit.KitError, match="nokit"):
+        core.netlist()
+
+
+# --------------------------- bench decks --------------------------
+def deck_values(path):
+    text = (ROOT / path).read_text()
+    return text, dict(re.findall(r"^\.param (\w+)\s*=\s*(\S+)", text, re.M))
+
+
+@pytest.mark.parametrize("path", ["benches/codes.sp", "benches/sign.sp"])
+def test_bench_network_comes_from_network_match(path):
+    text, params = deck_values(path)
+    unit_ff = kit.cmim_value_ff(11.2, 11.2)
+    match = network.match(10, 31 * unit_ff * 1e-15, l_bond=0.25e-9)
+    assert float(params["lcoil"].rstrip("n")) * 1e-9 == pytest.approx(match.inductance, rel=1e-4)
+    shunts = re.findall(r"^Xshunt\d+ load 0 cap_cmim w=([\d.]+)u l=([\d.]+)u$", text, re.M)
+    total = sum(kit.cmim_value_ff(float(w), float(l)) for w, l in shunts) * 1e-15
+    assert total == pytest.approx(match.shunt, rel=2e-3)
+    assert "Lvss  vss_core vss_mid  0.25n" in text and "Rvss  vss_mid  0        0.05" in text
+    for rail in ("pa", "drv"):
+        assert re.search(rf"^L{rail}\s+{rail}_src\s+{rail}_mid\s+0\.5n$", text, re.M)
+        assert re.search(rf"^R{rail}\s+{rail}_mid\s+{rail}_core\s+0\.1$", text, re.M)
+
+
+def test_codes_bench_times_match_its_post_script():
+    text, params = deck_values("benches/codes.sp")
+    lead = float(params["lead"])
+    starts = [float(value) for value in re.findall(r"^Vd\d+\s+d\d+\s+0 PULSE\(0 \{vdd\} \{\((\d+) - lead\)", text, re.M)]
+    assert len(starts) == 31
+    # bit k starts code k + 1, registered one edge and taken one period before it
+    assert [start - lead for start in starts] == [3 + 4 * (bit + 1) - 2.25 for bit in range(31)]
+    assert lead == 2.25
+    tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
+    assert int(tran.group(1)) == 3 + 4 * 32
+    assert codes_post.figures.__defaults__[1:] == (3, 4, 3, 32)
+
+
+def test_sign_bench_times_match_its_post_script():
+    text, _ = deck_values("benches/sign.sp")
+    steps = re.findall(r"^\+ \{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\} \S+$", text, re.M)
+    sign_edges = text.split("Vsign")[1]
+    changes = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", sign_edges)
+    assert [(int(b), int(k)) for b, k in changes] == [(9 + 16 * k, k) for k in range(8)]
+    code_edges = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", text.split("Vcode")[1].split("Vsign")[0])
+    expected = []
+    for k in range(8):
+        expected += [(9 + 16 * k, k), (17 + 16 * k, k)]
+    assert [(int(b), int(k)) for b, k in code_edges] == expected
+    tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
+    assert int(tran.group(1)) == 9 + 16 * 8
+    assert sign_post.figures.__defaults__[1:] == (9, 16, 8, 8)
+    assert steps
+
+
+# ----------------------------- fingers ----------------------------
+@pytest.mark.parametrize("width, count", [(4.0, 1), (4.01, 2), (4.005, 3), (9.0, 3), (22.5, 6), (15.75, 5), (0.5, 1)])
+def test_fingers_stay_at_most_4_um_on_the_grid(width, count):
+    assert fingers(width) == count
+    assert kit.on_grid(round(width / count, 6)) and width / count <= 4.0
+
+
+def test_clock_devices_are_folded_in_the_netlist():
+    netlist = ScpaCore().netlist()
+    for line in netlist.splitlines():
+        if line.startswith("XM") and "sg13_lv" in line and " l=1.0u" not in line:
+            values = dict(field.split("=") for field in line.split() if "=" in field)
+            width, count = float(values["w"].rstrip("u")), int(values["ng"])
+            assert width / count <= 4.0 + 1e-9, line

@@ -15,6 +15,8 @@ CI runs `.ci/run`, which installs the system packages it needs and calls `make t
 
 `make study` renews the generated tables and plots of the beta study in `doc/` (`scpa_study_figures.rst` and `scpa_study_eta_*.svg`) and runs the 31-unit transients that check the phasor model. It takes several core-minutes a run and is not part of CI.
 
+`build/venv/bin/python -m sailet.scpa.bench_check --out build/bench_check -j 2` compares the codes bench's KLU solver and 5 ps step with the default solver at 0.5 ps, and measures its settling against a code held for 12 periods (`doc/scpa_core.rst`, section 6). Its slowest run takes tens of core-minutes, and it is not part of CI.
+
 ## 2 Sign-off
 
 Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` for each configuration. Each configuration includes its locked limits file `signoff/NAME.limits.toml`, which is a copy of the locked specification and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, with its reason.
@@ -22,7 +24,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` f
 | Configuration | Content | Cells built now |
 |---|---|---|
 | `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair`, `npn_pair`, `rppd_string`, `cmim_array`, `substrate_ring` and `buried_ring`, each `_small` and `_large` |
-| `scpa` | 5-bit SCPA core | `scpa_unit` |
+| `scpa` | 5-bit SCPA core | `scpa_unit`; `scpa_core` as a schematic only, with its registers and clock selection, LO tree and decoupling (no layout yet) |
 | `bias` | delta-VBE reference, tail mirrors, CML quadrature LO buffer | none |
 | `tile` | bias, LO buffer and the I and Q cores on one output | none |
 
@@ -53,9 +55,10 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 | `sailet/fixups/` | GDS fix-ups run by `make` after Magic (`extblock.py`) |
 | `sailet/templates/` | Jinja2 SPICE templates, one for each cell |
 | `benches/` | ngspice decks run by `signoff` |
+| `sailet/measure/` | post scripts of the benches (`codes_post.py`, `sign_post.py`), product code with tests |
 | `models/` | the project's own models for testbenches |
 | `signoff/` | configurations, locked limits files and the pending list |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
-| `doc/` | datasheets (`scpa_unit.rst`, `primitives.rst`), the beta study (`scpa_study.rst`) and the design review table (`design_review.rst`) |
+| `doc/` | datasheets (`scpa_unit.rst`, `scpa_core.rst`, `primitives.rst`), the beta study (`scpa_study.rst`) and the design review table (`design_review.rst`) |
 
 Nothing under `build/` is committed.
