@@ -254,7 +254,7 @@ that carries each.
        datasheet.
      - The decoupling is 394 fingers of 30 um on each rail. One codes run
        of the schematic took 572 to 657 s on one core, and the extracted core
-       is estimated at about 3340 devices and 42 core-minutes a codes run,
+       is estimated at about 3360 devices and 42 core-minutes a codes run,
        above the budget (``doc/scpa_core.rst``, section 7). The extracted
        run is not timed yet, because the layout is not drawn.
    * - 3.5

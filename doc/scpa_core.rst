@@ -91,9 +91,17 @@ error before any netlist is written.
 ------------------------------------------
 
 ``d0`` to ``d30`` and ``sign`` are registered together on ``lo_p`` rising,
-in true single-phase flip-flops clocked through a chain of four inverters.
-A second bank of the same flip-flops takes the code into the selected
-clock's domain. It is clocked from the tree's tap through four more
+clocked through a chain of four inverters. The data bits use true
+single-phase flip-flops. The sign uses a static master-slave flip-flop,
+which regenerates: a true single-phase flip-flop whose input changes
+inside its set-up window holds a half level until its next edge, and on
+the sign path that half level reached the clock selection and cut a pulse
+at the tree root at ss_hot. The data bits still have that weakness, so a
+data change inside their set-up window can give one unit a short pulse.
+The codes bench keeps its data changes clear of the window, and the
+window itself is measured with the registers' own bench, which is not
+built yet. A second bank of true single-phase flip-flops takes the code
+into the selected clock's domain. It is clocked from the tree's tap through four more
 inverters, so that it samples about two gate delays after the first bank
 changes with sign low, and half a period later with sign high. Its outputs
 change a little after each unit's LO rises, while the unit latch is
@@ -265,7 +273,58 @@ To be filled from the sign runs.
 6 Bench settings
 ================
 
-To be filled from ``python -m sailet.scpa.bench_check``.
+The codes bench runs with ngspice's KLU solver and a largest step of 5 ps.
+``python -m sailet.scpa.bench_check`` ran the bench's core and network at
+tt with code 16 held from the third period and code 31 from the eighth,
+once with the default solver at a 0.5 ps step and once each with KLU at
+5 and 10 ps, and compares code 31's power and drain efficiency and code
+16's amplitude, in LSB of code 31's amplitude over 31. The supplies were
+ideal in these runs. With the bond wires, a first comparison differed by
+0.11 dB and 22 points of efficiency: the two solvers' operating points
+left the registers in different states, and the bond wires rang from the
+start-up through the whole 13-period run (their decay time is about 10 ns
+by hand, 2 x 0.75 nH over 0.15 ohm), so that run compared start-ups and
+not solvers. The results are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - pout_dbm
+     - drain_eff_pct
+     - code 16
+     - CPU time
+   * - default solver, 0.5 ps
+     - 11.762
+     - 60.38
+     - 0.62772 V
+     - 383 s
+   * - KLU, 5 ps
+     - 11.760 (-0.002 dB)
+     - 60.28 (-0.10)
+     - 0.62763 V (-0.002 LSB)
+     - 88 s
+   * - KLU, 10 ps
+     - 11.752 (-0.010 dB)
+     - 59.90 (-0.48)
+     - 0.62694 V (-0.020 LSB)
+     - 81 s
+
+KLU at 5 ps meets the bounds of 0.02 dB, 0.2 points of efficiency and
+0.02 LSB, and 10 ps misses the efficiency bound, so the codes and sign
+benches keep 5 ps.
+
+The settling error was measured in the same way: code 15 from the third
+period, then code 16 held from the tenth for 12 periods, the DFT of code
+16 three periods after its start compared with the one eleven periods
+after. With ideal supplies the difference is 0.0045 LSB and 0.0002
+degrees, under the 0.015 LSB that the network's loaded Q predicts. With
+the bond wires it is -0.124 LSB and -2.2 degrees, because the start-up's
+ringing has not died away ten periods into the run. In the codes bench the
+rails ring as well: over the four periods of code 31 at tt the mean
+VDD_PA current moves between 20.3 and 21.4 mA from one period to the next,
+so a drain efficiency taken over one period, as the specification defines
+it, carries about 3 % of its value in ringing.
 
 7 Cost of a run
 ===============
@@ -275,13 +334,13 @@ One codes run of the schematic took 618 s at tt, 572 s at ss_hot and
 runs shared it (file times of the run folders of
 ``build/signoff/sim_corners``). A sign run took 551 to 627 s.
 
-The schematic holds 2372 device instances, 3623 with every finger counted.
-An extraction keeps every finger, so the extracted core holds about 3340
-devices: 31 units of 50 MOS and one capacitor, 804 in the registers and
+The schematic holds 2385 device instances, 3636 with every finger counted.
+An extraction keeps every finger, so the extracted core holds about 3360
+devices: 31 units of 50 MOS and one capacitor, 817 in the registers and
 clock selection, 171 in the tree and 788 in the decoupling. That is 2.1
 times the 31 units alone, whose transient costs about 9 core-seconds a
 period with KLU and a 5 ps step, so one extracted codes run is estimated
 at about 42 core-minutes, above the 20 to 30 of the plan's budget. The
 largest levers are the decoupling fingers (40 um instead of 30 um saves
-about 200 devices) and the register banks (804 devices, most of them in
-62 flip-flops).
+about 200 devices) and the register banks (817 devices, most of them in
+63 flip-flops).

@@ -50,12 +50,14 @@ class Registers(Schematic):
     flop_wp: float = 1.5
     out_wn: float = 1.0
     out_wp: float = 2.25
-    latch_wn: float = 1.0
-    latch_wp: float = 2.25
+    latch_wn: float = 8.0
+    latch_wp: float = 18.0
     keep_wn: float = 0.3
     keep_wp: float = 0.3
-    enable_wn: float = 3.0
-    enable_wp: float = 6.75
+    local_wn: float = 1.0
+    local_wp: float = 2.25
+    enable_wn: float = 6.0
+    enable_wp: float = 13.5
     nand_wn: float = 2.0
     nand_wp: float = 2.25
     gate_wn: float = 20.0
@@ -64,6 +66,8 @@ class Registers(Schematic):
     root_wp: float = 22.5
     leaf_wn: float = 5.0
     leaf_wp: float = 11.0
+    # request and sign buffers, two inverters each
+    buffer_chain: tuple = ((2.0, 4.5), (6.0, 13.5))
     # (Wn, Wp) of the inverter chains from lo_p to the boundary bank and
     # from the tree tap to the selected-clock bank, each at a fanout near 2
     boundary_chain: tuple = ((4.0, 9.0), (8.0, 18.0), (16.0, 36.0), (30.0, 67.5))
@@ -77,7 +81,7 @@ class Registers(Schematic):
             raise kit.KitError(f"{self.name}: the core has 31 thermometer bits, not {self.bits}")
         check_length(self, self.length)
         check_widths(self, width_fields(self))
-        for chain in ("boundary_chain", "bank_chain"):
+        for chain in ("boundary_chain", "bank_chain", "buffer_chain"):
             stages = getattr(self, chain)
             if not stages or len(stages) % 2:
                 raise kit.KitError(f"{self.name}: {chain} needs an even number of inverters, not {len(stages)}")

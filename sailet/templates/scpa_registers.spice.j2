@@ -26,6 +26,30 @@ XMN_q1 qb ck n3  vss sg13_lv_nmos w={{ size.out_wn }}u l={{ l }}u ng={{ fingers(
 XMN_q2 n3 y  vss vss sg13_lv_nmos w={{ size.out_wn }}u l={{ l }}u ng={{ fingers(size.out_wn) }} m=1
 .ends {{ cell }}_flop
 
+* static master-slave flip-flop on ck rising, inverting: qb = not d. It
+* regenerates, so a sign change inside its set-up window settles in a
+* fraction of a period, where a true single-phase flip-flop would hold a
+* half level until its next edge and let the clock selection cut a pulse.
+* The slave's pass gate takes ck itself, so that it has closed before the
+* master opens at the falling edge.
+.subckt {{ cell }}_static d qb ck vdd vss
+{{ inv("cn", "ck", "cn", size.local_wn, size.local_wp) }}
+{{ inv("cp", "cn", "cp", size.local_wn, size.local_wp) }}
+XMN_m_in m1 cn d  vss sg13_lv_nmos w={{ size.flop_wn }}u l={{ l }}u ng=1 m=1
+XMP_m_in m1 cp d  vdd sg13_lv_pmos w={{ size.flop_wp }}u l={{ l }}u ng=1 m=1
+{{ inv("m_fwd", "m1", "m2", size.flop_wn, size.flop_wp) }}
+{{ inv("m_keep", "m2", "m3", size.keep_wn, size.keep_wp) }}
+XMN_m_fb m1 cp m3 vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng=1 m=1
+XMP_m_fb m1 cn m3 vdd sg13_lv_pmos w={{ size.keep_wp }}u l={{ l }}u ng=1 m=1
+XMN_s_in s1 ck m2 vss sg13_lv_nmos w={{ size.flop_wn }}u l={{ l }}u ng=1 m=1
+XMP_s_in s1 cn m2 vdd sg13_lv_pmos w={{ size.flop_wp }}u l={{ l }}u ng=1 m=1
+{{ inv("s_fwd", "s1", "s2", size.flop_wn, size.flop_wp) }}
+{{ inv("s_keep", "s2", "s3", size.keep_wn, size.keep_wp) }}
+XMN_s_fb s1 cn s3 vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng=1 m=1
+XMP_s_fb s1 ck s3 vdd sg13_lv_pmos w={{ size.keep_wp }}u l={{ l }}u ng=1 m=1
+{{ inv("out", "s2", "qb", size.out_wn, size.out_wp) }}
+.ends {{ cell }}_static
+
 * latch open while on is high and off is low, static, inverting at x:
 * q = d and x = not d
 .subckt {{ cell }}_latch d x q on off vdd vss
@@ -54,10 +78,13 @@ XMN_k1 n2 q   vss vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng={{ finger
 {% for bit in range(size.bits) %}
 Xd{{ bit }} d{{ bit }} rb{{ bit }} ckp {{ vdd }} vss {{ cell }}_flop
 {% endfor %}
-Xsign sign sign_rb ckp {{ vdd }} vss {{ cell }}_flop
+Xsign sign sign_rq ckp {{ vdd }} vss {{ cell }}_static
+{{ inv("sign_b1", "sign_rq", "sign_b1", size.buffer_chain[0][0], size.buffer_chain[0][1], vdd) }}
+{{ inv("sign_b2", "sign_b1", "sign_rb", size.buffer_chain[1][0], size.buffer_chain[1][1], vdd) }}
 
 * clock selection
-* Each side's request is a flop on its own clock, so its enable latch,
+* Each side's request is a flop on its own clock, buffered to drive its
+* enable latch, so its enable latch,
 * open while that clock is low, sees the request settled a whole period
 * before it closes. A side asks to run only while the other side's
 * enable is low, which it sees one period late, so the new clock starts
@@ -65,8 +92,12 @@ Xsign sign sign_rb ckp {{ vdd }} vss {{ cell }}_flop
 Xsign_l sign_rb sign_l sign_lb lo_n lo_p {{ vdd }} vss {{ cell }}_latch
 {{ nand("want_a", "sign_rb", "enb_x", "want_a", size.nand_wn, size.nand_wp, vdd) }}
 {{ nand("want_b", "sign_l", "ena_x", "want_b", size.nand_wn, size.nand_wp, vdd) }}
-Xreq_a want_a req_a lo_p {{ vdd }} vss {{ cell }}_flop
-Xreq_b want_b req_b lo_n {{ vdd }} vss {{ cell }}_flop
+Xreq_a want_a req_aq lo_p {{ vdd }} vss {{ cell }}_flop
+Xreq_b want_b req_bq lo_n {{ vdd }} vss {{ cell }}_flop
+{% for side in ("a", "b") %}
+{{ inv("req_" ~ side ~ "1", "req_" ~ side ~ "q", "req_" ~ side ~ "1", size.buffer_chain[0][0], size.buffer_chain[0][1], vdd) }}
+{{ inv("req_" ~ side ~ "2", "req_" ~ side ~ "1", "req_" ~ side, size.buffer_chain[1][0], size.buffer_chain[1][1], vdd) }}
+{% endfor %}
 Xena req_a ena_x ena lo_n lo_p {{ vdd }} vss {{ cell }}_latch
 Xenb req_b enb_x enb lo_p lo_n {{ vdd }} vss {{ cell }}_latch
 
