@@ -20,67 +20,68 @@ Rvss  vss_mid  0        0.05
 Vlop  lo_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
 Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 
-* Code 31 with sign low for 9 periods, then eight blocks of 16 periods.
-* Block k starts at 9 + 16k periods. At phase k/8 + 1/16 of its first
+* Code 31 with sign low for 15 periods, then eight blocks of 16 periods.
+* Block k starts at 15 + 16k periods. At phase k/8 + 1/16 of its first
 * period the code falls to 1 and the sign toggles; eight periods later, at
 * the same phase, the code returns to 31 with the new sign. The sign
 * hand-over and the core's latency take up to about seven of those
 * periods at ss_hot, where a change just after the boundary clock edge
-* waits a period to be registered.
+* waits a period to be registered. The start-up is long enough for the
+* clock selection to settle from its operating point at ss_hot.
 Vone  one 0 {vdd}
 Vcode code 0 PWL(
 + 0 {vdd}
-+ {(9 + 0/8 + 1/16)*period} {vdd}
-+ {(9 + 0/8 + 1/16)*period + edge} 0
-+ {(17 + 0/8 + 1/16)*period} 0
-+ {(17 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(25 + 1/8 + 1/16)*period} {vdd}
-+ {(25 + 1/8 + 1/16)*period + edge} 0
-+ {(33 + 1/8 + 1/16)*period} 0
-+ {(33 + 1/8 + 1/16)*period + edge} {vdd}
-+ {(41 + 2/8 + 1/16)*period} {vdd}
-+ {(41 + 2/8 + 1/16)*period + edge} 0
-+ {(49 + 2/8 + 1/16)*period} 0
-+ {(49 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(57 + 3/8 + 1/16)*period} {vdd}
-+ {(57 + 3/8 + 1/16)*period + edge} 0
-+ {(65 + 3/8 + 1/16)*period} 0
-+ {(65 + 3/8 + 1/16)*period + edge} {vdd}
-+ {(73 + 4/8 + 1/16)*period} {vdd}
-+ {(73 + 4/8 + 1/16)*period + edge} 0
-+ {(81 + 4/8 + 1/16)*period} 0
-+ {(81 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(89 + 5/8 + 1/16)*period} {vdd}
-+ {(89 + 5/8 + 1/16)*period + edge} 0
-+ {(97 + 5/8 + 1/16)*period} 0
-+ {(97 + 5/8 + 1/16)*period + edge} {vdd}
-+ {(105 + 6/8 + 1/16)*period} {vdd}
-+ {(105 + 6/8 + 1/16)*period + edge} 0
-+ {(113 + 6/8 + 1/16)*period} 0
-+ {(113 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(121 + 7/8 + 1/16)*period} {vdd}
-+ {(121 + 7/8 + 1/16)*period + edge} 0
-+ {(129 + 7/8 + 1/16)*period} 0
-+ {(129 + 7/8 + 1/16)*period + edge} {vdd}
++ {(15 + 0/8 + 1/16)*period} {vdd}
++ {(15 + 0/8 + 1/16)*period + edge} 0
++ {(23 + 0/8 + 1/16)*period} 0
++ {(23 + 0/8 + 1/16)*period + edge} {vdd}
++ {(31 + 1/8 + 1/16)*period} {vdd}
++ {(31 + 1/8 + 1/16)*period + edge} 0
++ {(39 + 1/8 + 1/16)*period} 0
++ {(39 + 1/8 + 1/16)*period + edge} {vdd}
++ {(47 + 2/8 + 1/16)*period} {vdd}
++ {(47 + 2/8 + 1/16)*period + edge} 0
++ {(55 + 2/8 + 1/16)*period} 0
++ {(55 + 2/8 + 1/16)*period + edge} {vdd}
++ {(63 + 3/8 + 1/16)*period} {vdd}
++ {(63 + 3/8 + 1/16)*period + edge} 0
++ {(71 + 3/8 + 1/16)*period} 0
++ {(71 + 3/8 + 1/16)*period + edge} {vdd}
++ {(79 + 4/8 + 1/16)*period} {vdd}
++ {(79 + 4/8 + 1/16)*period + edge} 0
++ {(87 + 4/8 + 1/16)*period} 0
++ {(87 + 4/8 + 1/16)*period + edge} {vdd}
++ {(95 + 5/8 + 1/16)*period} {vdd}
++ {(95 + 5/8 + 1/16)*period + edge} 0
++ {(103 + 5/8 + 1/16)*period} 0
++ {(103 + 5/8 + 1/16)*period + edge} {vdd}
++ {(111 + 6/8 + 1/16)*period} {vdd}
++ {(111 + 6/8 + 1/16)*period + edge} 0
++ {(119 + 6/8 + 1/16)*period} 0
++ {(119 + 6/8 + 1/16)*period + edge} {vdd}
++ {(127 + 7/8 + 1/16)*period} {vdd}
++ {(127 + 7/8 + 1/16)*period + edge} 0
++ {(135 + 7/8 + 1/16)*period} 0
++ {(135 + 7/8 + 1/16)*period + edge} {vdd}
 + )
 Vsign sign 0 PWL(
 + 0 0
-+ {(9 + 0/8 + 1/16)*period} 0
-+ {(9 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(25 + 1/8 + 1/16)*period} {vdd}
-+ {(25 + 1/8 + 1/16)*period + edge} 0
-+ {(41 + 2/8 + 1/16)*period} 0
-+ {(41 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(57 + 3/8 + 1/16)*period} {vdd}
-+ {(57 + 3/8 + 1/16)*period + edge} 0
-+ {(73 + 4/8 + 1/16)*period} 0
-+ {(73 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(89 + 5/8 + 1/16)*period} {vdd}
-+ {(89 + 5/8 + 1/16)*period + edge} 0
-+ {(105 + 6/8 + 1/16)*period} 0
-+ {(105 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(121 + 7/8 + 1/16)*period} {vdd}
-+ {(121 + 7/8 + 1/16)*period + edge} 0
++ {(15 + 0/8 + 1/16)*period} 0
++ {(15 + 0/8 + 1/16)*period + edge} {vdd}
++ {(31 + 1/8 + 1/16)*period} {vdd}
++ {(31 + 1/8 + 1/16)*period + edge} 0
++ {(47 + 2/8 + 1/16)*period} 0
++ {(47 + 2/8 + 1/16)*period + edge} {vdd}
++ {(63 + 3/8 + 1/16)*period} {vdd}
++ {(63 + 3/8 + 1/16)*period + edge} 0
++ {(79 + 4/8 + 1/16)*period} 0
++ {(79 + 4/8 + 1/16)*period + edge} {vdd}
++ {(95 + 5/8 + 1/16)*period} {vdd}
++ {(95 + 5/8 + 1/16)*period + edge} 0
++ {(111 + 6/8 + 1/16)*period} 0
++ {(111 + 6/8 + 1/16)*period + edge} {vdd}
++ {(127 + 7/8 + 1/16)*period} {vdd}
++ {(127 + 7/8 + 1/16)*period + edge} 0
 + )
 
 * ----------------------------- core -------------------------------
@@ -101,7 +102,7 @@ Rload load 0 50
 
 * ---------------------------- analysis ----------------------------
 .options klu
-.tran 5p {137*period} 0 5p
+.tran 5p {143*period} 0 5p
 
 .control
 run

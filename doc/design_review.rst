@@ -266,11 +266,13 @@ that carries each.
      - About 150 pF on each rail, sized at ff_cold, with at most 0.2 ohm of
        series resistance on VDD_PA, and the ripple rows held in the codes
        and the sign bench.
-     - The codes bench holds the ripple under 30 mV at every corner, but
-       the sign bench, whose code steps from 31 to 1 with every sign change,
-       rings both rails by far more than 60 mV (``doc/scpa_core.rst``,
-       section 5.2). The ripple rows are the core's own stretch rows and are
-       not met there. ``sailet/scpa/network.py`` takes the VSS bond
+     - 150 pF on each rail and a damped branch of another 150 pF behind
+       2.2 ohm, added because the undamped ring of the bond wires moved the
+       INL (``doc/scpa_core.rst``, section 3.4). The codes bench holds the
+       ripple under 30 mV at every corner, but the sign bench, whose code
+       steps from 31 to 1 with every sign change, rings both rails by far
+       more than 60 mV (section 5.2). The ripple rows are the core's own
+       stretch rows and are not met there. ``sailet/scpa/network.py`` takes the VSS bond
        inductance (``tests/test_network.py``).
    * - 3.6
      - The codes bench's settling

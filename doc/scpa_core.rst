@@ -109,9 +109,14 @@ closed, which leaves each unit its full set-up time before the next edge.
 
 The clock selection gates ``lo_p`` and ``lo_n`` with two NAND2 gates whose
 enables come from latches that are open only while their own clock is low,
-so each gated clock stops or starts with a whole pulse. Each enable latch
-is fed by a flip-flop on its own clock, so its input has settled a whole
-period before the latch closes. The ``lo_p`` side asks to run only while
+so each gated clock stops or starts with a whole pulse. The latches are
+clocked inverters switched by the ports themselves. Each enable latch is
+fed, through two buffer inverters, by a flip-flop on its own clock, so
+that its input is ready a whole period before the latch closes and the
+enable settles within the half period before its clock rises again. With
+the latches first drawn at 1 um, the enable at ss_hot was still rising when
+its clock rose, and the first pulse of ``lo_n`` after a sign change was cut
+to about 30 % of the period. The ``lo_p`` side asks to run only while
 the sign is low and the ``lo_n`` side's enable is low, and the ``lo_n``
 side asks only while the sign is high and the ``lo_p`` side's enable is
 low. Each side sees the other's enable one period late, so the new clock
@@ -148,9 +153,23 @@ loads, which are not part of the project.
 Each supply has its own bank of lv NMOS gate capacitance to ``vss``:
 394 fingers of 30 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
 1 um long because the kit's MOS model is quasi-static and would show a
-longer finger's channel resistance as nothing. A finger longer than 1 um
-or wider than 40 um is refused. The banks are the cells
-``scpa_decap_pa`` and ``scpa_decap_drv``.
+longer finger's channel resistance as nothing. Beside it, a damping
+branch of 197 fingers of 30 by 2 um, another 150 pF, sits behind a 2.2 ohm
+rsil resistor (10 by 1.86 um). The banks are the cells ``scpa_decap_pa``
+and ``scpa_decap_drv``. A main finger longer than 1 um, a damping finger
+longer than 2 um or any finger wider than 40 um is refused.
+
+The bond wires of the feed and the 150 pF ring near 500 MHz with a decay
+time of about 10 ns, 24 periods, so every code step left a ring that was
+still there when later codes were measured. Without the damping branch the
+codes bench gave 0.344 LSB of INL and 50 degrees of AM-PM at ss_hot, with
+an INL that repeated every three codes, the beat of the ring with the
+four-period code steps (commit 486eb1c, CI run). The same run with an ideal
+2.2 ohm and 150 pF branch on each rail gave 0.168 LSB and 31 degrees
+(scratch deck, not part of the project). The channel resistance of the
+2 um damping fingers, which the model does not show, is estimated by hand
+at about 0.1 ohm for the whole branch, a twentieth of its resistor, taking
+4 kohm a square for the inverted channel.
 
 4 Benches
 =========
@@ -171,7 +190,7 @@ bottom-plate pulse of a newly registered code follows 1.6 to 2.3 periods
 after the registering edge. ``sailet.measure.codes_post`` takes one
 coherent DFT a code over the fourth period.
 
-``benches/sign.sp`` holds code 31 with sign low for 9 periods and then
+``benches/sign.sp`` holds code 31 with sign low for 15 periods and then
 runs eight blocks of 16 periods. At phase k/8 + 1/16 of the first period
 of block k, the code falls to 1 and the sign toggles; eight periods later,
 at the same phase, the code returns to 31. ``sailet.measure.sign_post``
@@ -274,13 +293,14 @@ To be filled from the sign runs.
 ================
 
 The codes bench runs with ngspice's KLU solver and a largest step of 5 ps.
-``python -m sailet.scpa.bench_check`` ran the bench's core and network at
-tt with code 16 held from the third period and code 31 from the eighth,
-once with the default solver at a 0.5 ps step and once each with KLU at
-5 and 10 ps, and compares code 31's power and drain efficiency and code
-16's amplitude, in LSB of code 31's amplitude over 31. The supplies were
-ideal in these runs. With the bond wires, a first comparison differed by
-0.11 dB and 22 points of efficiency: the two solvers' operating points
+``python -m sailet.scpa.bench_check -j 2`` ran the bench's core and
+network at tt on the netlists of commit 486eb1c, with code 16 held from
+the third period and code 31 from the eighth, once with the default
+solver at a 0.5 ps step and once each with KLU at 5 and 10 ps. It compares
+code 31's power and drain efficiency and code 16's amplitude, in LSB of
+code 31's amplitude over 31. The supplies were ideal in these runs. A
+first comparison with the bond wires, on an earlier netlist, differed by
+0.11 dB and 22 points of efficiency. The two solvers' operating points had
 left the registers in different states, and the bond wires rang from the
 start-up through the whole 13-period run (their decay time is about 10 ns
 by hand, 2 x 0.75 nH over 0.15 ohm), so that run compared start-ups and
@@ -297,29 +317,30 @@ not solvers. The results are given below.
    * - default solver, 0.5 ps
      - 11.762
      - 60.38
-     - 0.62772 V
-     - 383 s
+     - 0.62740 V
+     - 428 s
    * - KLU, 5 ps
      - 11.760 (-0.002 dB)
-     - 60.28 (-0.10)
-     - 0.62763 V (-0.002 LSB)
-     - 88 s
+     - 60.27 (-0.10)
+     - 0.62742 V (+0.001 LSB)
+     - 29 s
    * - KLU, 10 ps
-     - 11.752 (-0.010 dB)
-     - 59.90 (-0.48)
-     - 0.62694 V (-0.020 LSB)
-     - 81 s
+     - 11.753 (-0.009 dB)
+     - 59.98 (-0.39)
+     - 0.62655 V (-0.022 LSB)
+     - 40 s
 
 KLU at 5 ps meets the bounds of 0.02 dB, 0.2 points of efficiency and
-0.02 LSB, and 10 ps misses the efficiency bound, so the codes and sign
-benches keep 5 ps.
+0.02 LSB, and 10 ps misses the efficiency and amplitude bounds, so the
+codes and sign benches keep 5 ps. The CPU times are ngspice's own, with
+the machine shared by other runs.
 
 The settling error was measured in the same way: code 15 from the third
 period, then code 16 held from the tenth for 12 periods, the DFT of code
 16 three periods after its start compared with the one eleven periods
-after. With ideal supplies the difference is 0.0045 LSB and 0.0002
+after. With ideal supplies the difference is 0.0045 LSB and 0.0001
 degrees, under the 0.015 LSB that the network's loaded Q predicts. With
-the bond wires it is -0.124 LSB and -2.2 degrees, because the start-up's
+the bond wires it is -0.38 LSB and 1.5 degrees, because the start-up's
 ringing has not died away ten periods into the run. In the codes bench the
 rails ring as well: over the four periods of code 31 at tt the mean
 VDD_PA current moves between 20.3 and 21.4 mA from one period to the next,

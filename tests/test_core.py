@@ -61,11 +61,18 @@ def test_tree_leaves_are_in_phase_and_each_quad_is_driven_once():
     assert {depth[net] for net in outputs} == {4}
 
 
-def test_decoupling_is_near_150_pf_on_each_rail():
+def test_decoupling_is_near_150_pf_on_each_rail_with_a_damped_branch():
     core = ScpaCore()
     for decap in (core.decap_pa, core.decap_drv):
-        assert 145 < decap.cap_pf < 155
-        assert decap.finger_l <= 1.0
+        assert 145 < decap.cap_pf < 155 and 145 < decap.damper_pf < 155
+        assert decap.finger_l <= 1.0 and decap.damper_finger_l <= 2.0
+        assert decap.damper_ohm == pytest.approx(2.2, abs=0.01)
+
+
+def test_damping_resistor_model_matches_the_kit_at_two_sizes():
+    """Values printed by ngspice for rsil at tt: 10 by 3 um gave 2.996 ohm, 20 by 3 um 1.499 ohm."""
+    assert Decoupling(resistor_w=10.0, resistor_l=3.0).damper_ohm == pytest.approx(2.996, rel=2e-3)
+    assert Decoupling(resistor_w=20.0, resistor_l=3.0).damper_ohm == pytest.approx(1.499, rel=2e-3)
 
 
 # ------------------------- switching order ------------------------
@@ -114,6 +121,10 @@ def test_core_refuses_a_bad_grid_or_order(change, words):
     (Decoupling(finger_w=30.001), "grid"),
     (Decoupling(fingers=0), "whole number"),
     (Decoupling(fingers=2.5), "whole number"),
+    (Decoupling(damper_fingers=0), "whole number"),
+    (Decoupling(damper_finger_l=2.05), "outside 0.13 to 2.0"),
+    (Decoupling(resistor_w=0.4), "under 0.5"),
+    (Decoupling(resistor_l=1.863), "grid"),
     (Registers(bits=30), "31 thermometer bits"),
     (Registers(flop_wn=0.1), "flop_wn"),
     (Registers(out_wp=1.003), "grid"),
@@ -180,15 +191,15 @@ def test_sign_bench_times_match_its_post_script():
     steps = re.findall(r"^\+ \{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\} \S+$", text, re.M)
     sign_edges = text.split("Vsign")[1]
     changes = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", sign_edges)
-    assert [(int(b), int(k)) for b, k in changes] == [(9 + 16 * k, k) for k in range(8)]
+    assert [(int(b), int(k)) for b, k in changes] == [(15 + 16 * k, k) for k in range(8)]
     code_edges = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", text.split("Vcode")[1].split("Vsign")[0])
     expected = []
     for k in range(8):
-        expected += [(9 + 16 * k, k), (17 + 16 * k, k)]
+        expected += [(15 + 16 * k, k), (23 + 16 * k, k)]
     assert [(int(b), int(k)) for b, k in code_edges] == expected
     tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
-    assert int(tran.group(1)) == 9 + 16 * 8
-    assert sign_post.figures.__defaults__[1:] == (9, 16, 8, 8)
+    assert int(tran.group(1)) == 15 + 16 * 8
+    assert sign_post.figures.__defaults__[1:] == (15, 16, 8, 8)
     assert steps
 
 
@@ -202,7 +213,7 @@ def test_fingers_stay_at_most_4_um_on_the_grid(width, count):
 def test_clock_devices_are_folded_in_the_netlist():
     netlist = ScpaCore().netlist()
     for line in netlist.splitlines():
-        if line.startswith("XM") and "sg13_lv" in line and " l=1.0u" not in line:
+        if line.startswith("XM") and "sg13_lv" in line and " l=1.0u" not in line and " l=2.0u" not in line:
             values = dict(field.split("=") for field in line.split() if "=" in field)
             width, count = float(values["w"].rstrip("u")), int(values["ng"])
             assert width / count <= 4.0 + 1e-9, line

@@ -12,7 +12,7 @@ from sailet.measure.sign_post import figures, intervals, main, read_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
-START   = 9
+START   = 15
 BLOCK   = 16
 OFFSET  = 8
 STEPS   = 8

@@ -96,7 +96,7 @@ def _against_vss(waves, node, end, period):
     return times, values - vss
 
 
-def figures(waves, vdd, period=1 / 2.4e9, startup=9, block=16, steps=8, offset=8):
+def figures(waves, vdd, period=1 / 2.4e9, startup=15, block=16, steps=8, offset=8):
     """Sign phase and gain, clock pulse widths and rail ripple over every step."""
     vdd = float(vdd)
     if not (math.isfinite(vdd) and vdd > 0):
