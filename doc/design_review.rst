@@ -252,11 +252,12 @@ that carries each.
        ends, and one codes run of the complete core timed before the bench
        is frozen. The cost of a core period is a figure of the core
        datasheet.
-     - The decoupling is 394 fingers of 30 um on each rail. One codes run
-       of the schematic took 572 to 657 s on one core, and the extracted core
-       is estimated at about 3360 devices and 42 core-minutes a codes run,
-       above the budget (``doc/scpa_core.rst``, section 7). The extracted
-       run is not timed yet, because the layout is not drawn.
+     - The decoupling is 394 fingers of 30 um on each rail, with a damped
+       branch of 197 more. One codes run of the schematic took about ten
+       minutes on one core, and the extracted core is estimated at about
+       3820 devices and 48 core-minutes a codes run, above the budget
+       (``doc/scpa_core.rst``, section 7). The extracted run is not timed
+       yet, because the layout is not drawn.
    * - 3.5
      - The decoupling was sized at the limit of its own ripple rows
      - medium

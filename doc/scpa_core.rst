@@ -203,9 +203,10 @@ each block with the one before.
 5.1 Codes bench
 ---------------
 
-The figures below come from ``signoff sim signoff/scpa.toml codes sign -j 6
---schematic`` on the committed netlists (run folder
-``build/signoff/sim_corners``). Rows in the first four lines are binding,
+The figures below come from ``signoff run signoff/scpa.toml`` in
+``make test`` on a clean clone of commit b015bb5 (the run of ``.ci/run``,
+report ``build/signoff/scpa/report.json``), which holds the schematic to
+every row while the layout is missing. The first four rows are binding;
 the others are the specification's stretch rows and the core's own.
 
 .. list-table::
@@ -218,66 +219,66 @@ the others are the specification's stretch rows and the core's own.
      - Limit
    * - pout_dbm
      - 11.87
-     - 10.50
+     - 10.49
      - 12.36
      - at least 8
    * - drain_eff_pct
-     - 59.9
-     - 57.0
-     - 60.1
+     - 60.8
+     - 58.1
+     - 60.5
      - at least 30
    * - inl_lsb
-     - 0.142
-     - 0.267
-     - 0.182
+     - 0.042
+     - 0.160
+     - 0.183
      - at most 0.5
    * - dnl_lsb
-     - 0.104
-     - 0.188
-     - 0.182
+     - 0.016
+     - 0.154
+     - 0.183
      - at most 0.5
    * - ampm_deg (stretch)
-     - 19.5
-     - 32.9
-     - 6.8
+     - 12.5
+     - 30.1
+     - 4.8
      - at most 5
    * - eff_6db_pct (stretch)
-     - 29.7
-     - 26.3
-     - 28.6
+     - 28.9
+     - 26.7
+     - 28.8
      - at least 15
    * - total_eff_pct (own, stretch)
      - 19.5
      - 18.6
-     - 17.8
+     - 17.7
      - none
-   * - vdd_pa_ripple_mv (own)
-     - 26.1
-     - 18.2
-     - 29.6
+   * - vdd_pa_ripple_mv (own, stretch)
+     - 22.5
+     - 17.9
+     - 23.9
      - at most 60
-   * - vdd_drv_ripple_mv (own)
-     - 25.9
+   * - vdd_drv_ripple_mv (own, stretch)
+     - 23.5
      - 20.0
-     - 27.5
+     - 24.4
      - at most 60
 
 The pre-layout gate of the plan asks for at least 11 dBm at tt and 9.5 dBm
 at ss_hot from the schematic with the supply feed. The schematic gives
-11.87 and 10.50 dBm, so the gate is met at the first attempt and the unit,
-C_total, R_l and the decoupling were not resized.
+11.87 and 10.49 dBm, so the gate was met at the first attempt, and the
+unit, C_total, R_l and the decoupling were not resized for power. The
+decoupling was changed once, for linearity (section 3.4).
 
-AM-PM is not met. Code 0 gives 3.4, 6.4 and 12.4 mV of fundamental at tt,
-ss_hot and ff_cold (0.09, 0.19 and 0.30 LSB), although every bottom plate
-is then held at ``vss``. The drivers, registers and tree draw their
-current through the VSS bond, whose 0.25 nH is 3.8 ohm at 2.4 GHz, and
-``vss`` carries every parked bottom plate with it. This vector adds to
-every code, so the phase of the lowest codes is pulled furthest: the
-largest AM-PM falls at code 1 or 2 at every corner, while code 16 lies
-6.4, 11.0 and 0.6 degrees from code 31. The worst INL falls at code 2 at
-tt and ss_hot for the same reason. The switching units' own AM-PM, about
-13 degrees at code 1 at tt with ideal supplies (``doc/scpa_study.rst``),
-comes on top.
+AM-PM is not met at tt and ss_hot. Code 0 gives 0.5, 4.3 and 12.2 mV of
+fundamental at tt, ss_hot and ff_cold (0.01, 0.13 and 0.29 LSB), although
+every bottom plate is then held at ``vss``. The drivers, registers and
+tree draw their current through the VSS bond, whose 0.25 nH is 3.8 ohm at
+2.4 GHz, and ``vss`` carries every parked bottom plate with it. This
+vector adds to every code and pulls the phase of the lowest codes
+furthest: the largest AM-PM falls at code 1 or 2 at every corner, while
+code 16 lies 6.3, 11.0 and 0.5 degrees from code 31. The switching units'
+own AM-PM, about 13 degrees at code 1 at tt with ideal supplies
+(``doc/scpa_study.rst``), comes on top.
 
 Total efficiency is 18 to 20 %. At code 31 VDD_DRV draws 2.1 to 2.4 times
 the power of VDD_PA, about 53 mW at tt against the plan's estimate of
@@ -287,7 +288,64 @@ the units' drivers.
 5.2 Sign bench
 --------------
 
-To be filled from the sign runs.
+The sign bench's rows from the same run are given below. They are the
+core's own rows, written as stretch rows while the layout is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - sign_phase_deg
+     - 6.3
+     - 16.1
+     - 6.5
+     - at most 2
+   * - sign_gain_lsb
+     - 0.58
+     - 0.82
+     - 0.60
+     - at most 0.1
+   * - sign_pulse_pct
+     - 46.9
+     - 46.2
+     - 47.3
+     - at least 40
+   * - sign_first_pct
+     - 56.1
+     - 62.2
+     - 53.9
+     - at least 40
+   * - vdd_pa_ripple_mv
+     - 61.7
+     - 56.1
+     - 75.5
+     - at most 60
+   * - vdd_drv_ripple_mv
+     - 89.1
+     - 80.8
+     - 111.6
+     - at most 60
+
+The clock selection gives whole pulses at every phase and corner: the
+shortest high or low time at the tree root is 46 % of the period, and the
+first pulse of unit 1 after a change is at least 53.9 %. The tree root is
+low for two periods at each sign change.
+
+The sign rows are not met. The phase and gain errors are systematic: the
+last four steps give -5.2 degrees and -0.44 LSB at tt, -6.8 degrees and
+-0.23 LSB at ss_hot and -3.5 degrees and -0.36 LSB at ff_cold in both
+directions, and the larger figures of the table come from single earlier
+steps. A
+likely cause, not yet confirmed by a run, is that the boundary registers
+and their clock chain switch on ``lo_p`` in both sign states, so their
+supply and VSS current meets the units' edges at another point of the
+period with sign high. The ripple across a sign change is the ring of the
+bond wires after the code falls from 31 to 1 with the sign. Without the
+damping branch it was 120 to 280 mV (commit 486eb1c, CI run).
 
 6 Bench settings
 ================
@@ -350,18 +408,19 @@ it, carries about 3 % of its value in ringing.
 7 Cost of a run
 ===============
 
-One codes run of the schematic took 618 s at tt, 572 s at ss_hot and
-657 s at ff_cold, each on one core of the 8-core machine while seven other
-runs shared it (file times of the run folders of
-``build/signoff/sim_corners``). A sign run took 551 to 627 s.
+In the run of section 5.1 one codes run of the schematic took 602 to 654 s
+and one sign run 606 to 660 s, each on one core of the 8-core machine
+with all cores busy (file times of the run folders). The scpa
+configuration took 821 s of wall time, and ``make test`` 890 s.
 
-The schematic holds 2385 device instances, 3636 with every finger counted.
-An extraction keeps every finger, so the extracted core holds about 3360
-devices: 31 units of 50 MOS and one capacitor, 817 in the registers and
-clock selection, 171 in the tree and 788 in the decoupling. That is 2.1
-times the 31 units alone, whose transient costs about 9 core-seconds a
-period with KLU and a 5 ps step, so one extracted codes run is estimated
-at about 42 core-minutes, above the 20 to 30 of the plan's budget. The
-largest levers are the decoupling fingers (40 um instead of 30 um saves
-about 200 devices) and the register banks (817 devices, most of them in
-63 flip-flops).
+The schematic holds 2793 device instances, 4098 with every finger counted.
+An extraction keeps every finger, so the extracted core holds about 3820
+devices: 31 units of 50 MOS and one capacitor (1581), 883 in the registers
+and clock selection, 171 in the tree and 1184 in the two decoupling
+banks. That is 2.4 times the 31 units alone, whose transient the plan puts
+at about 9 core-seconds a period with KLU and a 5 ps step, so one
+extracted codes run is estimated at about 48 core-minutes, well above the
+20 to 30 of the plan's budget. The largest levers are the decoupling
+fingers (40 um instead of 30 um would save about 300 devices) and the
+register banks (883 devices, most of them in 63 flip-flops). The extracted
+run itself is not timed yet, because the layout is not drawn.
