@@ -167,9 +167,9 @@ an INL that repeated every three codes, the beat of the ring with the
 four-period code steps (commit 486eb1c, CI run). The same run with an ideal
 2.2 ohm and 150 pF branch on each rail gave 0.168 LSB and 31 degrees
 (scratch deck, not part of the project). The channel resistance of the
-2 um damping fingers, which the model does not show, is estimated by hand
-at about 0.1 ohm for the whole branch, a twentieth of its resistor, taking
-4 kohm a square for the inverted channel.
+2 um damping fingers, which the model does not show, comes to about
+0.1 ohm for the whole branch in a hand calculation with 4 kohm a square
+for the inverted channel, a twentieth of its resistor.
 
 4 Benches
 =========
@@ -360,9 +360,9 @@ code 31's amplitude over 31. The supplies were ideal in these runs. A
 first comparison with the bond wires, on an earlier netlist, differed by
 0.11 dB and 22 points of efficiency. The two solvers' operating points had
 left the registers in different states, and the bond wires rang from the
-start-up through the whole 13-period run (their decay time is about 10 ns
-by hand, 2 x 0.75 nH over 0.15 ohm), so that run compared start-ups and
-not solvers. The results are given below.
+start-up through the whole 13-period run (their decay time, 2 x 0.75 nH
+over 0.15 ohm, is about 10 ns), so that run compared start-ups and not
+solvers. The results are given below.
 
 .. list-table::
    :header-rows: 1

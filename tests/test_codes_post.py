@@ -503,7 +503,7 @@ FAULTS = {
     "not finite":       "not finite",
     "time goes back":   "does not increase",
     "time repeats":     "does not increase",
-    "too short":        "before the sweep ends",
+    "too short":        "before the run ends",
 }
 
 

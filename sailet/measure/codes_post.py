@@ -148,7 +148,7 @@ def _wave(waves, name, end, period):
     if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
         raise ValueError(f"{name} needs equal time and value arrays of two or more samples")
     if times[-1] < end - TOLERANCE * period:
-        raise ValueError(f"{name} ends at {times[-1]:.6g} s, before the sweep ends at {end:.6g} s")
+        raise ValueError(f"{name} ends at {times[-1]:.6g} s, before the run ends at {end:.6g} s")
     return times, values
 
 

@@ -9,19 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from sailet.measure.codes import CODES, wrap_deg
-from sailet.measure.codes_post import TOLERANCE, _Parser, fundamental, peak_to_peak, read_wrdata
+from sailet.measure.codes_post import (DRV_NODE, LOAD, PA_NODE, _between, _Parser, _wave, fundamental,
+                                       peak_to_peak, read_wrdata)
 
 TOP_CODE  = CODES - 1
 
 # a low stretch of unit 1 longer than this, in periods, is the clock hand-over
 GAP       = 1.25
 
-LOAD      = "v(load)"
 ROOT      = "v(root)"
 BOTTOM    = "v(bottom1)"
-PA_NODE   = "v(pa_core)"
-DRV_NODE  = "v(drv_core)"
-VSS_NODE  = "v(vss_core)"
 
 
 # --------------------------- crossings ----------------------------
@@ -76,26 +73,6 @@ def first_pulse(instants, rising, change, release, period):
 
 
 # ---------------------------- figures -----------------------------
-def _wave(waves, name, end, period):
-    if name not in waves:
-        raise ValueError(f"the waveforms hold no {name}")
-    try:
-        times, values = _samples(*waves[name])
-    except ValueError as error:
-        raise ValueError(f"{name}: {error}") from None
-    if times[-1] < end - TOLERANCE * period:
-        raise ValueError(f"{name} ends at {times[-1]:.6g} s, before the run ends at {end:.6g} s")
-    return times, values
-
-
-def _against_vss(waves, node, end, period):
-    times, values = _wave(waves, node, end, period)
-    vss_times, vss = _wave(waves, VSS_NODE, end, period)
-    if len(times) != len(vss_times) or np.any(times != vss_times):
-        raise ValueError(f"{node} and {VSS_NODE} are not sampled at the same times")
-    return times, values - vss
-
-
 def figures(waves, vdd, period=1 / 2.4e9, startup=15, block=16, steps=8, offset=8):
     """Sign phase and gain, clock pulse widths and rail ripple over every step."""
     vdd = float(vdd)
@@ -111,10 +88,10 @@ def figures(waves, vdd, period=1 / 2.4e9, startup=15, block=16, steps=8, offset=
         raise ValueError(f"code 1 held {offset} periods leaves no DFT period in a block of {block}")
     end = (startup + block * steps) * period
     load = _wave(waves, LOAD, end, period)
-    root = _against_vss(waves, ROOT, end, period)
-    bottom = _against_vss(waves, BOTTOM, end, period)
-    pa_rail = _against_vss(waves, PA_NODE, end, period)
-    drv_rail = _against_vss(waves, DRV_NODE, end, period)
+    root = _between(waves, ROOT, end, period)
+    bottom = _between(waves, BOTTOM, end, period)
+    pa_rail = _between(waves, PA_NODE, end, period)
+    drv_rail = _between(waves, DRV_NODE, end, period)
     begins = [startup + block * step for step in range(steps)]
     phases = [(step + 0.5) / steps for step in range(steps)]
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from sailet import kit
 from sailet.measure.codes_post import LOAD_OHM, average, fundamental, read_wrdata
-from sailet.scpa.phasor_check import CORNERS
+from sailet.scpa.phasor_check import CORNERS, corner_lines
 
 ROOT   = Path(__file__).resolve().parents[2]
 BENCH  = ROOT / "benches" / "codes.sp"
@@ -33,15 +33,7 @@ SETTLE = ([(0, 3), (15, 3), (16, 10)], 22)
 
 HEADER = """\
 * bench_check: {what}, {setting}, {corner}
-.lib {models}/cornerMOSlv.lib mos_{process}
-.lib {models}/cornerMOShv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{case}
-.lib {models}/cornerCAP.lib cap_{case}
-.lib {models}/cornerHBT.lib hbt_{case}
-.lib {models}/cornerDIO.lib dio_{process}
-.temp {temp}
-.param vdd={vdd}
-.include {root}/models/inductor_q15.lib
+{corner_lines}.include {root}/models/inductor_q15.lib
 .include {netlists}/scpa_unit.spice
 .include {netlists}/scpa_core.spice
 """
@@ -86,9 +78,7 @@ def data_sources(schedule):
 def deck(what, setting, corner, netlists, feed=True):
     schedule, periods = {"solver": SOLVER, "settle": SETTLE}[what]
     solver, step, largest = SETTINGS[setting]
-    process, vdd, temp, case = CORNERS[corner]
-    header = HEADER.format(what=what, setting=setting, corner=corner, process=process, vdd=vdd, temp=temp,
-                           case=case, models=kit.pdk_root() / "libs.tech" / "ngspice" / "models",
+    header = HEADER.format(what=what, setting=setting, corner=corner, corner_lines=corner_lines(corner),
                            root=ROOT, netlists=Path(netlists).resolve())
     options = f".options {solver}\n" if solver else ""
     return (f"{header}\n{bench_body(BENCH.read_text(), feed)}\n{data_sources(schedule)}\n{options}"

@@ -38,8 +38,7 @@ def corners(limits=LIMITS):
 
 CORNERS = corners()
 
-DECK = """\
-* phasor_check: {units} extracted units at code {code}, {corner}
+CORNER = """\
 .lib {models}/cornerMOSlv.lib mos_{process}
 .lib {models}/cornerMOShv.lib mos_{process}
 .lib {models}/cornerRES.lib res_{case}
@@ -48,7 +47,21 @@ DECK = """\
 .lib {models}/cornerDIO.lib dio_{process}
 .temp {temp}
 .param vdd={vdd}
-.include {unit}
+"""
+
+
+def corner_lines(corner):
+    """Model libraries, temperature and VDD of one corner of the locked specification."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    process, vdd, temp, case = CORNERS[corner]
+    return CORNER.format(models=kit.pdk_root() / "libs.tech" / "ngspice" / "models",
+                         process=process, vdd=vdd, temp=temp, case=case)
+
+
+DECK = """\
+* phasor_check: {units} extracted units at code {code}, {corner}
+{header}.include {unit}
 
 .param f = {f}
 .param period = {{1/f}}
@@ -81,12 +94,10 @@ def deck(code, corner, unit_netlist, match):
         raise ValueError(f"unknown corner {corner!r}")
     if not 1 <= code <= UNITS:
         raise ValueError(f"code {code} is outside 1 to {UNITS}")
-    process, vdd, temp, case = CORNERS[corner]
     instances = "\n".join(f"X{index} lo {'on' if index <= code else 'off'} out vdd_pa vdd_drv 0 scpa_unit"
                           for index in range(1, UNITS + 1))
-    return DECK.format(units=UNITS, code=code, corner=corner, process=process, vdd=vdd, temp=temp, case=case,
-                       models=kit.pdk_root() / "libs.tech" / "ngspice" / "models", unit=Path(unit_netlist).resolve(),
-                       f=F_LO, instances=instances, inductance=match.inductance, resistance=match.resistance,
+    return DECK.format(units=UNITS, code=code, corner=corner, header=corner_lines(corner),
+                       unit=Path(unit_netlist).resolve(), f=F_LO, instances=instances, inductance=match.inductance, resistance=match.resistance,
                        shunt=match.shunt, periods=PERIODS, last=PERIODS - 1)
 
 
