@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 from sailet import kit
-from sailet.cell import Schematic, _env
+from sailet.cell import Schematic
 from sailet.scpa.blocks import Decoupling, LoTree, Registers
 from sailet.scpa.unit import ScpaUnit
 
@@ -103,8 +103,6 @@ class ScpaCore(Schematic):
 
     def netlist(self):
         """The core with its own blocks; scpa_unit comes from the unit cell."""
-        kit.check_kit(self.kit_name)
-        self.check()
-        parts = [block.netlist() for block in (self.registers, self.tree, self.decap_pa, self.decap_drv)]
-        parts.append(_env.get_template(self.template).render(cell=self.name, size=self))
-        return "\n".join(parts)
+        core = super().netlist()
+        blocks = [block.netlist() for block in (self.registers, self.tree, self.decap_pa, self.decap_drv)]
+        return "\n".join(blocks + [core])

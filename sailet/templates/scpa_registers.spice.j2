@@ -67,8 +67,9 @@ XMN_k1 n2 q   vss vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng={{ finger
 .subckt {{ cell }} lo_p lo_n sign {% for bit in range(size.bits) %}d{{ bit }} {% endfor %}leaf tap root {% for bit in range(size.bits) %}q{{ bit }} {% endfor %}vdd_drv vss
 * Clock inverters keep a fanout near 2 and Wp near 2.25 Wn, because at
 * ss_hot a chain at fanout 3 shrinks the 2.4 GHz pulse until it vanishes.
-* boundary bank clock; lo_n drives a copy of its first inverter so that
-* both ports see one load
+
+* boundary bank clock, with a copy of its first inverter on lo_n so that
+* the chain does not load lo_p alone
 {% for wn, wp in size.boundary_chain %}
 {{ inv("ckp" ~ loop.index, "lo_p" if loop.first else "ckp" ~ (loop.index - 1), "ckp" if loop.last else "ckp" ~ loop.index, wn, wp, vdd) }}
 {% endfor %}
@@ -83,12 +84,12 @@ Xsign sign sign_rq ckp {{ vdd }} vss {{ cell }}_static
 {{ inv("sign_b2", "sign_b1", "sign_rb", size.buffer_chain[1][0], size.buffer_chain[1][1], vdd) }}
 
 * clock selection
-* Each side's request is a flop on its own clock, buffered to drive its
-* enable latch, so its enable latch,
-* open while that clock is low, sees the request settled a whole period
-* before it closes. A side asks to run only while the other side's
-* enable is low, which it sees one period late, so the new clock starts
-* at its falling edge 1.5 periods after the old one stops.
+* Each side's request is a flop on its own clock, buffered to drive that
+* side's enable latch, which is open only while the clock is low and so
+* sees the request a whole period before it closes. A side asks to run
+* only while the other side's enable is low, which it sees one period
+* late, so the new clock starts at its falling edge 1.5 periods after the
+* old one stops.
 Xsign_l sign_rb sign_l sign_lb lo_n lo_p {{ vdd }} vss {{ cell }}_latch
 {{ nand("want_a", "sign_rb", "enb_x", "want_a", size.nand_wn, size.nand_wp, vdd) }}
 {{ nand("want_b", "sign_l", "ena_x", "want_b", size.nand_wn, size.nand_wp, vdd) }}
