@@ -217,3 +217,22 @@ def test_clock_devices_are_folded_in_the_netlist():
             values = dict(field.split("=") for field in line.split() if "=" in field)
             width, count = float(values["w"].rstrip("u")), int(values["ng"])
             assert width / count <= 4.0 + 1e-9, line
+
+
+# ------------------------------ build -----------------------------
+def test_build_writes_the_core_netlist_and_no_layout(tmp_path, capsys):
+    from sailet import build
+    assert build.main(["--schematics"]) == 0
+    assert capsys.readouterr().out.split() == ["scpa_core"]
+    assert build.main(["--out", str(tmp_path), "scpa_core"]) == 0
+    assert (tmp_path / "netlist" / "scpa_core.spice").is_file()
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "magic").exists()
+
+
+def test_build_refuses_a_core_the_kit_cannot_draw(tmp_path, monkeypatch, capsys):
+    from sailet import build, cells
+    monkeypatch.setitem(cells.SCHEMATICS, "scpa_core", replace(ScpaCore(), order=[0] * 31))
+    monkeypatch.setattr(build, "SCHEMATICS", cells.SCHEMATICS)
+    assert build.main(["--out", str(tmp_path), "scpa_core"]) == 1
+    assert "twice" in capsys.readouterr().err
+    assert not (tmp_path / "netlist").exists()
