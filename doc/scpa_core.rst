@@ -38,7 +38,7 @@ The ports are listed below in the order of the subcircuit. The plan's bus
      - complementary LO clocks, CMOS levels, 2.4 GHz
    * - ``sign``
      - in
-     - high selects ``lo_n``, which turns the output phase by 180 degrees;
+     - high selects ``lo_n``, which turns the output phase by 180 degrees,
        registered with ``d``
    * - ``d0`` to ``d30``
      - in
@@ -192,7 +192,7 @@ coherent DFT a code over the fourth period.
 
 ``benches/sign.sp`` holds code 31 with sign low for 15 periods and then
 runs eight blocks of 16 periods. At phase k/8 + 1/16 of the first period
-of block k, the code falls to 1 and the sign toggles; eight periods later,
+of block k, the code falls to 1 and the sign toggles. Eight periods later,
 at the same phase, the code returns to 31. ``sailet.measure.sign_post``
 takes the DFT of code 31 in the last period of each block and compares
 each block with the one before.
@@ -339,13 +339,17 @@ The sign rows are not met. The phase and gain errors are systematic: the
 last four steps give -5.2 degrees and -0.44 LSB at tt, -6.8 degrees and
 -0.23 LSB at ss_hot and -3.5 degrees and -0.36 LSB at ff_cold in both
 directions, and the larger figures of the table come from single earlier
-steps. A
-likely cause, not yet confirmed by a run, is that the boundary registers
-and their clock chain switch on ``lo_p`` in both sign states, so their
-supply and VSS current meets the units' edges at another point of the
-period with sign high. The ripple across a sign change is the ring of the
-bond wires after the code falls from 31 to 1 with the sign. Without the
-damping branch it was 120 to 280 mV (commit 486eb1c, CI run).
+steps. They come from the supply feed. The same bench at tt with ideal
+supplies in place of the bond wires gives 0.08 degrees and 0.06 LSB,
+inside both limits (scratch deck built from ``benches/sign.sp``, not part
+of the project). A likely mechanism, not yet shown by a run, is that the
+boundary registers and their clock chain switch on ``lo_p`` in both sign
+states, so their supply and VSS current meets the units' edges at another
+point of the period with sign high.
+
+The ripple across a sign change is the ring of the bond wires after the
+code falls from 31 to 1 with the sign. Without the damping branch it was
+120 to 280 mV (commit 486eb1c, CI run).
 
 6 Bench settings
 ================
