@@ -1,9 +1,11 @@
 # ------------------------------------------------------------------
-# benchrun.py               a bench deck run on ideal cells
+# benchrun.py               bench runs and waveform files for the tests
 # ------------------------------------------------------------------
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -23,3 +25,13 @@ def run_deck(tmp_path, bench, params, cells, vdd=1.2):
     (tmp_path / "run.log").write_text(log)
     figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
     return {name: float(value) for name, value in figures.items()}, log
+
+
+def write_wrdata(path, waves):
+    """Two columns a vector, as ngspice's wrdata writes them, and the names companion."""
+    columns = []
+    for times, values in waves.values():
+        columns += [times, values]
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
+    path.with_name(path.name + ".names").write_text("\n".join(waves) + "\n")
+    return path

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from sailet.measure.codes_post import average, figures, fundamental, main, read_wrdata
+from tests.benchrun import write_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
@@ -85,16 +86,6 @@ def sweep(amplitude, phase_deg=None, pa_mean=None, drv_mean=None,
 
     values = [load, pa_current, drv_current, pa_node, drv_node, bounce]
     return {name: (t, value) for name, value in zip(NAMES, values)}
-
-
-def write_wrdata(path, waves):
-    """Two columns a vector, as ngspice's wrdata writes them, and the names companion."""
-    columns = []
-    for times, values in waves.values():
-        columns += [times, values]
-    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
-    path.with_name(path.name + ".names").write_text("\n".join(waves) + "\n")
-    return path
 
 
 def bowed():

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from sailet.measure.sign_post import figures, intervals, main, read_wrdata
+from tests.benchrun import write_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
@@ -123,16 +124,6 @@ def bench(points=POINTS, periods=RUN, phase=None, gain=None, gaps=None, first=No
               vss + VDD * trapezoid(times, bottom, 0.15),
               pa_node, drv_node, vss]
     return {name: (times, value) for name, value in zip(NAMES, values)}
-
-
-def write_wrdata(path, waves):
-    """Two columns a vector, as ngspice's wrdata writes them, and the names companion."""
-    columns = []
-    for times, values in waves.values():
-        columns += [times, values]
-    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
-    path.with_name(path.name + ".names").write_text("\n".join(waves) + "\n")
-    return path
 
 
 def printed(capsys):
