@@ -237,6 +237,28 @@ class _Parser(argparse.ArgumentParser):
         raise ValueError(message)
 
 
+def signoff_vdd(option):
+    """VDD from the run's SIGNOFF_VDD, where the command line gives none."""
+    if not os.environ.get("SIGNOFF_VDD"):
+        raise ValueError(f"give {option} or set SIGNOFF_VDD")
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+
+
+def report(program, compute):
+    """Print each figure as name = value, or the error and 1."""
+    try:
+        results = compute()
+    except ValueError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def _arguments(argv):
     parser = _Parser(prog="codes_post", description="Figures of the codes bench.")
     parser.add_argument("wavefile", nargs="?", help="wrdata output with its .names companion")
@@ -250,26 +272,18 @@ def _arguments(argv):
         arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "codes.txt"
     for name in ("vdd_pa", "vdd_drv"):
         if getattr(arguments, name) is None:
-            if not os.environ.get("SIGNOFF_VDD"):
-                raise ValueError(f"give --{name.replace('_', '-')} or set SIGNOFF_VDD")
-            try:
-                setattr(arguments, name, float(os.environ["SIGNOFF_VDD"]))
-            except ValueError:
-                raise ValueError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+            setattr(arguments, name, signoff_vdd(f"--{name.replace('_', '-')}"))
     return arguments
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def compute():
         arguments = _arguments(argv)
-        results = figures(read_wrdata(arguments.wavefile), arguments.vdd_pa, arguments.vdd_drv)
-    except ValueError as error:
-        print(f"codes_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(read_wrdata(arguments.wavefile), arguments.vdd_pa, arguments.vdd_drv)
+
+    return report("codes_post", compute)
 
 
 if __name__ == "__main__":

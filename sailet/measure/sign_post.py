@@ -10,7 +10,7 @@ import numpy as np
 
 from sailet.measure.codes import CODES, wrap_deg
 from sailet.measure.codes_post import (DRV_NODE, LOAD, PA_NODE, _between, _Parser, _wave, fundamental,
-                                       peak_to_peak, read_wrdata)
+                                       peak_to_peak, read_wrdata, report, signoff_vdd)
 
 TOP_CODE  = CODES - 1
 
@@ -161,26 +161,18 @@ def _arguments(argv):
             raise ValueError("give the waveform file or set SIGNOFF_DIR")
         arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "sign.txt"
     if arguments.vdd is None:
-        if not os.environ.get("SIGNOFF_VDD"):
-            raise ValueError("give --vdd or set SIGNOFF_VDD")
-        try:
-            arguments.vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            raise ValueError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+        arguments.vdd = signoff_vdd("--vdd")
     return arguments
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def compute():
         arguments = _arguments(argv)
-        results = figures(read_wrdata(arguments.wavefile), arguments.vdd)
-    except ValueError as error:
-        print(f"sign_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(read_wrdata(arguments.wavefile), arguments.vdd)
+
+    return report("sign_post", compute)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from sailet.measure.codes_post import report
 from sailet.scpa import efficiency
 
 F_LO    = 2.4e9
@@ -102,14 +103,7 @@ def main(argv=None):
     else:
         print("study: give the ngspice output or set SIGNOFF_DIR", file=sys.stderr)
         return 2
-    try:
-        results = study(read_figures(path))
-    except ValueError as error:
-        print(f"study: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("study", lambda: study(read_figures(path)))
 
 
 if __name__ == "__main__":
