@@ -41,18 +41,31 @@ def fingers(width):
 _env.globals["fingers"] = fingers
 
 
-class Cell:
-    """A sized cell: subclasses give `name`, `template`, `check()` and `draw()`."""
+class Schematic:
+    """A sized block with a netlist and no layout yet: subclasses give `name`, `template` and `check()`."""
 
     kit_name = kit.NAME
 
-    def views(self):
-        """The netlist and the Magic script, or KitError before anything is written."""
+    def netlist(self):
         kit.check_kit(self.kit_name)
         self.check()
-        netlist = _env.get_template(self.template).render(cell=self.name, size=self)
-        script = self.draw()
-        return netlist, script
+        return _env.get_template(self.template).render(cell=self.name, size=self)
+
+    def write(self, build):
+        """Write build/netlist/NAME.spice, or raise KitError before anything is written."""
+        text = self.netlist()
+        path = Path(build) / "netlist" / f"{self.name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        return {"netlist": path}
+
+
+class Cell(Schematic):
+    """A sized cell with a layout: subclasses add `draw()`."""
+
+    def views(self):
+        """The netlist and the Magic script, or KitError before anything is written."""
+        return self.netlist(), self.draw()
 
     def prepare(self, build):
         """Build what the script reads, such as placed PCells; nothing for most cells."""
@@ -76,25 +89,6 @@ class Cell:
         paths["script"].write_text(script.finish(gds))
         paths["gds"] = gds
         return paths
-
-
-class Schematic:
-    """A sized block with a netlist and no layout yet: subclasses give `name`, `template` and `check()`."""
-
-    kit_name = kit.NAME
-
-    def netlist(self):
-        kit.check_kit(self.kit_name)
-        self.check()
-        return _env.get_template(self.template).render(cell=self.name, size=self)
-
-    def write(self, build):
-        """Write build/netlist/NAME.spice, or raise KitError before anything is written."""
-        text = self.netlist()
-        path = Path(build) / "netlist" / f"{self.name}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        return {"netlist": path}
 
 
 def run_magic(script_path, log_path=None, gds_path=None):
