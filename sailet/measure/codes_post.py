@@ -85,7 +85,8 @@ def read_wrdata(path):
 
 
 # ---------------------- one-period measures -----------------------
-def _window(times, values, start, period):
+def samples(times, values):
+    """Equal one-dimensional arrays of finite samples at increasing times."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
@@ -94,6 +95,11 @@ def _window(times, values, start, period):
         raise ValueError("a sample is not finite")
     if np.any(np.diff(times) <= 0):
         raise ValueError("sample times do not increase")
+    return times, values
+
+
+def _window(times, values, start, period):
+    times, values = samples(times, values)
     if not (period > 0 and math.isfinite(period) and math.isfinite(start)):
         raise ValueError(f"window start {start} and period {period} must be finite, period positive")
     slack = TOLERANCE * period

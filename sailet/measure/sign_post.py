@@ -10,7 +10,7 @@ import numpy as np
 
 from sailet.measure.codes import CODES, wrap_deg
 from sailet.measure.codes_post import (DRV_NODE, LOAD, PA_NODE, _between, _Parser, _wave, fundamental,
-                                       peak_to_peak, read_wrdata, report, signoff_vdd)
+                                       peak_to_peak, read_wrdata, report, samples, signoff_vdd)
 
 TOP_CODE  = CODES - 1
 
@@ -22,21 +22,9 @@ BOTTOM    = "v(bottom1)"
 
 
 # --------------------------- crossings ----------------------------
-def _samples(times, values):
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
-        raise ValueError("times and values must be equal one-dimensional arrays of two or more samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise ValueError("a sample is not finite")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("sample times do not increase")
-    return times, values
-
-
 def crossings(times, values, level):
     """Instants where the straight lines between samples pass level, and whether each rises."""
-    times, values = _samples(times, values)
+    times, values = samples(times, values)
     above = values > level
     index = np.flatnonzero(above[1:] != above[:-1])
     before, after = values[index], values[index + 1]
