@@ -11,7 +11,8 @@ import pytest
 from sailet import kit
 from sailet.cell import fingers
 from sailet.scpa import network
-from sailet.scpa.blocks import Decoupling, LoTree, Registers
+from sailet.scpa.blocks import LoTree, Registers
+from sailet.scpa.decap import Decoupling
 from sailet.scpa.core import ScpaCore, centred_order, centroid_error
 from sailet.measure import codes_post, sign_post
 

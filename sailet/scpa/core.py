@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 
 from sailet import kit
 from sailet.cell import Schematic
-from sailet.scpa.blocks import Decoupling, LoTree, Registers
+from sailet.scpa.blocks import LoTree, Registers
+from sailet.scpa.decap import Decoupling
 from sailet.scpa.unit import ScpaUnit
 
 UNITS = 31
