@@ -4,8 +4,9 @@
 import math
 from dataclasses import dataclass, fields
 
-from sailet import kit
-from sailet.cell import Schematic
+from sailet import kit, spice
+from sailet.cell import Cell, Schematic
+from sailet.rows import stack
 
 
 def check_widths(block, names):
@@ -29,7 +30,7 @@ def width_fields(block):
 
 # ------------------------ boundary registers ----------------------
 @dataclass
-class Registers(Schematic):
+class Registers(Cell):
     """d and sign registered on lo_p rising, the clock selection and the selected-clock bank."""
 
     name: str = "scpa_registers"
@@ -63,6 +64,7 @@ class Registers(Schematic):
     length: float = kit.MOS_L_MIN
 
     template = "scpa_registers.spice.j2"
+    bank_rows = 4
 
     def check(self):
         if self.bits != 31:
@@ -79,6 +81,74 @@ class Registers(Schematic):
                         raise kit.KitError(f"{self.name}: {chain} stage {index} {what} = {width} um "
                                            f"is under {kit.MOS_W_MIN} um")
                     kit.check_grid(f"{self.name} {chain} stage {index} {what}", width)
+
+
+    # --------------------------- layout ---------------------------
+    def devices(self):
+        return {mos.name: mos for mos in spice.flatten(self.netlist(), self.name)}
+
+    def rows(self):
+        """Clusters of every row, bottom up: the selection rows, then the banks."""
+        devices = self.devices()
+        used = set()
+
+        def take(names):
+            picked = [devices[name] for name in names]
+            used.update(names)
+            return picked
+
+        def inverter(tag, prefix=""):
+            return take([f"{prefix}XMN_{tag}"]), take([f"{prefix}XMP_{tag}"])
+
+        def nand(tag):
+            return take([f"XMN_{tag}_b", f"XMN_{tag}_a"]), take([f"XMP_{tag}_a", f"XMP_{tag}_b"])
+
+        def flop(prefix):
+            return (take([f"{prefix}/XMN_{tag}" for tag in ("d", "e2", "e1", "q2", "q1")]),
+                    take([f"{prefix}/XMP_{tag}" for tag in ("d1", "d2", "e", "q")]))
+
+        def latch(prefix):
+            return [
+                (take([f"{prefix}/XMN_in1", f"{prefix}/XMN_in2"]), take([f"{prefix}/XMP_in1", f"{prefix}/XMP_in2"])),
+                inverter("out", prefix + "/"),
+                (take([f"{prefix}/XMN_k1", f"{prefix}/XMN_k2"]), take([f"{prefix}/XMP_k1", f"{prefix}/XMP_k2"])),
+            ]
+
+        def static(prefix):
+            clusters = [inverter("cn", prefix), inverter("cp", prefix)]
+            for stage in ("m", "s"):
+                clusters += [
+                    (take([f"{prefix}XMN_{stage}_in"]), take([f"{prefix}XMP_{stage}_in"])),
+                    inverter(f"{stage}_fwd", prefix), inverter(f"{stage}_keep", prefix),
+                    (take([f"{prefix}XMN_{stage}_fb"]), take([f"{prefix}XMP_{stage}_fb"])),
+                ]
+            return clusters + [inverter("out", prefix)]
+
+        boundary = [inverter(f"ckp{index}") for index in range(1, len(self.boundary_chain) + 1)]
+        bank = [inverter(f"ck2{index}") for index in range(1, len(self.bank_chain) + 1)]
+        selection = boundary + [inverter("ckn1")] + static("Xsign/") + [
+            inverter("sign_b1"), inverter("sign_b2"), *latch("Xsign_l"),
+            nand("want_a"), nand("want_b"), flop("Xreq_a"), flop("Xreq_b"),
+            inverter("req_a1"), inverter("req_a2"), inverter("req_b1"), inverter("req_b2"),
+        ]
+        clocks = [*latch("Xena"), *latch("Xenb"),
+                  (take(["XMN_ga_en", "XMN_ga_lo"]), take(["XMP_ga_lo", "XMP_ga_en"])),
+                  (take(["XMN_gb_en", "XMN_gb_lo"]), take(["XMP_gb_lo", "XMP_gb_en"])),
+                  (take(["XMN_root_b1", "XMN_root_a1", "XMN_root_a2", "XMN_root_b2"]),
+                   take(["XMP_root_a", "XMP_root_b"])),
+                  inverter("leaf")] + bank
+        per_row = -(-self.bits // self.bank_rows)
+        banks = [[cluster for bit in range(start, min(start + per_row, self.bits))
+                  for cluster in (flop(f"Xd{bit}"), flop(f"Xq{bit}"))]
+                 for start in range(0, self.bits, per_row)]
+        left = sorted(set(devices) - used)
+        if left:
+            raise kit.KitError(f"{self.name}: devices {left[:4]} have no place in the layout")
+        return [selection, clocks] + banks
+
+    def draw(self):
+        script, _, _ = stack(self.name, self.rows(), spice.ports(self.netlist(), self.name))
+        return script
 
 
 # ----------------------------- LO tree ----------------------------
