@@ -41,11 +41,13 @@ def test_core_ports_follow_the_plan():
     assert ports == ["lo_p", "lo_n", "sign"] + [f"d{bit}" for bit in range(31)] + ["out", "vdd_pa", "vdd_drv", "vss"]
 
 
-def test_register_leaf_has_a_unit_load_on_its_quad():
+def test_free_slot_has_a_unit_load_on_its_quad():
     core = ScpaCore()
     loads = [net for _, _, net in core.placements()] + [core.tree.quad_of(core.free)]
     assert all(loads.count(net) == 4 for net in set(loads))
-    leaf_width = core.registers.leaf_wn + core.registers.leaf_wp
+    leaf = next(line for line in core.tree.netlist().splitlines() if line.startswith("XMN_leaf"))
+    assert leaf.split()[2] == core.tree.quad_of(core.free)
+    leaf_width = core.tree.leaf_wn + core.tree.leaf_wp
     unit_width = sum(getattr(core.unit, name) for name in ("lob_wn", "lob_wp", "latch_wn", "latch_wp", "lod1_wn", "lod1_wp"))
     assert leaf_width == unit_width
 
@@ -53,7 +55,7 @@ def test_register_leaf_has_a_unit_load_on_its_quad():
 def test_tree_leaves_are_in_phase_and_each_quad_is_driven_once():
     tree = LoTree()
     inverters, outputs = tree.drivers()
-    assert len(inverters) == 14 and outputs == [f"quad{index}" for index in range(8)]
+    assert len(inverters) == 18 and outputs == [f"quad{index}" for index in range(8)]
     assert [net for _, net, _, _ in inverters].count("tap") == 1
     assert sorted({tree.quad_of(slot) for slot in range(32)}) == sorted(outputs)
     depth = {"root": 0}

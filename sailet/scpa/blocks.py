@@ -2,11 +2,22 @@
 # blocks.py                 registers and LO tree of the core
 # ------------------------------------------------------------------
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 
 from sailet import kit, spice
 from sailet.cell import Cell, Schematic
-from sailet.rows import stack
+from sailet.magic import Rect, Script
+from sailet.rows import TRACK_PITCH, Row, stack
+from sailet.scpa.unit import ScpaUnit
+
+# --------------------------- LO tree layout -----------------------
+SPINE_OFFSET = 1.30    # level-1 spine columns beside a channel's centre
+D_ZONE       = 5.60    # each side of a channel, kept for its units' d inputs
+SUPPLY_SIDE  = 1.20    # Metal2 supply column beside a channel's drivers
+SUPPLY_WIRE  = 0.80
+BUS          = 1.00    # Metal1 supply buses under the grid
+BUS_GAP      = 0.70
+WIRE         = 0.30    # Metal4 tree wires
 
 
 def check_widths(block, names):
@@ -53,8 +64,6 @@ class Registers(Cell):
     gate_wp: float = 15.75
     root_wn: float = 10.0
     root_wp: float = 22.5
-    leaf_wn: float = 5.0
-    leaf_wp: float = 11.0
     # request and sign buffers, two inverters each
     buffer_chain: tuple = ((2.0, 4.5), (6.0, 13.5))
     # (Wn, Wp) of the inverter chains from lo_p to the boundary bank and
@@ -135,8 +144,7 @@ class Registers(Cell):
                   (take(["XMN_ga_en", "XMN_ga_lo"]), take(["XMP_ga_lo", "XMP_ga_en"])),
                   (take(["XMN_gb_en", "XMN_gb_lo"]), take(["XMP_gb_lo", "XMP_gb_en"])),
                   (take(["XMN_root_b1", "XMN_root_a1", "XMN_root_a2", "XMN_root_b2"]),
-                   take(["XMP_root_a", "XMP_root_b"])),
-                  inverter("leaf")] + bank
+                   take(["XMP_root_a", "XMP_root_b"]))] + bank
         per_row = -(-self.bits // self.bank_rows)
         banks = [[cluster for bit in range(start, min(start + per_row, self.bits))
                   for cluster in (flop(f"Xd{bit}"), flop(f"Xq{bit}"))]
@@ -153,15 +161,19 @@ class Registers(Cell):
 
 # ----------------------------- LO tree ----------------------------
 @dataclass
-class LoTree(Schematic):
+class LoTree(Cell):
     """Inverter tree from the selected clock to one leaf a grid slot."""
 
     name: str = "scpa_lo_tree"
     columns: int = 4
     rows: int = 8
     # (fanout, Wn, Wp) of each level from the root; leaves per driver last
-    levels: tuple = ((1, 16.0, 36.0), (4, 32.0, 72.0), (2, 12.0, 27.0), (4, 12.0, 27.0))
+    levels: tuple = ((1, 16.0, 36.0), (8, 32.0, 72.0), (1, 6.0, 13.5), (4, 12.0, 27.0))
     tap_level: int = 1
+    free: int = 13
+    leaf_wn: float = 5.0
+    leaf_wp: float = 11.0
+    unit: ScpaUnit = field(default_factory=ScpaUnit)
     length: float = kit.MOS_L_MIN
 
     template = "scpa_lo_tree.spice.j2"
@@ -211,3 +223,162 @@ class LoTree(Schematic):
                 outputs.append(net)
             sources, parent_fanout = outputs, fanout
         return inverters, sources
+
+    # --------------------------- layout ---------------------------
+    def channels(self):
+        return self.columns // 2
+
+    def check_layout(self):
+        fanouts = [fanout for fanout, _, _ in self.levels]
+        quads = self.slots // 4
+        if fanouts != [1, quads, 1, 4]:
+            raise kit.KitError(f"{self.name}: the drawn tree takes levels of fanout 1, {quads}, 1 and 4, "
+                               f"not {fanouts}")
+        if (self.columns, self.rows) != (4, 8):
+            raise kit.KitError(f"{self.name}: the drawn spine serves a 4 by 8 grid, "
+                               f"not {self.columns} by {self.rows}")
+
+    def grid(self, channel_width):
+        """Left edge of every column, and the centre of every channel."""
+        width, _ = self.unit.outline()
+        edges, centres, x = [], [], 0.0
+        for column in range(self.columns):
+            if column % 2:
+                centres.append(x + channel_width / 2)
+                x += channel_width
+            edges.append(x)
+            x += width
+        return edges, centres, x
+
+    def pin(self, slot, channel_width):
+        """The lo input of a slot: mirrored even columns face the channel on their right."""
+        width, height = self.unit.outline()
+        row, column = divmod(slot, self.columns)
+        edges, _, _ = self.grid(channel_width)
+        x = edges[column] + (width if column % 2 == 0 else 0.0)
+        y_pin = self.unit.pin_y("lo")
+        y = row * height + y_pin if row % 2 == 0 else (row + 1) * height - y_pin
+        return x, y
+
+    def draw(self):
+        self.check_layout()
+        devices = {mos.name: mos for mos in spice.flatten(self.netlist(), self.name)}
+        inverters, quads = self.drivers()
+        width, height = self.unit.outline()
+        reach = height - self.unit.pin_y("lo")
+
+        def inverter(net):
+            return [devices[f"XMN_{net}"]], [devices[f"XMP_{net}"]]
+
+        free_quad = self.quad_of(self.free)
+        source = {net: input_net for input_net, net, _, _ in inverters}
+        clusters = {quad: [inverter(source[quad]), inverter(quad)] + ([inverter("leaf")] if quad == free_quad else [])
+                    for quad in quads}
+        zone = max(Row(group).x1 for group in clusters.values()) + 2 * SUPPLY_SIDE
+        channel_width = round(zone + 2 * D_ZONE, 1)
+        _, centres, grid_width = self.grid(channel_width)
+        s = Script(self.name)
+        columns = {"vss": [], "vdd_drv": []}
+        label = {}
+
+        # quad drivers, centred on their row pair in the channel
+        drops = set()
+        for index, quad in enumerate(quads):
+            pair, channel = divmod(index, self.channels())
+            x_mid, y_mid = centres[channel], (2 * pair + 1) * height
+            x_spine = x_mid + SPINE_OFFSET
+            row = self._block(clusters[quad], {"tap": [x_spine], quad: [x_mid]}, x_mid, y_mid,
+                              x_mid - zone / 2, x_mid + zone / 2)
+            row.draw(s)
+            s.via(3, x_spine, row.track_y("tap"))
+            s.via(3, x_mid, row.track_y(quad))
+            drops.add(round(row.track_y("tap") - y_mid, 3))
+            fork = Rect(x_mid - WIRE / 2, y_mid - reach - 0.15, x_mid + WIRE / 2, y_mid + reach + 0.15)
+            s.paint("metal4", fork)
+            label[quad] = ("metal4", fork)
+            for y_stub in (y_mid - reach, y_mid + reach):
+                s.via(3, x_mid, y_stub)
+                s.paint("metal3", Rect(x_mid - channel_width / 2, y_stub - 0.13, x_mid + channel_width / 2, y_stub + 0.13))
+            for rail, side, x in (("vss", "n", row.x0 + SUPPLY_WIRE / 2), ("vdd_drv", "p", row.x1 - SUPPLY_WIRE / 2)):
+                rect = row.rail_rect(side)
+                s.paint("via1", Rect(x - 0.3, rect.y0 + 0.1, x + 0.3, rect.y1 - 0.1))
+                columns[rail].append((x, rect))
+
+        # level-1 spine: every driver input sits the same wire length from the trunk
+        if len(drops) != 1:
+            raise kit.KitError(f"{self.name}: the quad drivers take the spine at {sorted(drops)} um "
+                               "from their row pair, not at one height")
+        drop = drops.pop()
+        for x_mid in centres:
+            x_trunk, x_spine = x_mid - SPINE_OFFSET, x_mid + SPINE_OFFSET
+            self._wire(s, x_trunk, 2 * height + drop, x_trunk, 6 * height + drop)
+            for pair_y in (2 * height + drop, 6 * height + drop):
+                self._jog(s, x_trunk, x_spine, pair_y)
+                self._wire(s, x_spine, pair_y - height, x_spine, pair_y + height)
+        x_centre = grid_width / 2
+        trunk_y = self.rows * height / 2 + drop
+        left, right = centres[0] - SPINE_OFFSET, centres[-1] - SPINE_OFFSET
+        s.paint("metal3", Rect(left - 0.2, trunk_y - 0.13, right + 0.2, trunk_y + 0.13))
+        for x in (left, right, x_centre):
+            s.via(3, x, trunk_y)
+
+        # root and tap drivers under the grid
+        buses = {"vss": -BUS_GAP - BUS, "vdd_drv": -2 * (BUS_GAP + BUS)}
+        root_clusters = [inverter(source["tap"]), inverter("tap")]
+        root_width = Row(root_clusters).x1 + 2 * SUPPLY_SIDE
+        root = self._block(root_clusters, {"tap": [x_centre], "root": []}, x_centre, None,
+                           x_centre - root_width / 2, x_centre + root_width / 2,
+                           top=buses["vdd_drv"] - BUS_GAP)
+        root.draw(s)
+        s.via(3, x_centre, root.track_y("tap"))
+        tap = Rect(x_centre - WIRE / 2, root.track_y("tap") - 0.15, x_centre + WIRE / 2, trunk_y + 0.15)
+        s.paint("metal4", tap)
+        label["tap"] = ("metal4", tap)
+        label["root"] = ("metal3", root.track_rect("root"))
+        for rail, side, x in (("vss", "n", root.x0 + SUPPLY_WIRE / 2), ("vdd_drv", "p", root.x1 - SUPPLY_WIRE / 2)):
+            rect = root.rail_rect(side)
+            s.paint("via1", Rect(x - 0.3, rect.y0 + 0.1, x + 0.3, rect.y1 - 0.1))
+            columns[rail].append((x, rect))
+
+        # supply columns to the buses
+        for rail, y_bus in buses.items():
+            bus = Rect(min(x for x, _ in columns[rail]) - SUPPLY_WIRE / 2, y_bus,
+                       max(x for x, _ in columns[rail]) + SUPPLY_WIRE / 2, y_bus + BUS)
+            s.paint("metal1", bus)
+            label[rail] = ("metal1", bus)
+            for x in sorted({round(x, 3) for x, _ in columns[rail]}):
+                ys = [rect.y0 for x_rail, rect in columns[rail] if round(x_rail, 3) == x]
+                ys += [rect.y1 for x_rail, rect in columns[rail] if round(x_rail, 3) == x]
+                s.paint("metal2", Rect(x - SUPPLY_WIRE / 2, min(ys + [y_bus]), x + SUPPLY_WIRE / 2, max(ys + [y_bus + BUS])))
+                s.paint("via1", Rect(x - 0.3, y_bus + 0.1, x + 0.3, y_bus + BUS - 0.1))
+
+        ports = spice.ports(self.netlist(), self.name)
+        for index, port in enumerate(ports, start=1):
+            layer, rect = label[port]
+            s.port(port, layer, rect, index)
+        self.channel_width = channel_width
+        return s
+
+    def _block(self, clusters, keep, x_mid, y_mid, x0, x1, top=None):
+        """One row of drivers, centred on x_mid and with its channel on y_mid, or its top at `top`."""
+        width = Row(clusters).x1
+        row = Row(clusters, keep=keep, x0=x_mid - width / 2)
+        row.x0, row.x1 = x0, x1
+        row.place(0.0)
+        if top is not None:
+            offset = top - row.top
+        else:
+            middle = row.first_track + (row.track_count - 1) * TRACK_PITCH / 2
+            offset = y_mid - middle
+        row.place(round(offset, 3))
+        return row
+
+    @staticmethod
+    def _wire(s, x0, y0, x1, y1):
+        s.paint("metal4", Rect(min(x0, x1) - WIRE / 2, min(y0, y1) - 0.15, max(x0, x1) + WIRE / 2, max(y0, y1) + 0.15))
+
+    @staticmethod
+    def _jog(s, x0, x1, y):
+        s.paint("metal3", Rect(min(x0, x1) - 0.2, y - 0.13, max(x0, x1) + 0.2, y + 0.13))
+        s.via(3, x0, y)
+        s.via(3, x1, y)

@@ -82,6 +82,9 @@ class ScpaCore(Schematic):
         if self.tree.columns != self.columns or self.tree.rows != self.rows:
             raise kit.KitError(f"{self.name}: the LO tree is drawn for a {self.tree.columns} by "
                                f"{self.tree.rows} grid, the core for {self.columns} by {self.rows}")
+        if self.tree.free != self.free:
+            raise kit.KitError(f"{self.name}: the LO tree loads free slot {self.tree.free}, "
+                               f"the core leaves slot {self.free} free")
         order = list(self.order or [])
         if len(order) != UNITS:
             raise kit.KitError(f"{self.name}: the switching order names {len(order)} slots, not {UNITS}")

@@ -168,6 +168,17 @@ class ScpaUnit(Cell):
         self.width = right + WELL_MARGIN + WELL_INSET
         return stages
 
+    def outline(self):
+        """Width and height of the drawn cell."""
+        self.stages()
+        return self.width, self.y_p + ROW_GAP + RAIL
+
+    def pin_y(self, net):
+        """Height of the lo or d input track at the cell's left edge."""
+        self.stages()
+        level = {"lo": 1, "d": 2}[net]
+        return self.nmos_top + 0.45 + level * TRACK_PITCH
+
     # --------------------------- drawing --------------------------
     def draw(self):
         stages = self.stages()

@@ -4,8 +4,8 @@
 {% set bits = range(31) %}
 .subckt {{ cell }} lo_p lo_n sign {% for bit in bits %}d{{ bit }} {% endfor %}out vdd_pa vdd_drv vss
 
-* registers and clock selection in slot {{ size.free }}
-X{{ size.registers.name }} lo_p lo_n sign {% for bit in bits %}d{{ bit }} {% endfor %}{{ size.tree.quad_of(size.free) }} lo_tap lo_root {% for bit in bits %}q{{ bit }} {% endfor %}vdd_drv vss {{ size.registers.name }}
+* registers and clock selection beside the tree root
+X{{ size.registers.name }} lo_p lo_n sign {% for bit in bits %}d{{ bit }} {% endfor %}lo_tap lo_root {% for bit in bits %}q{{ bit }} {% endfor %}vdd_drv vss {{ size.registers.name }}
 X{{ size.tree.name }} lo_root lo_tap {% for net in size.tree.drivers()[1] %}{{ net }} {% endfor %}vdd_drv vss {{ size.tree.name }}
 
 * units in switching order, unit n on bit n-1

@@ -64,7 +64,7 @@ XMN_k2 x  off n2  vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng={{ finger
 XMN_k1 n2 q   vss vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng={{ fingers(size.keep_wn) }} m=1
 .ends {{ cell }}_latch
 
-.subckt {{ cell }} lo_p lo_n sign {% for bit in range(size.bits) %}d{{ bit }} {% endfor %}leaf tap root {% for bit in range(size.bits) %}q{{ bit }} {% endfor %}vdd_drv vss
+.subckt {{ cell }} lo_p lo_n sign {% for bit in range(size.bits) %}d{{ bit }} {% endfor %}tap root {% for bit in range(size.bits) %}q{{ bit }} {% endfor %}vdd_drv vss
 * Clock inverters keep a fanout near 2 and Wp near 2.25 Wn, because at
 * ss_hot a chain at fanout 3 shrinks the 2.4 GHz pulse until it vanishes.
 
@@ -120,10 +120,6 @@ XMN_root_b2 root gb root_m2 vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng
 XMN_root_a2 root_m2 ga vss vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng={{ fingers(size.root_wn) }} m=1
 XMP_root_a root ga {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.root_wp }}u l={{ l }}u ng={{ fingers(size.root_wp) }} m=1
 XMP_root_b root gb {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.root_wp }}u l={{ l }}u ng={{ fingers(size.root_wp) }} m=1
-
-* The free slot's leaf gets the load of a unit's LO input, so its quad
-* switches with the others.
-{{ inv("leaf", "leaf", "leaf_load", size.leaf_wn, size.leaf_wp, vdd) }}
 
 * selected-clock bank, clocked from the tree's tap so that it samples
 * about two gate delays after the boundary bank changes: q = d
