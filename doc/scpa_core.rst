@@ -63,7 +63,9 @@ The ports are listed below in the order of the subcircuit. The plan's bus
 -----------------------------
 
 The units stand on a grid of 4 columns by 8 rows. Slot s is in row s // 4
-and column s % 4, and slot 13 is free for the clock selection. Unit k takes
+and column s % 4, and slot 13 holds no unit. The registers and the clock
+selection do not fit one slot, so they sit under the grid beside the tree
+root (section 3.3), and the free slot stays empty. Unit k takes
 the slot that keeps the centroid of units 1 to k nearest the grid centre,
 ties going to the slot nearest the centre and then to the lower slot
 number. From two units on, the centroid stays within 0.25 slot of the
@@ -130,14 +132,25 @@ change registered at the same edge. The first pulses after a change that
 moves both can therefore carry the new code with the old phase. No row of
 the specification measures this, and it is not corrected here.
 
+The registers are drawn from the same netlist, flattened, in six rows of
+NMOS under PMOS with a routed Metal3 channel between the two, and every
+device keeps the fingers of its netlist. The lower two rows hold the
+clock chains, the sign register, the request flip-flops, the enable
+latches and the gated clocks with the root NAND2. Each of the upper four
+holds eight bits, every boundary flip-flop beside the selected-clock
+flip-flop of the same bit. The two bank clocks cross the rows on Metal4,
+and Metal4 straps every 20 um join the rows' supply rails.
+
 3.3 LO tree
 -----------
 
 Four levels of inverters carry the selected clock from the root to the
-units: one inverter, one driving four, four each driving two, and eight,
-each driving the 2 by 2 quad of slots around it. The register bank's
-clock leaves the second level (the tap). The free slot's quad carries a
-load equal to a unit's LO input, so that every quad has four equal loads.
+units. The root inverter (16/36 um) drives the tap inverter (32/72 um),
+which drives eight inverters of 6/13.5 um, one for each 2 by 2 quad of
+slots, and each of those drives the quad's own inverter of 12/27 um. The
+register bank's clock leaves the tap. The free slot's quad carries an
+inverter equal to a unit's LO input (5/11 um), so that every quad has four
+equal loads.
 
 Every clock stage keeps a fanout near 2 and a PMOS width about 2.25 times
 the NMOS width, and its devices are folded into fingers of at most 4 um.
@@ -146,6 +159,23 @@ stage to stage until it vanishes, and a single wide finger, with twice the
 drain junction of a folded device, did the same to the first versions of
 this tree. Both were seen in scratch runs of the tree with lumped unit
 loads, which are not part of the project.
+
+The tree is drawn for the grid it serves. Even columns are mirrored, so
+that each pair of columns faces a vertical channel with its ``lo`` and
+``d`` inputs, and odd rows are flipped, so that each pair of rows shares
+its ``vdd_drv`` rail at the row-pair boundary. A quad's two inverters sit
+in the channel, centred on that boundary, and a Metal4 fork on the
+channel's centre line ends in Metal3 stubs at the four ``lo`` inputs, each
+the same length from the driver. The tap reaches the eight quad drivers
+through a balanced spine: a Metal3 trunk across the grid at half its
+height, a Metal4 column in each channel to a quarter and three quarters of
+the height, and a second Metal4 column from there to the two row pairs
+beside it, so that every quad driver's input is the same wire length from
+the tap. The root and tap inverters sit under the centre of the grid,
+beside the registers, and a Metal4 column takes the tap up the boundary
+between the two middle columns to the trunk. Each channel keeps 5.6 um on
+either side of its drivers for the ``d`` wires of its 16 slots, which the
+core draws.
 
 3.4 Decoupling
 --------------
