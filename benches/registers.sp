@@ -1,0 +1,335 @@
+* registers: boundary registers and LO tree, code and sign steps and staggered data changes
+* ------------------------------------------------------------------
+* registers.sp              set-up, hold and clock selection of the registers
+* ------------------------------------------------------------------
+
+* -------------------------- supply feed ---------------------------
+* Ideal capacitors stand in for the core's VDD_DRV decoupling: 150 pF,
+* and 150 pF behind 2.2 ohm as in scpa_decap_drv.
+Vdrv  drv_src  0        {vdd}
+Ldrv  drv_src  drv_mid  0.5n
+Rdrv  drv_mid  drv_core 0.1
+Lvss  vss_core vss_mid  0.25n
+Rvss  vss_mid  0        0.05
+Cdrv  drv_core vss_core 150p
+Rdamp drv_core damp     2.2
+Cdamp damp     vss_core 150p
+
+* ------------------------------ clock -----------------------------
+.param f      = 2.4e9
+.param period = {1/f}
+.param edge   = 20p
+Vlop  lo_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
+
+* ---------------------------- figures -----------------------------
+* An offset is the half-VDD crossing of d or sign less the half-VDD
+* rising crossing of lo_p that it follows by at most three quarters of
+* a period or leads by at most a quarter (-104 to 313 ps). The codes
+* bench changes its data at -104 ps, so these bounds hold its margins.
+*   set-up     least lead (minus the offset) at which the new value is
+*              captured on that edge
+*   hold       least lag (the offset) at which the old value is still
+*              captured on it
+*   pulse_pct  shortest high or low time at the root (the tree's input)
+*              from the first sign step on, as a share of the period
+* Set-up and hold may be negative. Each is the worst over rising and
+* falling data, for d also over both sign states, and errs on the long
+* side by up to one step of offset (11 ps for d, 25 ps for the sign
+* from 75 to 275 ps). A d bit is captured when its q is within 20 % of
+* VDD of the new level where the units' latches next open on the
+* registered code: at the first falling edge of quad0 after the first
+* rising one that follows the first rising edge of tap after the lo_p
+* edge, since the tap clocks the bank that drives q. A sign change is
+* captured when its hand-over gap at the root starts a whole period
+* earlier than those of the changes of the same sense that missed.
+
+* ------------------------- data and sign --------------------------
+* Code 31 and sign low for 8 periods, then:
+*   periods 8 and 10     every d bit falls, then rises, bit k at offset
+*                        -80 ps + k stagger (-80 to 250 ps)
+*   periods 12 to 200    27 sign steps 7 periods apart, alternately
+*                        rising and falling. The code falls to 1 with
+*                        the sign and returns to 31 three periods later.
+*                        Steps 0 to 7 change at phase k/8 + 1/16, steps
+*                        8 to 26 at -100 ps (against the block's second
+*                        edge) and at 75 to 250 ps in 25 ps steps, each
+*                        once rising and once falling, and at 275 ps
+*                        rising.
+*   periods 202 and 204  the d steps again, with the sign high
+* A sign change that misses its edge at ss_hot ends its hand-over gap
+* about 6.2 periods after the step, hence the 7-period spacing.
+.param stagger   = 11p
+.param fall_low  = {8*period - 80p}
+.param rise_low  = {10*period - 80p}
+.param fall_high = {202*period - 80p}
+.param rise_high = {204*period - 80p}
+Vone  one  0 {vdd}
+Vcode code 0 PWL(0 {vdd}
++ {(12 + 0/8 + 1/16)*period} {vdd} {(12 + 0/8 + 1/16)*period + edge} 0 {(15 + 0/8 + 1/16)*period} 0 {(15 + 0/8 + 1/16)*period + edge} {vdd}
++ {(19 + 1/8 + 1/16)*period} {vdd} {(19 + 1/8 + 1/16)*period + edge} 0 {(22 + 1/8 + 1/16)*period} 0 {(22 + 1/8 + 1/16)*period + edge} {vdd}
++ {(26 + 2/8 + 1/16)*period} {vdd} {(26 + 2/8 + 1/16)*period + edge} 0 {(29 + 2/8 + 1/16)*period} 0 {(29 + 2/8 + 1/16)*period + edge} {vdd}
++ {(33 + 3/8 + 1/16)*period} {vdd} {(33 + 3/8 + 1/16)*period + edge} 0 {(36 + 3/8 + 1/16)*period} 0 {(36 + 3/8 + 1/16)*period + edge} {vdd}
++ {(40 + 4/8 + 1/16)*period} {vdd} {(40 + 4/8 + 1/16)*period + edge} 0 {(43 + 4/8 + 1/16)*period} 0 {(43 + 4/8 + 1/16)*period + edge} {vdd}
++ {(47 + 5/8 + 1/16)*period} {vdd} {(47 + 5/8 + 1/16)*period + edge} 0 {(50 + 5/8 + 1/16)*period} 0 {(50 + 5/8 + 1/16)*period + edge} {vdd}
++ {(54 + 6/8 + 1/16)*period} {vdd} {(54 + 6/8 + 1/16)*period + edge} 0 {(57 + 6/8 + 1/16)*period} 0 {(57 + 6/8 + 1/16)*period + edge} {vdd}
++ {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0 {(64 + 7/8 + 1/16)*period} 0 {(64 + 7/8 + 1/16)*period + edge} {vdd}
++ {69*period - 100p} {vdd} {69*period - 100p + edge} 0 {72*period - 100p} 0 {72*period - 100p + edge} {vdd}
++ {76*period - 100p} {vdd} {76*period - 100p + edge} 0 {79*period - 100p} 0 {79*period - 100p + edge} {vdd}
++ {82*period + 75p} {vdd} {82*period + 75p + edge} 0 {85*period + 75p} 0 {85*period + 75p + edge} {vdd}
++ {89*period + 75p} {vdd} {89*period + 75p + edge} 0 {92*period + 75p} 0 {92*period + 75p + edge} {vdd}
++ {96*period + 100p} {vdd} {96*period + 100p + edge} 0 {99*period + 100p} 0 {99*period + 100p + edge} {vdd}
++ {103*period + 100p} {vdd} {103*period + 100p + edge} 0 {106*period + 100p} 0 {106*period + 100p + edge} {vdd}
++ {110*period + 125p} {vdd} {110*period + 125p + edge} 0 {113*period + 125p} 0 {113*period + 125p + edge} {vdd}
++ {117*period + 125p} {vdd} {117*period + 125p + edge} 0 {120*period + 125p} 0 {120*period + 125p + edge} {vdd}
++ {124*period + 150p} {vdd} {124*period + 150p + edge} 0 {127*period + 150p} 0 {127*period + 150p + edge} {vdd}
++ {131*period + 150p} {vdd} {131*period + 150p + edge} 0 {134*period + 150p} 0 {134*period + 150p + edge} {vdd}
++ {138*period + 175p} {vdd} {138*period + 175p + edge} 0 {141*period + 175p} 0 {141*period + 175p + edge} {vdd}
++ {145*period + 175p} {vdd} {145*period + 175p + edge} 0 {148*period + 175p} 0 {148*period + 175p + edge} {vdd}
++ {152*period + 200p} {vdd} {152*period + 200p + edge} 0 {155*period + 200p} 0 {155*period + 200p + edge} {vdd}
++ {159*period + 200p} {vdd} {159*period + 200p + edge} 0 {162*period + 200p} 0 {162*period + 200p + edge} {vdd}
++ {166*period + 225p} {vdd} {166*period + 225p + edge} 0 {169*period + 225p} 0 {169*period + 225p + edge} {vdd}
++ {173*period + 225p} {vdd} {173*period + 225p + edge} 0 {176*period + 225p} 0 {176*period + 225p + edge} {vdd}
++ {180*period + 250p} {vdd} {180*period + 250p + edge} 0 {183*period + 250p} 0 {183*period + 250p + edge} {vdd}
++ {187*period + 250p} {vdd} {187*period + 250p + edge} 0 {190*period + 250p} 0 {190*period + 250p + edge} {vdd}
++ {194*period + 275p} {vdd} {194*period + 275p + edge} 0 {197*period + 275p} 0 {197*period + 275p + edge} {vdd}
++ )
+Vsign sign 0 PWL(0 0
++ {(12 + 0/8 + 1/16)*period} 0 {(12 + 0/8 + 1/16)*period + edge} {vdd}
++ {(19 + 1/8 + 1/16)*period} {vdd} {(19 + 1/8 + 1/16)*period + edge} 0
++ {(26 + 2/8 + 1/16)*period} 0 {(26 + 2/8 + 1/16)*period + edge} {vdd}
++ {(33 + 3/8 + 1/16)*period} {vdd} {(33 + 3/8 + 1/16)*period + edge} 0
++ {(40 + 4/8 + 1/16)*period} 0 {(40 + 4/8 + 1/16)*period + edge} {vdd}
++ {(47 + 5/8 + 1/16)*period} {vdd} {(47 + 5/8 + 1/16)*period + edge} 0
++ {(54 + 6/8 + 1/16)*period} 0 {(54 + 6/8 + 1/16)*period + edge} {vdd}
++ {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0
++ {69*period - 100p} 0 {69*period - 100p + edge} {vdd}
++ {76*period - 100p} {vdd} {76*period - 100p + edge} 0
++ {82*period + 75p} 0 {82*period + 75p + edge} {vdd}
++ {89*period + 75p} {vdd} {89*period + 75p + edge} 0
++ {96*period + 100p} 0 {96*period + 100p + edge} {vdd}
++ {103*period + 100p} {vdd} {103*period + 100p + edge} 0
++ {110*period + 125p} 0 {110*period + 125p + edge} {vdd}
++ {117*period + 125p} {vdd} {117*period + 125p + edge} 0
++ {124*period + 150p} 0 {124*period + 150p + edge} {vdd}
++ {131*period + 150p} {vdd} {131*period + 150p + edge} 0
++ {138*period + 175p} 0 {138*period + 175p + edge} {vdd}
++ {145*period + 175p} {vdd} {145*period + 175p + edge} 0
++ {152*period + 200p} 0 {152*period + 200p + edge} {vdd}
++ {159*period + 200p} {vdd} {159*period + 200p + edge} 0
++ {166*period + 225p} 0 {166*period + 225p + edge} {vdd}
++ {173*period + 225p} {vdd} {173*period + 225p + edge} 0
++ {180*period + 250p} 0 {180*period + 250p + edge} {vdd}
++ {187*period + 250p} {vdd} {187*period + 250p + edge} 0
++ {194*period + 275p} 0 {194*period + 275p + edge} {vdd}
++ )
+
+* Each bit's own steps, in series with the code; bit 0 stays high at code 1.
+Vd0   d0  one  PWL(0 0
++ {fall_low + 0*stagger} 0 {fall_low + 0*stagger + edge} {-vdd} {rise_low + 0*stagger} {-vdd} {rise_low + 0*stagger + edge} 0
++ {fall_high + 0*stagger} 0 {fall_high + 0*stagger + edge} {-vdd} {rise_high + 0*stagger} {-vdd} {rise_high + 0*stagger + edge} 0
++ )
+Vd1   d1  code PWL(0 0
++ {fall_low + 1*stagger} 0 {fall_low + 1*stagger + edge} {-vdd} {rise_low + 1*stagger} {-vdd} {rise_low + 1*stagger + edge} 0
++ {fall_high + 1*stagger} 0 {fall_high + 1*stagger + edge} {-vdd} {rise_high + 1*stagger} {-vdd} {rise_high + 1*stagger + edge} 0
++ )
+Vd2   d2  code PWL(0 0
++ {fall_low + 2*stagger} 0 {fall_low + 2*stagger + edge} {-vdd} {rise_low + 2*stagger} {-vdd} {rise_low + 2*stagger + edge} 0
++ {fall_high + 2*stagger} 0 {fall_high + 2*stagger + edge} {-vdd} {rise_high + 2*stagger} {-vdd} {rise_high + 2*stagger + edge} 0
++ )
+Vd3   d3  code PWL(0 0
++ {fall_low + 3*stagger} 0 {fall_low + 3*stagger + edge} {-vdd} {rise_low + 3*stagger} {-vdd} {rise_low + 3*stagger + edge} 0
++ {fall_high + 3*stagger} 0 {fall_high + 3*stagger + edge} {-vdd} {rise_high + 3*stagger} {-vdd} {rise_high + 3*stagger + edge} 0
++ )
+Vd4   d4  code PWL(0 0
++ {fall_low + 4*stagger} 0 {fall_low + 4*stagger + edge} {-vdd} {rise_low + 4*stagger} {-vdd} {rise_low + 4*stagger + edge} 0
++ {fall_high + 4*stagger} 0 {fall_high + 4*stagger + edge} {-vdd} {rise_high + 4*stagger} {-vdd} {rise_high + 4*stagger + edge} 0
++ )
+Vd5   d5  code PWL(0 0
++ {fall_low + 5*stagger} 0 {fall_low + 5*stagger + edge} {-vdd} {rise_low + 5*stagger} {-vdd} {rise_low + 5*stagger + edge} 0
++ {fall_high + 5*stagger} 0 {fall_high + 5*stagger + edge} {-vdd} {rise_high + 5*stagger} {-vdd} {rise_high + 5*stagger + edge} 0
++ )
+Vd6   d6  code PWL(0 0
++ {fall_low + 6*stagger} 0 {fall_low + 6*stagger + edge} {-vdd} {rise_low + 6*stagger} {-vdd} {rise_low + 6*stagger + edge} 0
++ {fall_high + 6*stagger} 0 {fall_high + 6*stagger + edge} {-vdd} {rise_high + 6*stagger} {-vdd} {rise_high + 6*stagger + edge} 0
++ )
+Vd7   d7  code PWL(0 0
++ {fall_low + 7*stagger} 0 {fall_low + 7*stagger + edge} {-vdd} {rise_low + 7*stagger} {-vdd} {rise_low + 7*stagger + edge} 0
++ {fall_high + 7*stagger} 0 {fall_high + 7*stagger + edge} {-vdd} {rise_high + 7*stagger} {-vdd} {rise_high + 7*stagger + edge} 0
++ )
+Vd8   d8  code PWL(0 0
++ {fall_low + 8*stagger} 0 {fall_low + 8*stagger + edge} {-vdd} {rise_low + 8*stagger} {-vdd} {rise_low + 8*stagger + edge} 0
++ {fall_high + 8*stagger} 0 {fall_high + 8*stagger + edge} {-vdd} {rise_high + 8*stagger} {-vdd} {rise_high + 8*stagger + edge} 0
++ )
+Vd9   d9  code PWL(0 0
++ {fall_low + 9*stagger} 0 {fall_low + 9*stagger + edge} {-vdd} {rise_low + 9*stagger} {-vdd} {rise_low + 9*stagger + edge} 0
++ {fall_high + 9*stagger} 0 {fall_high + 9*stagger + edge} {-vdd} {rise_high + 9*stagger} {-vdd} {rise_high + 9*stagger + edge} 0
++ )
+Vd10  d10 code PWL(0 0
++ {fall_low + 10*stagger} 0 {fall_low + 10*stagger + edge} {-vdd} {rise_low + 10*stagger} {-vdd} {rise_low + 10*stagger + edge} 0
++ {fall_high + 10*stagger} 0 {fall_high + 10*stagger + edge} {-vdd} {rise_high + 10*stagger} {-vdd} {rise_high + 10*stagger + edge} 0
++ )
+Vd11  d11 code PWL(0 0
++ {fall_low + 11*stagger} 0 {fall_low + 11*stagger + edge} {-vdd} {rise_low + 11*stagger} {-vdd} {rise_low + 11*stagger + edge} 0
++ {fall_high + 11*stagger} 0 {fall_high + 11*stagger + edge} {-vdd} {rise_high + 11*stagger} {-vdd} {rise_high + 11*stagger + edge} 0
++ )
+Vd12  d12 code PWL(0 0
++ {fall_low + 12*stagger} 0 {fall_low + 12*stagger + edge} {-vdd} {rise_low + 12*stagger} {-vdd} {rise_low + 12*stagger + edge} 0
++ {fall_high + 12*stagger} 0 {fall_high + 12*stagger + edge} {-vdd} {rise_high + 12*stagger} {-vdd} {rise_high + 12*stagger + edge} 0
++ )
+Vd13  d13 code PWL(0 0
++ {fall_low + 13*stagger} 0 {fall_low + 13*stagger + edge} {-vdd} {rise_low + 13*stagger} {-vdd} {rise_low + 13*stagger + edge} 0
++ {fall_high + 13*stagger} 0 {fall_high + 13*stagger + edge} {-vdd} {rise_high + 13*stagger} {-vdd} {rise_high + 13*stagger + edge} 0
++ )
+Vd14  d14 code PWL(0 0
++ {fall_low + 14*stagger} 0 {fall_low + 14*stagger + edge} {-vdd} {rise_low + 14*stagger} {-vdd} {rise_low + 14*stagger + edge} 0
++ {fall_high + 14*stagger} 0 {fall_high + 14*stagger + edge} {-vdd} {rise_high + 14*stagger} {-vdd} {rise_high + 14*stagger + edge} 0
++ )
+Vd15  d15 code PWL(0 0
++ {fall_low + 15*stagger} 0 {fall_low + 15*stagger + edge} {-vdd} {rise_low + 15*stagger} {-vdd} {rise_low + 15*stagger + edge} 0
++ {fall_high + 15*stagger} 0 {fall_high + 15*stagger + edge} {-vdd} {rise_high + 15*stagger} {-vdd} {rise_high + 15*stagger + edge} 0
++ )
+Vd16  d16 code PWL(0 0
++ {fall_low + 16*stagger} 0 {fall_low + 16*stagger + edge} {-vdd} {rise_low + 16*stagger} {-vdd} {rise_low + 16*stagger + edge} 0
++ {fall_high + 16*stagger} 0 {fall_high + 16*stagger + edge} {-vdd} {rise_high + 16*stagger} {-vdd} {rise_high + 16*stagger + edge} 0
++ )
+Vd17  d17 code PWL(0 0
++ {fall_low + 17*stagger} 0 {fall_low + 17*stagger + edge} {-vdd} {rise_low + 17*stagger} {-vdd} {rise_low + 17*stagger + edge} 0
++ {fall_high + 17*stagger} 0 {fall_high + 17*stagger + edge} {-vdd} {rise_high + 17*stagger} {-vdd} {rise_high + 17*stagger + edge} 0
++ )
+Vd18  d18 code PWL(0 0
++ {fall_low + 18*stagger} 0 {fall_low + 18*stagger + edge} {-vdd} {rise_low + 18*stagger} {-vdd} {rise_low + 18*stagger + edge} 0
++ {fall_high + 18*stagger} 0 {fall_high + 18*stagger + edge} {-vdd} {rise_high + 18*stagger} {-vdd} {rise_high + 18*stagger + edge} 0
++ )
+Vd19  d19 code PWL(0 0
++ {fall_low + 19*stagger} 0 {fall_low + 19*stagger + edge} {-vdd} {rise_low + 19*stagger} {-vdd} {rise_low + 19*stagger + edge} 0
++ {fall_high + 19*stagger} 0 {fall_high + 19*stagger + edge} {-vdd} {rise_high + 19*stagger} {-vdd} {rise_high + 19*stagger + edge} 0
++ )
+Vd20  d20 code PWL(0 0
++ {fall_low + 20*stagger} 0 {fall_low + 20*stagger + edge} {-vdd} {rise_low + 20*stagger} {-vdd} {rise_low + 20*stagger + edge} 0
++ {fall_high + 20*stagger} 0 {fall_high + 20*stagger + edge} {-vdd} {rise_high + 20*stagger} {-vdd} {rise_high + 20*stagger + edge} 0
++ )
+Vd21  d21 code PWL(0 0
++ {fall_low + 21*stagger} 0 {fall_low + 21*stagger + edge} {-vdd} {rise_low + 21*stagger} {-vdd} {rise_low + 21*stagger + edge} 0
++ {fall_high + 21*stagger} 0 {fall_high + 21*stagger + edge} {-vdd} {rise_high + 21*stagger} {-vdd} {rise_high + 21*stagger + edge} 0
++ )
+Vd22  d22 code PWL(0 0
++ {fall_low + 22*stagger} 0 {fall_low + 22*stagger + edge} {-vdd} {rise_low + 22*stagger} {-vdd} {rise_low + 22*stagger + edge} 0
++ {fall_high + 22*stagger} 0 {fall_high + 22*stagger + edge} {-vdd} {rise_high + 22*stagger} {-vdd} {rise_high + 22*stagger + edge} 0
++ )
+Vd23  d23 code PWL(0 0
++ {fall_low + 23*stagger} 0 {fall_low + 23*stagger + edge} {-vdd} {rise_low + 23*stagger} {-vdd} {rise_low + 23*stagger + edge} 0
++ {fall_high + 23*stagger} 0 {fall_high + 23*stagger + edge} {-vdd} {rise_high + 23*stagger} {-vdd} {rise_high + 23*stagger + edge} 0
++ )
+Vd24  d24 code PWL(0 0
++ {fall_low + 24*stagger} 0 {fall_low + 24*stagger + edge} {-vdd} {rise_low + 24*stagger} {-vdd} {rise_low + 24*stagger + edge} 0
++ {fall_high + 24*stagger} 0 {fall_high + 24*stagger + edge} {-vdd} {rise_high + 24*stagger} {-vdd} {rise_high + 24*stagger + edge} 0
++ )
+Vd25  d25 code PWL(0 0
++ {fall_low + 25*stagger} 0 {fall_low + 25*stagger + edge} {-vdd} {rise_low + 25*stagger} {-vdd} {rise_low + 25*stagger + edge} 0
++ {fall_high + 25*stagger} 0 {fall_high + 25*stagger + edge} {-vdd} {rise_high + 25*stagger} {-vdd} {rise_high + 25*stagger + edge} 0
++ )
+Vd26  d26 code PWL(0 0
++ {fall_low + 26*stagger} 0 {fall_low + 26*stagger + edge} {-vdd} {rise_low + 26*stagger} {-vdd} {rise_low + 26*stagger + edge} 0
++ {fall_high + 26*stagger} 0 {fall_high + 26*stagger + edge} {-vdd} {rise_high + 26*stagger} {-vdd} {rise_high + 26*stagger + edge} 0
++ )
+Vd27  d27 code PWL(0 0
++ {fall_low + 27*stagger} 0 {fall_low + 27*stagger + edge} {-vdd} {rise_low + 27*stagger} {-vdd} {rise_low + 27*stagger + edge} 0
++ {fall_high + 27*stagger} 0 {fall_high + 27*stagger + edge} {-vdd} {rise_high + 27*stagger} {-vdd} {rise_high + 27*stagger + edge} 0
++ )
+Vd28  d28 code PWL(0 0
++ {fall_low + 28*stagger} 0 {fall_low + 28*stagger + edge} {-vdd} {rise_low + 28*stagger} {-vdd} {rise_low + 28*stagger + edge} 0
++ {fall_high + 28*stagger} 0 {fall_high + 28*stagger + edge} {-vdd} {rise_high + 28*stagger} {-vdd} {rise_high + 28*stagger + edge} 0
++ )
+Vd29  d29 code PWL(0 0
++ {fall_low + 29*stagger} 0 {fall_low + 29*stagger + edge} {-vdd} {rise_low + 29*stagger} {-vdd} {rise_low + 29*stagger + edge} 0
++ {fall_high + 29*stagger} 0 {fall_high + 29*stagger + edge} {-vdd} {rise_high + 29*stagger} {-vdd} {rise_high + 29*stagger + edge} 0
++ )
+Vd30  d30 code PWL(0 0
++ {fall_low + 30*stagger} 0 {fall_low + 30*stagger + edge} {-vdd} {rise_low + 30*stagger} {-vdd} {rise_low + 30*stagger + edge} 0
++ {fall_high + 30*stagger} 0 {fall_high + 30*stagger + edge} {-vdd} {rise_high + 30*stagger} {-vdd} {rise_high + 30*stagger + edge} 0
++ )
+
+* ---------------------------- registers ---------------------------
+* wired as in scpa_core
+Xregisters lo_p lo_n sign
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
++ tap root
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
++ drv_core vss_core scpa_registers
+Xtree root tap quad0 quad1 quad2 quad3 quad4 quad5 quad6 quad7 drv_core vss_core scpa_lo_tree
+
+* ------------------------------ loads -----------------------------
+* LO input of one unit: the gates of lob, lod1 and the latch's b_lo. The
+* b_lo NMOS sources at vss here, in place of its series node.
+.subckt lo_input lo vdd vss
+XMN_lob  lob lo vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XMP_lob  lob lo vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
+XMN_lod1 lo1 lo vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XMP_lod1 lo1 lo vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 m=1
+XMN_b_lo b   lo vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 m=1
+XMP_b_lo b   lo vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1
+.ends lo_input
+
+* four units a quad, and three on quad2, the free slot's quad, whose
+* fourth load is the tree's own dummy
+Xload00 quad0 drv_core vss_core lo_input
+Xload01 quad0 drv_core vss_core lo_input
+Xload02 quad0 drv_core vss_core lo_input
+Xload03 quad0 drv_core vss_core lo_input
+Xload10 quad1 drv_core vss_core lo_input
+Xload11 quad1 drv_core vss_core lo_input
+Xload12 quad1 drv_core vss_core lo_input
+Xload13 quad1 drv_core vss_core lo_input
+Xload20 quad2 drv_core vss_core lo_input
+Xload21 quad2 drv_core vss_core lo_input
+Xload22 quad2 drv_core vss_core lo_input
+Xload30 quad3 drv_core vss_core lo_input
+Xload31 quad3 drv_core vss_core lo_input
+Xload32 quad3 drv_core vss_core lo_input
+Xload33 quad3 drv_core vss_core lo_input
+Xload40 quad4 drv_core vss_core lo_input
+Xload41 quad4 drv_core vss_core lo_input
+Xload42 quad4 drv_core vss_core lo_input
+Xload43 quad4 drv_core vss_core lo_input
+Xload50 quad5 drv_core vss_core lo_input
+Xload51 quad5 drv_core vss_core lo_input
+Xload52 quad5 drv_core vss_core lo_input
+Xload53 quad5 drv_core vss_core lo_input
+Xload60 quad6 drv_core vss_core lo_input
+Xload61 quad6 drv_core vss_core lo_input
+Xload62 quad6 drv_core vss_core lo_input
+Xload63 quad6 drv_core vss_core lo_input
+Xload70 quad7 drv_core vss_core lo_input
+Xload71 quad7 drv_core vss_core lo_input
+Xload72 quad7 drv_core vss_core lo_input
+Xload73 quad7 drv_core vss_core lo_input
+
+* ---------------------------- analysis ----------------------------
+.options klu
+.tran 5p {207*period} 0 5p
+
+.control
+run
+set numdgt=12
+set vectors = ( v(sign) v(root) v(tap) v(quad0) v(vss_core) )
+let bit = 0
+while bit < 31
+  set vectors = ( $vectors v(d$&bit) )
+  let bit = bit + 1
+end
+let bit = 0
+while bit < 31
+  set vectors = ( $vectors v(q$&bit) )
+  let bit = bit + 1
+end
+wrdata registers.txt v(lo_p) $vectors
+echo v(lo_p) > registers.txt.names
+foreach name $vectors
+  echo $name >> registers.txt.names
+end
+.endc
+
+.end

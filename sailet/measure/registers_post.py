@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------
+# registers_post.py         figures of the registers bench transient
+# ------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sailet.measure.codes_post import _between, _Parser, _wave, read_wrdata, report, signoff_vdd
+from sailet.measure.sign_post import GAP, crossings, intervals
+
+BITS      = 31
+
+# share of VDD from its rail within which a q output holds a level
+MARGIN    = 0.2
+
+# greatest lag, in periods, of a data change against its own lo_p edge
+LAG       = 0.75
+
+LO        = "v(lo_p)"
+SIGN      = "v(sign)"
+ROOT      = "v(root)"
+TAP       = "v(tap)"
+QUAD      = "v(quad0)"
+
+# d steps of the bench: name, period of the lo_p edge, rising data
+EVENTS    = (("fall_low", 8, False), ("rise_low", 10, True),
+             ("fall_high", 202, False), ("rise_high", 204, True))
+SIGN_FROM = 12
+STEPS     = 27
+RUN       = 207
+
+
+def data(bit):
+    return f"v(d{bit})"
+
+
+def output(bit):
+    return f"v(q{bit})"
+
+
+# --------------------------- boundaries ---------------------------
+def boundary(offsets, captured, what):
+    """Set-up and hold from offsets and whether each change was captured (True), missed (False) or neither (None).
+
+    Every captured change must come earlier than every other, and every missed one later.
+    """
+    offsets = [float(offset) for offset in offsets]
+    if len(offsets) != len(captured) or not offsets:
+        raise ValueError(f"{what}: needs one capture result for each of one or more offsets")
+    new = [offset for offset, state in zip(offsets, captured) if state is True]
+    old = [offset for offset, state in zip(offsets, captured) if state is False]
+    if not new or not old:
+        raise ValueError(f"{what}: offsets {1e12 * min(offsets):.4g} to {1e12 * max(offsets):.4g} ps "
+                         f"do not span the capture boundary ({len(new)} captured, {len(old)} missed)")
+    rest_new = [offset for offset, state in zip(offsets, captured) if state is not True]
+    rest_old = [offset for offset, state in zip(offsets, captured) if state is not False]
+    if max(new) >= min(rest_new) or max(rest_old) >= min(old):
+        order = sorted(zip(offsets, captured), key=lambda pair: pair[0])
+        pattern = "".join({True: "N", False: "O", None: "-"}[state] for _, state in order)
+        raise ValueError(f"{what}: capture is not monotonic in offset ({pattern}, "
+                         "N new, O old, - neither, by rising offset)")
+    return -max(new), min(old)
+
+
+# ------------------------------ edges -----------------------------
+def nearest(edges, instant, period, what):
+    """The lo_p rising crossing nearest to instant, which must lie within half a period."""
+    if not len(edges):
+        raise ValueError(f"{LO} never rises through VDD/2")
+    edge = edges[np.argmin(np.abs(edges - instant))]
+    if abs(edge - instant) > period / 2:
+        raise ValueError(f"{what}: no rising edge of {LO} within half a period of {instant:.6g} s")
+    return float(edge)
+
+
+def frame(edges, instant, period, what):
+    """The lo_p rising crossing from a quarter period after instant to three quarters before it.
+
+    Offsets against it run from -T/4 to 3T/4, the lead and lag that the codes bench gives its data.
+    """
+    inside = edges[(edges >= instant - LAG * period) & (edges < instant + (1 - LAG) * period)]
+    if len(inside) != 1:
+        raise ValueError(f"{what}: {len(inside)} rising edges of {LO} from {1 - LAG:g} period after "
+                         f"{instant:.6g} s to {LAG:g} before it, not one")
+    return float(inside[0])
+
+
+def first_after(instants, rising, moment, up, what, name):
+    chosen = instants[(rising == up) & (instants > moment)]
+    if not len(chosen):
+        raise ValueError(f"{what}: {name} does not {'rise' if up else 'fall'} after {moment:.6g} s")
+    return float(chosen[0])
+
+
+def read_instant(tap, quad, edge, what):
+    """First falling crossing of quad0 after its first rising one after the tap's first rising one after edge.
+
+    The tap clocks the bank that drives q, so this is where the units' latches open on the
+    registered data, whichever clock the selection runs.
+    """
+    clock = first_after(*tap, edge, True, what, TAP)
+    return first_after(*quad, first_after(*quad, clock, True, what, QUAD), False, what, QUAD)
+
+
+# ------------------------------ steps -----------------------------
+def held(level, vdd, rising):
+    """True for the new value of a data step, False for the old one, None between the two."""
+    if level >= (1 - MARGIN) * vdd:
+        return rising
+    if level <= MARGIN * vdd:
+        return not rising
+    return None
+
+
+def data_step(waves, bits, edges, tap, quad, end, vdd, period, name, period_index, rising):
+    """Set-up and hold of every d bit stepping near one lo_p edge, read from q."""
+    edge = nearest(edges, period_index * period, period, name)
+    read = read_instant(tap, quad, edge, name)
+    offsets, captured = [], []
+    for bit in range(bits):
+        times, values = _wave(waves, data(bit), end, period)
+        instants, up = crossings(times, values, vdd / 2)
+        inside = (instants > edge - (1 - LAG) * period) & (instants <= edge + LAG * period)
+        if np.count_nonzero(inside) != 1 or bool(up[inside][0]) != rising:
+            raise ValueError(f"{name}: {data(bit)} must cross VDD/2 once, "
+                             f"{'rising' if rising else 'falling'}, from {1 - LAG:g} period before "
+                             f"the edge at {edge:.6g} s to {LAG:g} after it, not {np.count_nonzero(inside)} times")
+        offsets.append(float(instants[inside][0] - edge))
+
+        level = float(np.interp(read, *_between(waves, output(bit), end, period)))
+        captured.append(held(level, vdd, rising))
+    return boundary(offsets, captured, name)
+
+
+def sign_steps(sign, root, level, edges, end, period, first, steps):
+    """Offset and hand-over gap start of every sign step, both against the step's own lo_p edge."""
+    instants, rising = sign
+    inside = instants >= first
+    instants, rising = instants[inside], rising[inside]
+    if len(instants) != steps:
+        raise ValueError(f"{SIGN} crosses VDD/2 {len(instants)} times after {first:.6g} s, "
+                         f"not once for each of {steps} steps")
+    if any(bool(up) != (step % 2 == 0) for step, up in enumerate(rising)):
+        raise ValueError(f"{SIGN} must step alternately up and down, from low")
+
+    found = []
+    for step, change in enumerate(instants):
+        edge = frame(edges, change, period, f"sign step {step}")
+        stop = instants[step + 1] if step + 1 < steps else end
+        gaps = [start for start, finish, high in intervals(*root, level, change, stop)
+                if not high and finish - start > GAP * period]
+        if len(gaps) != 1:
+            raise ValueError(f"sign step {step}: {len(gaps)} hand-over gaps in {ROOT} "
+                             f"between {change:.6g} s and {stop:.6g} s, not one")
+        found.append((change - edge, gaps[0] - edge))
+    return found
+
+
+def sign_boundary(found, period, what):
+    """Set-up and hold of one direction of the sign: a gap a whole period late marks a missed edge."""
+    offsets, starts = zip(*found)
+    earliest = min(starts)
+    captured = []
+    for offset, start in found:
+        late = (start - earliest) / period
+        whole = round(late)
+        if whole not in (0, 1) or abs(late - whole) > 0.25:
+            raise ValueError(f"{what}: the hand-over gap after the step at offset {1e12 * offset:.4g} ps "
+                             f"starts {late:.3g} periods after the earliest, not 0 or 1")
+        captured.append(whole == 0)
+    return boundary(offsets, captured, what)
+
+
+# ---------------------------- figures -----------------------------
+def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SIGN_FROM, steps=STEPS, run=RUN):
+    """Shortest clock pulse at the root over the sign steps, set-up and hold of d and sign against lo_p."""
+    vdd = float(vdd)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"VDD must be a positive voltage, not {vdd}")
+    if not (period > 0 and math.isfinite(period)):
+        raise ValueError(f"the period must be positive, not {period}")
+    end = run * period
+    lo = _wave(waves, LO, end, period)
+    root = _between(waves, ROOT, end, period)
+    instants, rising = crossings(*lo, vdd / 2)
+    edges = instants[rising]
+    tap = crossings(*_between(waves, TAP, end, period), vdd / 2)
+    quad = crossings(*_between(waves, QUAD, end, period), vdd / 2)
+
+    # root clock over the sign steps
+    stretches = intervals(*root, vdd / 2, sign_from * period, end)
+    if not stretches:
+        raise ValueError(f"{ROOT} crosses VDD/2 fewer than twice after {sign_from * period:.6g} s")
+    shortest = min(stop - start for start, stop, _ in stretches)
+
+    # d against lo_p
+    results = {"pulse_pct": 100 * shortest / period}
+    steps_d = {name: data_step(waves, bits, edges, tap, quad, end, vdd, period, name, index, up)
+               for name, index, up in events}
+
+    # sign against lo_p, each direction alone
+    sign = crossings(*_wave(waves, SIGN, end, period), vdd / 2)
+    found = sign_steps(sign, root, vdd / 2, edges, end, period, (sign_from - 0.5) * period, steps)
+    steps_sign = {direction: sign_boundary(found[parity::2], period, f"sign {direction}")
+                  for parity, direction in enumerate(("rise", "fall"))}
+
+    results["setup_ps"] = 1e12 * max(setup for setup, _ in steps_d.values())
+    results["hold_ps"] = 1e12 * max(hold for _, hold in steps_d.values())
+    results["sign_setup_ps"] = 1e12 * max(setup for setup, _ in steps_sign.values())
+    results["sign_hold_ps"] = 1e12 * max(hold for _, hold in steps_sign.values())
+    for name, (setup, hold) in steps_d.items():
+        results[f"{name}_setup_ps"] = 1e12 * setup
+        results[f"{name}_hold_ps"] = 1e12 * hold
+    for direction, (setup, hold) in steps_sign.items():
+        results[f"sign_{direction}_setup_ps"] = 1e12 * setup
+        results[f"sign_{direction}_hold_ps"] = 1e12 * hold
+    return results
+
+
+# -------------------------- command line --------------------------
+def _arguments(argv):
+    parser = _Parser(prog="registers_post", description="Figures of the registers bench.")
+    parser.add_argument("wavefile", nargs="?", help="wrdata output with its .names companion")
+    parser.add_argument("--vdd", type=float, help="VDD in volts, whose half is every threshold")
+    arguments = parser.parse_args(argv)
+
+    if arguments.wavefile is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise ValueError("give the waveform file or set SIGNOFF_DIR")
+        arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "registers.txt"
+    if arguments.vdd is None:
+        arguments.vdd = signoff_vdd("--vdd")
+    if not (math.isfinite(arguments.vdd) and arguments.vdd > 0):
+        raise ValueError(f"VDD must be a positive voltage, not {arguments.vdd}")
+    return arguments
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+
+    def compute():
+        arguments = _arguments(argv)
+        return figures(read_wrdata(arguments.wavefile), arguments.vdd)
+
+    return report("registers_post", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,401 @@
+# ------------------------------------------------------------------
+# test_registers_post.py    figures of the registers bench transient
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sailet.measure.registers_post import boundary, figures, main, read_wrdata
+from tests.benchrun import run_deck, write_wrdata
+
+ROOT    = Path(__file__).resolve().parents[1]
+PERIOD  = 1 / 2.4e9
+PS      = 1e-12
+EDGE    = 20 * PS
+VDD     = 1.2
+RUN     = 207
+BITS    = 31
+
+# the bench's schedule: d steps and the sign steps
+STAGGER = 11 * PS
+FIRST   = -80 * PS
+EVENTS  = {"fall_low": (8, False), "rise_low": (10, True), "fall_high": (202, False), "rise_high": (204, True)}
+SIGN0   = 12
+BLOCK   = 7
+STEPS   = 27
+
+# root pulses start this long after their clock's edge, and the tap and quad0 follow the root
+ROOT_DELAY = 53 * PS
+TAP_DELAY  = 60 * PS
+QUAD_DELAY = 150 * PS
+Q_DELAY    = 300 * PS
+
+# boundaries of the clean run, offsets in seconds, the new value captured below them
+CLEAN   = {"fall_low": 100 * PS, "rise_low": 160 * PS, "fall_high": 100 * PS, "rise_high": 160 * PS,
+           "code": 100 * PS, "sign_rise": 137 * PS, "sign_fall": 112 * PS}
+SUMMARY = ["pulse_pct", "setup_ps", "hold_ps", "sign_setup_ps", "sign_hold_ps"]
+
+
+# ------------------------------------------------------------------
+# synthetic run
+# ------------------------------------------------------------------
+def sign_change(step):
+    """Start of the sign's 20 ps ramp, as the bench places it."""
+    start = SIGN0 + BLOCK * step
+    if step < 8:
+        return (start + step / 8 + 1 / 16) * PERIOD
+    if step < 10:
+        return (start + 1) * PERIOD - 100 * PS
+    return start * PERIOD + (75 + 25 * ((step - 10) // 2)) * PS
+
+
+def offsets_of(event):
+    return [FIRST + bit * STAGGER for bit in range(BITS)]
+
+
+def sign_offsets(direction):
+    """Offset of every sign step of one direction against its nearest lo_p edge."""
+    found = []
+    for step in range(STEPS):
+        if (step % 2 == 0) != (direction == "rise"):
+            continue
+        offset = sign_change(step) / PERIOD % 1
+        found.append((offset - (offset > 0.75)) * PERIOD)
+    return found
+
+
+def expected(offsets, edge):
+    """Set-up and hold of a boundary that no offset meets."""
+    return -max(offset for offset in offsets if offset < edge), min(offset for offset in offsets if offset > edge)
+
+
+def trapezoid(times, changes, start):
+    """Levels 0 and 1 from start, each change (ramp start, new level) a 20 ps ramp."""
+    corners, levels, level = [0.0], [start], start
+    for moment, new in sorted(changes):
+        corners += [moment, moment + EDGE]
+        levels += [level, new]
+        level = new
+    corners.append(RUN * PERIOD + 1e-9)
+    levels.append(level)
+    return np.interp(times, corners, levels)
+
+
+def pulses(times, starts, delay=0.0):
+    changes = []
+    for start in starts:
+        changes += [(start + delay, 1), (start + delay + PERIOD / 2, 0)]
+    return trapezoid(times, changes, 0)
+
+
+def captured_edge(change, edge, flip=False):
+    """lo_p edge, in periods, that registers a change whose ramp starts at change, or the other one."""
+    own = round(change / PERIOD - 0.25)
+    return own + ((change - own * PERIOD >= edge) != flip)
+
+
+def root_starts(sign_edges):
+    """Pulse starts of the selected clock. The old clock's last pulse starts a period after the
+    registering edge (lo_p) or 1.5 periods after it (lo_n), and the new clock's first 2.5 periods later."""
+    starts, phase, begin = [], 0.0, 0.0
+    for edge in sign_edges:
+        last = edge + 1 + phase
+        starts += [n + phase for n in range(int(np.ceil(begin - phase)), int(last - phase) + 1)]
+        begin, phase = last + 2.5, 0.5 - phase
+    starts += [n + phase for n in range(int(np.ceil(begin - phase)), RUN)]
+    return [start * PERIOD + ROOT_DELAY for start in starts if start < RUN - 0.5]
+
+
+def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wrong=None):
+    """Waveforms of the registers bench from an ideal flop with the given boundaries.
+
+    neither: {event: bit} whose q sits at half VDD from the step to the end of its read.
+    wrong: {event: bit} that captures the opposite of what its offset gives.
+    runt: width in periods of one root pulse in the sign steps.
+    sign_wrong: sign step registered a period later than its offset gives.
+    """
+    bounds = dict(CLEAN, **(bounds or {}))
+    times = np.arange(round(RUN * points) + 1) * PERIOD / points
+    lo = trapezoid(times, [(n * PERIOD, 1) for n in range(RUN + 1)]
+                   + [(n * PERIOD + PERIOD / 2, 0) for n in range(RUN + 1)], 0)
+
+    # sign and the code with it
+    sign_changes, code_changes, sign_edges = [], [], []
+    for step in range(STEPS):
+        change = sign_change(step)
+        sign_changes.append((change, 1 - step % 2))
+        code_changes += [(change, 0), (change + 3 * PERIOD, 1)]
+        direction = "sign_rise" if step % 2 == 0 else "sign_fall"
+        sign_edges.append(captured_edge(change, bounds[direction], step == sign_wrong))
+    sign = trapezoid(times, sign_changes, 0)
+
+    # root, with an optional runt in the fifth sign block
+    starts = root_starts(sign_edges)
+    if runt is not None:
+        index = next(i for i, start in enumerate(starts) if start > (SIGN0 + 4 * BLOCK + 5) * PERIOD)
+        root_changes = []
+        for number, start in enumerate(starts):
+            width = runt * PERIOD if number == index else PERIOD / 2
+            root_changes += [(start, 1), (start + width, 0)]
+        root = trapezoid(times, root_changes, 0)
+    else:
+        root = pulses(times, starts)
+    tap = pulses(times, starts, TAP_DELAY)
+    quad = pulses(times, starts, QUAD_DELAY)
+
+    # every bit and its registered copy
+    vss = 0.01 + 0.02 * np.sin(5 * 2 * np.pi * times / PERIOD + 1.0)
+    waves = {"v(lo_p)": lo * VDD, "v(sign)": sign * VDD, "v(root)": vss + root * VDD,
+             "v(tap)": vss + tap * VDD, "v(quad0)": vss + quad * VDD, "v(vss_core)": vss}
+    outputs = {}
+    for bit in range(BITS):
+        changes, registered = [], []
+        for event, (index, rising) in EVENTS.items():
+            change = index * PERIOD + FIRST + bit * STAGGER
+            changes.append((change, int(rising)))
+            edge = captured_edge(change, bounds[event], (wrong or {}).get(event) == bit)
+            registered.append((edge * PERIOD + Q_DELAY, int(rising)))
+        if bit:
+            changes += code_changes
+            registered += [(captured_edge(change, bounds["code"]) * PERIOD + Q_DELAY, level)
+                           for change, level in code_changes]
+        waves[f"v(d{bit})"] = trapezoid(times, changes, 1) * VDD
+        q = trapezoid(times, registered, 1)
+        for event, number in (neither or {}).items():
+            if number == bit:
+                index, _ = EVENTS[event]
+                q[(times > index * PERIOD) & (times < (index + 2) * PERIOD)] = 0.5
+        outputs[f"v(q{bit})"] = vss + q * VDD
+    waves.update(outputs)
+    return {name: (times, values) for name, values in waves.items()}
+
+
+def clean_figures(bounds=None):
+    """The figures that the bench should give for these boundaries."""
+    bounds = dict(CLEAN, **(bounds or {}))
+    result = {"pulse_pct": 50.0}
+    steps = {event: expected(offsets_of(event), bounds[event]) for event in EVENTS}
+    signs = {direction: expected(sign_offsets(direction), bounds[f"sign_{direction}"])
+             for direction in ("rise", "fall")}
+    result["setup_ps"] = 1e12 * max(setup for setup, _ in steps.values())
+    result["hold_ps"] = 1e12 * max(hold for _, hold in steps.values())
+    result["sign_setup_ps"] = 1e12 * max(setup for setup, _ in signs.values())
+    result["sign_hold_ps"] = 1e12 * max(hold for _, hold in signs.values())
+    for event, (setup, hold) in steps.items():
+        result[f"{event}_setup_ps"] = 1e12 * setup
+        result[f"{event}_hold_ps"] = 1e12 * hold
+    for direction, (setup, hold) in signs.items():
+        result[f"sign_{direction}_setup_ps"] = 1e12 * setup
+        result[f"sign_{direction}_hold_ps"] = 1e12 * hold
+    return result
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def assert_figures(result, wanted):
+    assert list(result) == list(wanted)
+    for name, value in wanted.items():
+        assert result[name] == pytest.approx(value, abs=0.05), name
+
+
+# ------------------------------------------------------------------
+# clean run
+# ------------------------------------------------------------------
+def test_clean_run():
+    wanted = clean_figures()
+    assert wanted["setup_ps"] == pytest.approx(-96.0)
+    assert wanted["hold_ps"] == pytest.approx(162.0)
+    assert wanted["sign_setup_ps"] == pytest.approx(-100.0)
+    assert wanted["sign_hold_ps"] == pytest.approx(150.0)
+    assert_figures(figures(bench(), VDD), wanted)
+    assert list(figures(bench(), VDD))[:5] == SUMMARY
+
+
+# ------------------------------------------------------------------
+# limits, and the worst of two in both orders
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("bounds, name, value", [
+    ({"rise_high": 247 * PS}, "hold_ps", 250.0),
+    ({"sign_rise": 260 * PS}, "sign_hold_ps", 275.0),
+    ({"sign_fall": -90 * PS}, "sign_setup_ps", 100.0),
+    ({"fall_low": 175 * PS, "fall_high": 170 * PS}, "hold_ps", 184.0),
+    ({"fall_low": 170 * PS, "fall_high": 175 * PS}, "hold_ps", 184.0),
+    ({"fall_low": 20 * PS, "fall_high": 40 * PS}, "setup_ps", -19.0),
+    ({"fall_low": 40 * PS, "fall_high": 20 * PS}, "setup_ps", -19.0),
+    ({"sign_rise": 90 * PS, "sign_fall": 60 * PS}, "sign_hold_ps", 100.0),
+    ({"sign_rise": 60 * PS, "sign_fall": 90 * PS}, "sign_hold_ps", 100.0),
+])
+def test_figure_past_limit_or_worst(bounds, name, value):
+    result = figures(bench(bounds=bounds), VDD)
+    assert result[name] == pytest.approx(value, abs=0.05)
+    assert_figures(result, clean_figures(bounds))
+
+
+def test_runt_past_the_limit_is_the_shortest_pulse():
+    result = figures(bench(runt=0.399), VDD)
+    assert result["pulse_pct"] == pytest.approx(39.9, abs=1e-6)
+
+
+def test_half_level_read_is_neither_captured_nor_missed():
+    """Bits 15 to 18 fall at 85, 96, 107 and 118 ps, about a boundary at 100 ps."""
+    result = figures(bench(neither={"fall_low": 17}), VDD)
+    assert result["fall_low_setup_ps"] == pytest.approx(-96.0, abs=0.05)
+    assert result["fall_low_hold_ps"] == pytest.approx(118.0, abs=0.05)
+    result = figures(bench(neither={"fall_low": 16}), VDD)
+    assert result["fall_low_setup_ps"] == pytest.approx(-85.0, abs=0.05)
+    assert result["fall_low_hold_ps"] == pytest.approx(107.0, abs=0.05)
+
+
+def test_boundary_between_two_equal_offsets_fails():
+    with pytest.raises(ValueError, match="not monotonic"):
+        boundary([1e-11, 2e-11, 2e-11, 3e-11], [True, True, False, False], "tie")
+    assert boundary([1e-11, 2e-11, 2e-11, 3e-11], [True, None, None, False], "tie") == (-1e-11, 3e-11)
+
+
+# ------------------------------------------------------------------
+# failures
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("fault, message", [
+    ({"wrong": {"rise_low": 3}}, "rise_low: capture is not monotonic"),
+    ({"wrong": {"fall_high": 25}}, "fall_high: capture is not monotonic"),
+    ({"sign_wrong": 12}, "sign rise: capture is not monotonic"),
+    ({"bounds": {"rise_low": 260 * PS}}, "rise_low: offsets -80 to 250 ps do not span"),
+    ({"bounds": {"fall_high": -90 * PS}}, "fall_high: offsets -80 to 250 ps do not span"),
+    ({"bounds": {"sign_fall": 300 * PS}}, "sign fall: offsets"),
+])
+def test_unreadable_capture_fails(fault, message):
+    with pytest.raises(ValueError, match=message):
+        figures(bench(**fault), VDD)
+
+
+def test_missing_hand_over_gap_fails():
+    waves = bench()
+    times, vss = waves["v(vss_core)"]
+    root = pulses(times, [n * PERIOD + ROOT_DELAY for n in range(RUN - 1)])
+    waves["v(root)"] = (times, vss + root * VDD)
+    with pytest.raises(ValueError, match="sign step 0: 0 hand-over gaps"):
+        figures(waves, VDD)
+
+
+def test_stuck_data_bit_fails():
+    waves = bench()
+    times, _ = waves["v(d7)"]
+    waves["v(d7)"] = (times, np.full(len(times), VDD))
+    with pytest.raises(ValueError, match=r"fall_low: v\(d7\) must cross VDD/2 once"):
+        figures(waves, VDD)
+
+
+@pytest.mark.parametrize("name", ["v(tap)", "v(quad0)"])
+def test_flat_clock_fails(name):
+    waves = bench()
+    times, vss = waves["v(vss_core)"]
+    waves[name] = (times, vss)
+    with pytest.raises(ValueError, match=rf"fall_low: v\({name[2:-1]}\) does not rise"):
+        figures(waves, VDD)
+
+
+# ------------------------------------------------------------------
+# the bench itself, on ideal registers
+# ------------------------------------------------------------------
+def test_bench_on_ideal_registers(tmp_path, ngspice):
+    """q follows d and quad0 rises 20 ps after lo_p, so d read at quad0's fall is within 20 %
+    of the new level up to an offset of 222.3 ps and of the old one from 234.3 ps."""
+    edges = [captured_edge(sign_change(step), CLEAN["sign_rise" if step % 2 == 0 else "sign_fall"])
+             for step in range(STEPS)]
+    points = []
+    for start in root_starts(edges):
+        points += [(start, 0), (start + EDGE, VDD), (start + PERIOD / 2, VDD), (start + PERIOD / 2 + EDGE, 0)]
+    pwl = "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in points)
+    cells = (ROOT / "tests" / "cases" / "ideal_registers.spice").read_text().replace("@ROOT_PWL@", pwl)
+    (tmp_path / "ideal_registers.spice").write_text(cells)
+
+    _, log = run_deck(tmp_path, "registers.sp", {"quad_delay": "20p"},
+                      str(tmp_path / "ideal_registers.spice"), vdd=VDD)
+    assert (tmp_path / "registers.txt").exists(), log
+    result = figures(read_wrdata(tmp_path / "registers.txt"), VDD)
+
+    wanted = clean_figures()
+    for event in EVENTS:
+        wanted[f"{event}_setup_ps"], wanted[f"{event}_hold_ps"] = -217.0, 239.0
+    wanted["setup_ps"], wanted["hold_ps"] = -217.0, 239.0
+    assert_figures(result, wanted)
+
+
+# ------------------------------------------------------------------
+# command line and files
+# ------------------------------------------------------------------
+def test_main_reads_the_signoff_environment(tmp_path, capsys, monkeypatch):
+    write_wrdata(tmp_path / "registers.txt", bench(points=44))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert main([]) == 0
+    rows = printed(capsys)
+    for name, value in clean_figures().items():
+        assert float(rows[name]) == pytest.approx(value, abs=0.05), name
+
+
+@pytest.mark.parametrize("environment, arguments, message", [
+    ({}, [], "SIGNOFF_DIR"),
+    ({"SIGNOFF_DIR": "."}, [], "SIGNOFF_VDD"),
+    ({"SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2V"}, [], "not a number"),
+    ({}, ["registers.txt", "--vdd", "high"], "invalid float"),
+    ({}, ["registers.txt", "--vdd", "0"], "positive"),
+    ({}, ["registers.txt", "--vdd-pa", "1.2"], "unrecognized"),
+])
+def test_main_fails_on_bad_arguments(environment, arguments, message, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    (tmp_path / "registers.txt").write_text("0 0\n")
+    (tmp_path / "registers.txt.names").write_text("v(lo_p)\n")
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(tmp_path) if value == "." else value)
+    assert main(arguments) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """One clean run written once; each garbling test works on a copy."""
+    folder = tmp_path_factory.mktemp("clean")
+    return write_wrdata(folder / "registers.txt", bench(points=44))
+
+
+FAULTS = {
+    "missing file":   "cannot read waveform file",
+    "missing names":  "cannot read names file",
+    "empty file":     "is empty",
+    "garbled line":   "not a number",
+    "too short":      "before the run ends",
+    "missing vector": "hold no v(q30)",
+}
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_bad_input_makes_main_fail(fault, written, tmp_path, capsys):
+    path = tmp_path / "registers.txt"
+    names = tmp_path / "registers.txt.names"
+    lines = written.read_text().splitlines()
+    path.write_text("\n".join(lines[:-50] if fault == "too short" else lines) + "\n")
+    names.write_text(written.with_name("registers.txt.names").read_text())
+    if fault == "missing file":
+        path.unlink()
+    elif fault == "missing names":
+        names.unlink()
+    elif fault == "empty file":
+        path.write_text("")
+    elif fault == "garbled line":
+        lines[700] = lines[700].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif fault == "missing vector":
+        names.write_text(names.read_text().replace("v(q30)", "v(q31)"))
+    assert main([str(path), "--vdd", "1.2"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("registers_post: ")
+    assert FAULTS[fault] in captured.err
