@@ -103,7 +103,7 @@ def deck(cell, netlist, corner, periods=PERIODS):
 
 
 def run(cell, netlist, corner, out, periods=PERIODS):
-    """CPU seconds of one transient, one thread, in its own folder."""
+    """CPU seconds of one run and of its transient alone, one thread, in its own folder."""
     folder = Path(out) / f"{cell}_{corner}_{periods}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(cell, netlist, corner, periods))
@@ -115,10 +115,11 @@ def run(cell, netlist, corner, out, periods=PERIODS):
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
         raise RuntimeError(f"ngspice failed on {cell}; see {folder / 'run.log'}")
-    seconds = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
-    if not seconds:
+    total = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
+    transient = re.search(r"Transient analysis time = ([\d.]+)", log)
+    if not total or not transient:
         raise RuntimeError(f"{folder / 'run.log'} gives no analysis time")
-    return float(seconds.group(1))
+    return float(total.group(1)), float(transient.group(1))
 
 
 def main(argv=None):
@@ -135,9 +136,10 @@ def main(argv=None):
             print(f"{cell}: no extracted netlist {netlist}", file=sys.stderr)
             return 1
         counts = count_devices(netlist.read_text())
-        seconds = run(cell, netlist, args.corner, args.out, args.periods)
+        total, transient = run(cell, netlist, args.corner, args.out, args.periods)
         print(f"{cell}: {counts['mos']} MOS, {counts['resistors']} R, {counts['capacitors']} C, "
-              f"{counts['other']} other; {args.periods} periods at {args.corner} in {seconds:.1f} CPU s")
+              f"{counts['other']} other; {args.periods} periods at {args.corner} in {total:.1f} CPU s, "
+              f"{transient:.1f} s of them in the transient")
     return 0
 
 
