@@ -4,12 +4,14 @@
 from sailet.primitives.catalogue import PRIMITIVES
 from sailet.scpa.blocks import LoTree, Registers
 from sailet.scpa.core import ScpaCore
+from sailet.scpa.decap import Decoupling
 from sailet.scpa.unit import ScpaUnit
 
 CELLS = {cell.name: cell for cell in [
     ScpaUnit(),
     Registers(),
     LoTree(),
+    Decoupling(),
     *PRIMITIVES,
 ]}
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # magic.py                  Magic 8.3 Tcl writer for drawn cells
 # ------------------------------------------------------------------
+import math
 from dataclasses import dataclass
 
 from sailet import kit
@@ -63,6 +64,21 @@ class Script:
         if lower not in (1, 2, 3, 4):
             raise kit.KitError(f"no via above metal {lower}")
         self.paint(f"via{lower}", centred(x, y, VIA_SIDE))
+
+    def via_run(self, layer, rect, piece, gap):
+        """Via areas of at most `piece` um, `gap` apart, along the longer side of rect.
+
+        Magic's resistance extraction takes one via area as one node, so a
+        long area would gather the current of a whole strap at one point.
+        """
+        along_x = rect.x1 - rect.x0 >= rect.y1 - rect.y0
+        start, end = (rect.x0, rect.x1) if along_x else (rect.y0, rect.y1)
+        count = max(1, math.ceil((end - start + gap) / (piece + gap) - 1e-9))
+        length = (end - start - (count - 1) * gap) / count
+        for index in range(count):
+            low = start + index * (length + gap)
+            high = end if index == count - 1 else low + length
+            self.paint(layer, Rect(low, rect.y0, high, rect.y1) if along_x else Rect(rect.x0, low, rect.x1, high))
 
     def gencell(self, device, instance, x, y, **params):
         self.lines.append(f"box {um(x)} {um(y)} {um(x)} {um(y)}")

@@ -64,12 +64,18 @@ def test_tree_leaves_are_in_phase_and_each_quad_is_driven_once():
     assert {depth[net] for net in outputs} == {4}
 
 
-def test_decoupling_is_near_150_pf_on_each_rail_with_a_damped_branch():
-    core = ScpaCore()
-    for decap in (core.decap_pa, core.decap_drv):
-        assert 145 < decap.cap_pf < 155 and 145 < decap.damper_pf < 155
-        assert decap.finger_l <= 1.0 and decap.damper_finger_l <= 2.0
-        assert decap.damper_ohm == pytest.approx(2.2, abs=0.01)
+def test_decoupling_is_near_150_pf_with_a_damped_branch():
+    decap = ScpaCore().decap
+    assert 145 < decap.cap_pf < 155 and 145 < decap.damper_pf < 155
+    assert decap.finger_l <= 1.0 and decap.damper_finger_l <= 2.0
+    assert decap.damper_ohm == pytest.approx(2.2, abs=0.01)
+
+
+def test_one_decoupling_cell_sits_on_each_rail():
+    netlist = ScpaCore().netlist()
+    banks = instances(netlist, "scpa_decap")
+    assert [bank[:3] for bank in banks] == [["Xscpa_decap_pa", "vdd_pa", "vss"], ["Xscpa_decap_drv", "vdd_drv", "vss"]]
+    assert netlist.count(".subckt scpa_decap rail vss") == 1
 
 
 def test_damping_resistor_model_matches_the_kit_at_two_sizes():

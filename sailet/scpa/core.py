@@ -61,8 +61,7 @@ class ScpaCore(Schematic):
     unit: ScpaUnit = field(default_factory=ScpaUnit)
     registers: Registers = field(default_factory=Registers)
     tree: LoTree = field(default_factory=LoTree)
-    decap_pa: Decoupling = field(default_factory=lambda: Decoupling(name="scpa_decap_pa"))
-    decap_drv: Decoupling = field(default_factory=lambda: Decoupling(name="scpa_decap_drv"))
+    decap: Decoupling = field(default_factory=Decoupling)
 
     template = "scpa_core.spice.j2"
 
@@ -96,10 +95,8 @@ class ScpaCore(Schematic):
         if len(set(order)) != UNITS:
             twice = next(slot for slot in order if order.count(slot) > 1)
             raise kit.KitError(f"{self.name}: the switching order names slot {twice} twice")
-        for block in (self.unit, self.registers, self.tree, self.decap_pa, self.decap_drv):
+        for block in (self.unit, self.registers, self.tree, self.decap):
             block.check()
-        if self.decap_pa.name == self.decap_drv.name:
-            raise kit.KitError(f"{self.name}: both rails' decoupling is named {self.decap_pa.name}")
 
     def placements(self):
         """(unit number, slot, LO net) of every unit in switching order."""
@@ -108,5 +105,5 @@ class ScpaCore(Schematic):
     def netlist(self):
         """The core with its own blocks; scpa_unit comes from the unit cell."""
         core = super().netlist()
-        blocks = [block.netlist() for block in (self.registers, self.tree, self.decap_pa, self.decap_drv)]
+        blocks = [block.netlist() for block in (self.registers, self.tree, self.decap)]
         return "\n".join(blocks + [core])

@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------
-# decap.py                  rail decoupling of the core
+# decap.py                  drawn rail decoupling of the core
 # ------------------------------------------------------------------
+import math
+from collections import Counter
 from dataclasses import dataclass
 
 from sailet import kit
-from sailet.cell import Schematic
+from sailet.cell import Cell
+from sailet.magic import Rect, Script
+from sailet.primitives.ring import RING_WIDTH, TAP_INSET as RING_TAP, Ring
 from sailet.scpa.blocks import check_length
 
 # lv NMOS gate capacitance at VGS = 1.2 V, tt, from the kit model
@@ -30,16 +34,137 @@ RSIL_SQUARE_OHM = 7.0
 RSIL_END_OHM_UM = 8.97
 RSIL_SIDE_MIN   = 0.5
 
+# ------------------------ generator geometry ----------------------
+# Offsets of the sg13g2 lv NMOS generator with gate contacts at both ends,
+# measured from its GDS: the box corner is the diffusion's left edge and
+# the poly's lower end.
+POLY_OVER    = 0.37    # poly past the diffusion at each end
+STRIP_PITCH  = 0.38    # finger pitch less L
+FIRST_STRIP  = 0.15    # first source strip centre past the diffusion edge
+STRIP_HALF   = 0.13
+DIFF_END     = 0.30    # diffusion past the outer strips' pitch
+RSIL_HEAD    = 0.35    # rsil poly head below and above its body
+
+# ---------------------------- layout ------------------------------
+SIDE         = 1.20    # ring to the first and last diffusion
+DEVICE_GAP   = 0.50    # diffusion gap between generated devices of a row
+FINGERS_MAX  = kit.MOS_FINGER_MAX   # fingers of one generated device
+PIECE_IN     = 0.23    # gate Metal1 inside the poly end, over the generator's bar
+PIECE_OUT    = 0.35    # gate Metal1 past the poly end
+TAP          = (0.60, 1.00)   # tap Metal1 above the lower row's poly end
+TAP_DIFF     = 0.03    # tap diffusion inside its Metal1
+TAP_CUT      = 0.11    # tap contacts inside their Metal1
+GAP          = 1.60    # poly end to poly start across a rail or damp boundary
+RSIL_RISE    = 1.60    # rsil poly start above the lower row's poly end, EXTB.c from the tap
+RSIL_TOP     = 0.39    # rsil poly to the damper row's poly, its EXTBlock 0.21 clear
+RSIL_SPACE   = 1.00    # between rsil parts
+BOTTOM_RISE  = 0.60    # ring to the first row's poly
+BAR_HIGH     = 1.83    # rail bar top above the lower row's poly end
+WIDE_SPACE   = 0.60    # between wide straps of one metal (Mn.f)
+BAR_INSET    = 0.30    # bars and straps inside the ring
+VIA_INSET    = 0.10    # via areas inside their metal
+STRAP_TRIM   = 0.83    # vss straps inside the poly ends
+BANDS        = 4       # via2 to via4 bands across each row
+BAND         = 1.00
+RUN          = (45.0, 0.5)    # via areas along a bar, and the gap between them
+BAND_RUN     = (10.0, 0.5)
+DAMP_BAR     = BAR_HIGH + WIDE_SPACE   # damp bar of the rsil boundary above the lower poly end
+DAMP_PIECE   = 0.04    # damp Metal1 past the rsil body
+DAMP_STRAP   = 2.00    # Metal4 damp straps across the damper rows
+DAMP_PITCH   = 45.0
+TOP_BAR      = 1.40    # damp bar past the last poly end
+
+# cap_cmim above the array: Metal5 plates (vss) under TopMetal1 (rail)
+PLATE_OVER   = 0.60    # Metal5 past the MIM (MIM.c)
+MIM_SPACE    = 0.60    # MIM.b
+MIM_EDGE     = 1.00    # ring to the MIM area
+PLATE_EDGE   = 0.40    # ring to the Metal5 plates
+TM1_SPACE    = 1.64    # TM1.b
+ISLAND       = 2.00    # vss TopMetal1 island in each channel between MIM columns
+CHANNEL      = 5.00    # MIM to MIM across a channel, holds the island 1.64 from the plates
+ISLAND_INSET = 1.00    # island ends inside the MIM rows
+TV1_INSET    = 0.32    # TopVia1 area inside the island: 0.42 of TopMetal1 with the cut border
+SEGMENT      = 2.50    # alternating TopVia2 and TopVia1 areas along an island
+SEGMENT_GAP  = 0.30
+TM2_STRAP    = 12.0    # vss TopMetal2 over each channel
+TM2_BAR      = 14.0    # vss TopMetal2 along the bottom, where both ports are
+TM2_SPACE    = 2.00    # TM2.b
+LABEL        = 4.00
+
+# The cap_cmim generator rounds its sides to 10 nm, so the tiles are sized on
+# that step to keep MIM.b between them.
+MIM_STEP     = 10
+
+
+def snap(value):
+    return round(round(value / kit.GRID_NM * 1000) * kit.GRID_NM / 1000, 3)
+
+
+def snap_down(value, step=kit.GRID_NM):
+    return round(math.floor(value * 1000 / step + 1e-6) * step / 1000, 3)
+
+
+def spread(count, parts):
+    """count split into parts that differ by at most one, larger first."""
+    return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
+
+
+def subtract(rect, holes):
+    """rect less the holes, as rectangles in horizontal slabs."""
+    cuts = sorted({rect.y0, rect.y1} | {y for hole in holes for y in (hole.y0, hole.y1)
+                                        if rect.y0 < y < rect.y1})
+    pieces = []
+    for y0, y1 in zip(cuts, cuts[1:]):
+        covering = sorted((hole.x0, hole.x1) for hole in holes
+                          if hole.y0 <= y0 and hole.y1 >= y1 and hole.x1 > rect.x0 and hole.x0 < rect.x1)
+        x = rect.x0
+        for x0, x1 in covering:
+            if x0 > x:
+                pieces.append(Rect(x, y0, x0, y1))
+            x = max(x, x1)
+        if x < rect.x1:
+            pieces.append(Rect(x, y0, rect.x1, y1))
+    return pieces
+
+
+def tiles(length, side_max, space, least=1):
+    """Equal tiles of at most side_max with `space` between them across `length`: (count, side)."""
+    count = max(least, math.ceil((length + space) / (side_max + space) - 1e-9))
+    return count, snap_down((length - (count - 1) * space) / count, MIM_STEP)
+
+
+@dataclass
+class Row:
+    kind: str          # "decap" or "damper"
+    fingers: int
+    length: float      # L of its fingers
+    y: float           # lower poly end
+    devices: list      # (x of the diffusion, fingers) of each generated device
+
+    @property
+    def pitch(self):
+        return round(self.length + STRIP_PITCH, 6)
+
+    def strips(self):
+        return [x + FIRST_STRIP + index * self.pitch for x, count in self.devices for index in range(count + 1)]
+
+
+@dataclass
+class Boundary:
+    kind: str          # "bottom", "rail", "rsil", "damp" or "top"
+    low: float         # poly end of the row below, or the ring's inner edge
+    high: float        # poly start of the row above, or the ring's inner edge
 
 
 # --------------------------- decoupling ---------------------------
 @dataclass
-class Decoupling(Schematic):
-    """lv NMOS gate capacitance between one rail and vss, and a damped branch beside it.
+class Decoupling(Cell):
+    """lv NMOS gate capacitance between one rail and vss, a damped branch beside it, cap_cmim above.
 
     The bond wires of the supply feed ring with the decoupling for tens of
     periods after every code step. The branch of gate capacitance behind an
-    rsil resistor damps that ring.
+    rsil resistor damps that ring. The decoupling rows lie below the damper
+    rows, and `rows` sets how many rows the two share, so the array's aspect.
     """
 
     name: str = "scpa_decap"
@@ -50,6 +175,8 @@ class Decoupling(Schematic):
     damper_finger_l: float = 2.0
     resistor_w: float = 10.0
     resistor_l: float = 1.86
+    resistor_parts: int = 2
+    rows: int = 6
 
     template = "scpa_decap.spice.j2"
 
@@ -65,6 +192,10 @@ class Decoupling(Schematic):
     def damper_ohm(self):
         return (RSIL_SQUARE_OHM * self.resistor_l + RSIL_END_OHM_UM) / self.resistor_w
 
+    @property
+    def part_w(self):
+        return round(self.resistor_w / self.resistor_parts, 6)
+
     def check(self):
         check_length(self, self.finger_l, DECAP_L_MAX)
         check_length(self, self.damper_finger_l, DAMPER_L_MAX)
@@ -72,7 +203,7 @@ class Decoupling(Schematic):
             raise kit.KitError(f"{self.name}: finger W = {self.finger_w} um is outside "
                                f"{kit.MOS_W_MIN} to {DECAP_W_MAX} um")
         kit.check_grid(f"{self.name} finger W", self.finger_w)
-        for what in ("fingers", "damper_fingers"):
+        for what in ("fingers", "damper_fingers", "resistor_parts", "rows"):
             count = getattr(self, what)
             if isinstance(count, bool) or int(count) != count or count < 1:
                 raise kit.KitError(f"{self.name}: {count!r} {what} is not a whole number of 1 or more")
@@ -81,3 +212,292 @@ class Decoupling(Schematic):
             if not side >= RSIL_SIDE_MIN:
                 raise kit.KitError(f"{self.name}: rsil {what} = {side} um is under {RSIL_SIDE_MIN} um")
             kit.check_grid(f"{self.name} rsil {what}", side)
+        if not self.part_w >= RSIL_SIDE_MIN:
+            raise kit.KitError(f"{self.name}: rsil parts of {self.part_w:g} um are under {RSIL_SIDE_MIN} um")
+        kit.check_grid(f"{self.name} rsil part width", self.part_w)
+        self.plan()
+
+    # ------------------------- placement --------------------------
+    @property
+    def rsil_body(self):
+        """rsil body's upper end above the lower poly end of its boundary."""
+        return RSIL_RISE + RSIL_HEAD + self.resistor_l
+
+    @property
+    def rsil_gap(self):
+        return snap(self.rsil_body + RSIL_HEAD + RSIL_TOP)
+
+    def split(self):
+        """(decoupling rows, damper rows) that give the shortest rows; raises KitError on too few."""
+        if self.rows < 2:
+            raise kit.KitError(f"{self.name}: {self.rows} rows; the decoupling and the damper need one each")
+        best = None
+        for low in range(1, self.rows):
+            high = self.rows - low
+            if low > self.fingers or high > self.damper_fingers:
+                continue
+            length = max(self.row_length(self.fingers, low, self.finger_l),
+                         self.row_length(self.damper_fingers, high, self.damper_finger_l))
+            if best is None or length < best[0] - 1e-9:
+                best = (length, low, high)
+        if best is None:
+            raise kit.KitError(f"{self.name}: {self.rows} rows is more than the fingers fill")
+        return best[1], best[2]
+
+    @staticmethod
+    def devices_of(count):
+        return spread(count, math.ceil(count / FINGERS_MAX))
+
+    def row_length(self, fingers, rows, length):
+        pitch = length + STRIP_PITCH
+        return max(sum(count * pitch + DIFF_END for count in self.devices_of(row)) +
+                   DEVICE_GAP * (len(self.devices_of(row)) - 1) for row in spread(fingers, rows))
+
+    def plan(self):
+        """Rows, boundaries, outline and cap_cmim tiles; raises KitError where the kit cannot draw it."""
+        low, high = self.split()
+        span = self.finger_w + 2 * POLY_OVER
+        width = snap(max(self.row_length(self.fingers, low, self.finger_l),
+                         self.row_length(self.damper_fingers, high, self.damper_finger_l)))
+        x_diff = RING_WIDTH + SIDE
+        rows, boundaries = [], []
+        y = RING_WIDTH + BOTTOM_RISE
+        boundaries.append(Boundary("bottom", RING_WIDTH, y))
+        groups = [("decap", count, self.finger_l) for count in spread(self.fingers, low)]
+        groups += [("damper", count, self.damper_finger_l) for count in spread(self.damper_fingers, high)]
+        for index, (kind, count, length) in enumerate(groups):
+            devices, x = [], x_diff
+            for part in self.devices_of(count):
+                devices.append((snap(x), part))
+                x += part * (length + STRIP_PITCH) + DIFF_END + DEVICE_GAP
+            rows.append(Row(kind, count, length, snap(y), devices))
+            top = snap(y + span)
+            if index + 1 < len(groups):
+                following = groups[index + 1][0]
+                kind_of = "rail" if following == "decap" else ("rsil" if kind == "decap" else "damp")
+                y = top + (self.rsil_gap if kind_of == "rsil" else GAP)
+                boundaries.append(Boundary(kind_of, top, snap(y)))
+            else:
+                boundaries.append(Boundary("top", top, snap(top + TAP[0])))
+        self.x_inner = (RING_WIDTH, snap(x_diff + width + SIDE))
+        self.y_inner = (RING_WIDTH, boundaries[-1].high)
+        self.width = snap(self.x_inner[1] + RING_WIDTH)
+        self.height = snap(self.y_inner[1] + RING_WIDTH)
+        self.row_list, self.boundary_list = rows, boundaries
+        damper = [row for row in rows if row.kind == "damper"]
+        self.rsil_span = (damper[0].devices[0][0], max(row.strips()[-1] for row in damper))
+        if (self.rsil_span[1] - self.rsil_span[0]) / self.resistor_parts < self.part_w + RSIL_SPACE:
+            raise kit.KitError(f"{self.name}: {self.resistor_parts} rsil parts of {self.part_w:g} um "
+                               f"do not fit along the damper rows")
+        self.mim_plan()
+        return rows, boundaries
+
+    def bar(self, boundary):
+        """Rail or damp Metal2 to Metal4 over a boundary."""
+        x0, x1 = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
+        if boundary.kind == "bottom":
+            return Rect(x0, 0.20, x1, boundary.high + PIECE_IN)
+        if boundary.kind == "top":
+            return Rect(x0, boundary.low - PIECE_IN, x1, boundary.low + TOP_BAR)
+        return Rect(x0, boundary.low - PIECE_IN, x1, boundary.low + BAR_HIGH)
+
+    def mim_plan(self):
+        """cap_cmim tiles in columns with a vss channel between each pair, in bands between the rail bars."""
+        x0, x1 = self.x_inner[0] + MIM_EDGE, self.x_inner[1] - MIM_EDGE
+        columns, side = tiles(x1 - x0, kit.CMIM_SIDE_MAX, CHANNEL, least=2)
+        if side < kit.CMIM_SIDE_MIN:
+            raise kit.KitError(f"{self.name}: the array is too narrow for two cap_cmim columns and a vss channel")
+        self.columns = [(snap(x0 + index * (side + CHANNEL)), side) for index in range(columns)]
+        clear = PLATE_OVER + WIDE_SPACE
+        rails = [self.bar(boundary) for boundary in self.boundary_list if boundary.kind in ("bottom", "rail", "rsil")]
+        limits = [(low.y1 + clear, high.y0 - clear) for low, high in zip(rails, rails[1:])]
+        limits.append((rails[-1].y1 + clear, self.boundary_list[-1].low + PIECE_OUT))
+        self.bands = []
+        for y0, y1 in limits:
+            count, side_y = tiles(y1 - y0, kit.CMIM_SIDE_MAX, MIM_SPACE)
+            if side_y < kit.CMIM_SIDE_MIN or y1 - y0 - 2 * ISLAND_INSET < SEGMENT:
+                raise kit.KitError(f"{self.name}: fingers of {self.finger_w:g} um leave no room for cap_cmim")
+            self.bands.append((snap(y0), snap(y1), [(snap(y0 + index * (side_y + MIM_SPACE)), side_y)
+                                                    for index in range(count)]))
+
+    def mims(self):
+        """(x, y, w, l) of every cap_cmim."""
+        return [(x, y, w, l) for _, _, band in self.bands for y, l in band for x, w in self.columns]
+
+    def mim_groups(self):
+        self.plan()
+        return sorted(Counter((w, l) for _, _, w, l in self.mims()).items())
+
+    @property
+    def mim_ff(self):
+        return sum(kit.cmim_value_ff(w, l) * count for (w, l), count in self.mim_groups())
+
+    def drawn_fingers(self):
+        """Fingers of the generated devices: (decoupling, damper)."""
+        rows, _ = self.plan()
+        count = {"decap": 0, "damper": 0}
+        for row in rows:
+            count[row.kind] += sum(part for _, part in row.devices)
+        return count["decap"], count["damper"]
+
+    def gate_area(self):
+        decap, damper = self.drawn_fingers()
+        return self.finger_w * (decap * self.finger_l + damper * self.damper_finger_l)
+
+    def mim_area(self):
+        self.plan()
+        return sum(w * l for _, _, w, l in self.mims())
+
+    def channels(self):
+        return [snap(x + w + CHANNEL / 2) for x, w in self.columns[:-1]]
+
+    def islands(self):
+        return [Rect(x - ISLAND / 2, y0 + ISLAND_INSET, x + ISLAND / 2, y1 - ISLAND_INSET)
+                for y0, y1, _ in self.bands for x in self.channels()]
+
+    # --------------------------- drawing --------------------------
+    def draw(self):
+        rows, boundaries = self.plan()
+        s = Script(self.name)
+        ring = Ring(Rect(self.x_inner[0], self.y_inner[0], self.x_inner[1], self.y_inner[1]), "ptap")
+        ring.draw(s)
+        left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
+        span = self.finger_w + 2 * POLY_OVER
+
+        # devices
+        for number, row in enumerate(rows):
+            for part, (x, count) in enumerate(row.devices):
+                s.gencell("sg13_lv_nmos", f"M{row.kind}{number}_{part}", x, row.y,
+                          w=f"{self.finger_w:.3f}", l=f"{row.length:.3f}", nf=count, topc=1, botc=1,
+                          conn_gates=1, viasrc=0, viadrn=0, viagate=0)
+
+        # rows: every strip to the vss straps, the outer strips to the ring
+        damp_straps = self.damp_straps()
+        for row in rows:
+            strap = Rect(left, row.y + STRAP_TRIM, right, row.y + span - STRAP_TRIM)
+            strips = row.strips()
+            s.paint("metal1", Rect(self.x_inner[0] - 0.01, strap.y0, strips[0] + STRIP_HALF, strap.y1))
+            s.paint("metal1", Rect(strips[-1] - STRIP_HALF, strap.y0, self.x_inner[1] + 0.01, strap.y1))
+            for x in strips:
+                s.paint("via1", Rect(x - STRIP_HALF, strap.y0 + 0.06, x + STRIP_HALF, strap.y1 - 0.06))
+            s.paint("metal2", strap)
+            s.paint("metal3", strap)
+            pieces = [strap] if row.kind == "decap" else subtract(
+                strap, [Rect(x - DAMP_STRAP / 2 - WIDE_SPACE, strap.y0, x + DAMP_STRAP / 2 + WIDE_SPACE, strap.y1)
+                        for x in damp_straps])
+            for piece in pieces:
+                s.paint("metal4", piece)
+            pitch = (strap.y1 - strap.y0 - 2 * VIA_INSET - BAND) / (BANDS - 1)
+            for band in range(BANDS):
+                y = snap(strap.y0 + VIA_INSET + band * pitch)
+                s.via_run("via2", Rect(strap.x0 + VIA_INSET, y, strap.x1 - VIA_INSET, y + BAND), *BAND_RUN)
+                for piece in pieces:
+                    area = Rect(piece.x0 + VIA_INSET, y, piece.x1 - VIA_INSET, y + BAND)
+                    s.via_run("via3", area, *BAND_RUN)
+                    s.via_run("via4", area, *BAND_RUN)
+
+        # boundaries: gate Metal1, tap stripe, bars and, for the rail, the stack to TopMetal1
+        for boundary in boundaries:
+            self.draw_boundary(s, boundary, left, right)
+
+        # damper gates joined across the rows on Metal4
+        damper = [b for b in boundaries if b.kind in ("rsil", "damp", "top")]
+        low, high = damper[0].low + DAMP_BAR, self.bar(damper[-1]).y1
+        for x in damp_straps:
+            s.paint("metal4", Rect(x - DAMP_STRAP / 2, low, x + DAMP_STRAP / 2, high))
+
+        self.draw_caps(s)
+
+        # ports, both at the bottom edge
+        middle = (self.x_inner[0] + self.x_inner[1]) / 2
+        bottom = self.bar(boundaries[0])
+        s.port("rail", "metal6", Rect(middle - LABEL / 2, bottom.y0, middle + LABEL / 2,
+                                      bottom.y0 + TM1_SPACE + 0.01), 1)
+        s.port("vss", "metal7", Rect(middle - LABEL / 2, 0.0, middle + LABEL / 2, TM2_BAR), 2)
+        return s
+
+    def damp_straps(self):
+        left = self.x_inner[0] + BAR_INSET + DAMP_STRAP / 2
+        right = self.x_inner[1] - BAR_INSET - DAMP_STRAP / 2
+        count = max(2, math.ceil((right - left) / DAMP_PITCH) + 1)
+        return [snap(left + index * (right - left) / (count - 1)) for index in range(count)]
+
+    def draw_boundary(self, s, boundary, left, right):
+        bar = self.bar(boundary)
+        pieces = []
+        if boundary.kind != "bottom":
+            pieces.append(Rect(left, boundary.low - PIECE_IN, right, boundary.low + PIECE_OUT))
+        if boundary.kind in ("rail", "damp"):
+            pieces.append(Rect(left, boundary.high - PIECE_OUT, right, boundary.high + PIECE_IN))
+        if boundary.kind == "bottom":
+            pieces.append(Rect(left, boundary.high - PIECE_OUT, right, boundary.high + PIECE_IN))
+        if boundary.kind == "rsil":
+            pieces.append(Rect(left, boundary.low + self.rsil_body + DAMP_PIECE, right, boundary.high + PIECE_IN))
+        for piece in pieces:
+            s.paint("metal1", piece)
+            s.via_run("via1", piece.grow(-VIA_INSET), *RUN)
+
+        # tap stripe, joined to the ring at both ends
+        if boundary.kind in ("rail", "damp", "rsil"):
+            stripe = Rect(self.x_inner[0] - 0.01, boundary.low + TAP[0], self.x_inner[1] + 0.01, boundary.low + TAP[1])
+            s.paint("metal1", stripe)
+            s.paint("psd", Rect(RING_TAP, stripe.y0 + TAP_DIFF, self.width - RING_TAP, stripe.y1 - TAP_DIFF))
+            s.paint("psc", Rect(stripe.x0 + 0.2, stripe.y0 + TAP_CUT, stripe.x1 - 0.2, stripe.y1 - TAP_CUT))
+
+        rail = boundary.kind in ("bottom", "rail", "rsil")
+        if boundary.kind == "rsil":
+            self.draw_rsil(s, boundary, left, right)
+            damp = Rect(left, boundary.low + DAMP_BAR, right, boundary.high + PIECE_IN)
+            for level in (2, 3, 4):
+                s.paint(f"metal{level}", damp)
+            for level in (2, 3):
+                s.via_run(f"via{level}", damp.grow(-VIA_INSET), *RUN)
+        for level in (2, 3, 4):
+            s.paint(f"metal{level}", bar)
+        for level in (2, 3):
+            s.via_run(f"via{level}", bar.grow(-VIA_INSET), *RUN)
+        if rail:
+            s.via_run("via4", bar.grow(-VIA_INSET), *RUN)
+            s.paint("metal5", bar)
+            s.via_run("via5", bar.grow(-0.35), *RUN)
+
+    def draw_rsil(self, s, boundary, left, right):
+        x0, x1 = self.rsil_span
+        length = x1 - x0
+        base = boundary.low + RSIL_RISE
+        for part in range(self.resistor_parts):
+            x = snap(x0 + (part + 0.5) * length / self.resistor_parts - self.part_w / 2)
+            s.gencell("rsil", f"R_damp{part}", x, base, w=f"{self.part_w:.3f}", l=f"{self.resistor_l:.3f}",
+                      nx=1, guard=0, bar=0, vias=0)
+            pad = Rect(x, base - 0.05, x + self.part_w, base + RSIL_HEAD)
+            s.paint("metal1", pad)
+            s.via_run("via1", Rect(pad.x0 + VIA_INSET, base + 0.05, pad.x1 - VIA_INSET, base + 0.25), *RUN)
+
+    def draw_caps(self, s):
+        left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
+        for y0, y1, _ in self.bands:
+            s.paint("metal5", Rect(self.x_inner[0] + PLATE_EDGE, y0 - PLATE_OVER,
+                                   self.x_inner[1] - PLATE_EDGE, y1 + PLATE_OVER))
+        for number, (x, y, w, l) in enumerate(self.mims()):
+            s.gencell("cap_cmim", f"C{number}", x - PLATE_OVER, y - PLATE_OVER, w=f"{w:.3f}", l=f"{l:.3f}")
+
+        # TopMetal1 rail sheet with a hole round each vss island
+        islands = self.islands()
+        sheet = Rect(left, self.bar(self.boundary_list[0]).y0, right, self.bands[-1][1] + PLATE_OVER)
+        for piece in subtract(sheet, [island.grow(TM1_SPACE) for island in islands]):
+            s.paint("metal6", piece)
+
+        # islands: TopVia2 and TopVia1 areas in turn along each
+        for island in islands:
+            s.paint("metal6", island)
+            y, level = island.y0, 6
+            while y + SEGMENT <= island.y1 + 1e-9:
+                area = Rect(island.x0, y, island.x1, y + SEGMENT)
+                s.paint(f"via{level}", area if level == 6 else area.grow(-TV1_INSET))
+                y, level = snap(y + SEGMENT + SEGMENT_GAP), 11 - level
+
+        # vss TopMetal2 over the channels and along the bottom
+        s.paint("metal7", Rect(left, 0.0, right, TM2_BAR))
+        strap = min(TM2_STRAP, self.columns[0][1] + CHANNEL - TM2_SPACE)
+        for x in self.channels():
+            s.paint("metal7", Rect(x - strap / 2, 0.0, x + strap / 2, sheet.y1))

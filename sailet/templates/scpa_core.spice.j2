@@ -13,7 +13,7 @@ X{{ size.tree.name }} lo_root lo_tap {% for net in size.tree.drivers()[1] %}{{ n
 Xunit{{ "%02d" | format(number) }} {{ net }} q{{ number - 1 }} out vdd_pa vdd_drv vss {{ size.unit.name }}
 {% endfor %}
 
-* rail decoupling
-X{{ size.decap_pa.name }} vdd_pa vss {{ size.decap_pa.name }}
-X{{ size.decap_drv.name }} vdd_drv vss {{ size.decap_drv.name }}
+* rail decoupling, one cell on each rail
+X{{ size.decap.name }}_pa vdd_pa vss {{ size.decap.name }}
+X{{ size.decap.name }}_drv vdd_drv vss {{ size.decap.name }}
 .ends {{ cell }}
