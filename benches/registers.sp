@@ -44,6 +44,32 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * captured when its hand-over gap at the root starts a whole period
 * earlier than those of the changes of the same sense that missed.
 
+* ----------------------- second simulation ------------------------
+* Scratch runs of this deck on the schematic stepped d0 alone, with the
+* other bits held, and the sign alone, with the code held, at offsets
+* near each boundary found here. The table gives, in ps, the last
+* offset captured (new) and the first missed (old).
+*   corner  step                 here: new, old      alone: new, old
+*   tt      d falling, sign low  63, 74              74, 78
+*   tt      d rising, sign low   129, 140            129, 140
+*   tt      d falling, sign high 74, 85              74, 85
+*   tt      d rising, sign high  129, 140            129, 140
+*   tt      sign rising          130.2, 150          130.2, 150
+*   tt      sign falling         100, 125            100, 125
+*   ss_hot  d falling, sign low  107, 118            107, 118
+*   ss_hot  d rising, sign low   195, 217            195, 217
+*   ss_hot  d falling, sign high 107, 118            107, 118
+*   ss_hot  d rising, sign high  206, 217            203, 209
+*   ss_hot  sign rising          200, 225            200, 225
+*   ss_hot  sign falling         182.3, 200          172, 178
+* At ss_hot a bit rising at 206 ps was read at half level here with
+* the sign low, and alone with the sign high. Where the two runs differ,
+* the boundary lies at most 15 ps (d) and 28 ps (sign) apart. The runs
+* differ only in the other bits switching nearby and the code falling
+* with the sign.
+* The root's high and low times from the post script matched ngspice's
+* meas of the same 16 stretches, at tt and ss_hot, within 0.001 ps.
+
 * ------------------------- data and sign --------------------------
 * Code 31 and sign low for 8 periods, then:
 *   periods 8 and 10     every d bit falls, then rises, bit k at offset
