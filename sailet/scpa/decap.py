@@ -55,7 +55,8 @@ TAP          = (0.60, 1.00)   # tap Metal1 above the lower row's poly end
 TAP_DIFF     = 0.03    # tap diffusion inside its Metal1
 TAP_CUT      = 0.11    # tap contacts inside their Metal1
 GAP          = 1.60    # poly end to poly start across a rail or damp boundary
-RSIL_RISE    = 1.60    # rsil poly start above the lower row's poly end, EXTB.c from the tap
+RSIL_RISE    = 1.85    # rsil poly start above the lower row's poly end
+RSIL_PAD     = 0.50    # rail Metal1 below the rsil poly, room for two rows of via1
 RSIL_TOP     = 0.39    # rsil poly to the damper row's poly, its EXTBlock 0.21 clear
 RSIL_SPACE   = 1.00    # between rsil parts
 BOTTOM_RISE  = 0.60    # ring to the first row's poly
@@ -67,8 +68,7 @@ STRAP_TRIM   = 0.83    # vss straps inside the poly ends
 BANDS        = 4       # via2 to via4 bands across each row
 BAND         = 1.00
 RUN          = (45.0, 0.5)    # via areas along a bar, and the gap between them
-BAND_RUN     = (10.0, 0.5)
-DAMP_BAR     = BAR_HIGH + WIDE_SPACE   # damp bar of the rsil boundary above the lower poly end
+BAND_RUN     = (45.0, 0.5)
 DAMP_PIECE   = 0.04    # damp Metal1 past the rsil body
 DAMP_STRAP   = 2.00    # Metal4 damp straps across the damper rows
 DAMP_PITCH   = 45.0
@@ -299,6 +299,8 @@ class Decoupling(Cell):
             return Rect(x0, 0.20, x1, boundary.high + PIECE_IN)
         if boundary.kind == "top":
             return Rect(x0, boundary.low - PIECE_IN, x1, boundary.low + TOP_BAR)
+        if boundary.kind == "rsil":
+            return Rect(x0, boundary.low - PIECE_IN, x1, boundary.low + RSIL_RISE + RSIL_HEAD)
         return Rect(x0, boundary.low - PIECE_IN, x1, boundary.low + BAR_HIGH)
 
     def mim_plan(self):
@@ -402,7 +404,7 @@ class Decoupling(Cell):
 
         # damper gates joined across the rows on Metal4
         damper = [b for b in boundaries if b.kind in ("rsil", "damp", "top")]
-        low, high = damper[0].low + DAMP_BAR, self.bar(damper[-1]).y1
+        low, high = self.bar(damper[0]).y1 + WIDE_SPACE, self.bar(damper[-1]).y1
         for x in damp_straps:
             s.paint("metal4", Rect(x - DAMP_STRAP / 2, low, x + DAMP_STRAP / 2, high))
 
@@ -447,7 +449,7 @@ class Decoupling(Cell):
         rail = boundary.kind in ("bottom", "rail", "rsil")
         if boundary.kind == "rsil":
             self.draw_rsil(s, boundary, left, right)
-            damp = Rect(left, boundary.low + DAMP_BAR, right, boundary.high + PIECE_IN)
+            damp = Rect(left, bar.y1 + WIDE_SPACE, right, boundary.high + PIECE_IN)
             for level in (2, 3, 4):
                 s.paint(f"metal{level}", damp)
             for level in (2, 3):
@@ -469,9 +471,9 @@ class Decoupling(Cell):
             x = snap(x0 + (part + 0.5) * length / self.resistor_parts - self.part_w / 2)
             s.gencell("rsil", f"R_damp{part}", x, base, w=f"{self.part_w:.3f}", l=f"{self.resistor_l:.3f}",
                       nx=1, guard=0, bar=0, vias=0)
-            pad = Rect(x, base - 0.05, x + self.part_w, base + RSIL_HEAD)
+            pad = Rect(x, base - RSIL_PAD, x + self.part_w, base + RSIL_HEAD)
             s.paint("metal1", pad)
-            s.via_run("via1", Rect(pad.x0 + VIA_INSET, base + 0.05, pad.x1 - VIA_INSET, base + 0.25), *RUN)
+            s.via_run("via1", Rect(pad.x0 + VIA_INSET, pad.y0 + VIA_INSET, pad.x1 - VIA_INSET, base + 0.25), *RUN)
 
     def draw_caps(self, s):
         left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
