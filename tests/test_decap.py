@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------
+# test_decap.py             rail decoupling layout and its bench
+# ------------------------------------------------------------------
+import cmath
+import math
+import re
+from collections import Counter
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from tests.benchrun import run_deck
+from sailet import gds, kit
+from sailet.cell import run_magic
+from sailet.scpa.decap import GATE_FF_PER_UM2, Decoupling
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests" / "fixtures" / "decap_tt.txt"
+SMALL = Decoupling(name="scpa_decap_small", fingers=40, damper_fingers=20, rows=2)
+
+
+def placed(script):
+    """Fingers of each generated MOS length and the (w, l) of each cap_cmim in a Magic script."""
+    fingers, mims = Counter(), Counter()
+    for line in script.splitlines():
+        words = line.split()
+        if words[:1] != ["magic::gencell"]:
+            continue
+        values = dict(zip(words[3::2], words[4::2]))
+        if words[1] == "sg13g2::sg13_lv_nmos":
+            fingers[float(values["l"])] += int(values["nf"])
+        elif words[1] == "sg13g2::cap_cmim":
+            mims[float(values["w"]), float(values["l"])] += 1
+    return fingers, mims
+
+
+def netlist_counts(netlist):
+    fingers, mims = Counter(), Counter()
+    for line in netlist.splitlines():
+        if not line.startswith("X"):
+            continue
+        values = dict(field.split("=") for field in line.split() if "=" in field)
+        if " sg13_lv_nmos " in line:
+            fingers[float(values["l"].rstrip("u"))] += int(values["m"])
+        elif " cap_cmim " in line:
+            mims[float(values["w"].rstrip("u")), float(values["l"].rstrip("u"))] += int(values["m"])
+    return fingers, mims
+
+
+# ------------------------- layout description ---------------------
+@pytest.mark.parametrize("cell", [Decoupling(), SMALL, Decoupling(rows=9)], ids=["default", "small", "nine_rows"])
+def test_drawn_fingers_and_caps_equal_the_netlist(cell):
+    drawn = placed(cell.draw().finish("/dev/null"))
+    listed = netlist_counts(cell.netlist())
+    assert drawn == listed
+    assert drawn[0] == {cell.finger_l: cell.fingers, cell.damper_finger_l: cell.damper_fingers}
+    assert cell.drawn_fingers() == (cell.fingers, cell.damper_fingers)
+
+
+def test_rows_set_the_aspect():
+    square, tall = Decoupling(rows=6), Decoupling(rows=12)
+    square.plan()
+    tall.plan()
+    assert tall.height > 1.8 * square.height and tall.width < 0.6 * square.width
+    assert 0.9 < square.height / square.width < 1.2
+
+
+def test_every_generated_device_is_within_the_kit_finger_limit():
+    cell = Decoupling()
+    rows, _ = cell.plan()
+    assert all(1 <= count <= kit.MOS_FINGER_MAX for row in rows for _, count in row.devices)
+    assert all(kit.CMIM_SIDE_MIN <= side <= kit.CMIM_SIDE_MAX for _, _, w, l in cell.mims() for side in (w, l))
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(finger_l=1.005), "outside 0.13 to 1.0"),
+    (dict(damper_finger_l=2.005), "outside 0.13 to 2.0"),
+    (dict(finger_w=40.005), "outside 0.15 to 40.0"),
+    (dict(finger_w=0.145), "outside 0.15 to 40.0"),
+    (dict(finger_w=30.001), "grid"),
+    (dict(resistor_w=0.495), "under 0.5"),
+    (dict(resistor_l=0.495), "under 0.5"),
+    (dict(resistor_w=0.99, resistor_parts=2), "parts of 0.495 um are under 0.5"),
+    (dict(resistor_w=156.1), "do not fit"),
+    (dict(rows=1), "need one each"),
+    (dict(fingers=2, damper_fingers=1, rows=4), "more than the fingers fill"),
+    (dict(fingers=6, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1), "too narrow"),
+    (dict(finger_w=6.6), "no room for cap_cmim"),
+    (dict(fingers=2.5), "whole number"),
+    (dict(resistor_parts=0), "whole number"),
+])
+def test_a_size_just_past_each_limit_is_refused(change, words, tmp_path):
+    cell = replace(Decoupling(), **change)
+    with pytest.raises(kit.KitError, match=re.escape(words)):
+        cell.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("change", [
+    dict(finger_l=1.0, damper_finger_l=2.0, finger_w=40.0),
+    dict(resistor_w=1.0, resistor_parts=2),
+    dict(resistor_w=156.0),
+    dict(fingers=7, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1),
+    dict(finger_w=6.65),
+])
+def test_a_size_at_each_limit_is_drawn(change):
+    cell = replace(Decoupling(), **change)
+    assert "magic::gencell sg13g2::cap_cmim" in cell.draw().finish("/dev/null")
+
+
+def test_small_cell_reaches_the_gds(tmp_path, magic):
+    paths = SMALL.write(tmp_path)
+    run_magic(paths["script"], gds_path=paths["gds"])
+    layout = gds.read(paths["gds"])
+    top = layout.top_cell()
+    mims = [box.bbox().to_dtype(layout.dbu) for box in gds.layer_region(layout, top, (36, 0)).each()]
+    assert sorted((round(box.width(), 3), round(box.height(), 3)) for box in mims) == \
+        sorted((w, l) for _, _, w, l in SMALL.mims())
+    poly = gds.layer_region(layout, top, (5, 0)).count()
+    assert poly == SMALL.fingers + SMALL.damper_fingers + 2 * SMALL.resistor_parts
+
+
+# --------------------------- bench figures ------------------------
+def figures_of(path):
+    text = path.read_text()
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+
+
+def test_capacitance_matches_a_hand_calculation_at_10_mhz():
+    """At 10 MHz the damping branch's resistor is negligible, so every gate and every MIM counts."""
+    cell = Decoupling()
+    hand_pf = (cell.gate_area() * GATE_FF_PER_UM2 + cell.mim_area() * kit.CMIM_AREA_FF) / 1000
+    assert 330 < hand_pf < 360
+    assert figures_of(FIXTURE)["cap_low_pf"] == pytest.approx(hand_pf, rel=0.05)
+
+
+def test_fixture_figures_meet_the_rows():
+    figures = figures_of(FIXTURE)
+    assert figures["cap_pf"] >= 100 and 0 < figures["esr_ohm"] <= 0.2
+
+
+IDEAL = """\
+.subckt scpa_decap rail vss
+Rmain rail main {rm}
+Cmain main vss {cm}
+Rdamp rail damp {rd}
+Cdamp damp vss {cd}
+.ends scpa_decap
+"""
+
+
+def impedance(frequency, rm, cm, rd, cd):
+    omega = 2 * math.pi * frequency
+    return 1 / (1 / (rm + 1 / (1j * omega * cm)) + 1 / (rd + 1 / (1j * omega * cd)))
+
+
+@pytest.mark.parametrize("values", [
+    dict(rm=0.05, cm=150e-12, rd=2.2, cd=150e-12),
+    dict(rm=0.3, cm=40e-12, rd=0.5, cd=200e-12),
+], ids=["plan", "lossy"])
+def test_bench_reads_the_impedance_of_a_known_cell(tmp_path, ngspice, values):
+    cells = tmp_path / "ideal_decap.spice"
+    cells.write_text(IDEAL)
+    figures, log = run_deck(tmp_path, "decap.sp", values, str(cells))
+    for frequency, esr, cap in ((2.4e9, "esr_ohm", "cap_pf"), (10e6, "esr_low_ohm", "cap_low_pf")):
+        z = impedance(frequency, **values)
+        assert figures[esr] == pytest.approx(z.real, rel=1e-3), log
+        assert figures[cap] == pytest.approx(-1e12 / (2 * math.pi * frequency * z.imag), rel=1e-3), log
+
+
+def test_bench_gives_no_figure_without_the_cell(tmp_path, ngspice):
+    cells = tmp_path / "ideal_decap.spice"
+    cells.write_text(IDEAL.replace("scpa_decap", "other_cell"))
+    figures, log = run_deck(tmp_path, "decap.sp", dict(rm=0.05, cm=150e-12, rd=2.2, cd=150e-12), str(cells))
+    assert not figures and re.search(r"error", log, re.I), log
+
+
+def test_open_cell_reads_as_negative_capacitance(tmp_path, ngspice):
+    """An open cell leaves the bias inductor, which the capacitance row refuses."""
+    cells = tmp_path / "ideal_decap.spice"
+    cells.write_text(IDEAL)
+    figures, log = run_deck(tmp_path, "decap.sp", dict(rm=1e12, cm=1e-18, rd=1e12, cd=1e-18), str(cells))
+    assert figures["cap_pf"] < 0 and figures["cap_low_pf"] < 0, log
+    assert not cmath.isnan(figures["esr_ohm"])
