@@ -13,7 +13,8 @@ import pytest
 from tests.benchrun import run_deck
 from sailet import gds, kit
 from sailet.cell import run_magic
-from sailet.scpa.decap import GATE_FF_PER_UM2, Decoupling
+from sailet.magic import Rect
+from sailet.scpa.decap import GATE_FF_PER_UM2, Decoupling, subtract
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "decap_tt.txt"
@@ -64,6 +65,25 @@ def test_rows_set_the_aspect():
     tall.plan()
     assert tall.height > 1.8 * square.height and tall.width < 0.6 * square.width
     assert 0.9 < square.height / square.width < 1.2
+
+
+@pytest.mark.parametrize("fingers, damper_fingers, split", [(394, 197, (4, 3)), (197, 394, (2, 5))])
+def test_split_gives_the_shorter_rows_whichever_group_is_longer(fingers, damper_fingers, split):
+    cell = Decoupling(fingers=fingers, damper_fingers=damper_fingers, rows=7)
+    assert cell.split() == split
+    lengths = {low: max(cell.row_length(fingers, low, 1.0), cell.row_length(damper_fingers, 7 - low, 2.0))
+               for low in range(1, 7)}
+    assert lengths[split[0]] == min(lengths.values())
+
+
+def test_holes_are_cut_from_a_sheet():
+    sheet = Rect(0, 0, 10, 10)
+    pieces = subtract(sheet, [Rect(2, 2, 4, 8), Rect(6, -1, 8, 5), Rect(-1, 9, 11, 12)])
+    area = sum((piece.x1 - piece.x0) * (piece.y1 - piece.y0) for piece in pieces)
+    assert area == pytest.approx(100 - 12 - 10 - 10)
+    for piece in pieces:
+        for hole in (Rect(2, 2, 4, 8), Rect(6, -1, 8, 5)):
+            assert piece.x1 <= hole.x0 or piece.x0 >= hole.x1 or piece.y1 <= hole.y0 or piece.y0 >= hole.y1
 
 
 def test_every_generated_device_is_within_the_kit_finger_limit():
