@@ -20,6 +20,7 @@ BITS    = 31
 # the bench's schedule: d steps and the sign steps
 STAGGER = 11 * PS
 FIRST   = -80 * PS
+OFFSETS = [FIRST + bit * STAGGER for bit in range(31)]
 EVENTS  = {"fall_low": (8, False), "rise_low": (10, True), "fall_high": (202, False), "rise_high": (204, True)}
 SIGN0   = 12
 BLOCK   = 7
@@ -50,12 +51,8 @@ def sign_change(step):
     return start * PERIOD + (75 + 25 * ((step - 10) // 2)) * PS
 
 
-def offsets_of(event):
-    return [FIRST + bit * STAGGER for bit in range(BITS)]
-
-
 def sign_offsets(direction):
-    """Offset of every sign step of one direction against its nearest lo_p edge."""
+    """Offset of every sign step of one direction against its own lo_p edge, from -T/4 to 3T/4."""
     found = []
     for step in range(STEPS):
         if (step % 2 == 0) != (direction == "rise"):
@@ -175,7 +172,7 @@ def clean_figures(bounds=None):
     """The figures that the bench should give for these boundaries."""
     bounds = dict(CLEAN, **(bounds or {}))
     result = {"pulse_pct": 50.0}
-    steps = {event: expected(offsets_of(event), bounds[event]) for event in EVENTS}
+    steps = {event: expected(OFFSETS, bounds[event]) for event in EVENTS}
     signs = {direction: expected(sign_offsets(direction), bounds[f"sign_{direction}"])
              for direction in ("rise", "fall")}
     result["setup_ps"] = 1e12 * max(setup for setup, _ in steps.values())
