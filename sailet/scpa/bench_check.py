@@ -83,7 +83,7 @@ def deck(what, setting, corner, netlists, feed=True):
     options = f".options {solver}\n" if solver else ""
     return (f"{header}\n{bench_body(BENCH.read_text(), feed)}\n{data_sources(schedule)}\n{options}"
             f".tran {step} {{{periods}*period}} 0 {largest}\n"
-            ".control\nrun\nrusage all\nset numdgt=12\nwrdata wave.txt v(load) i(vpa)\n"
+            ".control\nset num_threads=1\nrun\nrusage all\nset numdgt=12\nwrdata wave.txt v(load) i(vpa)\n"
             "echo v(load) > wave.txt.names\necho i(vpa) >> wave.txt.names\n.endc\n.end\n")
 
 

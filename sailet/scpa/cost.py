@@ -99,7 +99,7 @@ def deck(cell, netlist, corner, periods=PERIODS):
     return (f"* cost: {cell}, {periods} periods, {corner}\n{corner_lines(corner)}"
             f".include {Path(netlist).resolve()}\n{COMMON}{STIMULI[cell]}{instance(cell, ports)}\n"
             f".options klu\n.tran {STEP} {{{periods}*period}} 0 {STEP}\n"
-            ".control\nrun\nrusage all\n.endc\n.end\n")
+            ".control\nset num_threads=1\nrun\nrusage all\n.endc\n.end\n")
 
 
 def run(cell, netlist, corner, out, periods=PERIODS):

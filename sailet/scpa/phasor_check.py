@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -115,7 +114,8 @@ def run(code, corner, unit_netlist, out):
     match = network.match(R_ARRAY, UNITS * C_UNIT)
     (folder / "run.sp").write_text(deck(code, corner, unit_netlist, match))
     spiceinit = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    # OMP_NUM_THREADS alone leaves ngspice on two threads; its own setting holds it to one.
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
                             timeout=3600)
