@@ -185,9 +185,25 @@ Each supply has its own bank of lv NMOS gate capacitance to ``vss``:
 1 um long because the kit's MOS model is quasi-static and would show a
 longer finger's channel resistance as nothing. Beside it, a damping
 branch of 197 fingers of 30 by 2 um, another 150 pF, sits behind a 2.2 ohm
-rsil resistor (10 by 1.86 um). The banks are the cells ``scpa_decap_pa``
-and ``scpa_decap_drv``. A main finger longer than 1 um, a damping finger
-longer than 2 um or any finger wider than 40 um is refused.
+rsil resistor (10 by 1.86 um, drawn as two parts of 5 um in parallel).
+Both rails use the one cell ``scpa_decap``. A main finger longer than 1 um,
+a damping finger longer than 2 um or any finger wider than 40 um is
+refused.
+
+The fingers stand in six rows, three of the main bank and three of the
+damping branch, each row made of generator devices of 43 or 44 fingers
+(main) or about 33 (damping), with every gate contacted at both ends. The
+rsil lies in the gap between the two banks. A ptap ring and a ptap stripe
+between each pair of rows keep every device within about 16 um of a
+substrate tap. Over the array, 42 cap_cmim (24 of 26.57 by 23.84 um and 18
+of 26.57 by 27.88 um) add 43 pF, their Metal5 bottom plates on ``vss`` and
+their TopMetal1 top plate on ``rail``. The port ``rail`` is on TopMetal1
+and ``vss`` on a TopMetal2 comb. The cell is 188.06 by 198.44 um.
+
+Magic's resistance extraction treats each via area as one node, so a long
+via area along a bar is extracted as a single contact at its end. The
+cell's via areas are split into short pieces, which brought the extracted
+series resistance at 2.4 GHz from 0.35 to 0.12 ohm.
 
 The bond wires of the feed and the 150 pF ring near 500 MHz with a decay
 time of about 10 ns, 24 periods, so every code step left a ring that was
