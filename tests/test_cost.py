@@ -48,3 +48,20 @@ def test_deck_refuses_an_unknown_cell_or_missing_subcircuit(tmp_path):
         cost.deck("nokit_cell", netlist, "tt")
     with pytest.raises(ValueError, match="no subcircuit scpa_unit"):
         cost.deck("scpa_unit", netlist, "tt")
+
+
+def test_core_netlists_join_the_extracted_blocks_under_the_core(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for name in ("scpa_unit", "scpa_registers", "scpa_lo_tree", "scpa_decap"):
+        (extracted / f"{name}.spice").write_text(f".subckt {name} a b\n.ends\n")
+    folder = cost.core_netlists(extracted, tmp_path / "out")
+    core = (folder / "scpa_core.spice").read_text()
+    assert ".subckt scpa_registers a b" in core and ".subckt scpa_core lo_p lo_n sign" in core
+    assert "sg13_lv_nmos" not in core
+    assert (folder / "scpa_unit.spice").read_text().startswith(".subckt scpa_unit")
+
+
+def test_core_netlists_refuse_a_missing_block(tmp_path):
+    with pytest.raises(FileNotFoundError, match="scpa_unit"):
+        cost.core_netlists(tmp_path, tmp_path / "out")

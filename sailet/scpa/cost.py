@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 from sailet import kit
+from sailet.scpa import bench_check
+from sailet.scpa.core import ScpaCore
 from sailet.scpa.phasor_check import corner_lines
 
 PERIODS = 10
@@ -122,14 +124,51 @@ def run(cell, netlist, corner, out, periods=PERIODS):
     return float(total.group(1)), float(transient.group(1))
 
 
+def core_netlists(extracted, out):
+    """A folder with the extracted unit, and the core's own subcircuit over its extracted blocks.
+
+    The blocks are joined by ideal wires, as the core's schematic joins them,
+    so this stands in for the drawn core until it exists.
+    """
+    core = ScpaCore()
+    folder = Path(out) / "netlists"
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = [core.unit.name, core.registers.name, core.tree.name, core.decap.name]
+    texts = {}
+    for name in blocks:
+        path = Path(extracted) / f"{name}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"no extracted netlist {path}")
+        texts[name] = path.read_text()
+    own = own_subcircuit(core)
+    (folder / "scpa_unit.spice").write_text(texts[core.unit.name])
+    (folder / "scpa_core.spice").write_text("\n".join(texts[name] for name in blocks[1:]) + "\n" + own)
+    return folder
+
+
+def own_subcircuit(core):
+    """The core's own subcircuit alone, without its blocks."""
+    text = core.netlist()
+    start = text.index(f".subckt {core.name} ")
+    return text[start:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sailet.scpa.cost")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--netlists", default="build/extracted", help="folder of extracted netlists")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--periods", type=int, default=PERIODS)
     parser.add_argument("--out", default="build/cost")
+    parser.add_argument("--core", action="store_true",
+                        help="time the codes bench's 13-period solver schedule on the core over its extracted blocks")
     args = parser.parse_args(argv)
+    if args.core:
+        folder = core_netlists(args.netlists, args.out)
+        _, seconds = bench_check.run("solver", "klu_5ps", args.corner, folder, args.out, True)
+        print(f"scpa_core over extracted blocks: {bench_check.SOLVER[1]} periods at {args.corner} "
+              f"in {seconds:.0f} CPU s")
+        return 0
     for cell in args.cells:
         netlist = Path(args.netlists) / f"{cell}.spice"
         if not netlist.is_file():
