@@ -17,6 +17,8 @@ CI runs `.ci/run`, which installs the system packages it needs and calls `make t
 
 `build/venv/bin/python -m sailet.scpa.bench_check --out build/bench_check -j 2` compares the codes bench's KLU solver and 5 ps step with the default solver at 0.5 ps, and measures its settling against a code held for 12 periods (`doc/scpa_core.rst`, section 6). Its slowest run takes tens of core-minutes, and it is not part of CI.
 
+`build/venv/bin/python -m sailet.scpa.cost CELL ...` counts the devices of the extracted netlists in `build/extracted/` (written by `signoff extract signoff/scpa.toml CELL`) and times a 10-period transient of each block on one core; with `--core` it times the codes bench's 13-period solver schedule on the core's schematic over the extracted blocks. It is not part of CI.
+
 ## 2 Sign-off
 
 Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` for each configuration. Each configuration includes its locked limits file `signoff/NAME.limits.toml`, which is a copy of the locked specification and is never edited here. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, with its reason.
@@ -24,7 +26,7 @@ Sign-off is the machine's `signoff` command, configured by `signoff/NAME.toml` f
 | Configuration | Content | Cells built now |
 |---|---|---|
 | `primitives` | lv MOS mirrors and pairs, npn13G2 pairs, rppd strings, cap_cmim arrays, guard rings | `nmos_mirror`, `pmos_mirror`, `nmos_pair`, `pmos_pair`, `npn_pair`, `rppd_string`, `cmim_array`, `substrate_ring` and `buried_ring`, each `_small` and `_large` |
-| `scpa` | 5-bit SCPA core | `scpa_unit`; `scpa_core` as a schematic only, with its registers and clock selection, LO tree and decoupling (no layout yet) |
+| `scpa` | 5-bit SCPA core | `scpa_unit`, `scpa_registers` (boundary registers and clock selection), `scpa_lo_tree`, `scpa_decap`; `scpa_core` as a schematic only (not assembled yet) |
 | `bias` | delta-VBE reference, tail mirrors, CML quadrature LO buffer | none |
 | `tile` | bias, LO buffer and the I and Q cores on one output | none |
 
