@@ -463,14 +463,78 @@ and one sign run 606 to 660 s, each on one core of the 8-core machine
 with all cores busy (file times of the run folders). The scpa
 configuration took 821 s of wall time, and ``make test`` 890 s.
 
-The schematic holds 2793 device instances, 4098 with every finger counted.
-An extraction keeps every finger, so the extracted core holds about 3820
-devices: 31 units of 50 MOS and one capacitor (1581), 883 in the registers
-and clock selection, 171 in the tree and 1184 in the two decoupling
-banks. That is 2.4 times the 31 units alone, whose transient the plan puts
-at about 9 core-seconds a period with KLU and a 5 ps step, so one
-extracted codes run is estimated at about 48 core-minutes, well above the
-20 to 30 of the plan's budget. The largest levers are the decoupling
-fingers (40 um instead of 30 um would save about 300 devices) and the
-register banks (883 devices, most of them in 63 flip-flops). The extracted
-run itself is not timed yet, because the layout is not drawn.
+The schematic of section 5 held 2793 device instances, 4098 with every
+finger counted, before the blocks were drawn.
+
+7.1 Drawn blocks
+----------------
+
+Each block below is drawn, and passes DRC, LVS and rc extraction in
+``signoff run signoff/scpa.toml``. The device counts come from the
+extracted netlists (``signoff extract``), and every lv MOS count equals the
+finger count of the block's netlist. The CPU times come from
+``python -m sailet.scpa.cost`` at tt, one thread, KLU and a 5 ps step, on
+the cells of commit ba3a7af, with the machine shared with other runs, so
+they vary by up to about a factor of 2 between runs. The decoupling cell's
+times are the range of five runs of the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Extracted devices
+     - Extracted R and C
+     - 10 periods (CPU s)
+     - 20 periods (CPU s)
+   * - ``scpa_unit``
+     - 30.73 by 13.9
+     - 59 lv MOS, 1 cap_cmim
+     - 401 R, 340 C
+     - 1.6
+     - 2.1
+   * - ``scpa_registers``
+     - 131.94 by 73.6
+     - 877 lv MOS
+     - 6667 R, 10786 C
+     - 184.2 (82.6 in the transient)
+     - 221.0 (131.8 in the transient)
+   * - ``scpa_lo_tree``
+     - 112.66 by 119.2
+     - 181 lv MOS
+     - 1396 R, 283 C
+     - 5.3
+     - 4.4
+   * - ``scpa_decap``
+     - 188.06 by 198.44
+     - 591 lv MOS, 42 cap_cmim, 2 rsil
+     - about 7530 R, 30 C
+     - 10.8 to 24.5
+     - not run
+
+The registers' operating point takes about 100 s of their run, because
+the true single-phase flip-flops need source stepping to converge. Their
+transient costs 6.6 to 8.3 s a period, more than the 31 units together.
+
+7.2 Estimate for the extracted core
+-----------------------------------
+
+The blocks' transients add up to 12 to 18 CPU-s a period for the
+extracted core (31 units at 0.10 to 0.15 s, the registers at 6.6 to 8.3 s,
+the tree at 0.2 to 0.5 s and two decoupling cells at 1.1 to 2.5 s each),
+so one codes run of 131 periods would take about 26 to 39 core-minutes,
+at or above the 20 to 30 of the plan's budget.
+
+A run of the codes bench's 13-period solver schedule on the core's own
+subcircuit over the extracted blocks, joined by ideal wires, with the
+supply feed (``python -m sailet.scpa.cost --core``, commit ba3a7af) took
+3117 CPU-s, 2786 of them in the transient. Its Newton iteration took 22
+iterations a time point, against 3.3 in every block run. With any one of
+the decoupling cell, the registers or the units in its schematic form
+instead, a 3-period run of the same deck took 81 to 156 CPU-s, 39 to 44 of
+them in the transient at 3.3 to 3.5 iterations a point, which is about 14
+CPU-s a period. These three runs came from a scratch script that
+swapped the netlists; it is not part of the project. The slow convergence
+appears only with every block extracted, and its cause is not found. At
+its rate one codes run would take about 8 core-hours, far over the
+budget, so it must be found before the drawn core's benches are frozen.
