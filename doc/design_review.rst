@@ -227,8 +227,10 @@ that carries each.
        boundary and passed into the selected clock's domain at a fixed
        offset. The sign bench changes code and sign at the same edge.
      - The registers and the sign bench on the schematic
-       (``doc/scpa_core.rst``, sections 3.2 and 5.2). Their layout is not
-       drawn yet (``build:scpa:core``).
+       (``doc/scpa_core.rst``, sections 3.2 and 5.2). The registers are
+       drawn as the cell ``scpa_registers``, which passes DRC, LVS and rc
+       extraction. The core that places them is not drawn yet
+       (``build:scpa:core``).
    * - 3.3
      - The clock switch had half a period for its hand-over
      - medium
@@ -241,7 +243,8 @@ that carries each.
      - The clock selection on the schematic, where the tree root is low
        for two periods at every sign change, and the sign bench's row
        sign_pulse_pct at three corners (``doc/scpa_core.rst``, section 5.2).
-       Its layout is not drawn yet.
+       The clock selection is drawn in ``scpa_registers``; the core that
+       places it is not drawn yet.
    * - 3.4
      - The run-time budget left out the decoupling devices
      - high
@@ -255,9 +258,12 @@ that carries each.
      - The decoupling is 394 fingers of 30 um on each rail, with a damped
        branch of 197 more. One codes run of the schematic took about ten
        minutes on one core, and the extracted core is estimated at about
-       3820 devices and 48 core-minutes a codes run, above the budget
-       (``doc/scpa_core.rst``, section 7). The extracted run is not timed
-       yet, because the layout is not drawn.
+       3820 devices. The drawn blocks' transients add up to 12 to 18
+       CPU-s a period, 26 to 39 core-minutes a codes run, but a run of the
+       core over its extracted blocks converged slowly, at 22 Newton
+       iterations a time point, and took 3117 CPU-s for 13 periods
+       (``doc/scpa_core.rst``, section 7). The drawn core is not timed
+       yet.
    * - 3.5
      - The decoupling was sized at the limit of its own ripple rows
      - medium
