@@ -25,7 +25,7 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * ---------------------------- figures -----------------------------
 * An offset is the half-VDD crossing of d or sign less the half-VDD
 * rising crossing of lo_p that it follows by at most three quarters of
-* a period or leads by at most a quarter (-104 to 313 ps). The codes
+* a period or leads by at most a quarter (-104 to 312 ps). The codes
 * bench changes its data at -104 ps, so these bounds hold its margins.
 *   set-up     least lead (minus the offset) at which the new value is
 *              captured on that edge
@@ -45,9 +45,9 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * earlier than those of the changes of the same sense that missed.
 
 * ----------------------- second simulation ------------------------
-* Scratch runs of this deck on the schematic stepped d0 alone, with the
-* other bits held, and the sign alone, with the code held, at offsets
-* near each boundary found here. The table gives, in ps, the last
+* Scratch decks built from this one stepped, on the schematic, d0 alone,
+* with the other bits held, and the sign alone, with the code held, at
+* offsets near each boundary found here. The table gives, in ps, the last
 * offset captured (new) and the first missed (old).
 *   corner  step                 here: new, old      alone: new, old
 *   tt      d falling, sign low  63, 74              74, 78
