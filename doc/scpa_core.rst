@@ -101,8 +101,8 @@ the sign path that half level reached the clock selection and cut a pulse
 at the tree root at ss_hot. The data bits still have that weakness, so a
 data change inside their set-up window can give one unit a short pulse.
 The codes bench keeps its data changes clear of the window, and the
-window itself is measured with the registers' own bench, which is not
-built yet. A second bank of true single-phase flip-flops takes the code
+window itself is measured with the registers' own bench (section 4.1).
+A second bank of true single-phase flip-flops takes the code
 into the selected clock's domain. It is clocked from the tree's tap through four more
 inverters, so that it samples about two gate delays after the first bank
 changes with sign low, and half a period later with sign high. Its outputs
@@ -242,6 +242,67 @@ of block k, the code falls to 1 and the sign toggles. Eight periods later,
 at the same phase, the code returns to 31. ``sailet.measure.sign_post``
 takes the DFT of code 31 in the last period of each block and compares
 each block with the one before.
+
+4.1 Registers bench
+-------------------
+
+``benches/registers.sp`` drives ``scpa_registers`` and ``scpa_lo_tree``
+as the core joins them, with four units' LO input on each quad (three on
+the free slot's quad, beside the tree's dummy) and the bond wires of the
+feed. Its 31 data bits change at offsets staggered by 11 ps from -80 to
+250 ps around one lo_p rising edge, once with the sign low and once high,
+and 27 sign steps follow: the eight phases of the sign bench and offsets
+from -100 to 275 ps. ``sailet.measure.registers_post`` reads the set-up
+and hold of d and of sign against lo_p rising, each the worst of rising
+and falling data, and the shortest high or low time at the tree root. A
+negative set-up means that data changing after the lo_p edge is still
+captured, because the boundary bank samples through its four-inverter
+clock chain.
+
+The table below gives the figures of ``signoff sim`` runs of this bench on
+the schematic netlists, made while the bench was written. They are not
+figures of a sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - pulse_pct (%)
+     - 46.6
+     - 45.7
+     - 47.1
+   * - setup_ps
+     - -63
+     - -107
+     - -52
+   * - hold_ps
+     - 140
+     - 217
+     - 107
+   * - sign_setup_ps
+     - -100
+     - -182.3
+     - -78.1
+   * - sign_hold_ps
+     - 150
+     - 225
+     - 125
+
+The codes bench changes its data a quarter period after lo_p falls,
+104 ps before the edge that registers it and 313 ps after the edge before,
+so hold is the tight side. At ss_hot the d hold of 217 ps leaves 96 ps and
+the sign hold of 225 ps leaves 88 ps. The block's own rows would hold
+set-up to at most 80 ps and hold to at most 250 ps.
+
+On the extracted blocks the bench does not run: the operating point
+fails at every corner, and neither source stepping, more iterations, a
+larger gmin, a supply ramp from zero with ``uic`` nor the default solver
+mended it at tt. Short runs that got past the operating point cost about
+11 CPU-s a period, about 40 minutes a corner. The bench is therefore not
+in ``signoff/scpa.toml`` yet, and the block's own rows are not signed off.
 
 5 Figures of the schematic
 ==========================
