@@ -243,6 +243,15 @@ class _Parser(argparse.ArgumentParser):
         raise ValueError(message)
 
 
+def wave_path(given, name):
+    """The waveform file named on the command line, or NAME in the run's SIGNOFF_DIR."""
+    if given is not None:
+        return given
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise ValueError("give the waveform file or set SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
+
+
 def signoff_vdd(option):
     """VDD from the run's SIGNOFF_VDD, where the command line gives none."""
     if not os.environ.get("SIGNOFF_VDD"):
@@ -272,10 +281,7 @@ def _arguments(argv):
     parser.add_argument("--vdd-drv", type=float, help="VDD_DRV in volts")
     arguments = parser.parse_args(argv)
 
-    if arguments.wavefile is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise ValueError("give the waveform file or set SIGNOFF_DIR")
-        arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "codes.txt"
+    arguments.wavefile = wave_path(arguments.wavefile, "codes.txt")
     for name in ("vdd_pa", "vdd_drv"):
         if getattr(arguments, name) is None:
             setattr(arguments, name, signoff_vdd(f"--{name.replace('_', '-')}"))

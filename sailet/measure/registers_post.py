@@ -2,13 +2,11 @@
 # registers_post.py         figures of the registers bench transient
 # ------------------------------------------------------------------
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from sailet.measure.codes_post import _between, _Parser, _wave, read_wrdata, report, signoff_vdd
+from sailet.measure.codes_post import _between, _Parser, _wave, read_wrdata, report, signoff_vdd, wave_path
 from sailet.measure.sign_post import GAP, crossings, intervals
 
 BITS      = 31
@@ -227,10 +225,7 @@ def _arguments(argv):
     parser.add_argument("--vdd", type=float, help="VDD in volts, whose half is every threshold")
     arguments = parser.parse_args(argv)
 
-    if arguments.wavefile is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise ValueError("give the waveform file or set SIGNOFF_DIR")
-        arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "registers.txt"
+    arguments.wavefile = wave_path(arguments.wavefile, "registers.txt")
     if arguments.vdd is None:
         arguments.vdd = signoff_vdd("--vdd")
     if not (math.isfinite(arguments.vdd) and arguments.vdd > 0):

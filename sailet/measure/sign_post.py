@@ -2,15 +2,13 @@
 # sign_post.py              figures of the sign bench transient
 # ------------------------------------------------------------------
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from sailet.measure.codes import CODES, wrap_deg
 from sailet.measure.codes_post import (DRV_NODE, LOAD, PA_NODE, _between, _Parser, _wave, fundamental,
-                                       peak_to_peak, read_wrdata, report, samples, signoff_vdd)
+                                       peak_to_peak, read_wrdata, report, samples, signoff_vdd, wave_path)
 
 TOP_CODE  = CODES - 1
 
@@ -144,10 +142,7 @@ def _arguments(argv):
     parser.add_argument("--vdd", type=float, help="VDD in volts, whose half is the clock threshold")
     arguments = parser.parse_args(argv)
 
-    if arguments.wavefile is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            raise ValueError("give the waveform file or set SIGNOFF_DIR")
-        arguments.wavefile = Path(os.environ["SIGNOFF_DIR"]) / "sign.txt"
+    arguments.wavefile = wave_path(arguments.wavefile, "sign.txt")
     if arguments.vdd is None:
         arguments.vdd = signoff_vdd("--vdd")
     return arguments
