@@ -304,6 +304,40 @@ mended it at tt. Short runs that got past the operating point cost about
 11 CPU-s a period, about 40 minutes a corner. The bench is therefore not
 in ``signoff/scpa.toml`` yet, and the block's own rows are not signed off.
 
+4.2 Decoupling bench
+--------------------
+
+``benches/decap.sp`` drives the extracted ``scpa_decap`` with a small AC
+current at ``rail``, biased at VDD, and prints the capacitance
+-1/(omega Im Z) and the series resistance Re Z at 2.4 GHz and at 10 MHz.
+Its rows from the run of section 5.1 (commit aadb9cd) are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - decap_capacitance (pF at 2.4 GHz)
+     - 202.0
+     - 195.6
+     - 207.9
+     - at least 100
+   * - decap_esr (ohm at 2.4 GHz)
+     - 0.122
+     - 0.116
+     - 0.127
+     - at most 0.2
+
+At 10 MHz the bench gives 344.2 pF at tt, against 343.0 pF in a hand
+calculation from the drawn areas (23640 um2 of gate at 12.7 fF/um2 and
+28536 um2 of MIM at 1.5 fF/um2, ``tests/test_decap.py``). At 2.4 GHz the
+damping branch, behind its resistor, adds only part of its capacitance.
+The extracted damping resistance is about 3 ohm rather than the 2.2 ohm of
+the description, because the rsil heads and their wiring add to it.
+
 5 Figures of the schematic
 ==========================
 
@@ -311,9 +345,10 @@ in ``signoff/scpa.toml`` yet, and the block's own rows are not signed off.
 ---------------
 
 The figures below come from ``signoff run signoff/scpa.toml`` in
-``make test`` on a clean clone of commit b015bb5 (the run of ``.ci/run``,
+``make test`` on a clean clone of commit aadb9cd (the run of ``.ci/run``,
 report ``build/signoff/scpa/report.json``), which holds the schematic to
-every row while the layout is missing. The first four rows are binding;
+every row while the layout is missing. The schematic then held the LO
+tree and the decoupling as they are drawn (sections 3.3 and 3.4). The first four rows are binding;
 the others are the specification's stretch rows and the core's own.
 
 .. list-table::
@@ -325,58 +360,60 @@ the others are the specification's stretch rows and the core's own.
      - ff_cold
      - Limit
    * - pout_dbm
-     - 11.87
-     - 10.49
-     - 12.36
+     - 11.89
+     - 10.52
+     - 12.37
      - at least 8
    * - drain_eff_pct
-     - 60.8
-     - 58.1
-     - 60.5
+     - 61.0
+     - 58.4
+     - 60.7
      - at least 30
    * - inl_lsb
-     - 0.042
-     - 0.160
-     - 0.183
+     - 0.056
+     - 0.169
+     - 0.179
      - at most 0.5
    * - dnl_lsb
-     - 0.016
-     - 0.154
-     - 0.183
+     - 0.056
+     - 0.156
+     - 0.179
      - at most 0.5
    * - ampm_deg (stretch)
-     - 12.5
-     - 30.1
-     - 4.8
+     - 12.2
+     - 30.4
+     - 6.4
      - at most 5
    * - eff_6db_pct (stretch)
      - 28.9
-     - 26.7
+     - 26.9
      - 28.8
      - at least 15
    * - total_eff_pct (own, stretch)
      - 19.5
-     - 18.6
-     - 17.7
+     - 18.7
+     - 17.8
      - none
    * - vdd_pa_ripple_mv (own, stretch)
-     - 22.5
-     - 17.9
-     - 23.9
+     - 18.0
+     - 13.5
+     - 20.0
      - at most 60
    * - vdd_drv_ripple_mv (own, stretch)
-     - 23.5
-     - 20.0
-     - 24.4
+     - 18.6
+     - 15.0
+     - 19.7
      - at most 60
 
 The pre-layout gate of the plan asks for at least 11 dBm at tt and 9.5 dBm
-at ss_hot from the schematic with the supply feed. The schematic gives
-11.87 and 10.49 dBm, so the gate was met at the first attempt, and the
+at ss_hot from the schematic with the supply feed. The schematic gave
+11.87 and 10.49 dBm in the first run (commit b015bb5), so the gate was met
+at the first attempt, and the
 unit, C_total, R_l and the decoupling were not resized for power. The
 decoupling was changed once, for linearity (section 3.4).
 
-AM-PM is not met at tt and ss_hot. Code 0 gives 0.5, 4.3 and 12.2 mV of
+AM-PM is not met at any corner; in the first run (commit b015bb5) it was
+4.8 degrees at ff_cold. In that run code 0 gave 0.5, 4.3 and 12.2 mV of
 fundamental at tt, ss_hot and ff_cold (0.01, 0.13 and 0.29 LSB), although
 every bottom plate is then held at ``vss``. The drivers, registers and
 tree draw their current through the VSS bond, whose 0.25 nH is 3.8 ohm at
@@ -407,43 +444,43 @@ core's own rows, written as stretch rows while the layout is missing.
      - ff_cold
      - Limit
    * - sign_phase_deg
-     - 6.3
-     - 16.1
-     - 6.5
+     - 5.9
+     - 13.6
+     - 6.9
      - at most 2
    * - sign_gain_lsb
-     - 0.58
-     - 0.82
-     - 0.60
+     - 0.63
+     - 0.69
+     - 0.76
      - at most 0.1
    * - sign_pulse_pct
-     - 46.9
-     - 46.2
-     - 47.3
+     - 47.0
+     - 46.3
+     - 47.4
      - at least 40
    * - sign_first_pct
-     - 56.1
-     - 62.2
-     - 53.9
+     - 55.3
+     - 60.0
+     - 53.4
      - at least 40
    * - vdd_pa_ripple_mv
-     - 61.7
-     - 56.1
-     - 75.5
+     - 61.1
+     - 47.6
+     - 74.7
      - at most 60
    * - vdd_drv_ripple_mv
-     - 89.1
-     - 80.8
-     - 111.6
+     - 86.1
+     - 72.5
+     - 106.5
      - at most 60
 
 The clock selection gives whole pulses at every phase and corner: the
 shortest high or low time at the tree root is 46 % of the period, and the
-first pulse of unit 1 after a change is at least 53.9 %. The tree root is
+first pulse of unit 1 after a change is at least 53.4 %. The tree root is
 low for two periods at each sign change.
 
-The sign rows are not met. The phase and gain errors are systematic: the
-last four steps give -5.2 degrees and -0.44 LSB at tt, -6.8 degrees and
+The sign rows are not met. The phase and gain errors are systematic: in
+the run of commit b015bb5 the last four steps gave -5.2 degrees and -0.44 LSB at tt, -6.8 degrees and
 -0.23 LSB at ss_hot and -3.5 degrees and -0.36 LSB at ff_cold in both
 directions, and the larger figures of the table come from single earlier
 steps. They come from the supply feed. The same bench at tt with ideal
