@@ -87,19 +87,25 @@ def deck(what, setting, corner, netlists, feed=True):
             "echo v(load) > wave.txt.names\necho i(vpa) >> wave.txt.names\n.endc\n.end\n")
 
 
-def run(what, setting, corner, netlists, out, feed):
-    """One run in its own folder, one thread; returns its waveforms and CPU seconds."""
-    folder = Path(out) / f"{what}_{setting}_{corner}_{'feed' if feed else 'ideal'}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(what, setting, corner, netlists, feed))
+def run_deck(folder, text, timeout):
+    """ngspice on one deck in its own folder with the kit's start-up file; its log, or RuntimeError."""
+    (folder / "run.sp").write_text(text)
     shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=6 * 3600)
+                            timeout=timeout)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or "error" in log.lower().replace("reltol", ""):
         raise RuntimeError(f"ngspice failed on {folder.name}; see {folder / 'run.log'}")
+    return log
+
+
+def run(what, setting, corner, netlists, out, feed):
+    """One run in its own folder, one thread; returns its waveforms and CPU seconds."""
+    folder = Path(out) / f"{what}_{setting}_{corner}_{'feed' if feed else 'ideal'}"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = run_deck(folder, deck(what, setting, corner, netlists, feed), 6 * 3600)
     seconds = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
     if not seconds:
         raise RuntimeError(f"{folder / 'run.log'} gives no analysis time")

@@ -2,14 +2,10 @@
 # cost.py                   device count and transient cost of blocks
 # ------------------------------------------------------------------
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from sailet import kit
 from sailet.scpa import bench_check
 from sailet.scpa.core import ScpaCore
 from sailet.scpa.phasor_check import corner_lines
@@ -108,15 +104,7 @@ def run(cell, netlist, corner, out, periods=PERIODS):
     """CPU seconds of one run and of its transient alone, one thread, in its own folder."""
     folder = Path(out) / f"{cell}_{corner}_{periods}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(cell, netlist, corner, periods))
-    shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=4 * 3600)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
-        raise RuntimeError(f"ngspice failed on {cell}; see {folder / 'run.log'}")
+    log = bench_check.run_deck(folder, deck(cell, netlist, corner, periods), 4 * 3600)
     total = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
     transient = re.search(r"Transient analysis time = ([\d.]+)", log)
     if not total or not transient:
