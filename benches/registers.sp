@@ -150,131 +150,166 @@ Vsign sign 0 PWL(0 0
 + {194*period + 275p} 0 {194*period + 275p + edge} {vdd}
 + )
 
-* Each bit's own steps, in series with the code; bit 0 stays high at code 1.
-Vd0   d0  one  PWL(0 0
+* Each bit's own steps, added to the code; bit 0 stays high at code 1.
+* Every bit has its own source to ground, because a step source in series
+* with the shared code source leaves a chain of voltage sources that the
+* operating point's homotopy could not start on the extracted registers.
+Vs0   s0   0 PWL(0 0
 + {fall_low + 0*stagger} 0 {fall_low + 0*stagger + edge} {-vdd} {rise_low + 0*stagger} {-vdd} {rise_low + 0*stagger + edge} 0
 + {fall_high + 0*stagger} 0 {fall_high + 0*stagger + edge} {-vdd} {rise_high + 0*stagger} {-vdd} {rise_high + 0*stagger + edge} 0
 + )
-Vd1   d1  code PWL(0 0
+Vs1   s1   0 PWL(0 0
 + {fall_low + 1*stagger} 0 {fall_low + 1*stagger + edge} {-vdd} {rise_low + 1*stagger} {-vdd} {rise_low + 1*stagger + edge} 0
 + {fall_high + 1*stagger} 0 {fall_high + 1*stagger + edge} {-vdd} {rise_high + 1*stagger} {-vdd} {rise_high + 1*stagger + edge} 0
 + )
-Vd2   d2  code PWL(0 0
+Vs2   s2   0 PWL(0 0
 + {fall_low + 2*stagger} 0 {fall_low + 2*stagger + edge} {-vdd} {rise_low + 2*stagger} {-vdd} {rise_low + 2*stagger + edge} 0
 + {fall_high + 2*stagger} 0 {fall_high + 2*stagger + edge} {-vdd} {rise_high + 2*stagger} {-vdd} {rise_high + 2*stagger + edge} 0
 + )
-Vd3   d3  code PWL(0 0
+Vs3   s3   0 PWL(0 0
 + {fall_low + 3*stagger} 0 {fall_low + 3*stagger + edge} {-vdd} {rise_low + 3*stagger} {-vdd} {rise_low + 3*stagger + edge} 0
 + {fall_high + 3*stagger} 0 {fall_high + 3*stagger + edge} {-vdd} {rise_high + 3*stagger} {-vdd} {rise_high + 3*stagger + edge} 0
 + )
-Vd4   d4  code PWL(0 0
+Vs4   s4   0 PWL(0 0
 + {fall_low + 4*stagger} 0 {fall_low + 4*stagger + edge} {-vdd} {rise_low + 4*stagger} {-vdd} {rise_low + 4*stagger + edge} 0
 + {fall_high + 4*stagger} 0 {fall_high + 4*stagger + edge} {-vdd} {rise_high + 4*stagger} {-vdd} {rise_high + 4*stagger + edge} 0
 + )
-Vd5   d5  code PWL(0 0
+Vs5   s5   0 PWL(0 0
 + {fall_low + 5*stagger} 0 {fall_low + 5*stagger + edge} {-vdd} {rise_low + 5*stagger} {-vdd} {rise_low + 5*stagger + edge} 0
 + {fall_high + 5*stagger} 0 {fall_high + 5*stagger + edge} {-vdd} {rise_high + 5*stagger} {-vdd} {rise_high + 5*stagger + edge} 0
 + )
-Vd6   d6  code PWL(0 0
+Vs6   s6   0 PWL(0 0
 + {fall_low + 6*stagger} 0 {fall_low + 6*stagger + edge} {-vdd} {rise_low + 6*stagger} {-vdd} {rise_low + 6*stagger + edge} 0
 + {fall_high + 6*stagger} 0 {fall_high + 6*stagger + edge} {-vdd} {rise_high + 6*stagger} {-vdd} {rise_high + 6*stagger + edge} 0
 + )
-Vd7   d7  code PWL(0 0
+Vs7   s7   0 PWL(0 0
 + {fall_low + 7*stagger} 0 {fall_low + 7*stagger + edge} {-vdd} {rise_low + 7*stagger} {-vdd} {rise_low + 7*stagger + edge} 0
 + {fall_high + 7*stagger} 0 {fall_high + 7*stagger + edge} {-vdd} {rise_high + 7*stagger} {-vdd} {rise_high + 7*stagger + edge} 0
 + )
-Vd8   d8  code PWL(0 0
+Vs8   s8   0 PWL(0 0
 + {fall_low + 8*stagger} 0 {fall_low + 8*stagger + edge} {-vdd} {rise_low + 8*stagger} {-vdd} {rise_low + 8*stagger + edge} 0
 + {fall_high + 8*stagger} 0 {fall_high + 8*stagger + edge} {-vdd} {rise_high + 8*stagger} {-vdd} {rise_high + 8*stagger + edge} 0
 + )
-Vd9   d9  code PWL(0 0
+Vs9   s9   0 PWL(0 0
 + {fall_low + 9*stagger} 0 {fall_low + 9*stagger + edge} {-vdd} {rise_low + 9*stagger} {-vdd} {rise_low + 9*stagger + edge} 0
 + {fall_high + 9*stagger} 0 {fall_high + 9*stagger + edge} {-vdd} {rise_high + 9*stagger} {-vdd} {rise_high + 9*stagger + edge} 0
 + )
-Vd10  d10 code PWL(0 0
+Vs10  s10  0 PWL(0 0
 + {fall_low + 10*stagger} 0 {fall_low + 10*stagger + edge} {-vdd} {rise_low + 10*stagger} {-vdd} {rise_low + 10*stagger + edge} 0
 + {fall_high + 10*stagger} 0 {fall_high + 10*stagger + edge} {-vdd} {rise_high + 10*stagger} {-vdd} {rise_high + 10*stagger + edge} 0
 + )
-Vd11  d11 code PWL(0 0
+Vs11  s11  0 PWL(0 0
 + {fall_low + 11*stagger} 0 {fall_low + 11*stagger + edge} {-vdd} {rise_low + 11*stagger} {-vdd} {rise_low + 11*stagger + edge} 0
 + {fall_high + 11*stagger} 0 {fall_high + 11*stagger + edge} {-vdd} {rise_high + 11*stagger} {-vdd} {rise_high + 11*stagger + edge} 0
 + )
-Vd12  d12 code PWL(0 0
+Vs12  s12  0 PWL(0 0
 + {fall_low + 12*stagger} 0 {fall_low + 12*stagger + edge} {-vdd} {rise_low + 12*stagger} {-vdd} {rise_low + 12*stagger + edge} 0
 + {fall_high + 12*stagger} 0 {fall_high + 12*stagger + edge} {-vdd} {rise_high + 12*stagger} {-vdd} {rise_high + 12*stagger + edge} 0
 + )
-Vd13  d13 code PWL(0 0
+Vs13  s13  0 PWL(0 0
 + {fall_low + 13*stagger} 0 {fall_low + 13*stagger + edge} {-vdd} {rise_low + 13*stagger} {-vdd} {rise_low + 13*stagger + edge} 0
 + {fall_high + 13*stagger} 0 {fall_high + 13*stagger + edge} {-vdd} {rise_high + 13*stagger} {-vdd} {rise_high + 13*stagger + edge} 0
 + )
-Vd14  d14 code PWL(0 0
+Vs14  s14  0 PWL(0 0
 + {fall_low + 14*stagger} 0 {fall_low + 14*stagger + edge} {-vdd} {rise_low + 14*stagger} {-vdd} {rise_low + 14*stagger + edge} 0
 + {fall_high + 14*stagger} 0 {fall_high + 14*stagger + edge} {-vdd} {rise_high + 14*stagger} {-vdd} {rise_high + 14*stagger + edge} 0
 + )
-Vd15  d15 code PWL(0 0
+Vs15  s15  0 PWL(0 0
 + {fall_low + 15*stagger} 0 {fall_low + 15*stagger + edge} {-vdd} {rise_low + 15*stagger} {-vdd} {rise_low + 15*stagger + edge} 0
 + {fall_high + 15*stagger} 0 {fall_high + 15*stagger + edge} {-vdd} {rise_high + 15*stagger} {-vdd} {rise_high + 15*stagger + edge} 0
 + )
-Vd16  d16 code PWL(0 0
+Vs16  s16  0 PWL(0 0
 + {fall_low + 16*stagger} 0 {fall_low + 16*stagger + edge} {-vdd} {rise_low + 16*stagger} {-vdd} {rise_low + 16*stagger + edge} 0
 + {fall_high + 16*stagger} 0 {fall_high + 16*stagger + edge} {-vdd} {rise_high + 16*stagger} {-vdd} {rise_high + 16*stagger + edge} 0
 + )
-Vd17  d17 code PWL(0 0
+Vs17  s17  0 PWL(0 0
 + {fall_low + 17*stagger} 0 {fall_low + 17*stagger + edge} {-vdd} {rise_low + 17*stagger} {-vdd} {rise_low + 17*stagger + edge} 0
 + {fall_high + 17*stagger} 0 {fall_high + 17*stagger + edge} {-vdd} {rise_high + 17*stagger} {-vdd} {rise_high + 17*stagger + edge} 0
 + )
-Vd18  d18 code PWL(0 0
+Vs18  s18  0 PWL(0 0
 + {fall_low + 18*stagger} 0 {fall_low + 18*stagger + edge} {-vdd} {rise_low + 18*stagger} {-vdd} {rise_low + 18*stagger + edge} 0
 + {fall_high + 18*stagger} 0 {fall_high + 18*stagger + edge} {-vdd} {rise_high + 18*stagger} {-vdd} {rise_high + 18*stagger + edge} 0
 + )
-Vd19  d19 code PWL(0 0
+Vs19  s19  0 PWL(0 0
 + {fall_low + 19*stagger} 0 {fall_low + 19*stagger + edge} {-vdd} {rise_low + 19*stagger} {-vdd} {rise_low + 19*stagger + edge} 0
 + {fall_high + 19*stagger} 0 {fall_high + 19*stagger + edge} {-vdd} {rise_high + 19*stagger} {-vdd} {rise_high + 19*stagger + edge} 0
 + )
-Vd20  d20 code PWL(0 0
+Vs20  s20  0 PWL(0 0
 + {fall_low + 20*stagger} 0 {fall_low + 20*stagger + edge} {-vdd} {rise_low + 20*stagger} {-vdd} {rise_low + 20*stagger + edge} 0
 + {fall_high + 20*stagger} 0 {fall_high + 20*stagger + edge} {-vdd} {rise_high + 20*stagger} {-vdd} {rise_high + 20*stagger + edge} 0
 + )
-Vd21  d21 code PWL(0 0
+Vs21  s21  0 PWL(0 0
 + {fall_low + 21*stagger} 0 {fall_low + 21*stagger + edge} {-vdd} {rise_low + 21*stagger} {-vdd} {rise_low + 21*stagger + edge} 0
 + {fall_high + 21*stagger} 0 {fall_high + 21*stagger + edge} {-vdd} {rise_high + 21*stagger} {-vdd} {rise_high + 21*stagger + edge} 0
 + )
-Vd22  d22 code PWL(0 0
+Vs22  s22  0 PWL(0 0
 + {fall_low + 22*stagger} 0 {fall_low + 22*stagger + edge} {-vdd} {rise_low + 22*stagger} {-vdd} {rise_low + 22*stagger + edge} 0
 + {fall_high + 22*stagger} 0 {fall_high + 22*stagger + edge} {-vdd} {rise_high + 22*stagger} {-vdd} {rise_high + 22*stagger + edge} 0
 + )
-Vd23  d23 code PWL(0 0
+Vs23  s23  0 PWL(0 0
 + {fall_low + 23*stagger} 0 {fall_low + 23*stagger + edge} {-vdd} {rise_low + 23*stagger} {-vdd} {rise_low + 23*stagger + edge} 0
 + {fall_high + 23*stagger} 0 {fall_high + 23*stagger + edge} {-vdd} {rise_high + 23*stagger} {-vdd} {rise_high + 23*stagger + edge} 0
 + )
-Vd24  d24 code PWL(0 0
+Vs24  s24  0 PWL(0 0
 + {fall_low + 24*stagger} 0 {fall_low + 24*stagger + edge} {-vdd} {rise_low + 24*stagger} {-vdd} {rise_low + 24*stagger + edge} 0
 + {fall_high + 24*stagger} 0 {fall_high + 24*stagger + edge} {-vdd} {rise_high + 24*stagger} {-vdd} {rise_high + 24*stagger + edge} 0
 + )
-Vd25  d25 code PWL(0 0
+Vs25  s25  0 PWL(0 0
 + {fall_low + 25*stagger} 0 {fall_low + 25*stagger + edge} {-vdd} {rise_low + 25*stagger} {-vdd} {rise_low + 25*stagger + edge} 0
 + {fall_high + 25*stagger} 0 {fall_high + 25*stagger + edge} {-vdd} {rise_high + 25*stagger} {-vdd} {rise_high + 25*stagger + edge} 0
 + )
-Vd26  d26 code PWL(0 0
+Vs26  s26  0 PWL(0 0
 + {fall_low + 26*stagger} 0 {fall_low + 26*stagger + edge} {-vdd} {rise_low + 26*stagger} {-vdd} {rise_low + 26*stagger + edge} 0
 + {fall_high + 26*stagger} 0 {fall_high + 26*stagger + edge} {-vdd} {rise_high + 26*stagger} {-vdd} {rise_high + 26*stagger + edge} 0
 + )
-Vd27  d27 code PWL(0 0
+Vs27  s27  0 PWL(0 0
 + {fall_low + 27*stagger} 0 {fall_low + 27*stagger + edge} {-vdd} {rise_low + 27*stagger} {-vdd} {rise_low + 27*stagger + edge} 0
 + {fall_high + 27*stagger} 0 {fall_high + 27*stagger + edge} {-vdd} {rise_high + 27*stagger} {-vdd} {rise_high + 27*stagger + edge} 0
 + )
-Vd28  d28 code PWL(0 0
+Vs28  s28  0 PWL(0 0
 + {fall_low + 28*stagger} 0 {fall_low + 28*stagger + edge} {-vdd} {rise_low + 28*stagger} {-vdd} {rise_low + 28*stagger + edge} 0
 + {fall_high + 28*stagger} 0 {fall_high + 28*stagger + edge} {-vdd} {rise_high + 28*stagger} {-vdd} {rise_high + 28*stagger + edge} 0
 + )
-Vd29  d29 code PWL(0 0
+Vs29  s29  0 PWL(0 0
 + {fall_low + 29*stagger} 0 {fall_low + 29*stagger + edge} {-vdd} {rise_low + 29*stagger} {-vdd} {rise_low + 29*stagger + edge} 0
 + {fall_high + 29*stagger} 0 {fall_high + 29*stagger + edge} {-vdd} {rise_high + 29*stagger} {-vdd} {rise_high + 29*stagger + edge} 0
 + )
-Vd30  d30 code PWL(0 0
+Vs30  s30  0 PWL(0 0
 + {fall_low + 30*stagger} 0 {fall_low + 30*stagger + edge} {-vdd} {rise_low + 30*stagger} {-vdd} {rise_low + 30*stagger + edge} 0
 + {fall_high + 30*stagger} 0 {fall_high + 30*stagger + edge} {-vdd} {rise_high + 30*stagger} {-vdd} {rise_high + 30*stagger + edge} 0
 + )
+
+Bd0   d0   0 V = v(one) + v(s0)
+Bd1   d1   0 V = v(code) + v(s1)
+Bd2   d2   0 V = v(code) + v(s2)
+Bd3   d3   0 V = v(code) + v(s3)
+Bd4   d4   0 V = v(code) + v(s4)
+Bd5   d5   0 V = v(code) + v(s5)
+Bd6   d6   0 V = v(code) + v(s6)
+Bd7   d7   0 V = v(code) + v(s7)
+Bd8   d8   0 V = v(code) + v(s8)
+Bd9   d9   0 V = v(code) + v(s9)
+Bd10  d10  0 V = v(code) + v(s10)
+Bd11  d11  0 V = v(code) + v(s11)
+Bd12  d12  0 V = v(code) + v(s12)
+Bd13  d13  0 V = v(code) + v(s13)
+Bd14  d14  0 V = v(code) + v(s14)
+Bd15  d15  0 V = v(code) + v(s15)
+Bd16  d16  0 V = v(code) + v(s16)
+Bd17  d17  0 V = v(code) + v(s17)
+Bd18  d18  0 V = v(code) + v(s18)
+Bd19  d19  0 V = v(code) + v(s19)
+Bd20  d20  0 V = v(code) + v(s20)
+Bd21  d21  0 V = v(code) + v(s21)
+Bd22  d22  0 V = v(code) + v(s22)
+Bd23  d23  0 V = v(code) + v(s23)
+Bd24  d24  0 V = v(code) + v(s24)
+Bd25  d25  0 V = v(code) + v(s25)
+Bd26  d26  0 V = v(code) + v(s26)
+Bd27  d27  0 V = v(code) + v(s27)
+Bd28  d28  0 V = v(code) + v(s28)
+Bd29  d29  0 V = v(code) + v(s29)
+Bd30  d30  0 V = v(code) + v(s30)
 
 * ---------------------------- registers ---------------------------
 * wired as in scpa_core
@@ -334,13 +369,27 @@ Xload72 quad7 drv_core vss_core lo_input
 Xload73 quad7 drv_core vss_core lo_input
 
 * ---------------------------- analysis ----------------------------
+* Only the vectors that the post script reads are kept: the extracted
+* blocks hold about 7000 nodes, which over the run's time points would
+* take several gigabytes a corner.
+.save v(lo_p) v(sign) v(root) v(tap) v(vss_core)
++ v(quad0) v(quad1) v(quad2) v(quad3) v(quad4) v(quad5) v(quad6) v(quad7)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30)
 .options klu
 .tran 5p {207*period} 0 5p
 
 .control
 run
 set numdgt=12
-set vectors = ( v(sign) v(root) v(tap) v(quad0) v(vss_core) )
+set vectors = ( v(sign) v(root) v(tap) v(vss_core) )
+let quad = 0
+while quad < 8
+  set vectors = ( $vectors v(quad$&quad) )
+  let quad = quad + 1
+end
 let bit = 0
 while bit < 31
   set vectors = ( $vectors v(d$&bit) )

@@ -35,7 +35,10 @@ Q_DELAY    = 300 * PS
 # boundaries of the clean run, offsets in seconds, the new value captured below them
 CLEAN   = {"fall_low": 100 * PS, "rise_low": 160 * PS, "fall_high": 100 * PS, "rise_high": 160 * PS,
            "code": 100 * PS, "sign_rise": 137 * PS, "sign_fall": 112 * PS}
-SUMMARY = ["pulse_pct", "setup_ps", "hold_ps", "sign_setup_ps", "sign_hold_ps"]
+SUMMARY = ["pulse_pct", "setup_ps", "hold_ps", "sign_setup_ps", "sign_hold_ps", "tree_skew_ps"]
+
+# each quad output's delay beyond QUAD_DELAY, so the clean tree's skew is 1.1 ps
+SKEWS   = (0.0, 0.4 * PS, 1.1 * PS, 0.2 * PS, 0.9 * PS, 0.5 * PS, 0.3 * PS, 0.7 * PS)
 
 
 # ------------------------------------------------------------------
@@ -104,7 +107,7 @@ def root_starts(sign_edges):
     return [start * PERIOD + ROOT_DELAY for start in starts if start < RUN - 0.5]
 
 
-def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wrong=None):
+def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wrong=None, skews=SKEWS):
     """Waveforms of the registers bench from an ideal flop with the given boundaries.
 
     neither: {event: bit} whose q sits at half VDD from the step to the end of its read.
@@ -139,12 +142,13 @@ def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wron
     else:
         root = pulses(times, starts)
     tap = pulses(times, starts, TAP_DELAY)
-    quad = pulses(times, starts, QUAD_DELAY)
+    quads = [pulses(times, starts, QUAD_DELAY + skew) for skew in skews]
 
     # every bit and its registered copy
     vss = 0.01 + 0.02 * np.sin(5 * 2 * np.pi * times / PERIOD + 1.0)
     waves = {"v(lo_p)": lo * VDD, "v(sign)": sign * VDD, "v(root)": vss + root * VDD,
-             "v(tap)": vss + tap * VDD, "v(quad0)": vss + quad * VDD, "v(vss_core)": vss}
+             "v(tap)": vss + tap * VDD, "v(vss_core)": vss}
+    waves.update({f"v(quad{index})": vss + quad * VDD for index, quad in enumerate(quads)})
     outputs = {}
     for bit in range(BITS):
         changes, registered = [], []
@@ -179,6 +183,7 @@ def clean_figures(bounds=None):
     result["hold_ps"] = 1e12 * max(hold for _, hold in steps.values())
     result["sign_setup_ps"] = 1e12 * max(setup for setup, _ in signs.values())
     result["sign_hold_ps"] = 1e12 * max(hold for _, hold in signs.values())
+    result["tree_skew_ps"] = 1.1
     for event, (setup, hold) in steps.items():
         result[f"{event}_setup_ps"] = 1e12 * setup
         result[f"{event}_hold_ps"] = 1e12 * hold
@@ -208,7 +213,7 @@ def test_clean_run():
     assert wanted["sign_setup_ps"] == pytest.approx(-100.0)
     assert wanted["sign_hold_ps"] == pytest.approx(150.0)
     assert_figures(figures(bench(), VDD), wanted)
-    assert list(figures(bench(), VDD))[:5] == SUMMARY
+    assert list(figures(bench(), VDD))[:6] == SUMMARY
 
 
 # ------------------------------------------------------------------
@@ -250,6 +255,50 @@ def test_boundary_between_two_equal_offsets_fails():
     with pytest.raises(ValueError, match="not monotonic"):
         boundary([1e-11, 2e-11, 2e-11, 3e-11], [True, True, False, False], "tie")
     assert boundary([1e-11, 2e-11, 2e-11, 3e-11], [True, None, None, False], "tie") == (-1e-11, 3e-11)
+
+
+# ------------------------------------------------------------------
+# tree skew
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("late, value", [
+    ({5: 2.01 * PS}, 2.01),
+    ({3: 2.5 * PS, 6: 1.5 * PS}, 2.5),
+    ({3: 1.5 * PS, 6: 2.5 * PS}, 2.5),
+    ({0: 1.8 * PS}, 1.8),
+])
+def test_tree_skew_is_the_widest_spread(late, value):
+    skews = [late.get(index, 0.0) for index in range(8)]
+    assert figures(bench(skews=skews), VDD)["tree_skew_ps"] == pytest.approx(value, abs=1e-3)
+
+
+def test_tree_skew_takes_the_worst_edge():
+    """One rising edge of quad4, 3 ps later than its others, in the fifth period."""
+    waves = bench()
+    times, values = waves["v(quad4)"]
+    window = (times > 4.3 * PERIOD) & (times < 4.9 * PERIOD)
+    values = values.copy()
+    values[window] = np.interp(times[window] - 3 * PS, times, values)
+    waves["v(quad4)"] = (times, values)
+    result = figures(waves, VDD)
+    assert result["tree_skew_ps"] == pytest.approx(0.9 + 3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", r"the waveforms hold no v\(quad6\)"),
+    ("flat", r"v\(quad6\) rises through VDD/2 0 times"),
+    ("late", r"v\(quad6\) rises through VDD/2 0 times"),
+])
+def test_unreadable_quad_fails(change, message):
+    waves = bench()
+    times, values = waves["v(quad6)"]
+    if change == "missing":
+        del waves["v(quad6)"]
+    elif change == "flat":
+        waves["v(quad6)"] = (times, waves["v(vss_core)"][1])
+    else:
+        waves["v(quad6)"] = (times, np.interp(times - PERIOD / 3, times, values))
+    with pytest.raises(ValueError, match=message):
+        figures(waves, VDD)
 
 
 # ------------------------------------------------------------------
@@ -318,6 +367,7 @@ def test_bench_on_ideal_registers(tmp_path, ngspice):
     for event in EVENTS:
         wanted[f"{event}_setup_ps"], wanted[f"{event}_hold_ps"] = -217.0, 239.0
     wanted["setup_ps"], wanted["hold_ps"] = -217.0, 239.0
+    wanted["tree_skew_ps"] = 0.0
     assert_figures(result, wanted)
 
 

@@ -22,6 +22,11 @@ SIGN      = "v(sign)"
 ROOT      = "v(root)"
 TAP       = "v(tap)"
 QUAD      = "v(quad0)"
+QUADS     = 8
+
+# periods at code 31 and sign low, before the first d step, that give the tree's skew
+SKEW_FROM = 2
+SKEW_TO   = 8
 
 # d steps of the bench: name, period of the lo_p edge, rising data
 EVENTS    = (("fall_low", 8, False), ("rise_low", 10, True),
@@ -37,6 +42,10 @@ def data(bit):
 
 def output(bit):
     return f"v(q{bit})"
+
+
+def quad(index):
+    return f"v(quad{index})"
 
 
 # --------------------------- boundaries ---------------------------
@@ -101,6 +110,31 @@ def read_instant(tap, quad, edge, what):
     """
     clock = first_after(*tap, edge, True, what, TAP)
     return first_after(*quad, first_after(*quad, clock, True, what, QUAD), False, what, QUAD)
+
+
+# ------------------------------ tree ------------------------------
+def tree_skew(waves, vdd, end, period, start, stop, quads=QUADS):
+    """Largest spread of the quad outputs' VDD/2 crossings of one clock edge, either sense.
+
+    Every crossing of quad0 a quarter period or more inside the window is one edge, and every
+    other quad must cross the same way within a quarter period of it.
+    """
+    edges = [crossings(*_between(waves, quad(index), end, period), vdd / 2) for index in range(quads)]
+    reference, rising = edges[0]
+    inside = (reference >= start + period / 4) & (reference <= stop - period / 4)
+    if not np.any(inside):
+        raise ValueError(f"{quad(0)} does not cross VDD/2 between {start:.6g} s and {stop:.6g} s")
+    worst = 0.0
+    for moment, up in zip(reference[inside], rising[inside]):
+        found = [moment]
+        for index, (instants, senses) in enumerate(edges[1:], 1):
+            near = instants[(senses == up) & (np.abs(instants - moment) <= period / 4)]
+            if len(near) != 1:
+                raise ValueError(f"{quad(index)} {'rises' if up else 'falls'} through VDD/2 {len(near)} times "
+                                 f"within a quarter period of {quad(0)} at {moment:.6g} s, not once")
+            found.append(float(near[0]))
+        worst = max(worst, max(found) - min(found))
+    return worst
 
 
 # ------------------------------ steps -----------------------------
@@ -174,7 +208,8 @@ def sign_boundary(found, period, what):
 
 # ---------------------------- figures -----------------------------
 def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SIGN_FROM, steps=STEPS, run=RUN):
-    """Shortest clock pulse at the root over the sign steps, set-up and hold of d and sign against lo_p."""
+    """Shortest clock pulse at the root over the sign steps, set-up and hold of d and sign against lo_p,
+    and the skew of the tree's quad outputs."""
     vdd = float(vdd)
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"VDD must be a positive voltage, not {vdd}")
@@ -209,6 +244,7 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
     results["hold_ps"] = 1e12 * max(hold for _, hold in steps_d.values())
     results["sign_setup_ps"] = 1e12 * max(setup for setup, _ in steps_sign.values())
     results["sign_hold_ps"] = 1e12 * max(hold for _, hold in steps_sign.values())
+    results["tree_skew_ps"] = 1e12 * tree_skew(waves, vdd, end, period, SKEW_FROM * period, SKEW_TO * period)
     for name, (setup, hold) in steps_d.items():
         results[f"{name}_setup_ps"] = 1e12 * setup
         results[f"{name}_hold_ps"] = 1e12 * hold
