@@ -32,7 +32,9 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 *   hold       least lag (the offset) at which the old value is still
 *              captured on it
 *   pulse_pct  shortest high or low time at the root (the tree's input)
-*              from the first sign step on, as a share of the period
+*              over the eight phase steps, as a share of the period
+*   tree_skew  largest spread of the eight quad outputs' half-VDD
+*              crossings of one edge, periods 2 to 8
 * Set-up and hold may be negative. Each is the worst over rising and
 * falling data, for d also over both sign states, and errs on the long
 * side by up to one step of offset (11 ps for d, 25 ps for the sign
@@ -41,15 +43,19 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * registered code: at the first falling edge of quad0 after the first
 * rising one that follows the first rising edge of tap after the lo_p
 * edge, since the tap clocks the bank that drives q. A sign change is
-* captured when its hand-over gap at the root starts a whole period
-* earlier than those of the changes of the same sense that missed.
+* captured when the sign register's output (sign_rq, inverted) follows
+* it a whole period earlier than it follows the changes of the same
+* sense that missed. The eight phase steps must each give one hand-over
+* gap at the root.
 
 * ----------------------- second simulation ------------------------
-* Scratch decks built from this one stepped, on the schematic, d0 alone,
-* with the other bits held, and the sign alone, with the code held, at
-* offsets near each boundary found here. The table gives, in ps, the last
-* offset captured (new) and the first missed (old).
-*   corner  step                 here: new, old      alone: new, old
+* Scratch decks built from the first version of this deck, whose sign
+* steps all stood 7 periods apart and were read at the root, stepped, on
+* the schematic, d0 alone, with the other bits held, and the sign alone,
+* with the code held, at offsets near each boundary found there. The
+* table gives, in ps, the last offset captured (new) and the first
+* missed (old).
+*   corner  step                 there: new, old     alone: new, old
 *   tt      d falling, sign low  63, 74              74, 78
 *   tt      d rising, sign low   129, 140            129, 140
 *   tt      d falling, sign high 74, 85              74, 85
@@ -62,7 +68,7 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 *   ss_hot  d rising, sign high  206, 217            203, 209
 *   ss_hot  sign rising          200, 225            200, 225
 *   ss_hot  sign falling         182.3, 200          172, 178
-* At ss_hot a bit rising at 206 ps was read at half level here with
+* At ss_hot a bit rising at 206 ps was read at half level there with
 * the sign low, and alone with the sign high. Where the two runs differ,
 * the boundary lies at most 15 ps (d) and 28 ps (sign) apart. The runs
 * differ only in the other bits switching nearby and the code falling
@@ -74,22 +80,25 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * Code 31 and sign low for 8 periods, then:
 *   periods 8 and 10     every d bit falls, then rises, bit k at offset
 *                        -80 ps + k stagger (-80 to 250 ps)
-*   periods 12 to 200    27 sign steps 7 periods apart, alternately
-*                        rising and falling. The code falls to 1 with
-*                        the sign and returns to 31 three periods later.
-*                        Steps 0 to 7 change at phase k/8 + 1/16, steps
-*                        8 to 26 at -100 ps (against the block's second
-*                        edge) and at 75 to 250 ps in 25 ps steps, each
-*                        once rising and once falling, and at 275 ps
-*                        rising.
-*   periods 202 and 204  the d steps again, with the sign high
-* A sign change that misses its edge at ss_hot ends its hand-over gap
-* about 6.2 periods after the step, hence the 7-period spacing.
+*   periods 12 to 68     the eight phase steps, 7 periods apart, at phase
+*                        k/8 + 1/16. The code falls to 1 with the sign
+*                        and returns to 31 three periods later.
+*   periods 69 to 106    19 sign steps 2 periods apart, at -100 ps
+*                        (against the block's second edge) and at 75 to
+*                        250 ps in 25 ps steps, each once rising and once
+*                        falling, and at 275 ps rising. The code falls
+*                        with the sign and returns a period later.
+*   periods 114 and 116  the d steps again, with the sign high
+* Every sign step alternates its sense. A sign change that misses its
+* edge at ss_hot ends its hand-over gap about 6.2 periods after the
+* step, hence the 7-period spacing of the phase steps. The offset steps
+* are read at the sign register, which settles within a period, and the
+* clock selection is left 8 periods after them before the d steps.
 .param stagger   = 11p
 .param fall_low  = {8*period - 80p}
 .param rise_low  = {10*period - 80p}
-.param fall_high = {202*period - 80p}
-.param rise_high = {204*period - 80p}
+.param fall_high = {114*period - 80p}
+.param rise_high = {116*period - 80p}
 Vone  one  0 {vdd}
 Vcode code 0 PWL(0 {vdd}
 + {(12 + 0/8 + 1/16)*period} {vdd} {(12 + 0/8 + 1/16)*period + edge} 0 {(15 + 0/8 + 1/16)*period} 0 {(15 + 0/8 + 1/16)*period + edge} {vdd}
@@ -100,25 +109,25 @@ Vcode code 0 PWL(0 {vdd}
 + {(47 + 5/8 + 1/16)*period} {vdd} {(47 + 5/8 + 1/16)*period + edge} 0 {(50 + 5/8 + 1/16)*period} 0 {(50 + 5/8 + 1/16)*period + edge} {vdd}
 + {(54 + 6/8 + 1/16)*period} {vdd} {(54 + 6/8 + 1/16)*period + edge} 0 {(57 + 6/8 + 1/16)*period} 0 {(57 + 6/8 + 1/16)*period + edge} {vdd}
 + {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0 {(64 + 7/8 + 1/16)*period} 0 {(64 + 7/8 + 1/16)*period + edge} {vdd}
-+ {69*period - 100p} {vdd} {69*period - 100p + edge} 0 {72*period - 100p} 0 {72*period - 100p + edge} {vdd}
-+ {76*period - 100p} {vdd} {76*period - 100p + edge} 0 {79*period - 100p} 0 {79*period - 100p + edge} {vdd}
-+ {82*period + 75p} {vdd} {82*period + 75p + edge} 0 {85*period + 75p} 0 {85*period + 75p + edge} {vdd}
-+ {89*period + 75p} {vdd} {89*period + 75p + edge} 0 {92*period + 75p} 0 {92*period + 75p + edge} {vdd}
-+ {96*period + 100p} {vdd} {96*period + 100p + edge} 0 {99*period + 100p} 0 {99*period + 100p + edge} {vdd}
-+ {103*period + 100p} {vdd} {103*period + 100p + edge} 0 {106*period + 100p} 0 {106*period + 100p + edge} {vdd}
-+ {110*period + 125p} {vdd} {110*period + 125p + edge} 0 {113*period + 125p} 0 {113*period + 125p + edge} {vdd}
-+ {117*period + 125p} {vdd} {117*period + 125p + edge} 0 {120*period + 125p} 0 {120*period + 125p + edge} {vdd}
-+ {124*period + 150p} {vdd} {124*period + 150p + edge} 0 {127*period + 150p} 0 {127*period + 150p + edge} {vdd}
-+ {131*period + 150p} {vdd} {131*period + 150p + edge} 0 {134*period + 150p} 0 {134*period + 150p + edge} {vdd}
-+ {138*period + 175p} {vdd} {138*period + 175p + edge} 0 {141*period + 175p} 0 {141*period + 175p + edge} {vdd}
-+ {145*period + 175p} {vdd} {145*period + 175p + edge} 0 {148*period + 175p} 0 {148*period + 175p + edge} {vdd}
-+ {152*period + 200p} {vdd} {152*period + 200p + edge} 0 {155*period + 200p} 0 {155*period + 200p + edge} {vdd}
-+ {159*period + 200p} {vdd} {159*period + 200p + edge} 0 {162*period + 200p} 0 {162*period + 200p + edge} {vdd}
-+ {166*period + 225p} {vdd} {166*period + 225p + edge} 0 {169*period + 225p} 0 {169*period + 225p + edge} {vdd}
-+ {173*period + 225p} {vdd} {173*period + 225p + edge} 0 {176*period + 225p} 0 {176*period + 225p + edge} {vdd}
-+ {180*period + 250p} {vdd} {180*period + 250p + edge} 0 {183*period + 250p} 0 {183*period + 250p + edge} {vdd}
-+ {187*period + 250p} {vdd} {187*period + 250p + edge} 0 {190*period + 250p} 0 {190*period + 250p + edge} {vdd}
-+ {194*period + 275p} {vdd} {194*period + 275p + edge} 0 {197*period + 275p} 0 {197*period + 275p + edge} {vdd}
++ {70*period - 100p} {vdd} {70*period - 100p + edge} 0 {71*period - 100p} 0 {71*period - 100p + edge} {vdd}
++ {72*period - 100p} {vdd} {72*period - 100p + edge} 0 {73*period - 100p} 0 {73*period - 100p + edge} {vdd}
++ {73*period + 75p} {vdd} {73*period + 75p + edge} 0 {74*period + 75p} 0 {74*period + 75p + edge} {vdd}
++ {75*period + 75p} {vdd} {75*period + 75p + edge} 0 {76*period + 75p} 0 {76*period + 75p + edge} {vdd}
++ {77*period + 100p} {vdd} {77*period + 100p + edge} 0 {78*period + 100p} 0 {78*period + 100p + edge} {vdd}
++ {79*period + 100p} {vdd} {79*period + 100p + edge} 0 {80*period + 100p} 0 {80*period + 100p + edge} {vdd}
++ {81*period + 125p} {vdd} {81*period + 125p + edge} 0 {82*period + 125p} 0 {82*period + 125p + edge} {vdd}
++ {83*period + 125p} {vdd} {83*period + 125p + edge} 0 {84*period + 125p} 0 {84*period + 125p + edge} {vdd}
++ {85*period + 150p} {vdd} {85*period + 150p + edge} 0 {86*period + 150p} 0 {86*period + 150p + edge} {vdd}
++ {87*period + 150p} {vdd} {87*period + 150p + edge} 0 {88*period + 150p} 0 {88*period + 150p + edge} {vdd}
++ {89*period + 175p} {vdd} {89*period + 175p + edge} 0 {90*period + 175p} 0 {90*period + 175p + edge} {vdd}
++ {91*period + 175p} {vdd} {91*period + 175p + edge} 0 {92*period + 175p} 0 {92*period + 175p + edge} {vdd}
++ {93*period + 200p} {vdd} {93*period + 200p + edge} 0 {94*period + 200p} 0 {94*period + 200p + edge} {vdd}
++ {95*period + 200p} {vdd} {95*period + 200p + edge} 0 {96*period + 200p} 0 {96*period + 200p + edge} {vdd}
++ {97*period + 225p} {vdd} {97*period + 225p + edge} 0 {98*period + 225p} 0 {98*period + 225p + edge} {vdd}
++ {99*period + 225p} {vdd} {99*period + 225p + edge} 0 {100*period + 225p} 0 {100*period + 225p + edge} {vdd}
++ {101*period + 250p} {vdd} {101*period + 250p + edge} 0 {102*period + 250p} 0 {102*period + 250p + edge} {vdd}
++ {103*period + 250p} {vdd} {103*period + 250p + edge} 0 {104*period + 250p} 0 {104*period + 250p + edge} {vdd}
++ {105*period + 275p} {vdd} {105*period + 275p + edge} 0 {106*period + 275p} 0 {106*period + 275p + edge} {vdd}
 + )
 Vsign sign 0 PWL(0 0
 + {(12 + 0/8 + 1/16)*period} 0 {(12 + 0/8 + 1/16)*period + edge} {vdd}
@@ -129,25 +138,25 @@ Vsign sign 0 PWL(0 0
 + {(47 + 5/8 + 1/16)*period} {vdd} {(47 + 5/8 + 1/16)*period + edge} 0
 + {(54 + 6/8 + 1/16)*period} 0 {(54 + 6/8 + 1/16)*period + edge} {vdd}
 + {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0
-+ {69*period - 100p} 0 {69*period - 100p + edge} {vdd}
-+ {76*period - 100p} {vdd} {76*period - 100p + edge} 0
-+ {82*period + 75p} 0 {82*period + 75p + edge} {vdd}
-+ {89*period + 75p} {vdd} {89*period + 75p + edge} 0
-+ {96*period + 100p} 0 {96*period + 100p + edge} {vdd}
-+ {103*period + 100p} {vdd} {103*period + 100p + edge} 0
-+ {110*period + 125p} 0 {110*period + 125p + edge} {vdd}
-+ {117*period + 125p} {vdd} {117*period + 125p + edge} 0
-+ {124*period + 150p} 0 {124*period + 150p + edge} {vdd}
-+ {131*period + 150p} {vdd} {131*period + 150p + edge} 0
-+ {138*period + 175p} 0 {138*period + 175p + edge} {vdd}
-+ {145*period + 175p} {vdd} {145*period + 175p + edge} 0
-+ {152*period + 200p} 0 {152*period + 200p + edge} {vdd}
-+ {159*period + 200p} {vdd} {159*period + 200p + edge} 0
-+ {166*period + 225p} 0 {166*period + 225p + edge} {vdd}
-+ {173*period + 225p} {vdd} {173*period + 225p + edge} 0
-+ {180*period + 250p} 0 {180*period + 250p + edge} {vdd}
-+ {187*period + 250p} {vdd} {187*period + 250p + edge} 0
-+ {194*period + 275p} 0 {194*period + 275p + edge} {vdd}
++ {70*period - 100p} 0 {70*period - 100p + edge} {vdd}
++ {72*period - 100p} {vdd} {72*period - 100p + edge} 0
++ {73*period + 75p} 0 {73*period + 75p + edge} {vdd}
++ {75*period + 75p} {vdd} {75*period + 75p + edge} 0
++ {77*period + 100p} 0 {77*period + 100p + edge} {vdd}
++ {79*period + 100p} {vdd} {79*period + 100p + edge} 0
++ {81*period + 125p} 0 {81*period + 125p + edge} {vdd}
++ {83*period + 125p} {vdd} {83*period + 125p + edge} 0
++ {85*period + 150p} 0 {85*period + 150p + edge} {vdd}
++ {87*period + 150p} {vdd} {87*period + 150p + edge} 0
++ {89*period + 175p} 0 {89*period + 175p + edge} {vdd}
++ {91*period + 175p} {vdd} {91*period + 175p + edge} 0
++ {93*period + 200p} 0 {93*period + 200p + edge} {vdd}
++ {95*period + 200p} {vdd} {95*period + 200p + edge} 0
++ {97*period + 225p} 0 {97*period + 225p + edge} {vdd}
++ {99*period + 225p} {vdd} {99*period + 225p + edge} 0
++ {101*period + 250p} 0 {101*period + 250p + edge} {vdd}
++ {103*period + 250p} {vdd} {103*period + 250p + edge} 0
++ {105*period + 275p} 0 {105*period + 275p + edge} {vdd}
 + )
 
 * Each bit's own steps, added to the code; bit 0 stays high at code 1.
@@ -372,19 +381,23 @@ Xload73 quad7 drv_core vss_core lo_input
 * Only the vectors that the post script reads are kept: the extracted
 * blocks hold about 7000 nodes, which over the run's time points would
 * take several gigabytes a corner.
-.save v(lo_p) v(sign) v(root) v(tap) v(vss_core)
+.save v(lo_p) v(sign) v(root) v(tap) v(vss_core) v(xregisters.sign_rq)
 + v(quad0) v(quad1) v(quad2) v(quad3) v(quad4) v(quad5) v(quad6) v(quad7)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30)
-.options klu
-.tran 5p {207*period} 0 5p
+* The true single-phase flip-flops leave floating nodes at the operating
+* point, where gmin stepping ran for minutes on the extracted registers.
+* rshunt ties every node to ground through 1 Tohm, which found the point
+* in under a minute and takes 1.2 pA from a node held at VDD.
+.options klu rshunt=1e12
+.tran 5p {119*period} 0 5p
 
 .control
 run
 set numdgt=12
-set vectors = ( v(sign) v(root) v(tap) v(vss_core) )
+set vectors = ( v(sign) v(xregisters.sign_rq) v(root) v(tap) v(vss_core) )
 let quad = 0
 while quad < 8
   set vectors = ( $vectors v(quad$&quad) )

@@ -65,3 +65,76 @@ def test_core_netlists_join_the_extracted_blocks_under_the_core(tmp_path):
 def test_core_netlists_refuse_a_missing_block(tmp_path):
     with pytest.raises(FileNotFoundError, match="scpa_unit"):
         cost.core_netlists(tmp_path, tmp_path / "out")
+
+
+# ------------------------------------------------------------------
+# the joined core
+# ------------------------------------------------------------------
+RUSAGE = """\
+Total iterations = 60120
+Transient iterations = 60000
+Circuit Equations = 25795
+Transient timepoints = 15000
+Total analysis time (seconds) = 210.5
+Transient analysis time = 204.0
+"""
+
+
+def test_usage_gives_iterations_a_point_and_seconds_a_period():
+    assert cost.usage(RUSAGE, 3) == {"equations": 25795, "iterations": 4.0, "seconds": 68.0}
+
+
+@pytest.mark.parametrize("log, message", [
+    (RUSAGE.replace("Transient timepoints", "Timepoints"), "Transient timepoints"),
+    (RUSAGE.replace("= 25795", "= lots"), "Circuit Equations"),
+    (RUSAGE.replace("Transient timepoints = 15000", "Transient timepoints = 0"), "no time points"),
+    ("", "Circuit Equations"),
+])
+def test_usage_refuses_a_garbled_log(log, message):
+    with pytest.raises(ValueError, match=message):
+        cost.usage(log, 3)
+
+
+@pytest.mark.parametrize("values, middle", [([3.0, 9.0, 5.0], 5.0), ([9.0, 3.0, 5.0], 5.0),
+                                             ([5.0, 3.0, 9.0], 5.0), ([2.0, 4.0], 3.0)])
+def test_median_in_any_order(values, middle):
+    assert cost.median(values) == middle
+
+
+def test_median_of_nothing_fails():
+    with pytest.raises(ValueError, match="no runs"):
+        cost.median([])
+
+
+def test_block_instances_counts_the_core_own_subcircuit():
+    own = ".subckt scpa_core a b\nXu1 a b scpa_unit\nXu2 a b scpa_unit\nXdp a b scpa_decap m=1\n.ends\n"
+    assert cost.block_instances(own, ["scpa_unit", "scpa_decap"]) == {"scpa_unit": 2, "scpa_decap": 1}
+    with pytest.raises(ValueError, match="places no scpa_lo_tree"):
+        cost.block_instances(own, ["scpa_unit", "scpa_lo_tree"])
+
+
+def test_core_mos_weights_each_block_by_its_instances(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    mos = "X0 a b c c sg13_lv_nmos w=1u l=0.13u\n"
+    for name, count in (("scpa_unit", 2), ("scpa_registers", 5), ("scpa_lo_tree", 3), ("scpa_decap", 7)):
+        (extracted / f"{name}.spice").write_text(f".subckt {name} a b\n" + mos * count + ".ends\n")
+    folder = cost.core_netlists(extracted, tmp_path / "out")
+    assert cost.core_mos(folder) == 31 * 2 + 5 + 3 + 2 * 7
+
+
+def test_core_deck_holds_the_saved_point_and_code_31(tmp_path):
+    first = cost.core_deck("tt", tmp_path, 3)
+    assert "wrnodev saved.ic" in first and ".tran" not in first
+    timed = cost.core_deck("ss_hot", tmp_path, 3, tmp_path / "saved.ic")
+    assert f".include {tmp_path / 'saved.ic'}" in timed and ".tran 5p {3*period} 0 5p" in timed
+    assert "Vd30 d30 0 {vdd}" in timed and "Vsign sign 0 0" in timed and "Lvss" in timed
+    assert "rusage all" in timed and "set num_threads=1" in timed
+
+
+def test_held_point_keeps_the_core_own_nodes():
+    saved = ("* Intermediate Transient Solution\n.ic v(pa_src) = 1.2\n.ic v(xdut.x1_n) = 0.6\n"
+             ".ic v(xdut.xunit1.bottom) = 0\n.ic v(load) = 0\n")
+    assert cost.held_point(saved) == ".ic v(xdut.x1_n) = 0.6\n.ic v(xdut.xunit1.bottom) = 0\n"
+    with pytest.raises(ValueError, match="no node of the core"):
+        cost.held_point(".ic v(pa_src) = 1.2\n")

@@ -14,16 +14,19 @@ PERIOD  = 1 / 2.4e9
 PS      = 1e-12
 EDGE    = 20 * PS
 VDD     = 1.2
-RUN     = 207
+RUN     = 119
 BITS    = 31
 
 # the bench's schedule: d steps and the sign steps
 STAGGER = 11 * PS
 FIRST   = -80 * PS
 OFFSETS = [FIRST + bit * STAGGER for bit in range(31)]
-EVENTS  = {"fall_low": (8, False), "rise_low": (10, True), "fall_high": (202, False), "rise_high": (204, True)}
+EVENTS  = {"fall_low": (8, False), "rise_low": (10, True), "fall_high": (114, False), "rise_high": (116, True)}
 SIGN0   = 12
 BLOCK   = 7
+SWEEP0  = 69
+SPACING = 2
+PHASES  = 8
 STEPS   = 27
 
 # root pulses start this long after their clock's edge, and the tap and quad0 follow the root
@@ -31,6 +34,7 @@ ROOT_DELAY = 53 * PS
 TAP_DELAY  = 60 * PS
 QUAD_DELAY = 150 * PS
 Q_DELAY    = 300 * PS
+RQ_DELAY   = 290 * PS
 
 # boundaries of the clean run, offsets in seconds, the new value captured below them
 CLEAN   = {"fall_low": 100 * PS, "rise_low": 160 * PS, "fall_high": 100 * PS, "rise_high": 160 * PS,
@@ -46,12 +50,17 @@ SKEWS   = (0.0, 0.4 * PS, 1.1 * PS, 0.2 * PS, 0.9 * PS, 0.5 * PS, 0.3 * PS, 0.7 
 # ------------------------------------------------------------------
 def sign_change(step):
     """Start of the sign's 20 ps ramp, as the bench places it."""
-    start = SIGN0 + BLOCK * step
-    if step < 8:
-        return (start + step / 8 + 1 / 16) * PERIOD
-    if step < 10:
+    if step < PHASES:
+        return (SIGN0 + BLOCK * step + step / 8 + 1 / 16) * PERIOD
+    start = SWEEP0 + SPACING * (step - PHASES)
+    if step < PHASES + 2:
         return (start + 1) * PERIOD - 100 * PS
-    return start * PERIOD + (75 + 25 * ((step - 10) // 2)) * PS
+    return start * PERIOD + (75 + 25 * ((step - PHASES - 2) // 2)) * PS
+
+
+def code_return(step):
+    """The code falls with the sign and returns three periods later, or one in the offset sweep."""
+    return sign_change(step) + (3 if step < PHASES else 1) * PERIOD
 
 
 def sign_offsets(direction):
@@ -107,12 +116,13 @@ def root_starts(sign_edges):
     return [start * PERIOD + ROOT_DELAY for start in starts if start < RUN - 0.5]
 
 
-def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wrong=None, skews=SKEWS):
+def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wrong=None, skews=SKEWS,
+          runt_at=SIGN0 + 4 * BLOCK + 5):
     """Waveforms of the registers bench from an ideal flop with the given boundaries.
 
     neither: {event: bit} whose q sits at half VDD from the step to the end of its read.
     wrong: {event: bit} that captures the opposite of what its offset gives.
-    runt: width in periods of one root pulse in the sign steps.
+    runt: width in periods of the first root pulse after period runt_at.
     sign_wrong: sign step registered a period later than its offset gives.
     """
     bounds = dict(CLEAN, **(bounds or {}))
@@ -125,15 +135,16 @@ def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wron
     for step in range(STEPS):
         change = sign_change(step)
         sign_changes.append((change, 1 - step % 2))
-        code_changes += [(change, 0), (change + 3 * PERIOD, 1)]
+        code_changes += [(change, 0), (code_return(step), 1)]
         direction = "sign_rise" if step % 2 == 0 else "sign_fall"
         sign_edges.append(captured_edge(change, bounds[direction], step == sign_wrong))
     sign = trapezoid(times, sign_changes, 0)
+    registered = trapezoid(times, [(edge * PERIOD + RQ_DELAY, step % 2) for step, edge in enumerate(sign_edges)], 1)
 
     # root, with an optional runt in the fifth sign block
     starts = root_starts(sign_edges)
     if runt is not None:
-        index = next(i for i, start in enumerate(starts) if start > (SIGN0 + 4 * BLOCK + 5) * PERIOD)
+        index = next(i for i, start in enumerate(starts) if start > runt_at * PERIOD)
         root_changes = []
         for number, start in enumerate(starts):
             width = runt * PERIOD if number == index else PERIOD / 2
@@ -146,7 +157,8 @@ def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wron
 
     # every bit and its registered copy
     vss = 0.01 + 0.02 * np.sin(5 * 2 * np.pi * times / PERIOD + 1.0)
-    waves = {"v(lo_p)": lo * VDD, "v(sign)": sign * VDD, "v(root)": vss + root * VDD,
+    waves = {"v(lo_p)": lo * VDD, "v(sign)": sign * VDD, "v(xregisters.sign_rq)": vss + registered * VDD,
+             "v(root)": vss + root * VDD,
              "v(tap)": vss + tap * VDD, "v(vss_core)": vss}
     waves.update({f"v(quad{index})": vss + quad * VDD for index, quad in enumerate(quads)})
     outputs = {}
@@ -239,6 +251,22 @@ def test_figure_past_limit_or_worst(bounds, name, value):
 def test_runt_past_the_limit_is_the_shortest_pulse():
     result = figures(bench(runt=0.399), VDD)
     assert result["pulse_pct"] == pytest.approx(39.9, abs=1e-6)
+
+
+def test_runt_after_the_phase_steps_is_not_a_sign_step_pulse():
+    """Pulses after the offset sweep starts come from steps closer than a hand-over, so they are not read."""
+    assert figures(bench(runt=0.3, runt_at=SWEEP0 + 40), VDD)["pulse_pct"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_silent_sign_register_fails():
+    waves = bench()
+    times, values = waves["v(xregisters.sign_rq)"]
+    late = times > sign_change(12)
+    values = values.copy()
+    values[late] = values[late][0]
+    waves["v(xregisters.sign_rq)"] = (times, values)
+    with pytest.raises(ValueError, match=r"sign step 12: v\(xregisters.sign_rq\) does not fall"):
+        figures(waves, VDD)
 
 
 def test_half_level_read_is_neither_captured_nor_missed():
@@ -355,7 +383,13 @@ def test_bench_on_ideal_registers(tmp_path, ngspice):
     for start in root_starts(edges):
         points += [(start, 0), (start + EDGE, VDD), (start + PERIOD / 2, VDD), (start + PERIOD / 2 + EDGE, 0)]
     pwl = "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in points)
-    cells = (ROOT / "tests" / "cases" / "ideal_registers.spice").read_text().replace("@ROOT_PWL@", pwl)
+    answers = [(0.0, VDD)]
+    for step, edge in enumerate(edges):
+        moment = edge * PERIOD + RQ_DELAY
+        answers += [(moment, VDD * (1 - step % 2)), (moment + EDGE, VDD * (step % 2))]
+    registered = "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in answers)
+    cells = ((ROOT / "tests" / "cases" / "ideal_registers.spice").read_text()
+             .replace("@ROOT_PWL@", pwl).replace("@SIGN_PWL@", registered))
     (tmp_path / "ideal_registers.spice").write_text(cells)
 
     _, log = run_deck(tmp_path, "registers.sp", {"quad_delay": "20p"},

@@ -21,6 +21,7 @@ LO        = "v(lo_p)"
 SIGN      = "v(sign)"
 ROOT      = "v(root)"
 TAP       = "v(tap)"
+REGISTERED = "v(xregisters.sign_rq)"
 QUAD      = "v(quad0)"
 QUADS     = 8
 
@@ -30,10 +31,12 @@ SKEW_TO   = 8
 
 # d steps of the bench: name, period of the lo_p edge, rising data
 EVENTS    = (("fall_low", 8, False), ("rise_low", 10, True),
-             ("fall_high", 202, False), ("rise_high", 204, True))
+             ("fall_high", 114, False), ("rise_high", 116, True))
 SIGN_FROM = 12
+SWEEP_FROM = 69
+PHASES    = 8
 STEPS     = 27
-RUN       = 207
+RUN       = 119
 
 
 def data(bit):
@@ -167,8 +170,11 @@ def data_step(waves, bits, edges, tap, quad, end, vdd, period, name, period_inde
     return boundary(offsets, captured, name)
 
 
-def sign_steps(sign, root, level, edges, end, period, first, steps):
-    """Offset and hand-over gap start of every sign step, both against the step's own lo_p edge."""
+def sign_steps(sign, registered, root, level, edges, end, period, first, steps, phases):
+    """Offset of every sign step and the lag of the sign register's answer, both against the step's own lo_p edge.
+
+    The first phases steps must also give one hand-over gap each at the root before the next step.
+    """
     instants, rising = sign
     inside = instants >= first
     instants, rising = instants[inside], rising[inside]
@@ -182,17 +188,23 @@ def sign_steps(sign, root, level, edges, end, period, first, steps):
     for step, change in enumerate(instants):
         edge = frame(edges, change, period, f"sign step {step}")
         stop = instants[step + 1] if step + 1 < steps else end
-        gaps = [start for start, finish, high in intervals(*root, level, change, stop)
-                if not high and finish - start > GAP * period]
-        if len(gaps) != 1:
-            raise ValueError(f"sign step {step}: {len(gaps)} hand-over gaps in {ROOT} "
-                             f"between {change:.6g} s and {stop:.6g} s, not one")
-        found.append((change - edge, gaps[0] - edge))
+        if step < phases:
+            gaps = [start for start, finish, high in intervals(*root, level, change, stop)
+                    if not high and finish - start > GAP * period]
+            if len(gaps) != 1:
+                raise ValueError(f"sign step {step}: {len(gaps)} hand-over gaps in {ROOT} "
+                                 f"between {change:.6g} s and {stop:.6g} s, not one")
+        answers, senses = registered
+        after = (answers > change) & (answers < stop)
+        if not np.any(after) or bool(senses[after][0]) == bool(rising[step]):
+            raise ValueError(f"sign step {step}: {REGISTERED} does not "
+                             f"{'fall' if rising[step] else 'rise'} between {change:.6g} s and {stop:.6g} s")
+        found.append((change - edge, float(answers[after][0]) - edge))
     return found
 
 
 def sign_boundary(found, period, what):
-    """Set-up and hold of one direction of the sign: a gap a whole period late marks a missed edge."""
+    """Set-up and hold of one direction of the sign: an answer a whole period late marks a missed edge."""
     offsets, starts = zip(*found)
     earliest = min(starts)
     captured = []
@@ -200,14 +212,15 @@ def sign_boundary(found, period, what):
         late = (start - earliest) / period
         whole = round(late)
         if whole not in (0, 1) or abs(late - whole) > 0.25:
-            raise ValueError(f"{what}: the hand-over gap after the step at offset {1e12 * offset:.4g} ps "
-                             f"starts {late:.3g} periods after the earliest, not 0 or 1")
+            raise ValueError(f"{what}: the sign register answers the step at offset {1e12 * offset:.4g} ps "
+                             f"{late:.3g} periods after the earliest, not 0 or 1")
         captured.append(whole == 0)
     return boundary(offsets, captured, what)
 
 
 # ---------------------------- figures -----------------------------
-def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SIGN_FROM, steps=STEPS, run=RUN):
+def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SIGN_FROM, sweep_from=SWEEP_FROM,
+            phases=PHASES, steps=STEPS, run=RUN):
     """Shortest clock pulse at the root over the sign steps, set-up and hold of d and sign against lo_p,
     and the skew of the tree's quad outputs."""
     vdd = float(vdd)
@@ -223,10 +236,11 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
     tap = crossings(*_between(waves, TAP, end, period), vdd / 2)
     quad = crossings(*_between(waves, QUAD, end, period), vdd / 2)
 
-    # root clock over the sign steps
-    stretches = intervals(*root, vdd / 2, sign_from * period, end)
+    # root clock over the phase steps
+    stretches = intervals(*root, vdd / 2, sign_from * period, sweep_from * period)
     if not stretches:
-        raise ValueError(f"{ROOT} crosses VDD/2 fewer than twice after {sign_from * period:.6g} s")
+        raise ValueError(f"{ROOT} crosses VDD/2 fewer than twice between {sign_from * period:.6g} s "
+                         f"and {sweep_from * period:.6g} s")
     shortest = min(stop - start for start, stop, _ in stretches)
 
     # d against lo_p
@@ -236,7 +250,9 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
 
     # sign against lo_p, each direction alone
     sign = crossings(*_wave(waves, SIGN, end, period), vdd / 2)
-    found = sign_steps(sign, root, vdd / 2, edges, end, period, (sign_from - 0.5) * period, steps)
+    registered = crossings(*_between(waves, REGISTERED, end, period), vdd / 2)
+    found = sign_steps(sign, registered, root, vdd / 2, edges, end, period, (sign_from - 0.5) * period, steps,
+                       phases)
     steps_sign = {direction: sign_boundary(found[parity::2], period, f"sign {direction}")
                   for parity, direction in enumerate(("rise", "fall"))}
 

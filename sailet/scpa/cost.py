@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------
 import argparse
 import re
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sailet.scpa import bench_check
@@ -141,6 +144,130 @@ def own_subcircuit(core):
     return text[start:]
 
 
+# ----------------------------- core -------------------------------
+CORE_PERIODS = 3
+CORE_RUNS    = 3
+CORE_CORNERS = ("tt", "ss_hot")
+USAGE = {"equations": "Circuit Equations", "iterations": "Transient iterations",
+         "points": "Transient timepoints", "seconds": "Transient analysis time"}
+
+
+def block_instances(own, blocks):
+    """How often the core's own subcircuit places each block."""
+    found = dict.fromkeys(blocks, 0)
+    for line in own.splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "Xx" and words[-1] in found:
+            found[words[-1]] += 1
+    missing = [name for name, count in found.items() if not count]
+    if missing:
+        raise ValueError(f"the core places no {', '.join(missing)}")
+    return found
+
+
+def core_mos(folder, core=None):
+    """lv MOS of the joined core: each block's extracted count times its instances."""
+    core = core or ScpaCore()
+    instances = block_instances(own_subcircuit(core), [core.unit.name, core.registers.name, core.tree.name,
+                                                       core.decap.name])
+    texts = {core.unit.name: (Path(folder) / "scpa_unit.spice").read_text()}
+    joined = (Path(folder) / "scpa_core.spice").read_text()
+    for name in instances:
+        if name != core.unit.name:
+            start = joined.index(f".subckt {name} ")
+            texts[name] = joined[start:joined.index(".ends", start)]
+    return sum(count_devices(texts[name])["mos"] * count for name, count in instances.items())
+
+
+def core_deck(corner, netlists, periods, saved=None):
+    """The core on the codes bench's feed and network at code 31 and sign low.
+
+    Without saved, the deck only finds the operating point and writes it to saved.ic. With it,
+    the operating point is held to the saved node voltages, so only the transient costs time.
+    """
+    header = bench_check.HEADER.format(what="cost", setting=f"code 31 for {periods} periods", corner=corner,
+                                       corner_lines=corner_lines(corner), root=bench_check.ROOT,
+                                       netlists=Path(netlists).resolve())
+    body = bench_check.bench_body(bench_check.BENCH.read_text(), feed=True)
+    data = "\n".join(f"Vd{bit} d{bit} 0 {{vdd}}" for bit in range(31))
+    if saved is None:
+        # the registers' floating nodes need the shunt to find the point in reasonable time
+        analysis, control = ".options rshunt=1e12\n", "op\nwrnodev saved.ic\n"
+    else:
+        analysis = f".include {Path(saved).resolve()}\n.tran {STEP} {{{periods}*period}} 0 {STEP}\n"
+        control = "run\nrusage all\n"
+    return (f"{header}\n{body}\n{data}\n.save v(out)\n.options klu\n{analysis}"
+            f".control\nset num_threads=1\n{control}.endc\n.end\n")
+
+
+def usage(log, periods):
+    """Equations, Newton iterations a time point and CPU seconds a period from ngspice's rusage."""
+    found = {}
+    for key, label in USAGE.items():
+        match = re.search(rf"^{label} = ([-+\d.eE]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise ValueError(f"the run's log gives no {label!r}")
+        found[key] = float(match.group(1))
+    if found["points"] <= 0 or found["seconds"] <= 0 or periods <= 0:
+        raise ValueError("the run has no time points, no transient time or no periods")
+    return {"equations": int(found["equations"]), "iterations": found["iterations"] / found["points"],
+            "seconds": found["seconds"] / periods}
+
+
+def median(values):
+    values = sorted(values)
+    if not values:
+        raise ValueError("no runs to take the median of")
+    middle = len(values) // 2
+    return values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2
+
+
+def held_point(text):
+    """The saved point's lines for the core's own nodes.
+
+    KLU cannot hold a node that has no diagonal element, such as a source's node behind a bond
+    wire, and the bench's own nodes follow from its sources and the core.
+    """
+    lines = [line for line in text.splitlines() if line.replace(" ", "").startswith(".icv(xdut.")]
+    if not lines:
+        raise ValueError("the saved operating point holds no node of the core")
+    return "\n".join(lines) + "\n"
+
+
+def core_cost(corner, netlists, out, periods=CORE_PERIODS, runs=CORE_RUNS, jobs=1, reuse=False):
+    """Median equations, iterations a point and CPU-s a period of runs from one saved operating point."""
+    folder = Path(out) / f"core_{corner}"
+    saved = folder / "saved"
+    saved.mkdir(parents=True, exist_ok=True)
+    if not (reuse and (saved / "saved.ic").is_file()):
+        bench_check.run_deck(saved, core_deck(corner, netlists, periods), 4 * 3600)
+    if not (saved / "saved.ic").is_file():
+        raise RuntimeError(f"{saved / 'run.log'}: the operating point was not written")
+    (folder / "held.ic").write_text(held_point((saved / "saved.ic").read_text()))
+
+    def timed(number):
+        run_folder = folder / f"run{number}"
+        run_folder.mkdir(exist_ok=True)
+        log = bench_check.run_deck(run_folder, core_deck(corner, netlists, periods, folder / "held.ic"), 4 * 3600)
+        return usage(log, periods)
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        results = list(pool.map(timed, range(runs)))
+    return {key: median([result[key] for result in results]) for key in results[0]}, results
+
+
+def extraction_seconds(config, cells):
+    """Wall seconds of signoff's extraction of each block, run one after another."""
+    seconds = {}
+    for cell in cells:
+        start = time.perf_counter()
+        result = subprocess.run(["signoff", "extract", config, cell], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RuntimeError(f"signoff extract {cell} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+        seconds[cell] = time.perf_counter() - start
+    return seconds
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sailet.scpa.cost")
     parser.add_argument("cells", nargs="*")
@@ -149,13 +276,30 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=PERIODS)
     parser.add_argument("--out", default="build/cost")
     parser.add_argument("--core", action="store_true",
-                        help="time the codes bench's 13-period solver schedule on the core over its extracted blocks")
+                        help="time the core over its extracted blocks at code 31 on the codes bench's feed")
+    parser.add_argument("--corners", nargs="+", default=list(CORE_CORNERS), help="corners of --core")
+    parser.add_argument("--runs", type=int, default=CORE_RUNS, help="runs of --core, whose median is given")
+    parser.add_argument("--reuse-point", action="store_true",
+                        help="with --core, start from an operating point that an earlier run saved in --out")
+    parser.add_argument("--extract", metavar="CONFIG",
+                        help="with --core, first run and time signoff extract CONFIG on each block")
+    parser.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     if args.core:
+        core = ScpaCore()
+        if args.extract:
+            blocks = [core.unit.name, core.registers.name, core.tree.name, core.decap.name]
+            for cell, seconds in extraction_seconds(args.extract, blocks).items():
+                print(f"{cell}: extracted in {seconds:.0f} s")
         folder = core_netlists(args.netlists, args.out)
-        _, seconds = bench_check.run("solver", "klu_5ps", args.corner, folder, args.out, True)
-        print(f"scpa_core over extracted blocks: {bench_check.SOLVER[1]} periods at {args.corner} "
-              f"in {seconds:.0f} CPU s")
+        mos = core_mos(folder, core)
+        for corner in args.corners:
+            figures, runs = core_cost(corner, folder, args.out, CORE_PERIODS, args.runs, args.jobs,
+                                      args.reuse_point)
+            each = ", ".join(f"{run['seconds']:.1f}" for run in runs)
+            print(f"scpa_core over extracted blocks at {corner}: {mos} MOS, {figures['equations']} equations, "
+                  f"{figures['iterations']:.2f} iterations a point, {figures['seconds']:.1f} CPU-s a period "
+                  f"(median of {len(runs)} runs of {CORE_PERIODS} periods: {each})")
         return 0
     for cell in args.cells:
         netlist = Path(args.netlists) / f"{cell}.spice"

@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------
 * Test input for the registers bench. Each q follows its d at once,
 * the tap and every quad output are clocks that rise a quarter of
-* quad_delay and quad_delay after lo_p, and the test writes the root's
-* points into its PWL, so the figures follow in closed form.
+* quad_delay and quad_delay after lo_p, and the test writes the points
+* of the root and of the registered sign (sign_rq, inverted) into their
+* PWL sources, so the figures follow in closed form.
 .subckt scpa_registers lo_p lo_n sign
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
@@ -13,6 +14,7 @@
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30
 + vdd_drv vss
 Vroot root vss PWL(@ROOT_PWL@)
+Vsign_rq sign_rq vss PWL(@SIGN_PWL@)
 
 E0 q0 vss d0 vss 1
 E1 q1 vss d1 vss 1
