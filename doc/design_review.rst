@@ -5,8 +5,9 @@ Sailet design review table
 1 Scope
 =======
 
-This table follows every finding of the plan's design review and of the
-second review of the plan. Each row gives the failing case, its severity,
+This table follows every finding of the plan's design review, of the
+second review of the plan, of the review of its second revision and of the
+review of its run-time plan. Each row gives the failing case, its severity,
 the fix or the reason there is none, and the test or sign-off run that
 covers it. A row whose part is not built yet names the part that will carry
 it and stays open in ``signoff/pending``.
@@ -37,8 +38,8 @@ order and with its own severity.
        elements from R_l, C_total and Q.
      - ``tests/test_network.py`` (both reference points and a second
        impedance calculation). The codes bench on the core's schematic with
-       the supply feed: 11.87, 10.50 and 12.36 dBm at tt, ss_hot and ff_cold
-       (``doc/scpa_core.rst``, section 5.1). The extracted core is not
+       the supply feed: 11.89, 10.52 and 12.37 dBm at tt, ss_hot and ff_cold
+       in the CI run of commit aadb9cd (``doc/scpa_core.rst``, section 5.1). The extracted core is not
        measured yet (``scpa:spec:peak_power``).
    * - 1.2
      - On and off units see different resistances, so AM-AM bows
@@ -55,9 +56,10 @@ order and with its own severity.
        phasor model against 31 extracted units: amplitude within 2 %, but
        the transient shows -13 and -26 degrees of AM-PM at code 1 (tt,
        ss_hot) that the model does not. The codes bench on the core's
-       schematic gives 0.142, 0.267 and 0.182 LSB of INL, and 19.5, 32.9 and
-       6.8 degrees of AM-PM, much of it from the VSS bond's bounce at the
-       lowest codes (``doc/scpa_core.rst``, section 5.1).
+       schematic gives 0.056, 0.169 and 0.179 LSB of INL, and 12.2, 30.4 and
+       6.4 degrees of AM-PM at tt, ss_hot and ff_cold in the CI run of
+       commit aadb9cd, much of it from the VSS bond's bounce at the lowest
+       codes (``doc/scpa_core.rst``, section 5.1).
    * - 1.3
      - CML headroom used the wrong VBE
      - high
@@ -290,3 +292,81 @@ that carries each.
        code held for 12 periods.
      - The codes bench and its settling error against a code held for
        12 periods (``doc/scpa_core.rst``, section 6).
+
+5 Findings of the review of the run-time plan
+=============================================
+
+The run-time plan of the third revision was reviewed against the measured
+cost of the drawn blocks. Its findings are listed below by their numbers
+in that review, with the part of the project that carries each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 28 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 4.1
+     - The budget ignored the order of sign-off's runs
+     - high
+     - Fault entries start only after the last spec bench, and each fault
+       copy extracts its cell again, so the critical path at 10 CPU-s a
+       period came to 68 minutes.
+     - The budget follows the critical path: the core's extraction in at
+       most 5 minutes and each long run in at most 18, so a core period
+       costs at most 8 CPU-s at tt and ss_hot. The plan's second entry of
+       the quarter-width fault, on the power row, is dropped.
+     - ``python -m sailet.scpa.cost --core`` measures the period cost and
+       the blocks' extraction times on the joined blocks
+       (``doc/scpa_core.rst``, section 7). The core is not assembled yet
+       (``build:scpa:core``), so the critical path itself is not timed.
+   * - 4.2
+     - The levers could not reach their own figure
+     - high
+     - At their targets the design levers leave about 13 CPU-s a period,
+       and an own netlist that merges only exactly parallel devices merges
+       nothing while every net keeps its resistance.
+     - Each lever carries its estimate, the registers' target is 2 CPU-s a
+       period, and the own sign-off netlist keeps a resistor network only
+       on nets whose resistance matters, so that fingers on the other nets
+       merge.
+     - Levers 1 and 2 with their figures before and after
+       (``doc/scpa_core.rst``, section 7). Not built yet: lever 3, the
+       registers' cost, and lever 4, the own sign-off netlist.
+   * - 4.3
+     - The decoupling could not reach 300 devices with its damping
+     - high
+     - 11,820 um2 of gate in 1 um fingers and as much in 2 um damping
+       fingers is at least 444 fingers of 40 um, and without the damping
+       the codes INL at ss_hot was 0.344 LSB and the sign ripple up to
+       280 mV.
+     - Damping fingers up to 4 um long, or the damping moved into a series
+       rsil in each feed, with the INL at ss_hot and the sign ripple
+       measured before and after.
+     - The decoupling cell's lever 2 (``doc/scpa_core.rst``, sections 3.4
+       and 7).
+   * - 4.4
+     - The own netlist's comparison could not see what it removed
+     - high
+     - Codes held with the sign low keep every joined net at DC, and LVS
+       ignores R and C, so deleting the registers' parasitics would pass.
+       7 kohm on the lo_n enable net adds 97 ps of its 208 ps budget.
+     - Every net whose Elmore delay exceeds 2 ps keeps its network, every
+       net's capacitance stays within 1 % of the full extraction's, and the
+       comparison steps code 31 to 1 with a sign toggle and back at tt and
+       ss_hot, including the first pulse width after the toggle.
+     - Not built yet: the own sign-off netlist and its comparison in
+       ``make test`` (lever 4).
+   * - 4.5
+     - Two settle periods would let the bench decide the INL fault
+     - low
+     - With the loaded Q's time constant of 0.7 periods, two settle periods
+       leave 5.7 % of a step, so the half-area unit would read 0.502 LSB at
+       code 1 from the bench's lag alone.
+     - The codes bench keeps three settle periods.
+     - ``benches/codes.sp`` (three settle periods before each DFT period)
+       and the settling check of ``doc/scpa_core.rst``, section 6.

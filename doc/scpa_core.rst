@@ -249,19 +249,46 @@ each block with the one before.
 ``benches/registers.sp`` drives ``scpa_registers`` and ``scpa_lo_tree``
 as the core joins them, with four units' LO input on each quad (three on
 the free slot's quad, beside the tree's dummy) and the bond wires of the
-feed. Its 31 data bits change at offsets staggered by 11 ps from -80 to
-250 ps around one lo_p rising edge, once with the sign low and once high,
-and 27 sign steps follow: the eight phases of the sign bench and offsets
-from -100 to 275 ps. ``sailet.measure.registers_post`` reads the set-up
-and hold of d and of sign against lo_p rising, each the worst of rising
-and falling data, and the shortest high or low time at the tree root. A
-negative set-up means that data changing after the lo_p edge is still
-captured, because the boundary bank samples through its four-inverter
-clock chain.
+feed. Every data bit has its own source to ground. Its 31 data bits
+change at offsets staggered by 11 ps from -80 to 250 ps around one lo_p
+rising edge, once with the sign low and once high. Between the two, the
+eight phase steps of the sign bench stand 7 periods apart, and 19 more
+sign steps at offsets from -100 to 275 ps stand 2 periods apart. The run
+is 119 periods. ``sailet.measure.registers_post`` gives the figures below.
 
-The table below gives the figures of ``signoff sim`` runs of this bench on
-the schematic netlists, made while the bench was written. They are not
-figures of a sign-off run.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``pulse_pct``
+     - shortest high or low time at the tree root over the eight phase
+       steps, as a share of the period
+   * - ``setup_ps``, ``hold_ps``
+     - set-up and hold of d against lo_p rising, worst of rising and
+       falling data in both sign states
+   * - ``sign_setup_ps``, ``sign_hold_ps``
+     - the same for the sign, worst of both directions
+   * - ``tree_skew_ps``
+     - largest spread of the eight quad outputs' half-VDD crossings of one
+       edge, periods 2 to 8
+
+A change is captured on an edge when its register answers a whole period
+earlier than it answers the changes that missed that edge. The answer of
+a d bit is the first half-VDD crossing of its q towards the new level
+that q then holds for half a period, so that the selected-clock bank's
+short dips at its clock edge do not count. The sign's answer is read in
+the same way at the sign register's own output, so the offset steps need
+not wait for the clock hand-over. An answer between the two, from a
+register that resolves slowly inside its window, counts as neither, so
+the figure errs on the long side. A negative set-up means that data
+changing after the lo_p edge is still captured, because the boundary
+bank samples through its four-inverter clock chain.
+
+The table below gives the figures of ``signoff sim signoff/scpa.toml
+registers -j 3`` on the extracted blocks of commit 04a547b with the deck
+of commit 8aabb10, read again by the post script of this commit from the
+saved waveforms. They are not figures of a sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -271,38 +298,82 @@ figures of a sign-off run.
      - ss_hot
      - ff_cold
    * - pulse_pct (%)
-     - 46.6
-     - 45.7
-     - 47.1
+     - 47.0
+     - none
+     - 48.0
    * - setup_ps
+     - -74
+     - none
      - -63
-     - -107
-     - -52
    * - hold_ps
+     - 184
+     - over 250
      - 140
-     - 217
-     - 107
    * - sign_setup_ps
      - -100
-     - -182.3
-     - -78.1
+     - none
+     - -78
    * - sign_hold_ps
+     - 175
+     - none
      - 150
-     - 225
-     - 125
+   * - tree_skew_ps
+     - 5.6
+     - none
+     - 5.7
 
 The codes bench changes its data a quarter period after lo_p falls,
 104 ps before the edge that registers it and 313 ps after the edge before,
-so hold is the tight side. At ss_hot the d hold of 217 ps leaves 96 ps and
-the sign hold of 225 ps leaves 88 ps. The block's own rows would hold
-set-up to at most 80 ps and hold to at most 250 ps.
+so hold is the tight side, and the block's own rows would hold set-up to
+at most 80 ps and hold to at most 250 ps. At ss_hot the extracted
+registers do not give the bench's figures, for three reasons found in
+that run and in a 16-period run of the same deck that kept the sign
+register's inner nodes:
 
-On the extracted blocks the bench does not run: the operating point
-fails at every corner, and neither source stepping, more iterations, a
-larger gmin, a supply ramp from zero with ``uic`` nor the default solver
-mended it at tt. Short runs that got past the operating point cost about
-11 CPU-s a period, about 40 minutes a corner. The bench is therefore not
-in ``signoff/scpa.toml`` yet, and the block's own rows are not signed off.
+1. The boundary clock ``ckp`` rises about 0.5 period after lo_p at
+   ss_hot, so the boundary bank samples late. Every rising data bit, to
+   the last at 250 ps, was still captured on its own edge, so the hold of
+   rising data is over 250 ps and the staggered offsets do not span the
+   boundary. Falling data gave a set-up of -85 and -118 ps and a hold of
+   96 and 129 ps with the sign low and high.
+2. The sign register's master and slave switches are driven partly by
+   ``ckp`` itself and partly by its local inverters ``cn`` and ``cp``,
+   each of which lags by about 0.2 period at ss_hot. Both latches are then
+   open together for about 0.2 period, and the register answered a change
+   made 30 ps after the edge 2.3 periods later, instead of 0.55 period as
+   in the schematic at tt. It cannot follow steps 2 periods apart, and
+   the root showed a 4 ps runt during the offset steps.
+3. The selected-clock bank's q outputs change about 1.34 periods after
+   the lo_p edge with the sign low, 0.07 period before the units'
+   latches open, and dip below half VDD for about 0.1 period at every
+   edge of that bank's clock while high. The unit's data set-up before its
+   LO rises is 188 ps at ss_hot, and the q outputs settle about 0.45
+   period (188 ps) before the units' LO next rises, so that margin is
+   used up.
+
+The first two are design faults of the registers and are not mended
+here. The bench is therefore not in ``signoff/scpa.toml`` yet, and the
+block's own rows are not signed off.
+
+Each corner of the run above took about 35 CPU-minutes, about 17 CPU-s
+a period, on a machine shared with other runs. A 10-period run of the
+same deck at tt with ``rusage`` gave 8109 equations, 3.2 Newton iterations
+a time point and 61 % of the transient's time in factorisation, because
+the coupling capacitors add 219,550 fill-in non-zeroes to the matrix's
+74,344. The default solver had not finished 4 periods of the same deck
+after 4.6 CPU-minutes, against 1.7 with KLU, and was stopped. Without a
+shunt the operating point of the extracted registers was still in gmin
+and then source stepping after more than 10 CPU-minutes at tt. The option
+``rshunt=1e12`` (1 pS from every node to ground, 1.2 pA at VDD) found it
+at tt in a run of 69 CPU-s with two periods of transient, and the runs
+above started with it at every corner.
+
+The tree skew was read a second time from a run of the extracted tree
+alone with an ideal root and the same unit loads (a scratch deck, not
+part of the project): 5.3 ps on rising and 5.4 ps on falling edges at tt,
+against 5.6 ps from the bench. The quads grow later from the bottom row
+pair to the top one. At 0.86 degrees a picosecond, 5.6 ps is 4.8 degrees
+between units of the lowest and the highest row pair.
 
 4.2 Decoupling bench
 --------------------

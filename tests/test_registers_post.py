@@ -116,16 +116,39 @@ def root_starts(sign_edges):
     return [start * PERIOD + ROOT_DELAY for start in starts if start < RUN - 0.5]
 
 
+def data_changes(bit, code_changes, bounds, neither=None, wrong=None):
+    """Changes of one d bit and of its q, each (ramp start, new level)."""
+    changes, registered = [], []
+    for event, (index, rising) in EVENTS.items():
+        change = index * PERIOD + FIRST + bit * STAGGER
+        changes.append((change, int(rising)))
+        edge = captured_edge(change, bounds[event], (wrong or {}).get(event) == bit)
+        if (neither or {}).get(event) == bit:
+            edge = index + 0.5
+        registered.append((edge * PERIOD + Q_DELAY, int(rising)))
+    if bit:
+        changes += code_changes
+        registered += [(captured_edge(change, bounds["code"]) * PERIOD + Q_DELAY, level)
+                       for change, level in code_changes]
+    return changes, registered
+
+
+def code_steps():
+    return [change for step in range(STEPS) for change in ((sign_change(step), 0), (code_return(step), 1))]
+
+
 def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wrong=None, skews=SKEWS,
-          runt_at=SIGN0 + 4 * BLOCK + 5):
+          runt_at=SIGN0 + 4 * BLOCK + 5, dips=None, dip=0.1 * PERIOD):
     """Waveforms of the registers bench from an ideal flop with the given boundaries.
 
-    neither: {event: bit} whose q sits at half VDD from the step to the end of its read.
+    neither: {event: bit} whose q answers half a period after a capture, half before a miss.
+    dips: {bit: [instants]} where q falls to 0 for dip seconds.
     wrong: {event: bit} that captures the opposite of what its offset gives.
     runt: width in periods of the first root pulse after period runt_at.
     sign_wrong: sign step registered a period later than its offset gives.
     """
     bounds = dict(CLEAN, **(bounds or {}))
+    dips = dips or {}
     times = np.arange(round(RUN * points) + 1) * PERIOD / points
     lo = trapezoid(times, [(n * PERIOD, 1) for n in range(RUN + 1)]
                    + [(n * PERIOD + PERIOD / 2, 0) for n in range(RUN + 1)], 0)
@@ -163,22 +186,11 @@ def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wron
     waves.update({f"v(quad{index})": vss + quad * VDD for index, quad in enumerate(quads)})
     outputs = {}
     for bit in range(BITS):
-        changes, registered = [], []
-        for event, (index, rising) in EVENTS.items():
-            change = index * PERIOD + FIRST + bit * STAGGER
-            changes.append((change, int(rising)))
-            edge = captured_edge(change, bounds[event], (wrong or {}).get(event) == bit)
-            registered.append((edge * PERIOD + Q_DELAY, int(rising)))
-        if bit:
-            changes += code_changes
-            registered += [(captured_edge(change, bounds["code"]) * PERIOD + Q_DELAY, level)
-                           for change, level in code_changes]
+        changes, registered = data_changes(bit, code_changes, bounds, neither, wrong)
         waves[f"v(d{bit})"] = trapezoid(times, changes, 1) * VDD
         q = trapezoid(times, registered, 1)
-        for event, number in (neither or {}).items():
-            if number == bit:
-                index, _ = EVENTS[event]
-                q[(times > index * PERIOD) & (times < (index + 2) * PERIOD)] = 0.5
+        for moment in dips.get(bit, ()):
+            q[(times > moment) & (times < moment + dip)] = 0.0
         outputs[f"v(q{bit})"] = vss + q * VDD
     waves.update(outputs)
     return {name: (times, values) for name, values in waves.items()}
@@ -269,7 +281,7 @@ def test_silent_sign_register_fails():
         figures(waves, VDD)
 
 
-def test_half_level_read_is_neither_captured_nor_missed():
+def test_slow_answer_is_neither_captured_nor_missed():
     """Bits 15 to 18 fall at 85, 96, 107 and 118 ps, about a boundary at 100 ps."""
     result = figures(bench(neither={"fall_low": 17}), VDD)
     assert result["fall_low_setup_ps"] == pytest.approx(-96.0, abs=0.05)
@@ -362,34 +374,64 @@ def test_stuck_data_bit_fails():
         figures(waves, VDD)
 
 
-@pytest.mark.parametrize("name", ["v(tap)", "v(quad0)"])
-def test_flat_clock_fails(name):
+def test_flat_quad_clock_fails():
     waves = bench()
     times, vss = waves["v(vss_core)"]
-    waves[name] = (times, vss)
-    with pytest.raises(ValueError, match=rf"fall_low: v\({name[2:-1]}\) does not rise"):
+    waves["v(quad0)"] = (times, vss)
+    with pytest.raises(ValueError, match=r"v\(quad0\) does not cross VDD/2"):
+        figures(waves, VDD)
+
+
+@pytest.mark.parametrize("dip, changes", [(0.1, False), (0.49, False), (0.51, True)])
+def test_dip_shorter_than_half_a_period_is_no_answer(dip, changes):
+    """Bits 16 to 30 miss the fall_low edge; each q dips at that edge's answer, a period early."""
+    edge = EVENTS["fall_low"][0] * PERIOD
+    dips = {bit: [edge + Q_DELAY] for bit in range(16, BITS)}
+    if changes:
+        with pytest.raises(ValueError, match="fall_low: offsets -80 to 250 ps do not span"):
+            figures(bench(dips=dips, dip=dip * PERIOD), VDD)
+    else:
+        assert_figures(figures(bench(dips=dips, dip=dip * PERIOD), VDD), clean_figures())
+
+
+def test_missing_answer_fails():
+    waves = bench()
+    times, values = waves["v(q9)"]
+    waves["v(q9)"] = (times, np.full(len(times), values[0]))
+    with pytest.raises(ValueError, match=r"fall_low: v\(q9\) never holds its new level"):
         figures(waves, VDD)
 
 
 # ------------------------------------------------------------------
 # the bench itself, on ideal registers
 # ------------------------------------------------------------------
+def pwl(start, changes):
+    points = [(0.0, start * VDD)]
+    level = start
+    for moment, new in sorted(changes):
+        points += [(moment, level * VDD), (moment + EDGE, new * VDD)]
+        level = new
+    return "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in points)
+
+
 def test_bench_on_ideal_registers(tmp_path, ngspice):
-    """q follows d and quad0 rises 20 ps after lo_p, so d read at quad0's fall is within 20 %
-    of the new level up to an offset of 222.3 ps and of the old one from 234.3 ps."""
+    """Every q and the registered sign answer a period or two after the change, as a flop with
+    the clean boundaries would, so the deck's sources and vectors give the clean figures."""
     edges = [captured_edge(sign_change(step), CLEAN["sign_rise" if step % 2 == 0 else "sign_fall"])
              for step in range(STEPS)]
     points = []
     for start in root_starts(edges):
         points += [(start, 0), (start + EDGE, VDD), (start + PERIOD / 2, VDD), (start + PERIOD / 2 + EDGE, 0)]
-    pwl = "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in points)
+    pwl_root = "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in points)
     answers = [(0.0, VDD)]
     for step, edge in enumerate(edges):
         moment = edge * PERIOD + RQ_DELAY
         answers += [(moment, VDD * (1 - step % 2)), (moment + EDGE, VDD * (step % 2))]
     registered = "\n+ ".join(f"{moment:.12e} {level:g}" for moment, level in answers)
     cells = ((ROOT / "tests" / "cases" / "ideal_registers.spice").read_text()
-             .replace("@ROOT_PWL@", pwl).replace("@SIGN_PWL@", registered))
+             .replace("@ROOT_PWL@", pwl_root).replace("@SIGN_PWL@", registered))
+    for bit in range(BITS):
+        cells = cells.replace(f"@Q{bit}_PWL@", pwl(1, data_changes(bit, code_steps(), CLEAN)[1]))
     (tmp_path / "ideal_registers.spice").write_text(cells)
 
     _, log = run_deck(tmp_path, "registers.sp", {"quad_delay": "20p"},
@@ -398,9 +440,6 @@ def test_bench_on_ideal_registers(tmp_path, ngspice):
     result = figures(read_wrdata(tmp_path / "registers.txt"), VDD)
 
     wanted = clean_figures()
-    for event in EVENTS:
-        wanted[f"{event}_setup_ps"], wanted[f"{event}_hold_ps"] = -217.0, 239.0
-    wanted["setup_ps"], wanted["hold_ps"] = -217.0, 239.0
     wanted["tree_skew_ps"] = 0.0
     assert_figures(result, wanted)
 

@@ -11,18 +11,21 @@ from sailet.measure.sign_post import GAP, crossings, intervals
 
 BITS      = 31
 
-# share of VDD from its rail within which a q output holds a level
-MARGIN    = 0.2
-
 # greatest lag, in periods, of a data change against its own lo_p edge
 LAG       = 0.75
+
+# spread, in periods, of a register's answers to changes on one edge
+RESOLVE   = 0.25
+
+# an output must hold its new side this long, in periods, to answer a change;
+# the selected-clock bank's outputs dip for about a tenth of a period at its
+# clock edge, which is no answer
+HOLD      = 0.5
 
 LO        = "v(lo_p)"
 SIGN      = "v(sign)"
 ROOT      = "v(root)"
-TAP       = "v(tap)"
 REGISTERED = "v(xregisters.sign_rq)"
-QUAD      = "v(quad0)"
 QUADS     = 8
 
 # periods at code 31 and sign low, before the first d step, that give the tree's skew
@@ -98,23 +101,6 @@ def frame(edges, instant, period, what):
     return float(inside[0])
 
 
-def first_after(instants, rising, moment, up, what, name):
-    chosen = instants[(rising == up) & (instants > moment)]
-    if not len(chosen):
-        raise ValueError(f"{what}: {name} does not {'rise' if up else 'fall'} after {moment:.6g} s")
-    return float(chosen[0])
-
-
-def read_instant(tap, quad, edge, what):
-    """First falling crossing of quad0 after its first rising one after the tap's first rising one after edge.
-
-    The tap clocks the bank that drives q, so this is where the units' latches open on the
-    registered data, whichever clock the selection runs.
-    """
-    clock = first_after(*tap, edge, True, what, TAP)
-    return first_after(*quad, first_after(*quad, clock, True, what, QUAD), False, what, QUAD)
-
-
 # ------------------------------ tree ------------------------------
 def tree_skew(waves, vdd, end, period, start, stop, quads=QUADS):
     """Largest spread of the quad outputs' VDD/2 crossings of one clock edge, either sense.
@@ -141,20 +127,20 @@ def tree_skew(waves, vdd, end, period, start, stop, quads=QUADS):
 
 
 # ------------------------------ steps -----------------------------
-def held(level, vdd, rising):
-    """True for the new value of a data step, False for the old one, None between the two."""
-    if level >= (1 - MARGIN) * vdd:
-        return rising
-    if level <= MARGIN * vdd:
-        return not rising
+def answer(times, values, level, change, up, period):
+    """First crossing of level towards the new side after change that the output then holds for HOLD periods."""
+    instants, rising = crossings(times, values, level)
+    for index in np.flatnonzero((instants > change) & (rising == up)):
+        following = instants[index + 1] if index + 1 < len(instants) else math.inf
+        if following - instants[index] >= HOLD * period:
+            return float(instants[index])
     return None
 
 
-def data_step(waves, bits, edges, tap, quad, end, vdd, period, name, period_index, rising):
-    """Set-up and hold of every d bit stepping near one lo_p edge, read from q."""
+def data_step(waves, bits, edges, end, vdd, period, name, period_index, rising):
+    """Set-up and hold of every d bit stepping near one lo_p edge, from the lag of its q's answer."""
     edge = nearest(edges, period_index * period, period, name)
-    read = read_instant(tap, quad, edge, name)
-    offsets, captured = [], []
+    found = []
     for bit in range(bits):
         times, values = _wave(waves, data(bit), end, period)
         instants, up = crossings(times, values, vdd / 2)
@@ -163,11 +149,12 @@ def data_step(waves, bits, edges, tap, quad, end, vdd, period, name, period_inde
             raise ValueError(f"{name}: {data(bit)} must cross VDD/2 once, "
                              f"{'rising' if rising else 'falling'}, from {1 - LAG:g} period before "
                              f"the edge at {edge:.6g} s to {LAG:g} after it, not {np.count_nonzero(inside)} times")
-        offsets.append(float(instants[inside][0] - edge))
-
-        level = float(np.interp(read, *_between(waves, output(bit), end, period)))
-        captured.append(held(level, vdd, rising))
-    return boundary(offsets, captured, name)
+        change = float(instants[inside][0])
+        moment = answer(*_between(waves, output(bit), end, period), vdd / 2, change, rising, period)
+        if moment is None:
+            raise ValueError(f"{name}: {output(bit)} never holds its new level after {change:.6g} s")
+        found.append((change - edge, moment - edge))
+    return answer_boundary(found, period, name)
 
 
 def sign_steps(sign, registered, root, level, edges, end, period, first, steps, phases):
@@ -194,27 +181,28 @@ def sign_steps(sign, registered, root, level, edges, end, period, first, steps, 
             if len(gaps) != 1:
                 raise ValueError(f"sign step {step}: {len(gaps)} hand-over gaps in {ROOT} "
                                  f"between {change:.6g} s and {stop:.6g} s, not one")
-        answers, senses = registered
-        after = (answers > change) & (answers < stop)
-        if not np.any(after) or bool(senses[after][0]) == bool(rising[step]):
+        moment = answer(*registered, level, change, not rising[step], period)
+        if moment is None or moment >= stop:
             raise ValueError(f"sign step {step}: {REGISTERED} does not "
-                             f"{'fall' if rising[step] else 'rise'} between {change:.6g} s and {stop:.6g} s")
-        found.append((change - edge, float(answers[after][0]) - edge))
+                             f"{'fall' if rising[step] else 'rise'} for good between {change:.6g} s and {stop:.6g} s")
+        found.append((change - edge, moment - edge))
     return found
 
 
-def sign_boundary(found, period, what):
-    """Set-up and hold of one direction of the sign: an answer a whole period late marks a missed edge."""
+def answer_boundary(found, period, what):
+    """Set-up and hold from (offset, answer lag) pairs: an answer a whole period late marks a missed edge.
+
+    An answer between the two, from a register that resolves slowly inside its window, is neither.
+    """
     offsets, starts = zip(*found)
     earliest = min(starts)
     captured = []
     for offset, start in found:
         late = (start - earliest) / period
-        whole = round(late)
-        if whole not in (0, 1) or abs(late - whole) > 0.25:
-            raise ValueError(f"{what}: the sign register answers the step at offset {1e12 * offset:.4g} ps "
-                             f"{late:.3g} periods after the earliest, not 0 or 1")
-        captured.append(whole == 0)
+        if late > 1 + RESOLVE:
+            raise ValueError(f"{what}: the register answers the step at offset {1e12 * offset:.4g} ps "
+                             f"{late:.3g} periods after the earliest, more than one")
+        captured.append(True if late <= RESOLVE else False if late >= 1 - RESOLVE else None)
     return boundary(offsets, captured, what)
 
 
@@ -233,8 +221,6 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
     root = _between(waves, ROOT, end, period)
     instants, rising = crossings(*lo, vdd / 2)
     edges = instants[rising]
-    tap = crossings(*_between(waves, TAP, end, period), vdd / 2)
-    quad = crossings(*_between(waves, QUAD, end, period), vdd / 2)
 
     # root clock over the phase steps
     stretches = intervals(*root, vdd / 2, sign_from * period, sweep_from * period)
@@ -245,15 +231,15 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
 
     # d against lo_p
     results = {"pulse_pct": 100 * shortest / period}
-    steps_d = {name: data_step(waves, bits, edges, tap, quad, end, vdd, period, name, index, up)
+    steps_d = {name: data_step(waves, bits, edges, end, vdd, period, name, index, up)
                for name, index, up in events}
 
     # sign against lo_p, each direction alone
     sign = crossings(*_wave(waves, SIGN, end, period), vdd / 2)
-    registered = crossings(*_between(waves, REGISTERED, end, period), vdd / 2)
+    registered = _between(waves, REGISTERED, end, period)
     found = sign_steps(sign, registered, root, vdd / 2, edges, end, period, (sign_from - 0.5) * period, steps,
                        phases)
-    steps_sign = {direction: sign_boundary(found[parity::2], period, f"sign {direction}")
+    steps_sign = {direction: answer_boundary(found[parity::2], period, f"sign {direction}")
                   for parity, direction in enumerate(("rise", "fall"))}
 
     results["setup_ps"] = 1e12 * max(setup for setup, _ in steps_d.values())

@@ -1,11 +1,11 @@
 * ------------------------------------------------------------------
 * ideal_registers.spice     known waveforms in place of the registers
 * ------------------------------------------------------------------
-* Test input for the registers bench. Each q follows its d at once,
-* the tap and every quad output are clocks that rise a quarter of
-* quad_delay and quad_delay after lo_p, and the test writes the points
-* of the root and of the registered sign (sign_rq, inverted) into their
-* PWL sources, so the figures follow in closed form.
+* Test input for the registers bench. The tap and every quad output are
+* clocks that rise a quarter of quad_delay and quad_delay after lo_p, and
+* the test writes the points of the root, of every q and of the
+* registered sign (sign_rq, inverted) into their PWL sources, so the
+* figures follow in closed form.
 .subckt scpa_registers lo_p lo_n sign
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
@@ -16,37 +16,37 @@
 Vroot root vss PWL(@ROOT_PWL@)
 Vsign_rq sign_rq vss PWL(@SIGN_PWL@)
 
-E0 q0 vss d0 vss 1
-E1 q1 vss d1 vss 1
-E2 q2 vss d2 vss 1
-E3 q3 vss d3 vss 1
-E4 q4 vss d4 vss 1
-E5 q5 vss d5 vss 1
-E6 q6 vss d6 vss 1
-E7 q7 vss d7 vss 1
-E8 q8 vss d8 vss 1
-E9 q9 vss d9 vss 1
-E10 q10 vss d10 vss 1
-E11 q11 vss d11 vss 1
-E12 q12 vss d12 vss 1
-E13 q13 vss d13 vss 1
-E14 q14 vss d14 vss 1
-E15 q15 vss d15 vss 1
-E16 q16 vss d16 vss 1
-E17 q17 vss d17 vss 1
-E18 q18 vss d18 vss 1
-E19 q19 vss d19 vss 1
-E20 q20 vss d20 vss 1
-E21 q21 vss d21 vss 1
-E22 q22 vss d22 vss 1
-E23 q23 vss d23 vss 1
-E24 q24 vss d24 vss 1
-E25 q25 vss d25 vss 1
-E26 q26 vss d26 vss 1
-E27 q27 vss d27 vss 1
-E28 q28 vss d28 vss 1
-E29 q29 vss d29 vss 1
-E30 q30 vss d30 vss 1
+Vq0 q0 vss PWL(@Q0_PWL@)
+Vq1 q1 vss PWL(@Q1_PWL@)
+Vq2 q2 vss PWL(@Q2_PWL@)
+Vq3 q3 vss PWL(@Q3_PWL@)
+Vq4 q4 vss PWL(@Q4_PWL@)
+Vq5 q5 vss PWL(@Q5_PWL@)
+Vq6 q6 vss PWL(@Q6_PWL@)
+Vq7 q7 vss PWL(@Q7_PWL@)
+Vq8 q8 vss PWL(@Q8_PWL@)
+Vq9 q9 vss PWL(@Q9_PWL@)
+Vq10 q10 vss PWL(@Q10_PWL@)
+Vq11 q11 vss PWL(@Q11_PWL@)
+Vq12 q12 vss PWL(@Q12_PWL@)
+Vq13 q13 vss PWL(@Q13_PWL@)
+Vq14 q14 vss PWL(@Q14_PWL@)
+Vq15 q15 vss PWL(@Q15_PWL@)
+Vq16 q16 vss PWL(@Q16_PWL@)
+Vq17 q17 vss PWL(@Q17_PWL@)
+Vq18 q18 vss PWL(@Q18_PWL@)
+Vq19 q19 vss PWL(@Q19_PWL@)
+Vq20 q20 vss PWL(@Q20_PWL@)
+Vq21 q21 vss PWL(@Q21_PWL@)
+Vq22 q22 vss PWL(@Q22_PWL@)
+Vq23 q23 vss PWL(@Q23_PWL@)
+Vq24 q24 vss PWL(@Q24_PWL@)
+Vq25 q25 vss PWL(@Q25_PWL@)
+Vq26 q26 vss PWL(@Q26_PWL@)
+Vq27 q27 vss PWL(@Q27_PWL@)
+Vq28 q28 vss PWL(@Q28_PWL@)
+Vq29 q29 vss PWL(@Q29_PWL@)
+Vq30 q30 vss PWL(@Q30_PWL@)
 .ends scpa_registers
 
 .subckt scpa_lo_tree root tap quad0 quad1 quad2 quad3 quad4 quad5 quad6 quad7 vdd_drv vss
