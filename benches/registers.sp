@@ -38,15 +38,14 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * Set-up and hold may be negative. Each is the worst over rising and
 * falling data, for d also over both sign states, and errs on the long
 * side by up to one step of offset (11 ps for d, 25 ps for the sign
-* from 75 to 275 ps). A d bit is captured when its q is within 20 % of
-* VDD of the new level where the units' latches next open on the
-* registered code: at the first falling edge of quad0 after the first
-* rising one that follows the first rising edge of tap after the lo_p
-* edge, since the tap clocks the bank that drives q. A sign change is
-* captured when the sign register's output (sign_rq, inverted) follows
-* it a whole period earlier than it follows the changes of the same
-* sense that missed. The eight phase steps must each give one hand-over
-* gap at the root.
+* from 75 to 275 ps). A change is captured on its edge when its
+* register answers a whole period earlier than it answers the changes
+* of the same sense that missed, and an answer between the two counts as
+* neither. The answer is the first half-VDD crossing towards the new
+* level that is then held for half a period: at q for a d bit, which
+* dips for about a tenth of a period at its bank's clock edge, and at
+* the sign register's own output (sign_rq, inverted) for the sign. The
+* eight phase steps must each give one hand-over gap at the root.
 
 * ----------------------- second simulation ------------------------
 * Scratch decks built from the first version of this deck, whose sign
