@@ -71,28 +71,33 @@ def test_core_netlists_refuse_a_missing_block(tmp_path):
 # the joined core
 # ------------------------------------------------------------------
 RUSAGE = """\
+Total elapsed time (seconds) = 400.0
 Total iterations = 60120
 Transient iterations = 60000
 Circuit Equations = 25795
 Transient timepoints = 15000
 Total analysis time (seconds) = 210.5
-Transient analysis time = 204.0
+Transient analysis time = 300.0
 """
 
 
-def test_usage_gives_iterations_a_point_and_seconds_a_period():
-    assert cost.usage(RUSAGE, 3) == {"equations": 25795, "iterations": 4.0, "seconds": 68.0}
+def test_usage_shares_the_cpu_time_by_the_transient_elapsed_time():
+    """300 of 400 elapsed seconds in the transient, so 204 of 272 CPU-s, over 3 periods."""
+    assert cost.usage(RUSAGE, 3, 272.0) == {"equations": 25795, "iterations": 4.0, "seconds": 68.0}
 
 
-@pytest.mark.parametrize("log, message", [
-    (RUSAGE.replace("Transient timepoints", "Timepoints"), "Transient timepoints"),
-    (RUSAGE.replace("= 25795", "= lots"), "Circuit Equations"),
-    (RUSAGE.replace("Transient timepoints = 15000", "Transient timepoints = 0"), "no time points"),
-    ("", "Circuit Equations"),
+@pytest.mark.parametrize("log, cpu, message", [
+    (RUSAGE.replace("Transient timepoints", "Timepoints"), 272.0, "Transient timepoints"),
+    (RUSAGE.replace("= 25795", "= lots"), 272.0, "Circuit Equations"),
+    (RUSAGE.replace("Transient timepoints = 15000", "Transient timepoints = 0"), 272.0, "no time points"),
+    (RUSAGE.replace("Total elapsed", "Elapsed"), 272.0, "Total elapsed time"),
+    (RUSAGE.replace("= 300.0", "= 400.1"), 272.0, "longer than the whole run"),
+    (RUSAGE, 0.0, "no CPU time"),
+    ("", 272.0, "Circuit Equations"),
 ])
-def test_usage_refuses_a_garbled_log(log, message):
+def test_usage_refuses_a_garbled_log(log, cpu, message):
     with pytest.raises(ValueError, match=message):
-        cost.usage(log, 3)
+        cost.usage(log, 3, cpu)
 
 
 @pytest.mark.parametrize("values, middle", [([3.0, 9.0, 5.0], 5.0), ([9.0, 3.0, 5.0], 5.0),

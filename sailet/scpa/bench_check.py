@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -87,16 +88,29 @@ def deck(what, setting, corner, netlists, feed=True):
             "echo v(load) > wave.txt.names\necho i(vpa) >> wave.txt.names\n.endc\n.end\n")
 
 
-def run_deck(folder, text, timeout):
-    """ngspice on one deck in its own folder with the kit's start-up file; its log, or RuntimeError."""
+def run_deck(folder, text, timeout, usage=None):
+    """ngspice on one deck in its own folder with the kit's start-up file; its log, or RuntimeError.
+
+    ngspice's own analysis times are elapsed times, so the process's CPU seconds, user and
+    system, go into usage["cpu"] where a dictionary is given.
+    """
     (folder / "run.sp").write_text(text)
     shutil.copy(kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=timeout)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower().replace("reltol", ""):
+    with open(folder / "run.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, resources = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text()
+    if usage is not None:
+        usage["cpu"] = resources.ru_utime + resources.ru_stime
+    if process.returncode != 0 or "error" in log.lower().replace("reltol", ""):
         raise RuntimeError(f"ngspice failed on {folder.name}; see {folder / 'run.log'}")
     return log
 

@@ -107,12 +107,9 @@ def run(cell, netlist, corner, out, periods=PERIODS):
     """CPU seconds of one run and of its transient alone, one thread, in its own folder."""
     folder = Path(out) / f"{cell}_{corner}_{periods}"
     folder.mkdir(parents=True, exist_ok=True)
-    log = bench_check.run_deck(folder, deck(cell, netlist, corner, periods), 4 * 3600)
-    total = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
-    transient = re.search(r"Transient analysis time = ([\d.]+)", log)
-    if not total or not transient:
-        raise RuntimeError(f"{folder / 'run.log'} gives no analysis time")
-    return float(total.group(1)), float(transient.group(1))
+    resources = {}
+    log = bench_check.run_deck(folder, deck(cell, netlist, corner, periods), 4 * 3600, resources)
+    return resources["cpu"], usage(log, periods, resources["cpu"])["seconds"] * periods
 
 
 def core_netlists(extracted, out):
@@ -149,7 +146,8 @@ CORE_PERIODS = 3
 CORE_RUNS    = 3
 CORE_CORNERS = ("tt", "ss_hot")
 USAGE = {"equations": "Circuit Equations", "iterations": "Transient iterations",
-         "points": "Transient timepoints", "seconds": "Transient analysis time"}
+         "points": "Transient timepoints", "transient": "Transient analysis time",
+         "elapsed": r"Total elapsed time \(seconds\)"}
 
 
 def block_instances(own, blocks):
@@ -200,18 +198,24 @@ def core_deck(corner, netlists, periods, saved=None):
             f".control\nset num_threads=1\n{control}.endc\n.end\n")
 
 
-def usage(log, periods):
-    """Equations, Newton iterations a time point and CPU seconds a period from ngspice's rusage."""
+def usage(log, periods, cpu):
+    """Equations, Newton iterations a time point and CPU seconds a period of one run.
+
+    ngspice gives elapsed times only, so the run's CPU seconds are shared out in the
+    proportion of the transient's elapsed time to the run's.
+    """
     found = {}
     for key, label in USAGE.items():
         match = re.search(rf"^{label} = ([-+\d.eE]+)\s*$", log, re.MULTILINE)
         if not match:
-            raise ValueError(f"the run's log gives no {label!r}")
+            raise ValueError(f"the run's log gives no {label.replace(chr(92), '')!r}")
         found[key] = float(match.group(1))
-    if found["points"] <= 0 or found["seconds"] <= 0 or periods <= 0:
-        raise ValueError("the run has no time points, no transient time or no periods")
+    if found["points"] <= 0 or found["transient"] <= 0 or periods <= 0 or not cpu > 0:
+        raise ValueError("the run has no time points, no transient time, no CPU time or no periods")
+    if found["transient"] > found["elapsed"]:
+        raise ValueError("the run's transient took longer than the whole run")
     return {"equations": int(found["equations"]), "iterations": found["iterations"] / found["points"],
-            "seconds": found["seconds"] / periods}
+            "seconds": cpu * found["transient"] / found["elapsed"] / periods}
 
 
 def median(values):
@@ -248,8 +252,10 @@ def core_cost(corner, netlists, out, periods=CORE_PERIODS, runs=CORE_RUNS, jobs=
     def timed(number):
         run_folder = folder / f"run{number}"
         run_folder.mkdir(exist_ok=True)
-        log = bench_check.run_deck(run_folder, core_deck(corner, netlists, periods, folder / "held.ic"), 4 * 3600)
-        return usage(log, periods)
+        resources = {}
+        log = bench_check.run_deck(run_folder, core_deck(corner, netlists, periods, folder / "held.ic"), 4 * 3600,
+                                   resources)
+        return usage(log, periods, resources["cpu"])
 
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         results = list(pool.map(timed, range(runs)))
