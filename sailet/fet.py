@@ -34,6 +34,7 @@ class Fet:
     y: float
     gate_top: bool     # gate contacts above the diffusion
     length: float = kit.MOS_L_MIN
+    both_ends: bool = False
 
     def __post_init__(self):
         if self.kind not in ("nmos", "pmos"):
@@ -76,18 +77,31 @@ class Fet:
     def gate_x(self, finger):
         return self.strip_x(finger) + self.pitch / 2
 
-    @property
-    def gate_bar(self):
+    def _bar(self, top):
         diff = self.diffusion
         x0, x1 = self.strip_x(0), self.strip_x(self.fingers)
-        if self.gate_top:
+        if top:
             return Rect(x0, diff.y1 + BAR_NEAR, x1, diff.y1 + BAR_FAR)
         return Rect(x0, diff.y0 - BAR_FAR, x1, diff.y0 - BAR_NEAR)
+
+    @property
+    def gate_bar(self):
+        return self._bar(self.gate_top)
+
+    @property
+    def far_bar(self):
+        """Gate contacts at the other end of the fingers, drawn only with both_ends."""
+        if not self.both_ends:
+            raise kit.KitError(f"{self.name}: gates are contacted at one end only")
+        return self._bar(not self.gate_top)
 
     def origin(self):
         """Lower-left corner of the generated cell's bounding box."""
         margin = WELL_MARGIN if self.kind == "pmos" else 0.0
-        below = CONTACT_SIDE if not self.gate_top else (WELL_MARGIN if self.kind == "pmos" else POLY_END)
+        if not self.gate_top or self.both_ends:
+            below = CONTACT_SIDE
+        else:
+            below = WELL_MARGIN if self.kind == "pmos" else POLY_END
         return self.x - margin, self.y - below
 
     def place(self, script):
@@ -95,6 +109,6 @@ class Fet:
         script.gencell(
             self.device, self.name, x, y,
             w=f"{self.finger_width:.3f}", l=f"{self.length:.3f}", nf=self.fingers,
-            topc=int(self.gate_top), botc=int(not self.gate_top),
+            topc=int(self.gate_top or self.both_ends), botc=int(not self.gate_top or self.both_ends),
             conn_gates=1, viasrc=0, viadrn=0, viagate=0,
         )
