@@ -58,6 +58,20 @@ def test_default_unit_is_plan_size():
     assert cell.cap_ff == pytest.approx(194, rel=0.03)
 
 
+def test_default_unit_keeps_finger_budget():
+    slots = [slot for stage in ScpaUnit().stages() for slot in stage.slots]
+    assert sum(slot.nmos.fingers + slot.pmos.fingers for slot in slots) <= 30
+
+
+def test_wide_fingers_are_contacted_at_both_ends():
+    slots = {slot.tag: slot for stage in ScpaUnit().stages() for slot in stage.slots}
+    for slot in slots.values():
+        wide = max(slot.nmos.finger_width, slot.pmos.finger_width) > 8.0
+        assert slot.nmos.both_ends == slot.pmos.both_ends == wide
+    assert slots["out"].nmos.both_ends and slots["drv2"].pmos.both_ends
+    assert not slots["drv1"].pmos.both_ends
+
+
 # ------------------------ refused sizes ---------------------------
 @pytest.mark.parametrize("change, words", [
     ({"nand_wn": 0.10}, "under 0.15"),
@@ -71,6 +85,7 @@ def test_default_unit_is_plan_size():
     ({"length": 0.12}, "outside 0.13 to 10.0"),
     ({"length": 0.1325}, "off the 5 nm grid"),
     ({"latch_wn": 0.8}, "too short for 2 drain strap levels"),
+    ({"nand_wn": 18.0}, "need a stage of one inverter"),
 ])
 def test_refused_size_writes_nothing(change, words, tmp_path):
     cell = replace(ScpaUnit(), **change)
@@ -108,13 +123,16 @@ def test_failed_magic_script_raises(tmp_path, magic):
 
 
 # --------------------- generator geometry -------------------------
-@pytest.mark.parametrize("kind, width, fingers, gate_top, length", [
-    ("nmos", 2.5, 2, True, 0.13), ("pmos", 3.75, 1, False, 0.13), ("pmos", 9.0, 2, False, 0.13),
-    ("nmos", 1.0, 1, True, 0.13), ("nmos", 16.0, 2, True, 0.5), ("nmos", 4.0, 2, False, 1.0),
-    ("pmos", 8.0, 2, True, 1.0), ("pmos", 10.0, 2, False, 0.5),
+@pytest.mark.parametrize("kind, width, fingers, gate_top, length, both_ends", [
+    ("nmos", 2.5, 2, True, 0.13, False), ("pmos", 3.75, 1, False, 0.13, False),
+    ("pmos", 9.0, 2, False, 0.13, False), ("nmos", 1.0, 1, True, 0.13, False),
+    ("nmos", 16.0, 2, True, 0.5, False), ("nmos", 4.0, 2, False, 1.0, False),
+    ("pmos", 8.0, 2, True, 1.0, False), ("pmos", 10.0, 2, False, 0.5, False),
+    ("nmos", 15.0, 1, True, 0.13, True), ("pmos", 28.0, 2, False, 0.13, True),
+    ("nmos", 10.0, 2, False, 0.13, True), ("pmos", 14.0, 1, True, 0.13, True),
 ])
-def test_fet_model_matches_generator(kind, width, fingers, gate_top, length, tmp_path, magic):
-    fet = Fet("MX", kind, width, fingers, x=1.0, y=2.0, gate_top=gate_top, length=length)
+def test_fet_model_matches_generator(kind, width, fingers, gate_top, length, both_ends, tmp_path, magic):
+    fet = Fet("MX", kind, width, fingers, x=1.0, y=2.0, gate_top=gate_top, length=length, both_ends=both_ends)
     script = Script("probe")
     fet.place(script)
     gds = tmp_path / "probe.gds"
@@ -128,7 +146,8 @@ def test_fet_model_matches_generator(kind, width, fingers, gate_top, length, tmp
                     round(b.right * layout.dbu, 3), round(b.top * layout.dbu, 3))
                    for b in (p.bbox() for p in metal1.each()))
     model = sorted((round(r.x0, 3), round(r.y0, 3), round(r.x1, 3), round(r.y1, 3))
-                   for r in [fet.strip(i) for i in range(fingers + 1)] + [fet.gate_bar])
+                   for r in [fet.strip(i) for i in range(fingers + 1)] + [fet.gate_bar]
+                   + ([fet.far_bar] if both_ends else []))
     assert drawn == model
     active = kdb.Region(top.begin_shapes_rec(layout.find_layer(1, 0))).merged().bbox()
     diffusion = fet.diffusion

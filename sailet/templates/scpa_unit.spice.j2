@@ -22,8 +22,8 @@ XMP_q_b   q  b   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_q_wp }}u l={{ size
 * delayed LO for the NAND2, so that the latch output settles before it
 XMN_lod1 lo1 lo  vss vss sg13_lv_nmos w={{ size.lod1_wn }}u l={{ size.length }}u ng=1 m=1
 XMP_lod1 lo1 lo  vdd_drv vdd_drv sg13_lv_pmos w={{ size.lod1_wp }}u l={{ size.length }}u ng=1 m=1
-XMN_lod2 lod lo1 vss vss sg13_lv_nmos w={{ size.lod2_wn }}u l={{ size.length }}u ng=2 m=1
-XMP_lod2 lod lo1 vdd_drv vdd_drv sg13_lv_pmos w={{ size.lod2_wp }}u l={{ size.length }}u ng=2 m=1
+XMN_lod2 lod lo1 vss vss sg13_lv_nmos w={{ size.lod2_wn }}u l={{ size.length }}u ng=1 m=1
+XMP_lod2 lod lo1 vdd_drv vdd_drv sg13_lv_pmos w={{ size.lod2_wp }}u l={{ size.length }}u ng=1 m=1
 
 * NAND2 of the delayed LO and the latched bit
 XMN_nand_lo nand lod mid vss sg13_lv_nmos w={{ size.nand_wn }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
