@@ -48,7 +48,7 @@ def test_free_slot_has_a_unit_load_on_its_quad():
     leaf = next(line for line in core.tree.netlist().splitlines() if line.startswith("XMN_leaf"))
     assert leaf.split()[2] == core.tree.quad_of(core.free)
     leaf_width = core.tree.leaf_wn + core.tree.leaf_wp
-    unit_width = sum(getattr(core.unit, name) for name in ("lob_wn", "lob_wp", "latch_wn", "latch_wp", "lod1_wn", "lod1_wp"))
+    unit_width = sum(getattr(core.unit, name) for name in ("lob_wn", "lob_wp", "latch_wn", "latch_wp"))
     assert leaf_width == unit_width
 
 

@@ -63,6 +63,14 @@ def test_default_unit_keeps_finger_budget():
     assert sum(slot.nmos.fingers + slot.pmos.fingers for slot in slots) <= 30
 
 
+def test_default_unit_keeps_fingers_and_footprint():
+    cell = ScpaUnit()
+    fets = [fet for stage in cell.stages() for slot in stage.slots for fet in (slot.nmos, slot.pmos)]
+    assert max(fet.finger_width for fet in fets) <= 15.0
+    width, height = cell.outline()
+    assert width * height <= 500.0 and max(width, height) <= 32.0
+
+
 def test_wide_fingers_are_contacted_at_both_ends():
     slots = {slot.tag: slot for stage in ScpaUnit().stages() for slot in stage.slots}
     for slot in slots.values():
@@ -86,6 +94,7 @@ def test_wide_fingers_are_contacted_at_both_ends():
     ({"length": 0.1325}, "off the 5 nm grid"),
     ({"latch_wn": 0.8}, "too short for 2 drain strap levels"),
     ({"nand_wn": 18.0}, "need a stage of one inverter"),
+    ({"out_wp": 57.0, "out_nfp": 3}, "out of their tap's reach"),
 ])
 def test_refused_size_writes_nothing(change, words, tmp_path):
     cell = replace(ScpaUnit(), **change)

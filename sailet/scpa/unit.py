@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from sailet import kit
 from sailet.cell import Cell
 from sailet.fet import BAR_FAR, WELL_MARGIN, Fet
-from sailet.magic import Rect, Script, centred
+from sailet.magic import VIA_SIDE, Rect, Script, centred
 
 # ---------------------------- layout ------------------------------
 EDGE        = 0.60    # cell edge to the first diffusion
@@ -28,16 +28,16 @@ STRAP_PITCH = 0.50    # between drain straps of one row
 TRACK_PITCH = 0.50    # between tracks in the gate region
 DROP_PAD    = (0.42, 0.36)  # M2 under a via2 drop, M2.d area
 WIDE_FINGER = 8.0     # longer fingers get gate contacts at both ends
-SIDE_RISER  = 0.56    # gate riser of a wide stage, left of its first strip
-WIDE_GAP    = 0.30    # extra gap before a wide stage, for its gate riser
-BUS_STRAP   = 1.50    # Metal1 straps from the narrow stages' bus to the top rail
+SIDE_RISER  = 0.90    # gate riser of a wide MOS, left of its first strip
+COLUMN_GAP  = 1.35    # diffusion to diffusion before a wide MOS, room for its riser
 STRIP_RUN   = (3.0, 0.5)    # via areas along a wide strip, and their gap
-PLATE_CLEAR = 0.20    # output plate to the output stage's diffusion
-PLATE_OVER  = 0.20    # output plate past the output stage's diffusion
-DRAIN_JOINT = 3.0     # Metal2 along a driver's drain strips, from the gate region
 RAIL_RUN    = (0.17, 0.43)  # via band under a rail's Metal2, from the rail's lower edge
-SIDE_TAP    = (0.60, 0.40)  # ntap column right of the output PMOS: gap, width
-TAP_REACH   = 18.0    # longest PMOS finger served by the top rail's tap alone (LU.a)
+BAND        = 2.50    # height of the output stage's Metal3 drain band
+JOINT       = 1.00    # Metal2 on a driver's drain strips, about its track
+TAP_REACH   = 18.0    # longest wide finger served by its rail's tap alone (LU.a)
+
+# gate-region tracks above the local Metal2 one, lowest first
+TRACKS      = [["lo"], ["d", "a"], ["q"], ["lob"]]
 
 
 @dataclass
@@ -74,28 +74,28 @@ class ScpaUnit(Cell):
     latch_wp: float = 2.0
     latch_q_wn: float = 4.0
     latch_q_wp: float = 4.0
-    lob_wn: float = 2.0
-    lob_wp: float = 4.0
-    lod1_wn: float = 2.0
-    lod1_wp: float = 4.0
+    # one inverter of lo feeds the latch and the delay line
+    lob_wn: float = 4.0
+    lob_wp: float = 8.0
     lod2_wn: float = 4.0
     lod2_wp: float = 8.0
     nand_wn: float = 4.0
     nand_wp: float = 4.0
     # Every finger extracts as its own MOS and costs simulation time in the
-    # core, so the drivers and the output stage take few wide fingers.
+    # core, so the drivers and the output stage take few wide fingers. The
+    # kit's PMOS loses drive on fingers over 15 um, so none is wider.
     drv1_wn: float = 4.0
     drv1_wp: float = 8.0
     drv1_nfn: int = 1
     drv1_nfp: int = 1
-    drv2_wn: float = 10.0
+    drv2_wn: float = 11.0
     drv2_wp: float = 28.0
     drv2_nfn: int = 1
     drv2_nfp: int = 2
     out_wn: float = 15.0
     out_wp: float = 45.0
     out_nfn: int = 1
-    out_nfp: int = 2
+    out_nfp: int = 4
     cap_side: float = 11.2
     length: float = kit.MOS_L_MIN
 
@@ -131,8 +131,7 @@ class ScpaUnit(Cell):
                 Slot("q_a", "a", ["vss", "mq"], [vdd, "q"]),
                 Slot("q_b", "b", ["mq", "q"], ["q", vdd]),
             ]),
-            Stage("lod1", vdd, "lo1", [Slot("lod1", "lo", ["vss", "lo1"], [vdd, "lo1"])]),
-            Stage("lod2", vdd, "lod", [Slot("lod2", "lo1", ["vss", "lod"], [vdd, "lod"])]),
+            Stage("lod2", vdd, "lod", [Slot("lod2", "lob", ["vss", "lod"], [vdd, "lod"])]),
             Stage("nand", vdd, "nand", [
                 Slot("nand_q", "q", ["vss", "mid"], [vdd, "nand"]),
                 Slot("nand_lo", "lod", ["mid", "nand"], ["nand", vdd]),
@@ -147,7 +146,6 @@ class ScpaUnit(Cell):
         latch = (self.latch_wn, 1, self.latch_wp, 1)
         sizes = {
             "lob": (self.lob_wn, 1, self.lob_wp, 1),
-            "lod1": (self.lod1_wn, 1, self.lod1_wp, 1),
             "lod2": (self.lod2_wn, 1, self.lod2_wp, 1),
             "a_d": latch, "a_lob": latch, "b_q": latch, "b_lo": latch,
             "q_a": (self.latch_q_wn, 1, self.latch_q_wp, 1), "q_b": (self.latch_q_wn, 1, self.latch_q_wp, 1),
@@ -166,44 +164,44 @@ class ScpaUnit(Cell):
                 slot.wide = max(fingers[slot.tag]) > WIDE_FINGER
                 if slot.wide and len(stage.slots) > 1:
                     raise kit.KitError(f"{stage.tag}: fingers over {WIDE_FINGER:g} um need a stage of one inverter")
+                if slot.wide and max(fingers[slot.tag]) > TAP_REACH:
+                    raise kit.KitError(f"{stage.tag}: fingers over {TAP_REACH:g} um are out of their tap's reach")
 
-        # Narrow stages keep a short row pair under their own vdd_drv bus;
-        # wide stages reach from the vss rail to the top rail.
+        # Narrow stages keep an NMOS row under a PMOS row. A wide stage stands
+        # as two columns, NMOS then PMOS, from the vss rail to the top rail.
         def widest(wide, row):
             return max((fingers[slot.tag][row] for stage in stages for slot in stage.slots if slot.wide == wide),
                        default=0.0)
 
         self.y_n = RAIL + ROW_GAP
         self.nmos_top = self.y_n + widest(False, 0) + BAR_FAR
-        self.y_bus = self.nmos_top + GATE_GAP + BAR_FAR + widest(False, 1)
-        self.wide_top = self.y_n + max(widest(True, 0), widest(False, 0)) + BAR_FAR
-        self.y_p = max(self.y_bus, self.wide_top + GATE_GAP + BAR_FAR + widest(True, 1))
+        self.y_p = max(self.nmos_top + GATE_GAP + BAR_FAR + widest(False, 1),
+                       self.y_n + max(widest(True, 0), widest(True, 1)))
 
         right = EDGE - STAGE_GAP
         for stage in stages:
+            slot = stage.slots[0]
+            if slot.wide:
+                wn, nfn, wp, nfp = sizes[slot.tag]
+                x = right + COLUMN_GAP
+                slot.nmos = Fet(f"MN_{slot.tag}", "nmos", wn, nfn, x, self.y_n, gate_top=True,
+                                length=self.length, both_ends=True)
+                x = slot.nmos.diffusion.x1 + COLUMN_GAP
+                slot.pmos = Fet(f"MP_{slot.tag}", "pmos", wp, nfp, x, self.y_p - wp / nfp, gate_top=False,
+                                length=self.length, both_ends=True)
+                right = slot.pmos.diffusion.x1
+                continue
             x = right + STAGE_GAP
             if stage.rail != stages[0].rail:
                 x = right + 2 * WELL_MARGIN + WELL_GAP
-            elif stage.slots[0].wide:
-                x += WIDE_GAP
             for slot in stage.slots:
                 wn, nfn, wp, nfp = sizes[slot.tag]
-                # wide stages hug their gate region, so the output node stays short
-                y_n = self.wide_top - BAR_FAR - wn / nfn if slot.wide else self.y_n
-                y_p = self.wide_top + GATE_GAP + BAR_FAR if slot.wide else self.y_bus - wp / nfp
-                slot.nmos = Fet(f"MN_{slot.tag}", "nmos", wn, nfn, x, y_n, gate_top=True,
-                                length=self.length, both_ends=slot.wide)
-                slot.pmos = Fet(f"MP_{slot.tag}", "pmos", wp, nfp, x, y_p,
-                                gate_top=False, length=self.length, both_ends=slot.wide)
+                slot.nmos = Fet(f"MN_{slot.tag}", "nmos", wn, nfn, x, self.y_n, gate_top=True, length=self.length)
+                slot.pmos = Fet(f"MP_{slot.tag}", "pmos", wp, nfp, x, self.y_p - wp / nfp,
+                                gate_top=False, length=self.length)
                 right = max(slot.nmos.diffusion.x1, slot.pmos.diffusion.x1)
                 x = right + SERIES_GAP
         self.width = right + WELL_MARGIN + WELL_INSET
-        last = stages[-1].slots[-1]
-        self.side_tap = None
-        if last.wide and stages[-1].rail == "vdd_pa" and last.pmos.finger_width > TAP_REACH:
-            x0 = last.pmos.diffusion.x1 + SIDE_TAP[0]
-            self.side_tap = Rect(x0, last.pmos.diffusion.y0, x0 + SIDE_TAP[1], self.y_p + ROW_GAP + TAP_INSET)
-            self.width = self.side_tap.x1 + WELL_OVER + WELL_INSET
         return stages
 
     def outline(self):
@@ -214,7 +212,7 @@ class ScpaUnit(Cell):
     def pin_y(self, net):
         """Height of the lo or d input track at the cell's left edge."""
         self.stages()
-        level = {"lo": 1, "d": 2}[net]
+        level = next(level for level, nets in enumerate(TRACKS, start=1) if net in nets)
         return self.nmos_top + 0.45 + level * TRACK_PITCH
 
     # --------------------------- drawing --------------------------
@@ -227,82 +225,69 @@ class ScpaUnit(Cell):
                 slot.pmos.place(s)
 
         rail_top = self.y_p + ROW_GAP
-        bus_top = self.y_bus + ROW_GAP
-
-        def supply_y(stage):
-            return rail_top if stage.slots[0].wide else bus_top
+        height = rail_top + RAIL
+        wide = [stage for stage in stages if stage.slots[0].wide]
 
         # Nets that pass other stages' risers run on Metal3; the rest on Metal2.
         low = self.nmos_top + 0.45
         tracks = {net: (3, low + level * TRACK_PITCH)
-                  for level, nets in enumerate([["lo"], ["d", "a"], ["q"]], start=1) for net in nets}
+                  for level, nets in enumerate(TRACKS, start=1) for net in nets}
         local = (2, low)
+        if wide:
+            # the drivers' outputs cross the columns on Metal3, clear of the output band
+            band_mid = self.y_n + wide[-1].slots[0].nmos.finger_width / 2
+            tracks[wide[0].slots[0].gate] = (3, low)
+            for stage in wide[:-1]:
+                tracks[stage.output] = (3, band_mid + BAND / 2 + 0.75)
 
         # supply rails, taps and wells
         s.paint("metal1", Rect(0, 0, self.width, RAIL))
         s.paint("psd", Rect(TAP_INSET, TAP_INSET, self.width - TAP_INSET, RAIL - TAP_INSET))
         s.paint("psc", Rect(CUT_INSET, CUT_INSET, self.width - CUT_INSET, RAIL - CUT_INSET))
-        rails = {}
+        rails, wells = {}, {}
         for stage in stages:
             pmos = [slot.pmos for slot in stage.slots]
             x0 = min(p.diffusion.x0 for p in pmos) - WELL_MARGIN
             x1 = max(p.diffusion.x1 for p in pmos) + WELL_MARGIN
             y0 = min(p.diffusion.y0 for p in pmos) - WELL_MARGIN
-            key = (stage.rail, supply_y(stage))
-            if key in rails:
-                old = rails[key]
-                x0, x1, y0 = min(x0, old[0]), max(x1, old[1]), min(y0, old[2])
-            rails[key] = (x0, x1, y0)
-        bus = rails.get(("vdd_drv", bus_top))
-        if ("vdd_drv", rail_top) not in rails:
-            rails[("vdd_drv", rail_top)] = (WELL_INSET, bus[1], rail_top + TAP_INSET - WELL_OVER)
-        if bus_top != rail_top:
-            # the top well reaches down to the bus's well, whose taps serve its lower end (LU.a)
-            top = rails[("vdd_drv", rail_top)]
-            rails[("vdd_drv", rail_top)] = top[:2] + (min(top[2], bus_top + RAIL - TAP_INSET + WELL_OVER),)
-        for key in rails:
-            if key[0] == "vdd_drv":
-                rails[key] = (WELL_INSET,) + rails[key][1:]
-        top_pa = rails[("vdd_pa", rail_top)]
-        rails[("vdd_pa", rail_top)] = (top_pa[0], self.width - WELL_INSET, top_pa[2])
-        for (net, y_rail), (x0, x1, y0) in rails.items():
-            # the bus stops short of the wide stage's gate riser
-            end = x1 - WELL_MARGIN if y_rail != rail_top else x1
-            s.paint("metal1", Rect(x0, y_rail, end, y_rail + RAIL))
-            tap = Rect(x0 + WELL_OVER, y_rail + TAP_INSET, x1 - WELL_OVER, y_rail + RAIL - TAP_INSET)
+            old = rails.get(stage.rail, (x0, x1))
+            rails[stage.rail] = (min(x0, old[0]), max(x1, old[1]))
+            # narrow stages share one well; every column has its own
+            key = stage.tag if stage.slots[0].wide else (stage.rail, "rows")
+            old = wells.get(key, (x0, x1, y0))
+            wells[key] = (min(x0, old[0]), max(x1, old[1]), min(y0, old[2]))
+        rails["vdd_drv"] = (WELL_INSET, rails["vdd_drv"][1])
+        rails["vdd_pa"] = (rails["vdd_pa"][0], self.width - WELL_INSET)
+        well_top = rail_top + RAIL - TAP_INSET + WELL_OVER
+        for net, (x0, x1) in rails.items():
+            s.paint("metal1", Rect(x0, rail_top, x1, rail_top + RAIL))
+            tap = Rect(x0 + WELL_OVER, rail_top + TAP_INSET, x1 - WELL_OVER, rail_top + RAIL - TAP_INSET)
             s.paint("nsd", tap)
             s.paint("nsc", tap.grow(TAP_INSET - CUT_INSET))
-            s.paint("nwell", Rect(x0, y0, x1, y_rail + RAIL - TAP_INSET + WELL_OVER))
-        if self.side_tap:
-            s.paint("nsd", self.side_tap)
-            s.paint("nsc", self.side_tap.grow(TAP_INSET - CUT_INSET))
-            s.paint("metal1", Rect(self.side_tap.x0 - TAP_INSET, self.side_tap.y0,
-                                   self.side_tap.x1 + TAP_INSET, rail_top + 0.01))
-        if bus_top != rail_top:
-            bus_end = rails[("vdd_drv", bus_top)][1] - WELL_MARGIN
-            for x in (WELL_INSET + BUS_STRAP / 2, bus_end - BUS_STRAP / 2):
-                s.paint("metal1", Rect(x - BUS_STRAP / 2, bus_top + RAIL - 0.01, x + BUS_STRAP / 2, rail_top + 0.01))
-
-        # Metal2 over the rails of the wide stages, which reach their rails only on Metal2
-        wide = [stage for stage in stages if stage.slots[0].wide]
-        for stage in wide:
-            n, p = stage.slots[0].nmos, stage.slots[0].pmos
-            x1 = self.width - 0.2 if stage.rail == "vdd_pa" else p.diffusion.x1 + 0.2
-            x0 = n.x - 0.2
-            for y_rail in (0.0, rail_top):
-                s.paint("metal2", Rect(x0, y_rail, x1, y_rail + RAIL))
-                s.via_run("via1", Rect(x0 + 0.1, y_rail + RAIL_RUN[0], x1 - 0.1, y_rail + RAIL_RUN[1]), *STRIP_RUN)
+            s.paint("nwell", Rect(x0, rail_top + TAP_INSET - WELL_OVER, x1, well_top))
+        for key, (x0, x1, y0) in wells.items():
+            if key[0] == "vdd_drv" and key[1] == "rows":
+                x0 = WELL_INSET
+            s.paint("nwell", Rect(x0, y0, x1, well_top))
 
         # rows: sources to rails, drain straps and the stage's riser
         risers = {}
+        plate = None
         for stage in stages:
             if stage.slots[0].wide:
-                x_out, wide_plate = self._wide_stage(s, stage, rail_top)
-                risers.setdefault(stage.output, []).append(x_out)
-                if wide_plate is not None:
-                    plate = wide_plate
+                if stage.rail == "vdd_pa":
+                    joint = (band_mid - BAND / 2, band_mid + BAND / 2)
                 else:
-                    tracks[stage.output] = (2, self.wide_top + GATE_GAP / 2)
+                    joint = (tracks[stage.output][1] - JOINT / 2, tracks[stage.output][1] + JOINT / 2)
+                drains = self._columns(s, stage, rail_top, joint)
+                risers.setdefault(stage.output, []).extend(drains)
+                if stage.rail == "vdd_pa":
+                    plate = Rect(min(drains) - STRAP / 2, band_mid - BAND / 2,
+                                 max(drains) + STRAP / 2, band_mid + BAND / 2)
+                    s.paint("metal3", plate)
+                    for x in drains:
+                        s.via_run("via2", Rect(x - VIA_SIDE / 2, plate.y0 + 0.05, x + VIA_SIDE / 2, plate.y1 - 0.05),
+                                  *STRIP_RUN)
                 continue
             for slot in stage.slots:
                 for index, net in enumerate(slot.n_nets):
@@ -312,7 +297,7 @@ class ScpaUnit(Cell):
                 for index, net in enumerate(slot.p_nets):
                     if net == stage.rail:
                         strip = slot.pmos.strip(index)
-                        s.paint("metal1", Rect(strip.x0, strip.y1 - 0.01, strip.x1, supply_y(stage) + 0.01))
+                        s.paint("metal1", Rect(strip.x0, strip.y1 - 0.01, strip.x1, rail_top + 0.01))
             x_out = max(slot.nmos.strip_x(index) for slot in stage.slots
                         for index, net in enumerate(slot.n_nets) if net == stage.output)
             n_level = self._row_straps(s, stage, "n_nets", "nmos", "vss", x_out, +1)
@@ -323,7 +308,9 @@ class ScpaUnit(Cell):
                 first = min(slot.nmos.strip_x(index) for slot in stage.slots
                             for index, net in enumerate(slot.n_nets) if net == stage.output)
                 riser = Rect(first - STRAP / 2, n_level, x_out + STRAP / 2, p_level)
-                plate = riser
+                plate = Rect(riser.x0, self.nmos_top + 0.3, riser.x1, self.nmos_top + GATE_GAP - 0.3)
+                s.paint("via2", plate.grow(-0.1, 0))
+                s.paint("metal3", plate.grow(-0.05, 0.05))
             s.paint("metal2", riser)
             risers.setdefault(stage.output, []).append(x_out)
 
@@ -331,29 +318,29 @@ class ScpaUnit(Cell):
         sinks = {}
         for stage in stages:
             for slot in stage.slots:
-                n, p = slot.nmos, slot.pmos
                 metal, track = tracks.get(slot.gate, local)
-                gate = n.gate_x(0)
-                s.paint("metal1", Rect(gate - STRAP / 2, n.gate_bar.y0, gate + STRAP / 2, p.gate_bar.y1))
                 if slot.wide:
                     # Magic extracts no poly resistance, so a long finger's gate delay would
-                    # show only on silicon; every bar joins a riser that takes the input.
-                    via_x = n.strip_x(0) - SIDE_RISER
-                    s.paint("metal1", Rect(via_x - STRAP / 2, min(n.far_bar.y0, track - STRAP_END),
-                                           via_x + STRAP / 2, max(p.far_bar.y1, track + STRAP_END)))
-                    for bar in (n.gate_bar, n.far_bar, p.gate_bar, p.far_bar):
-                        s.paint("metal1", Rect(via_x - STRAP / 2, bar.y0, bar.x0 + STRAP / 2, bar.y1))
-                else:
-                    via_x = n.strip_x(0) - VIA_LEFT
-                    s.paint("metal1", Rect(via_x - STRAP_END, track - STRAP / 2, gate + STRAP / 2, track + STRAP / 2))
-                s.via(1, via_x, track)
-                if metal == 3:
-                    s.paint("metal2", centred(via_x, track, *DROP_PAD))
-                    s.via(2, via_x, track)
+                    # show only on silicon; both bars of a column join a riser that takes the input.
+                    for fet in (slot.nmos, slot.pmos):
+                        via_x = fet.strip_x(0) - SIDE_RISER
+                        bars = (fet.gate_bar, fet.far_bar)
+                        s.paint("metal1", Rect(via_x - STRAP / 2, min(min(b.y0 for b in bars), track - STRAP_END),
+                                               via_x + STRAP / 2, max(max(b.y1 for b in bars), track + STRAP_END)))
+                        for bar in bars:
+                            s.paint("metal1", Rect(via_x - STRAP / 2, bar.y0, bar.x0 + STRAP / 2, bar.y1))
+                        self._input_via(s, metal, via_x, track)
+                        sinks.setdefault(slot.gate, []).append(via_x)
+                    continue
+                n, p = slot.nmos, slot.pmos
+                gate = n.gate_x(0)
+                s.paint("metal1", Rect(gate - STRAP / 2, n.gate_bar.y0, gate + STRAP / 2, p.gate_bar.y1))
+                via_x = n.strip_x(0) - VIA_LEFT
+                s.paint("metal1", Rect(via_x - STRAP_END, track - STRAP / 2, gate + STRAP / 2, track + STRAP / 2))
+                self._input_via(s, metal, via_x, track)
                 sinks.setdefault(slot.gate, []).append(via_x)
 
         # tracks: risers join Metal3 through via2; primary inputs start at the left edge
-        columns = {x for stage in stages if stage.slots[0].wide for x in risers[stage.output]}
         ports = {}
         for net in ("d", "lo"):
             metal, track = tracks.get(net, local)
@@ -364,22 +351,20 @@ class ScpaUnit(Cell):
             if metal == 3:
                 for x in risers.get(net, []):
                     s.via(2, x, track)
-            # a wide stage's drain column needs no run past it
-            ends = [(x, STRAP_END) for x in xs] + [(x, STRAP / 2 if x in columns else STRAP_END)
-                                                   for x in risers.get(net, [])]
-            s.paint(f"metal{metal}", Rect(max(0.0, min(x - end for x, end in ends)), track - STRAP / 2,
-                                          max(x + end for x, end in ends), track + STRAP / 2))
+            xs = xs + risers.get(net, [])
+            s.paint(f"metal{metal}", Rect(max(0.0, min(xs) - STRAP_END), track - STRAP / 2,
+                                          max(xs) + STRAP_END, track + STRAP / 2))
 
-        # bottom plate: stack from the output riser to the cap's Metal5
+        # bottom plate: stack from the output's Metal3 to the cap's Metal5
         side = self.cap_side + 1.2
         cap_x = self.width - side
-        cap_y = min(max(0.0, self.wide_top + GATE_GAP / 2 - side / 2), rail_top + RAIL - side)
+        middle = (plate.y0 + plate.y1) / 2
+        cap_y = min(max(0.0, middle - side / 2), height - side)
         s.gencell("cap_cmim", "C_unit", cap_x, cap_y, w=f"{self.cap_side:.3f}", l=f"{self.cap_side:.3f}")
-        stack = Rect(plate.x0 + 0.1, self.wide_top + 0.3, plate.x1 - 0.1, self.wide_top + GATE_GAP - 0.3)
-        for level in (2, 3, 4):
+        stack = plate.grow(-0.1, -0.1)
+        for level in (3, 4):
             s.paint(f"via{level}", stack)
-            if level < 4:
-                s.paint(f"metal{level + 1}", stack.grow(0.05))
+            s.paint(f"metal{level + 1}", stack.grow(0.05))
 
         # ports
         order = ["lo", "d", "out", "vdd_pa", "vdd_drv", "vss"]
@@ -387,16 +372,21 @@ class ScpaUnit(Cell):
             "lo": ports["lo"],
             "d": ports["d"],
             "out": ("metal6", centred(cap_x + side / 2, cap_y + side / 2, 2.0)),
-            "vdd_pa": ("metal1", Rect(rails[("vdd_pa", rail_top)][0], rail_top, rails[("vdd_pa", rail_top)][1],
-                                      rail_top + RAIL)),
-            "vdd_drv": ("metal1", Rect(rails[("vdd_drv", rail_top)][0], rail_top, rails[("vdd_drv", rail_top)][1],
-                                       rail_top + RAIL)),
+            "vdd_pa": ("metal1", Rect(rails["vdd_pa"][0], rail_top, rails["vdd_pa"][1], rail_top + RAIL)),
+            "vdd_drv": ("metal1", Rect(rails["vdd_drv"][0], rail_top, rails["vdd_drv"][1], rail_top + RAIL)),
             "vss": ("metal1", Rect(0, 0, self.width, RAIL)),
         }
         for index, net in enumerate(order, start=1):
             layer, rect = port_rects[net]
             s.port(net, layer, rect, index)
         return s
+
+    @staticmethod
+    def _input_via(s, metal, x, track):
+        s.via(1, x, track)
+        if metal == 3:
+            s.paint("metal2", centred(x, track, *DROP_PAD))
+            s.via(2, x, track)
 
     def _row_straps(self, s, stage, nets_key, fet_key, rail, x_out, sense):
         """M2 straps of one row, the stage output nearest the gate region; returns its height."""
@@ -407,7 +397,7 @@ class ScpaUnit(Cell):
                 if net != rail:
                     strips.setdefault(net, []).append(fet.strip_x(index))
         order = sorted(strips, key=lambda net: net == stage.output)
-        base = self.y_n + STRAP_RISE if sense > 0 else self.y_bus - STRAP_RISE
+        base = self.y_n + STRAP_RISE if sense > 0 else self.y_p - STRAP_RISE
         for level, net in enumerate(order):
             y = base + sense * level * STRAP_PITCH
             for slot in stage.slots:
@@ -422,41 +412,36 @@ class ScpaUnit(Cell):
             s.paint("metal2", Rect(min(xs) - STRAP_END, y - STRAP / 2, max(xs) + STRAP_END, y + STRAP / 2))
         return y
 
-    def _wide_stage(self, s, stage, rail_top):
-        """Straps along the strips of a wide stage; returns its output column and plate.
+    def _columns(self, s, stage, rail_top, joint):
+        """Metal2 on the strips of a wide stage's two columns; returns the drain strips' x.
 
         The far-end gate bars cut the strips off from the rails on Metal1, so
-        sources reach the rails on Metal2 and drains join in the gate region.
-        A driver's drains take Metal2 only near the gate region, which keeps
-        the output stage's gate node small.
+        sources reach the rails on Metal2. Drains take Metal2 only where they
+        join on Metal3, because a drain strip beside a source strip on Metal2
+        doubled the wiring capacitance of drv2 and of the bottom plate.
         """
         slot = stage.slots[0]
-        n, p = slot.nmos, slot.pmos
-        plate = None
-        if stage.rail == "vdd_pa":
-            plate = Rect(n.strip_x(1) - STRAP / 2, n.diffusion.y1 + PLATE_CLEAR,
-                         max(n.diffusion.x1, p.diffusion.x1) + PLATE_OVER, p.diffusion.y0 - PLATE_CLEAR)
-            joints = (plate.y0 + STRAP / 2, plate.y1 - STRAP / 2)
-        else:
-            band = self.wide_top + GATE_GAP / 2
-            joints = (band, band)
-
         drains = []
-        for fet, nets, rail, rail_y, joint in ((n, slot.n_nets, "vss", RAIL / 2, joints[0]),
-                                               (p, slot.p_nets, stage.rail, rail_top + RAIL / 2, joints[1])):
+        for fet, nets, rail, rail_y in ((slot.nmos, slot.n_nets, "vss", 0.0),
+                                        (slot.pmos, slot.p_nets, stage.rail, rail_top)):
+            diff = fet.diffusion
+            s.paint("metal2", Rect(diff.x0, rail_y, diff.x1, rail_y + RAIL))
+            s.via_run("via1", Rect(diff.x0 + 0.1, rail_y + RAIL_RUN[0], diff.x1 - 0.1, rail_y + RAIL_RUN[1]),
+                      *STRIP_RUN)
             for index, net in enumerate(nets):
                 strip = fet.strip(index)
-                if net != rail:
-                    drains.append(fet.strip_x(index))
-                    if fet is n:
-                        strip = Rect(strip.x0, strip.y1 - DRAIN_JOINT, strip.x1, strip.y1)
-                    else:
-                        strip = Rect(strip.x0, strip.y0, strip.x1, strip.y0 + DRAIN_JOINT)
-                reach = rail_y if net == rail else joint
-                s.paint("metal2", Rect(strip.x0, min(strip.y0, reach - STRAP_END),
-                                       strip.x1, max(strip.y1, reach + STRAP_END)))
+                if net == rail:
+                    # Metal2 over the half nearest the rail keeps most of the strip's
+                    # resistance out and half of its coupling to the drains.
+                    middle = (strip.y0 + strip.y1) / 2
+                    strip = Rect(strip.x0, middle, strip.x1, strip.y1) if rail_y > 0 else \
+                        Rect(strip.x0, strip.y0, strip.x1, middle)
+                    s.via_run("via1", strip, *STRIP_RUN)
+                    s.paint("metal2", Rect(strip.x0, min(strip.y0, rail_y + RAIL / 2),
+                                           strip.x1, max(strip.y1, rail_y + RAIL / 2)))
+                    continue
+                drains.append(fet.strip_x(index))
+                strip = Rect(strip.x0, max(strip.y0, joint[0]), strip.x1, min(strip.y1, joint[1]))
                 s.via_run("via1", strip, *STRIP_RUN)
-
-        band = Rect(min(drains) - STRAP / 2, joints[0] - STRAP / 2, max(drains) + STRAP / 2, joints[0] + STRAP / 2)
-        s.paint("metal2", plate or band)
-        return max(drains), plate
+                s.paint("metal2", strip)
+        return drains

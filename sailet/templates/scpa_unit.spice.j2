@@ -3,9 +3,11 @@
 * ------------------------------------------------------------------
 .subckt {{ cell }} lo d out vdd_pa vdd_drv vss
 
-* data latch, transparent while lo is low: q = nand(nand(d, lob), nand(q, lo))
+* inverted LO for the latch and the delay line
 XMN_lob lob lo vss vss sg13_lv_nmos w={{ size.lob_wn }}u l={{ size.length }}u ng=1 m=1
 XMP_lob lob lo vdd_drv vdd_drv sg13_lv_pmos w={{ size.lob_wp }}u l={{ size.length }}u ng=1 m=1
+
+* data latch, transparent while lo is low: q = nand(nand(d, lob), nand(q, lo))
 XMN_a_d   ma d   vss vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ size.length }}u ng=1 m=1
 XMN_a_lob a  lob ma  vss sg13_lv_nmos w={{ size.latch_wn }}u l={{ size.length }}u ng=1 m=1
 XMP_a_d   a  d   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_wp }}u l={{ size.length }}u ng=1 m=1
@@ -20,10 +22,8 @@ XMP_q_a   q  a   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_q_wp }}u l={{ size
 XMP_q_b   q  b   vdd_drv vdd_drv sg13_lv_pmos w={{ size.latch_q_wp }}u l={{ size.length }}u ng=1 m=1
 
 * delayed LO for the NAND2, so that the latch output settles before it
-XMN_lod1 lo1 lo  vss vss sg13_lv_nmos w={{ size.lod1_wn }}u l={{ size.length }}u ng=1 m=1
-XMP_lod1 lo1 lo  vdd_drv vdd_drv sg13_lv_pmos w={{ size.lod1_wp }}u l={{ size.length }}u ng=1 m=1
-XMN_lod2 lod lo1 vss vss sg13_lv_nmos w={{ size.lod2_wn }}u l={{ size.length }}u ng=1 m=1
-XMP_lod2 lod lo1 vdd_drv vdd_drv sg13_lv_pmos w={{ size.lod2_wp }}u l={{ size.length }}u ng=1 m=1
+XMN_lod2 lod lob vss vss sg13_lv_nmos w={{ size.lod2_wn }}u l={{ size.length }}u ng=1 m=1
+XMP_lod2 lod lob vdd_drv vdd_drv sg13_lv_pmos w={{ size.lod2_wp }}u l={{ size.length }}u ng=1 m=1
 
 * NAND2 of the delayed LO and the latched bit
 XMN_nand_lo nand lod mid vss sg13_lv_nmos w={{ size.nand_wn }}u l={{ size.length }}u ng={{ size.nand_fingers }} m=1
