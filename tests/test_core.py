@@ -67,8 +67,8 @@ def test_tree_leaves_are_in_phase_and_each_quad_is_driven_once():
 def test_decoupling_is_near_150_pf_with_a_damped_branch():
     decap = ScpaCore().decap
     assert 145 < decap.cap_pf < 155 and 145 < decap.damper_pf < 155
-    assert decap.finger_l <= 1.0 and decap.damper_finger_l <= 2.0
-    assert decap.damper_ohm == pytest.approx(2.2, abs=0.01)
+    assert decap.finger_l <= 1.0 and decap.damper_finger_l <= 4.0
+    assert decap.damper_ohm + decap.channel_ohm == pytest.approx(2.2, abs=0.01)
 
 
 def test_one_decoupling_cell_sits_on_each_rail():
@@ -131,7 +131,7 @@ def test_core_refuses_a_bad_grid_or_order(change, words):
     (Decoupling(fingers=0), "whole number"),
     (Decoupling(fingers=2.5), "whole number"),
     (Decoupling(damper_fingers=0), "whole number"),
-    (Decoupling(damper_finger_l=2.05), "outside 0.13 to 2.0"),
+    (Decoupling(damper_finger_l=4.05), "outside 0.13 to 4.0"),
     (Decoupling(resistor_w=0.4), "under 0.5"),
     (Decoupling(resistor_l=1.863), "grid"),
     (Registers(bits=30), "31 thermometer bits"),
@@ -220,9 +220,13 @@ def test_fingers_stay_at_most_4_um_on_the_grid(width, count):
 
 
 def test_clock_devices_are_folded_in_the_netlist():
+    """Every MOS but the decoupling's wide fingers."""
     netlist = ScpaCore().netlist()
+    decoupling = False
     for line in netlist.splitlines():
-        if line.startswith("XM") and "sg13_lv" in line and " l=1.0u" not in line and " l=2.0u" not in line:
+        if line.startswith((".subckt", ".ends")):
+            decoupling = line.startswith(".subckt scpa_decap ")
+        if line.startswith("XM") and "sg13_lv" in line and not decoupling:
             values = dict(field.split("=") for field in line.split() if "=" in field)
             width, count = float(values["w"].rstrip("u")), int(values["ng"])
             assert width / count <= 4.0 + 1e-9, line

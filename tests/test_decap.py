@@ -14,7 +14,7 @@ from tests.benchrun import run_deck
 from sailet import gds, kit
 from sailet.cell import run_magic
 from sailet.magic import Rect
-from sailet.scpa.decap import GATE_FF_PER_UM2, Decoupling, subtract
+from sailet.scpa.decap import GATE_FF_PER_UM2, Decoupling, holds, subtract
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "decap_tt.txt"
@@ -60,20 +60,40 @@ def test_drawn_fingers_and_caps_equal_the_netlist(cell):
 
 
 def test_rows_set_the_aspect():
-    square, tall = Decoupling(rows=6), Decoupling(rows=12)
+    square, tall = Decoupling(rows=4), Decoupling(rows=8)
     square.plan()
     tall.plan()
     assert tall.height > 1.8 * square.height and tall.width < 0.6 * square.width
-    assert 0.9 < square.height / square.width < 1.2
+    assert 0.8 < square.height / square.width < 1.25
 
 
 @pytest.mark.parametrize("fingers, damper_fingers, split", [(394, 197, (4, 3)), (197, 394, (2, 5))])
 def test_split_gives_the_shorter_rows_whichever_group_is_longer(fingers, damper_fingers, split):
-    cell = Decoupling(fingers=fingers, damper_fingers=damper_fingers, rows=7)
+    cell = Decoupling(fingers=fingers, damper_fingers=damper_fingers, finger_w=30.0, damper_finger_l=2.0, rows=7)
     assert cell.split() == split
-    lengths = {low: max(cell.row_length(fingers, low, 1.0), cell.row_length(damper_fingers, 7 - low, 2.0))
+    lengths = {low: max(cell.row_length(fingers, low, cell.finger_l),
+                        cell.row_length(damper_fingers, 7 - low, cell.damper_finger_l))
                for low in range(1, 7)}
     assert lengths[split[0]] == min(lengths.values())
+
+
+def test_every_mim_reaches_each_net_through_its_own_small_link():
+    cell = Decoupling()
+    rail, _ = cell.combs()
+    straps = cell.vss_straps()
+    links = cell.links()
+    assert len(links) == len(cell.mims())
+    for (x, y, w, l), (pad, plate) in zip(cell.mims(), links):
+        mim = Rect(x, y, x + w, y + l)
+        assert holds(mim, pad) and holds(mim, plate)
+        assert any(holds(finger, pad) for finger in rail[1:])
+        assert any(holds(strap, plate) for strap in straps)
+
+
+def test_damping_channel_matches_the_hand_figure_of_the_two_um_fingers():
+    """197 fingers of 30 by 2 um came to about 0.1 ohm with 4 kohm a square."""
+    assert Decoupling(finger_w=30.0, damper_finger_l=2.0, damper_fingers=197).channel_ohm == \
+        pytest.approx(0.113, abs=0.001)
 
 
 def test_holes_are_cut_from_a_sheet():
@@ -95,18 +115,19 @@ def test_every_generated_device_is_within_the_kit_finger_limit():
 
 @pytest.mark.parametrize("change, words", [
     (dict(finger_l=1.005), "outside 0.13 to 1.0"),
-    (dict(damper_finger_l=2.005), "outside 0.13 to 2.0"),
+    (dict(damper_finger_l=4.005), "outside 0.13 to 4.0"),
     (dict(finger_w=40.005), "outside 0.15 to 40.0"),
     (dict(finger_w=0.145), "outside 0.15 to 40.0"),
     (dict(finger_w=30.001), "grid"),
     (dict(resistor_w=0.495), "under 0.5"),
     (dict(resistor_l=0.495), "under 0.5"),
     (dict(resistor_w=0.99, resistor_parts=2), "parts of 0.495 um are under 0.5"),
-    (dict(resistor_w=156.1), "do not fit"),
+    (dict(resistor_w=160.3), "do not fit"),
     (dict(rows=1), "need one each"),
     (dict(fingers=2, damper_fingers=1, rows=4), "more than the fingers fill"),
-    (dict(fingers=6, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1), "too narrow"),
-    (dict(finger_w=6.6), "no room for cap_cmim"),
+    (dict(fingers=21, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1), "too narrow"),
+    (dict(finger_w=7.92), "no room for cap_cmim"),
+    (dict(finger_w=18.17), "no room for its rail link"),
     (dict(fingers=2.5), "whole number"),
     (dict(resistor_parts=0), "whole number"),
 ])
@@ -118,11 +139,12 @@ def test_a_size_just_past_each_limit_is_refused(change, words, tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    dict(finger_l=1.0, damper_finger_l=2.0, finger_w=40.0),
+    dict(finger_l=1.0, damper_finger_l=4.0, finger_w=40.0),
     dict(resistor_w=1.0, resistor_parts=2),
-    dict(resistor_w=156.0),
-    dict(fingers=7, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1),
-    dict(finger_w=6.65),
+    dict(resistor_w=160.2),
+    dict(fingers=22, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1),
+    dict(finger_w=7.925),
+    dict(finger_w=18.175),
 ])
 def test_a_size_at_each_limit_is_drawn(change):
     cell = replace(Decoupling(), **change)

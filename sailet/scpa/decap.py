@@ -23,10 +23,14 @@ DECAP_L_MAX = 1.0
 # gate resistance, even contacted at both ends, is no longer small.
 DECAP_W_MAX = 40.0
 
-# The damping branch's own resistor sets its loss, so its fingers may be
-# 2 um long: their channel resistance, which the model does not show, is
-# about a twentieth of that resistor.
-DAMPER_L_MAX = 2.0
+# The damping branch's fingers may be 4 um long because its rsil sets its
+# loss. Their channel resistance, which the model does not show, is about
+# a fifth of the branch at 4 um, so the rsil is drawn that much smaller.
+DAMPER_L_MAX = 4.0
+
+# Inverted channel of an lv NMOS, a hand figure; a finger contacted on both
+# sides shows a twelfth of its channel in series with its gate.
+CHANNEL_SQUARE_OHM = 4000.0
 
 # rsil: 7 ohm a square and about 9 ohm um at its two ends, from the kit's
 # model at tt
@@ -65,7 +69,9 @@ WIDE_SPACE   = 0.60    # between wide straps of one metal (Mn.f)
 BAR_INSET    = 0.30    # bars and straps inside the ring
 VIA_INSET    = 0.10    # via areas inside their metal
 STRAP_TRIM   = 0.83    # vss straps inside the poly ends
-BANDS        = 4       # via2 to via4 bands across each row
+METAL_W_MAX  = 30.0    # widest metal without a slit (Slt.c)
+SLIT         = 0.60    # between the two halves of a vss strap past that width
+BANDS        = 2       # via2 and via3 bands across each strap
 BAND         = 1.00
 
 # Each via area is one node of Magic's resistance extraction. Areas of 45 um
@@ -79,22 +85,39 @@ DAMP_STRAP   = 2.00    # Metal4 damp straps across the damper rows
 DAMP_PITCH   = 45.0
 TOP_BAR      = 1.40    # damp bar past the last poly end
 
-# cap_cmim above the array: Metal5 plates (vss) under TopMetal1 (rail)
+# cap_cmim above the array. Every MIM keeps its own Metal5 plate (vss) and
+# TopMetal1 pad (rail) and reaches each net through one small via area. A
+# sheet joining the plates is extracted as sub-0.1 ohm resistors between
+# neighbouring MIMs, which spoil KLU beside a rail on its bond wire, while a
+# few tenths of an ohm in series with each MIM of about 1 pF is not seen.
 PLATE_OVER   = 0.60    # Metal5 past the MIM (MIM.c)
-MIM_SPACE    = 0.60    # MIM.b
+PAD_INSET    = 0.20    # the generator's TopMetal1 pad inside the MIM
+MIM_SPACE    = 1.80    # pads 2.2 apart (TM1.b), plates 0.6 apart
+MIM_CLEAR    = 1.85    # rail bar to the MIM: its pad 2.05 from the rail TopMetal1
 MIM_EDGE     = 1.00    # ring to the MIM area
-PLATE_EDGE   = 0.40    # ring to the Metal5 plates
-TM1_SPACE    = 1.64    # TM1.b
 ISLAND       = 2.00    # vss TopMetal1 island in each channel between MIM columns
-CHANNEL      = 5.00    # MIM to MIM across a channel, holds the island 1.64 from the plates
+CHANNEL      = 5.00    # MIM to MIM across a channel, holds the island 1.64 from the pads
 ISLAND_INSET = 1.00    # island ends inside the MIM rows
+STRIP_HALF_5 = 1.30    # vss Metal5 under each island, 0.6 from the plates
 TV1_INSET    = 0.32    # TopVia1 area inside the island: 0.42 of TopMetal1 with the cut border
 SEGMENT      = 2.50    # alternating TopVia2 and TopVia1 areas along an island
 SEGMENT_GAP  = 0.30
-TM2_STRAP    = 12.0    # vss TopMetal2 over each channel
-TM2_BAR      = 14.0    # vss TopMetal2 along the bottom, where both ports are
+PAD_LINK     = 3.90    # TopVia2 area on each pad: four cuts, about 0.3 ohm
+PLATE_LINK   = 2.00    # Via4 area under each plate: 25 cuts, about 0.4 ohm
+MIM_SIDE_MIN = max(kit.CMIM_SIDE_MIN, PAD_LINK + 2 * PAD_INSET)
+BOTTOM_TM1   = 2.00    # rail TopMetal1 over the bottom bar, tall enough for a TopVia2 row
+TV2_BORDER   = 0.50    # TopMetal1 and TopMetal2 past a TopVia2 cut
+
+# TopMetal2 holds two combs: the rail's from the bottom edge with a finger
+# over each MIM column, and vss's from the top edge with a finger over each
+# channel.
+TM2_STRAP    = 10.0    # vss finger over each channel
+TM2_BAR      = 14.0    # each comb's bar
 TM2_SPACE    = 2.00    # TM2.b
 LABEL        = 4.00
+
+# a column's rail finger must hold its pads' links
+COLUMN_MIN   = max(MIM_SIDE_MIN, TM2_STRAP + 2 * TM2_SPACE - CHANNEL + PAD_LINK)
 
 # The cap_cmim generator rounds its sides to 10 nm, so the tiles are sized on
 # that step to keep MIM.b between them.
@@ -112,6 +135,15 @@ def snap_down(value, step=kit.GRID_NM):
 def spread(count, parts):
     """count split into parts that differ by at most one, larger first."""
     return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
+
+
+def holds(outer, inner):
+    return (outer.x0 <= inner.x0 + 1e-9 and outer.y0 <= inner.y0 + 1e-9
+            and outer.x1 >= inner.x1 - 1e-9 and outer.y1 >= inner.y1 - 1e-9)
+
+
+def snap_rect(rect):
+    return Rect(snap(rect.x0), snap(rect.y0), snap(rect.x1), snap(rect.y1))
 
 
 def subtract(rect, holes):
@@ -173,15 +205,15 @@ class Decoupling(Cell):
     """
 
     name: str = "scpa_decap"
-    fingers: int = 394
-    finger_w: float = 30.0
+    fingers: int = 296
+    finger_w: float = 40.0
     finger_l: float = 1.0
-    damper_fingers: int = 197
-    damper_finger_l: float = 2.0
+    damper_fingers: int = 74
+    damper_finger_l: float = 4.0
     resistor_w: float = 10.0
-    resistor_l: float = 1.86
+    resistor_l: float = 1.22
     resistor_parts: int = 2
-    rows: int = 6
+    rows: int = 4
 
     template = "scpa_decap.spice.j2"
 
@@ -196,6 +228,11 @@ class Decoupling(Cell):
     @property
     def damper_ohm(self):
         return (RSIL_SQUARE_OHM * self.resistor_l + RSIL_END_OHM_UM) / self.resistor_w
+
+    @property
+    def channel_ohm(self):
+        """Channel resistance of the damping fingers in parallel, which the quasi-static model leaves out."""
+        return CHANNEL_SQUARE_OHM * self.damper_finger_l / self.finger_w / 12 / self.damper_fingers
 
     @property
     def part_w(self):
@@ -312,17 +349,17 @@ class Decoupling(Cell):
         """cap_cmim tiles in columns with a vss channel between each pair, in bands between the rail bars."""
         x0, x1 = self.x_inner[0] + MIM_EDGE, self.x_inner[1] - MIM_EDGE
         columns, side = tiles(x1 - x0, kit.CMIM_SIDE_MAX, CHANNEL, least=2)
-        if side < kit.CMIM_SIDE_MIN:
+        if side < COLUMN_MIN:
             raise kit.KitError(f"{self.name}: the array is too narrow for two cap_cmim columns and a vss channel")
         self.columns = [(snap(x0 + index * (side + CHANNEL)), side) for index in range(columns)]
-        clear = PLATE_OVER + WIDE_SPACE
+        clear = MIM_CLEAR
         rails = [self.bar(boundary) for boundary in self.boundary_list if boundary.kind in ("bottom", "rail", "rsil")]
         limits = [(low.y1 + clear, high.y0 - clear) for low, high in zip(rails, rails[1:])]
         limits.append((rails[-1].y1 + clear, self.boundary_list[-1].low + PIECE_OUT))
         self.bands = []
         for y0, y1 in limits:
             count, side_y = tiles(y1 - y0, kit.CMIM_SIDE_MAX, MIM_SPACE)
-            if side_y < kit.CMIM_SIDE_MIN or y1 - y0 - 2 * ISLAND_INSET < SEGMENT:
+            if side_y < MIM_SIDE_MIN or y1 - y0 - 2 * ISLAND_INSET < SEGMENT:
                 raise kit.KitError(f"{self.name}: fingers of {self.finger_w:g} um leave no room for cap_cmim")
             self.bands.append((snap(y0), snap(y1), [(snap(y0 + index * (side_y + MIM_SPACE)), side_y)
                                                     for index in range(count)]))
@@ -362,6 +399,74 @@ class Decoupling(Cell):
         return [Rect(x - ISLAND / 2, y0 + ISLAND_INSET, x + ISLAND / 2, y1 - ISLAND_INSET)
                 for y0, y1, _ in self.bands for x in self.channels()]
 
+    def vss_straps(self):
+        """Metal4 of the rows' vss straps, less the room round the damp straps."""
+        rows, _ = self.plan()
+        pieces = []
+        for row in rows:
+            for strap in self.row_straps(row):
+                pieces += [strap] if row.kind == "decap" else subtract(
+                    strap, [Rect(x - DAMP_STRAP / 2 - WIDE_SPACE, strap.y0, x + DAMP_STRAP / 2 + WIDE_SPACE, strap.y1)
+                            for x in self.damp_straps()])
+        return pieces
+
+    def row_straps(self, row):
+        """The vss straps across a row, Metal2 and Metal3: one, or two halves where one would need slits."""
+        left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
+        low, high = row.y + STRAP_TRIM, row.y + self.finger_w + 2 * POLY_OVER - STRAP_TRIM
+        if high - low <= METAL_W_MAX:
+            return [Rect(left, low, right, high)]
+        middle = snap((low + high) / 2)
+        return [Rect(left, low, right, middle - SLIT / 2), Rect(left, middle + SLIT / 2, right, high)]
+
+    def combs(self):
+        """TopMetal2 of the rail comb and of the vss comb, each a list of rectangles."""
+        self.plan()
+        left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
+        top = self.height
+        channels = self.channels()
+        vss = [Rect(left, top - TM2_BAR, right, top)]
+        vss += [Rect(x - TM2_STRAP / 2, TM2_BAR + TM2_SPACE, x + TM2_STRAP / 2, top) for x in channels]
+        rail = [Rect(left, 0.0, right, TM2_BAR)]
+        edges = [left - TM2_SPACE] + [x + sign * TM2_STRAP / 2 for x in channels for sign in (-1, 1)] + [right + TM2_SPACE]
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            rail.append(Rect(x0 + TM2_SPACE, 0.0, x1 - TM2_SPACE, top - TM2_BAR - TM2_SPACE))
+        return rail, vss
+
+    def links(self):
+        """(TopVia2 area on the pad, Via4 area under the plate) of every MIM."""
+        rail, _ = self.combs()
+        straps = self.vss_straps()
+        ceiling = rail[1].y1 - PAD_LINK / 2
+        found = []
+        for x, y, w, l in self.mims():
+            middle_x, middle_y = x + w / 2, y + l / 2
+            pad = Rect(middle_x - PAD_LINK / 2, min(middle_y, ceiling) - PAD_LINK / 2,
+                       middle_x + PAD_LINK / 2, min(middle_y, ceiling) + PAD_LINK / 2)
+            plate = self.plate_link(Rect(x, y, x + w, y + l), straps)
+            if not holds(Rect(x + PAD_INSET, y + PAD_INSET, x + w - PAD_INSET, y + l - PAD_INSET), pad):
+                raise kit.KitError(f"{self.name}: a cap_cmim of {w:g} by {l:g} um has no room for its rail link")
+            found.append((snap_rect(pad), snap_rect(plate)))
+        return found
+
+    def plate_link(self, mim, straps):
+        """The Via4 area nearest the MIM's centre over a vss strap, inside the MIM."""
+        middle_x, middle_y = (mim.x0 + mim.x1) / 2, (mim.y0 + mim.y1) / 2
+        best = None
+        for strap in straps:
+            x0, y0 = max(mim.x0, strap.x0 + VIA_INSET), max(mim.y0, strap.y0 + VIA_INSET)
+            x1, y1 = min(mim.x1, strap.x1 - VIA_INSET), min(mim.y1, strap.y1 - VIA_INSET)
+            if x1 - x0 < PLATE_LINK or y1 - y0 < PLATE_LINK:
+                continue
+            x = min(max(middle_x, x0 + PLATE_LINK / 2), x1 - PLATE_LINK / 2)
+            y = min(max(middle_y, y0 + PLATE_LINK / 2), y1 - PLATE_LINK / 2)
+            distance = abs(x - middle_x) + abs(y - middle_y)
+            if best is None or distance < best[0]:
+                best = (distance, Rect(x - PLATE_LINK / 2, y - PLATE_LINK / 2, x + PLATE_LINK / 2, y + PLATE_LINK / 2))
+        if best is None:
+            raise kit.KitError(f"{self.name}: a cap_cmim lies over no vss strap")
+        return best[1]
+
     # --------------------------- drawing --------------------------
     def draw(self):
         rows, boundaries = self.plan()
@@ -369,7 +474,6 @@ class Decoupling(Cell):
         ring = Ring(Rect(self.x_inner[0], self.y_inner[0], self.x_inner[1], self.y_inner[1]), "ptap")
         ring.draw(s)
         left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
-        span = self.finger_w + 2 * POLY_OVER
 
         # devices
         for number, row in enumerate(rows):
@@ -380,28 +484,25 @@ class Decoupling(Cell):
 
         # rows: every strip to the vss straps, the outer strips to the ring
         damp_straps = self.damp_straps()
+        straps = self.vss_straps()
         for row in rows:
-            strap = Rect(left, row.y + STRAP_TRIM, right, row.y + span - STRAP_TRIM)
             strips = row.strips()
-            s.paint("metal1", Rect(self.x_inner[0] - 0.01, strap.y0, strips[0] + STRIP_HALF, strap.y1))
-            s.paint("metal1", Rect(strips[-1] - STRIP_HALF, strap.y0, self.x_inner[1] + 0.01, strap.y1))
-            for x in strips:
-                s.paint("via1", Rect(x - STRIP_HALF, strap.y0 + 0.06, x + STRIP_HALF, strap.y1 - 0.06))
-            s.paint("metal2", strap)
-            s.paint("metal3", strap)
-            pieces = [strap] if row.kind == "decap" else subtract(
-                strap, [Rect(x - DAMP_STRAP / 2 - WIDE_SPACE, strap.y0, x + DAMP_STRAP / 2 + WIDE_SPACE, strap.y1)
-                        for x in damp_straps])
-            for piece in pieces:
-                s.paint("metal4", piece)
-            pitch = (strap.y1 - strap.y0 - 2 * VIA_INSET - BAND) / (BANDS - 1)
-            for band in range(BANDS):
-                y = snap(strap.y0 + VIA_INSET + band * pitch)
-                s.via_run("via2", Rect(strap.x0 + VIA_INSET, y, strap.x1 - VIA_INSET, y + BAND), *BAND_RUN)
+            for strap in self.row_straps(row):
+                s.paint("metal1", Rect(self.x_inner[0] - 0.01, strap.y0, strips[0] + STRIP_HALF, strap.y1))
+                s.paint("metal1", Rect(strips[-1] - STRIP_HALF, strap.y0, self.x_inner[1] + 0.01, strap.y1))
+                for x in strips:
+                    s.paint("via1", Rect(x - STRIP_HALF, strap.y0 + 0.06, x + STRIP_HALF, strap.y1 - 0.06))
+                s.paint("metal2", strap)
+                s.paint("metal3", strap)
+                pieces = [piece for piece in straps if piece.y0 == strap.y0]
                 for piece in pieces:
-                    area = Rect(piece.x0 + VIA_INSET, y, piece.x1 - VIA_INSET, y + BAND)
-                    s.via_run("via3", area, *BAND_RUN)
-                    s.via_run("via4", area, *BAND_RUN)
+                    s.paint("metal4", piece)
+                pitch = (strap.y1 - strap.y0 - 2 * VIA_INSET - BAND) / (BANDS - 1)
+                for band in range(BANDS):
+                    y = snap(strap.y0 + VIA_INSET + band * pitch)
+                    s.via_run("via2", Rect(strap.x0 + VIA_INSET, y, strap.x1 - VIA_INSET, y + BAND), *BAND_RUN)
+                    for piece in pieces:
+                        s.via_run("via3", Rect(piece.x0 + VIA_INSET, y, piece.x1 - VIA_INSET, y + BAND), *BAND_RUN)
 
         # boundaries: gate Metal1, tap stripe, bars and, for the rail, the stack to TopMetal1
         for boundary in boundaries:
@@ -415,12 +516,10 @@ class Decoupling(Cell):
 
         self.draw_caps(s)
 
-        # ports, both at the bottom edge
+        # ports: rail at the bottom edge, vss at the top
         middle = (self.x_inner[0] + self.x_inner[1]) / 2
-        bottom = self.bar(boundaries[0])
-        s.port("rail", "metal6", Rect(middle - LABEL / 2, bottom.y0, middle + LABEL / 2,
-                                      bottom.y0 + TM1_SPACE + 0.01), 1)
-        s.port("vss", "metal7", Rect(middle - LABEL / 2, 0.0, middle + LABEL / 2, TM2_BAR), 2)
+        s.port("rail", "metal7", Rect(middle - LABEL / 2, 0.0, middle + LABEL / 2, TM2_BAR), 1)
+        s.port("vss", "metal7", Rect(middle - LABEL / 2, self.height - TM2_BAR, middle + LABEL / 2, self.height), 2)
         return s
 
     def damp_straps(self):
@@ -467,6 +566,12 @@ class Decoupling(Cell):
             s.via_run("via4", bar.grow(-VIA_INSET), *RUN)
             s.paint("metal5", bar)
             s.via_run("via5", bar.grow(-0.35), *RUN)
+            s.paint("metal6", self.rail_strip(boundary))
+
+    def rail_strip(self, boundary):
+        """Rail TopMetal1 over a rail bar, where the rail comb lands."""
+        bar = self.bar(boundary)
+        return Rect(bar.x0, 0.0, bar.x1, BOTTOM_TM1) if boundary.kind == "bottom" else bar
 
     def draw_rsil(self, s, boundary, left, right):
         x0, x1 = self.rsil_span
@@ -481,30 +586,45 @@ class Decoupling(Cell):
             s.via_run("via1", Rect(pad.x0 + VIA_INSET, pad.y0 + VIA_INSET, pad.x1 - VIA_INSET, base + 0.25), *RUN)
 
     def draw_caps(self, s):
-        left, right = self.x_inner[0] + BAR_INSET, self.x_inner[1] - BAR_INSET
-        for y0, y1, _ in self.bands:
-            s.paint("metal5", Rect(self.x_inner[0] + PLATE_EDGE, y0 - PLATE_OVER,
-                                   self.x_inner[1] - PLATE_EDGE, y1 + PLATE_OVER))
         for number, (x, y, w, l) in enumerate(self.mims()):
             s.gencell("cap_cmim", f"C{number}", x - PLATE_OVER, y - PLATE_OVER, w=f"{w:.3f}", l=f"{l:.3f}")
+        for pad, plate in self.links():
+            s.paint("via6", pad)
+            s.paint("via4", plate)
 
-        # TopMetal1 rail sheet with a hole round each vss island
-        islands = self.islands()
-        sheet = Rect(left, self.bar(self.boundary_list[0]).y0, right, self.bands[-1][1] + PLATE_OVER)
-        for piece in subtract(sheet, [island.grow(TM1_SPACE) for island in islands]):
-            s.paint("metal6", piece)
+        # vss Metal5 under each island, down to the vss straps it crosses
+        straps = self.vss_straps()
+        for y0, y1, _ in self.bands:
+            for x in self.channels():
+                strip = Rect(x - STRIP_HALF_5, y0 - PLATE_OVER, x + STRIP_HALF_5, y1 + PLATE_OVER)
+                s.paint("metal5", strip)
+                for strap in straps:
+                    if strap.x0 < strip.x0 and strap.x1 > strip.x1 and strap.y1 > strip.y0 and strap.y0 < strip.y1:
+                        s.via_run("via4", Rect(strip.x0 + VIA_INSET, max(strip.y0, strap.y0) + VIA_INSET,
+                                               strip.x1 - VIA_INSET, min(strip.y1, strap.y1) - VIA_INSET), *BAND_RUN)
 
-        # islands: TopVia2 and TopVia1 areas in turn along each
-        for island in islands:
+        # islands: TopVia2 and TopVia1 areas in turn along each, TopVia2 only under the vss comb
+        rail, vss = self.combs()
+        for island in self.islands():
             s.paint("metal6", island)
             y, level = island.y0, 6
             while y + SEGMENT <= island.y1 + 1e-9:
                 area = Rect(island.x0, y, island.x1, y + SEGMENT)
-                s.paint(f"via{level}", area if level == 6 else area.grow(-TV1_INSET))
+                if level == 6 and any(holds(comb, area) for comb in vss):
+                    s.paint("via6", area)
+                else:
+                    s.paint("via5", area.grow(-TV1_INSET))
                 y, level = snap(y + SEGMENT + SEGMENT_GAP), 11 - level
 
-        # vss TopMetal2 over the channels and along the bottom
-        s.paint("metal7", Rect(left, 0.0, right, TM2_BAR))
-        strap = min(TM2_STRAP, self.columns[0][1] + CHANNEL - TM2_SPACE)
-        for x in self.channels():
-            s.paint("metal7", Rect(x - strap / 2, 0.0, x + strap / 2, sheet.y1))
+        # both combs, the rail's landing on its TopMetal1 over each rail bar
+        for piece in rail + vss:
+            s.paint("metal7", piece)
+        for boundary in self.boundary_list:
+            if boundary.kind not in ("bottom", "rail", "rsil"):
+                continue
+            strip = self.rail_strip(boundary)
+            for finger in rail[:1] if boundary.kind == "bottom" else rail[1:]:
+                x0, x1 = max(strip.x0, finger.x0), min(strip.x1, finger.x1)
+                y0, y1 = max(strip.y0, finger.y0), min(strip.y1, finger.y1)
+                if x1 - x0 > 2 * TV2_BORDER and y1 - y0 > 2 * TV2_BORDER:
+                    s.via_run("via6", Rect(x0, y0, x1, y1), *RUN)
