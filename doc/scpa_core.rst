@@ -181,29 +181,39 @@ core draws.
 --------------
 
 Each supply has its own bank of lv NMOS gate capacitance to ``vss``:
-394 fingers of 30 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
+296 fingers of 40 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
 1 um long because the kit's MOS model is quasi-static and would show a
 longer finger's channel resistance as nothing. Beside it, a damping
-branch of 197 fingers of 30 by 2 um, another 150 pF, sits behind a 2.2 ohm
-rsil resistor (10 by 1.86 um, drawn as two parts of 5 um in parallel).
-Both rails use the one cell ``scpa_decap``. A main finger longer than 1 um,
-a damping finger longer than 2 um or any finger wider than 40 um is
-refused.
+branch of 74 fingers of 40 by 4 um, another 150 pF, sits behind a 1.75 ohm
+rsil resistor (10 by 1.22 um, drawn as two parts of 5 um in parallel). The
+4 um fingers' own channel, about 0.45 ohm for the branch in a hand
+calculation with 4 kohm a square for the inverted channel, is taken off
+the resistor, so that the branch still damps with about 2.2 ohm. Both
+rails use the one cell ``scpa_decap``. A main finger longer than 1 um, a
+damping finger longer than 4 um or any finger wider than 40 um is refused.
+At 40 um the gate poly, contacted at both ends, adds about 0.08 ohm to the
+main bank by hand (0.044 ohm at 30 um), which neither the extraction nor
+the model shows.
 
-The fingers stand in six rows, three of the main bank and three of the
-damping branch, each row made of generator devices of 43 or 44 fingers
-(main) or about 33 (damping), with every gate contacted at both ends. The
-rsil lies in the gap between the two banks. A ptap ring and a ptap stripe
-between each pair of rows keep every device within about 16 um of a
-substrate tap. Over the array, 42 cap_cmim (24 of 26.57 by 23.84 um and 18
-of 26.57 by 27.88 um) add 43 pF, their Metal5 bottom plates on ``vss`` and
-their TopMetal1 top plate on ``rail``. The port ``rail`` is on TopMetal1
-and ``vss`` on a TopMetal2 comb. The cell is 188.06 by 198.44 um.
+The fingers stand in four rows, with every gate contacted at both ends.
+The rsil lies in the gap between the main and the damping rows. A ptap
+ring and a ptap stripe between each pair of rows keep every device near a
+substrate tap. Over the array, 49 cap_cmim add 39.8 pF. Each has its own
+Metal5 bottom plate and TopMetal1 pad, linked to ``vss`` through one Via4
+area (about 0.4 ohm) and to ``rail`` through one TopVia2 area (about
+0.3 ohm). With one shared plate and one shared sheet, most of the
+extraction's resistors under 0.1 ohm lay between the capacitors. TopMetal2
+carries two combs: ``rail`` from the bottom edge and ``vss`` from the top
+edge, where each port is labelled. The cell is 210.14 by 173.12 um.
+
+The cell of commit 04a547b had 394 main fingers of 30 um and 197 damping
+fingers of 30 by 2 um (591 MOS, 188.06 by 198.44 um). The figures of both
+are compared in section 7.
 
 Magic's resistance extraction treats each via area as one node, so a long
 via area along a bar is extracted as a single contact at its end. The
 cell's via areas are split into short pieces, which brought the extracted
-series resistance at 2.4 GHz from 0.35 to 0.12 ohm.
+series resistance at 2.4 GHz from 0.35 to 0.12 ohm in the first layout.
 
 The bond wires of the feed and the 150 pF ring near 500 MHz with a decay
 time of about 10 ns, 24 periods, so every code step left a ring that was
@@ -381,7 +391,9 @@ between units of the lowest and the highest row pair.
 ``benches/decap.sp`` drives the extracted ``scpa_decap`` with a small AC
 current at ``rail``, biased at VDD, and prints the capacitance
 -1/(omega Im Z) and the series resistance Re Z at 2.4 GHz and at 10 MHz.
-Its rows from the run of section 5.1 (commit aadb9cd) are given below.
+Its rows from ``signoff sim signoff/scpa.toml decap`` on the cell of
+commit 7a836db are given below, with those of the cell of commit 04a547b
+(the CI run of commit aadb9cd gave the same) in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -392,22 +404,27 @@ Its rows from the run of section 5.1 (commit aadb9cd) are given below.
      - ff_cold
      - Limit
    * - decap_capacitance (pF at 2.4 GHz)
-     - 202.0
-     - 195.6
-     - 207.9
+     - 203.3 (202.0)
+     - 196.1 (195.6)
+     - 209.8 (207.9)
      - at least 100
    * - decap_esr (ohm at 2.4 GHz)
-     - 0.122
-     - 0.116
-     - 0.127
+     - 0.144 (0.122)
+     - 0.138 (0.116)
+     - 0.148 (0.127)
      - at most 0.2
 
-At 10 MHz the bench gives 344.2 pF at tt, against 343.0 pF in a hand
-calculation from the drawn areas (23640 um2 of gate at 12.7 fF/um2 and
-28536 um2 of MIM at 1.5 fF/um2, ``tests/test_decap.py``). At 2.4 GHz the
-damping branch, behind its resistor, adds only part of its capacitance.
-The extracted damping resistance is about 3 ohm rather than the 2.2 ohm of
-the description, because the rsil heads and their wiring add to it.
+At 10 MHz the bench gives 341.5 pF at tt, against 340.3 pF in a hand
+calculation from the drawn gate and MIM areas at 12.7 fF/um2 and
+1.5 fF/um2 (``tests/test_decap.py``, whose fixture is this run). At
+2.4 GHz the damping branch, behind its resistor, adds only part of its
+capacitance. The series resistance rose by about 0.02 ohm with the
+fewer, wider fingers and the capacitors' own links. Neither the extraction
+nor the model holds the gate poly's resistance, so the row does not see
+it. With the hand figure of section 3.4 added, the series resistance at tt
+would be about 0.22 ohm, over the 0.2 ohm of the plan, against about
+0.17 ohm for the 30 um fingers. This is a risk of the 40 um fingers that
+no run here measures.
 
 5 Figures of the schematic
 ==========================
