@@ -661,7 +661,10 @@ extracted netlists (``signoff extract``), and every lv MOS count equals the
 finger count of the block's netlist. The CPU times come from
 ``python -m sailet.scpa.cost`` at tt, one thread, KLU and a 5 ps step, on
 the cells of commit ba3a7af, with the machine shared with other runs, so
-they vary by up to about a factor of 2 between runs. The decoupling cell's
+they vary by up to about a factor of 2 between runs. They are ngspice's own
+analysis times, which are elapsed times, not CPU times, so on a loaded
+machine they are larger than the CPU time. The rows marked lever 1 or 2
+are the blocks as drawn now, with their counts from ``signoff extract``. The decoupling cell's
 times are the range of five runs of the same deck.
 
 .. list-table::
@@ -673,12 +676,18 @@ times are the range of five runs of the same deck.
      - Extracted R and C
      - 10 periods (CPU s)
      - 20 periods (CPU s)
-   * - ``scpa_unit``
+   * - ``scpa_unit`` (commit ba3a7af)
      - 30.73 by 13.9
      - 59 lv MOS, 1 cap_cmim
      - 401 R, 340 C
      - 1.6
      - 2.1
+   * - ``scpa_unit`` (lever 2)
+     - 26.65 by 17.3
+     - 30 lv MOS, 1 cap_cmim
+     - 210 R, 349 C
+     - not run
+     - not run
    * - ``scpa_registers``
      - 131.94 by 73.6
      - 877 lv MOS
@@ -691,11 +700,17 @@ times are the range of five runs of the same deck.
      - 1396 R, 283 C
      - 5.3
      - 4.4
-   * - ``scpa_decap``
+   * - ``scpa_decap`` (commit ba3a7af)
      - 188.06 by 198.44
      - 591 lv MOS, 42 cap_cmim, 2 rsil
      - about 7530 R, 30 C
      - 10.8 to 24.5
+     - not run
+   * - ``scpa_decap`` (levers 1 and 2)
+     - 210.14 by 173.12
+     - 370 lv MOS, 49 cap_cmim, 2 rsil
+     - 7193 R (30 under 0.1 ohm), 30 C
+     - not run
      - not run
 
 The registers' operating point takes about 100 s of their run, because
