@@ -257,15 +257,12 @@ that carries each.
        ends, and one codes run of the complete core timed before the bench
        is frozen. The cost of a core period is a figure of the core
        datasheet.
-     - The decoupling is 394 fingers of 30 um on each rail, with a damped
-       branch of 197 more. One codes run of the schematic took about ten
-       minutes on one core, and the extracted core is estimated at about
-       3820 devices. The drawn blocks' transients add up to 12 to 18
-       CPU-s a period, 26 to 39 core-minutes a codes run, but a run of the
-       core over its extracted blocks converged slowly, at 22 Newton
-       iterations a time point, and took 3117 CPU-s for 13 periods
-       (``doc/scpa_core.rst``, section 7). The drawn core is not timed
-       yet.
+     - The decoupling is 296 fingers of 40 um on each rail, with a damped
+       branch of 74 fingers of 40 by 4 um, 370 MOS a cell. The joined
+       blocks, with the 30-MOS unit, hold 2728 MOS and cost about 32 CPU-s
+       a period at tt once their last resistors under 0.1 ohm are merged,
+       and converge slowly without that (``doc/scpa_core.rst``, section
+       7.3). The drawn core is not timed yet.
    * - 3.5
      - The decoupling was sized at the limit of its own ripple rows
      - medium
@@ -347,8 +344,13 @@ in that review, with the part of the project that carries each.
      - Damping fingers up to 4 um long, or the damping moved into a series
        rsil in each feed, with the INL at ss_hot and the sign ripple
        measured before and after.
-     - The decoupling cell's lever 2 (``doc/scpa_core.rst``, sections 3.4
-       and 7).
+     - The decoupling cell's lever 2: 74 damping fingers of 40 by 4 um
+       behind 1.75 ohm of rsil, 370 MOS a cell. The codes INL at ss_hot on
+       the schematic went from 0.169 to 0.166 LSB, and the sign bench's
+       ripple from 61.1, 47.6 and 74.7 mV to 70.0, 47.8 and 68.4 mV on
+       VDD_PA and from 86.1, 72.5 and 106.5 mV to 92.4, 70.9 and 106.9 mV
+       on VDD_DRV at tt, ss_hot and ff_cold (``signoff sim`` runs with the
+       59-MOS unit, ``doc/scpa_core.rst``, sections 3.4 and 7).
    * - 4.4
      - The own netlist's comparison could not see what it removed
      - high

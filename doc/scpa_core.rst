@@ -739,3 +739,71 @@ swapped the netlists; it is not part of the project. The slow convergence
 appears only with every block extracted, and its cause is not found. At
 its rate one codes run would take about 8 core-hours, far over the
 budget, so it must be found before the drawn core's benches are frozen.
+
+7.3 Cost of the joined blocks
+-----------------------------
+
+``python -m sailet.scpa.cost --core`` measures what the plan's section 9.1
+measures. It joins the extracted blocks under the core's own subcircuit
+by ideal wires, as the core's schematic joins them, on the codes bench's
+supply feed and network, with code 31 and the sign low. It finds the
+operating point once, with ``rshunt=1e12`` for the registers' floating
+nodes, saves it, and runs 3 periods from it, without the shunt, on one
+core a run. It gives the MOS count, the equations, the Newton iterations a
+time point and the CPU seconds a period, each the median of the runs. The
+CPU time is that of the ngspice process, shared between the operating
+point and the transient in the proportion of their elapsed times; with
+``--extract signoff/scpa.toml`` it first times ``signoff extract`` of each
+block. The figures below come from runs at tt on a machine shared with
+other runs, which slows each run by up to about a factor of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks
+     - MOS
+     - Equations
+     - Iterations a point
+     - CPU-s a period
+     - Runs
+   * - commit 04a547b (59-MOS unit, 591-MOS decoupling cell)
+     - 4069
+     - 25,794
+     - 27.95
+     - 951
+     - 1
+   * - levers 1 and 2 (commit 00c2fd8)
+     - 2728
+     - AFTER_EQ
+     - AFTER_IT
+     - AFTER_CPU
+     - AFTER_RUNS
+   * - levers 1 and 2, every resistor under 0.1 ohm merged
+     - 2728
+     - 18,462
+     - 3.24
+     - 32.4
+     - 1
+
+The runs at ss_hot were not completed: the run of the blocks of commit
+04a547b was stopped after 47 CPU-minutes, and the levers' blocks were not
+run there. The run of three at tt was cut to one for commit 04a547b,
+because each takes about 50 CPU-minutes. The row with the resistors merged
+comes from a scratch copy of the extracted netlists in which every
+resistor under 0.1 ohm was shorted, joining its two nodes; the script is
+not part of the project.
+
+Lever 1 brought the decoupling cell's resistors under 0.1 ohm from 105 to
+30, but the joined core still iterates about as slowly, while with the
+last of them merged it runs at 3.24 iterations a point. Those left are 30
+in each decoupling cell, 2 in each unit (62 in the 31 units) and 6 in the
+registers, so lever 1 is not met, and the units' and the registers'
+small resistors belong to it as much as the decoupling cell's. Even at
+3.24 iterations a point the levers' blocks cost 32 CPU-s a period at tt,
+four times the budget of 8, so levers 3 and 4 are needed as the plan
+expects.
+
+``signoff extract`` took 4 s for the unit, 45 s for the registers, 11 s
+for the LO tree and 278 s for the decoupling cell (elapsed, with the
+machine shared), so one decoupling cell alone is near the plan's
+5 minutes for the whole core.
