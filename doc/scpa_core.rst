@@ -363,7 +363,10 @@ register's inner nodes:
 
 The first two are design faults of the registers and are not mended
 here. The bench is therefore not in ``signoff/scpa.toml`` yet, and the
-block's own rows are not signed off.
+block's own rows are not signed off. The runs above used the bench's
+``[[bench]]`` entry of commit 8aabb10 (with ``post`` set to
+``sailet.measure.registers_post`` and ``minutes = 60``), which
+``signoff sim`` needs in the configuration.
 
 Each corner of the run above took about 35 CPU-minutes, about 17 CPU-s
 a period, on a machine shared with other runs. A 10-period run of the
