@@ -293,9 +293,10 @@ that carries each.
 5 Findings of the review of the run-time plan
 =============================================
 
-The run-time plan of the third revision was reviewed against the measured
-cost of the drawn blocks. Its findings are listed below by their numbers
-in that review, with the part of the project that carries each.
+A review of the run-time plan of the third revision, made after the cost
+of the drawn blocks was measured, found the faults below. They are listed
+by their numbers in that review, with the part of the project that
+carries each.
 
 .. list-table::
    :header-rows: 1

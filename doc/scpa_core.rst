@@ -192,8 +192,8 @@ the resistor, so that the branch still damps with about 2.2 ohm. Both
 rails use the one cell ``scpa_decap``. A main finger longer than 1 um, a
 damping finger longer than 4 um or any finger wider than 40 um is refused.
 At 40 um the gate poly, contacted at both ends, adds about 0.08 ohm to the
-main bank by hand (0.044 ohm at 30 um), which neither the extraction nor
-the model shows.
+main bank in a hand calculation (0.044 ohm at 30 um), which neither the
+extraction nor the model shows.
 
 The fingers stand in four rows, with every gate contacted at both ends.
 The rsil lies in the gap between the main and the damping rows. A ptap
