@@ -106,11 +106,10 @@ def run_deck(folder, text, timeout, usage=None):
             _, status, resources = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
     log = (folder / "run.log").read_text()
     if usage is not None:
         usage["cpu"] = resources.ru_utime + resources.ru_stime
-    if process.returncode != 0 or "error" in log.lower().replace("reltol", ""):
+    if os.waitstatus_to_exitcode(status) != 0 or "error" in log.lower().replace("reltol", ""):
         raise RuntimeError(f"ngspice failed on {folder.name}; see {folder / 'run.log'}")
     return log
 
