@@ -436,11 +436,14 @@ no run here measures.
 ---------------
 
 The figures below come from ``signoff run signoff/scpa.toml`` in
-``make test`` on a clean clone of commit aadb9cd (the run of ``.ci/run``,
+``make test`` on a clean clone of commit 6d908fc (the run of ``.ci/run``,
 report ``build/signoff/scpa/report.json``), which holds the schematic to
-every row while the layout is missing. The schematic then held the LO
-tree and the decoupling as they are drawn (sections 3.3 and 3.4). The first four rows are binding;
-the others are the specification's stretch rows and the core's own.
+every row while the layout is missing. The schematic then held the 30-MOS
+unit, the LO tree and the 40 um decoupling cell as they are drawn
+(sections 3.3 and 3.4). The figures of the CI run of commit aadb9cd, with
+the 59-MOS unit and the 30 um decoupling cell, follow in parentheses. The
+first four rows are binding; the others are the specification's stretch
+rows and the core's own.
 
 .. list-table::
    :header-rows: 1
@@ -451,49 +454,49 @@ the others are the specification's stretch rows and the core's own.
      - ff_cold
      - Limit
    * - pout_dbm
-     - 11.89
-     - 10.52
-     - 12.37
+     - 11.90 (11.89)
+     - 10.32 (10.52)
+     - 12.38 (12.37)
      - at least 8
    * - drain_eff_pct
-     - 61.0
-     - 58.4
-     - 60.7
+     - 59.6 (61.0)
+     - 56.7 (58.4)
+     - 58.8 (60.7)
      - at least 30
    * - inl_lsb
-     - 0.056
-     - 0.169
-     - 0.179
+     - 0.063 (0.056)
+     - 0.152 (0.169)
+     - 0.167 (0.179)
      - at most 0.5
    * - dnl_lsb
-     - 0.056
-     - 0.156
-     - 0.179
+     - 0.040 (0.056)
+     - 0.152 (0.156)
+     - 0.167 (0.179)
      - at most 0.5
    * - ampm_deg (stretch)
-     - 12.2
-     - 30.4
-     - 6.4
+     - 15.1 (12.2)
+     - 28.6 (30.4)
+     - 5.4 (6.4)
      - at most 5
    * - eff_6db_pct (stretch)
-     - 28.9
-     - 26.9
-     - 28.8
+     - 28.4 (28.9)
+     - 25.9 (26.9)
+     - 28.0 (28.8)
      - at least 15
    * - total_eff_pct (own, stretch)
-     - 19.5
-     - 18.7
-     - 17.8
+     - 18.3 (19.5)
+     - 17.0 (18.7)
+     - 16.6 (17.8)
      - none
    * - vdd_pa_ripple_mv (own, stretch)
-     - 18.0
-     - 13.5
-     - 20.0
+     - 18.1 (18.0)
+     - 13.4 (13.5)
+     - 20.1 (20.0)
      - at most 60
    * - vdd_drv_ripple_mv (own, stretch)
-     - 18.6
-     - 15.0
-     - 19.7
+     - 19.8 (18.6)
+     - 16.6 (15.0)
+     - 21.5 (19.7)
      - at most 60
 
 The pre-layout gate of the plan asks for at least 11 dBm at tt and 9.5 dBm
@@ -515,16 +518,18 @@ code 16 lies 6.3, 11.0 and 0.5 degrees from code 31. The switching units'
 own AM-PM, about 13 degrees at code 1 at tt with ideal supplies
 (``doc/scpa_study.rst``), comes on top.
 
-Total efficiency is 18 to 20 %. At code 31 VDD_DRV draws 2.1 to 2.4 times
-the power of VDD_PA, about 53 mW at tt against the plan's estimate of
-35 mW, because the registers and the LO tree switch every period besides
-the units' drivers.
+Total efficiency was 18 to 20 % in the run of commit aadb9cd and is 17 to
+18 % now. At code 31 in that run VDD_DRV drew 2.1 to 2.4 times the power
+of VDD_PA, about 53 mW at tt against the plan's estimate of 35 mW, because
+the registers and the LO tree switch every period besides the units'
+drivers.
 
 5.2 Sign bench
 --------------
 
-The sign bench's rows from the same run are given below. They are the
-core's own rows, written as stretch rows while the layout is missing.
+The sign bench's rows from the same runs are given below, those of commit
+aadb9cd in parentheses. They are the core's own rows, written as stretch
+rows while the layout is missing.
 
 .. list-table::
    :header-rows: 1
@@ -535,39 +540,39 @@ core's own rows, written as stretch rows while the layout is missing.
      - ff_cold
      - Limit
    * - sign_phase_deg
-     - 5.9
-     - 13.6
-     - 6.9
+     - 6.1 (5.9)
+     - 13.9 (13.6)
+     - 7.6 (6.9)
      - at most 2
    * - sign_gain_lsb
-     - 0.63
-     - 0.69
-     - 0.76
+     - 0.72 (0.63)
+     - 0.89 (0.69)
+     - 0.86 (0.76)
      - at most 0.1
    * - sign_pulse_pct
-     - 47.0
-     - 46.3
-     - 47.4
+     - 47.1 (47.0)
+     - 46.2 (46.3)
+     - 47.3 (47.4)
      - at least 40
    * - sign_first_pct
-     - 55.3
-     - 60.0
-     - 53.4
+     - 55.7 (55.3)
+     - 60.5 (60.0)
+     - 53.8 (53.4)
      - at least 40
    * - vdd_pa_ripple_mv
-     - 61.1
-     - 47.6
-     - 74.7
+     - 72.9 (61.1)
+     - 48.4 (47.6)
+     - 73.2 (74.7)
      - at most 60
    * - vdd_drv_ripple_mv
-     - 86.1
-     - 72.5
-     - 106.5
+     - 96.4 (86.1)
+     - 74.7 (72.5)
+     - 115.6 (106.5)
      - at most 60
 
 The clock selection gives whole pulses at every phase and corner: the
 shortest high or low time at the tree root is 46 % of the period, and the
-first pulse of unit 1 after a change is at least 53.4 %. The tree root is
+first pulse of unit 1 after a change is at least 53.8 %. The tree root is
 low for two periods at each sign change.
 
 The sign rows are not met. The phase and gain errors are systematic: in
@@ -777,10 +782,10 @@ other runs, which slows each run by up to about a factor of 2.
      - 1
    * - levers 1 and 2 (commit 00c2fd8)
      - 2728
-     - AFTER_EQ
-     - AFTER_IT
-     - AFTER_CPU
-     - AFTER_RUNS
+     - 18,590
+     - 29.00
+     - 940
+     - 3
    * - levers 1 and 2, every resistor under 0.1 ohm merged
      - 2728
      - 18,462
