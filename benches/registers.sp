@@ -380,7 +380,7 @@ Xload73 quad7 drv_core vss_core lo_input
 * Only the vectors that the post script reads are kept: the extracted
 * blocks hold about 7000 nodes, which over the run's time points would
 * take several gigabytes a corner.
-.save v(lo_p) v(sign) v(root) v(tap) v(vss_core) v(xregisters.sign_rq)
+.save v(lo_p) v(sign) v(root) v(vss_core) v(xregisters.sign_rq)
 + v(quad0) v(quad1) v(quad2) v(quad3) v(quad4) v(quad5) v(quad6) v(quad7)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30)
@@ -396,7 +396,7 @@ Xload73 quad7 drv_core vss_core lo_input
 .control
 run
 set numdgt=12
-set vectors = ( v(sign) v(xregisters.sign_rq) v(root) v(tap) v(vss_core) )
+set vectors = ( v(sign) v(xregisters.sign_rq) v(root) v(vss_core) )
 let quad = 0
 while quad < 8
   set vectors = ( $vectors v(quad$&quad) )

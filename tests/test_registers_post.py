@@ -29,9 +29,8 @@ SPACING = 2
 PHASES  = 8
 STEPS   = 27
 
-# root pulses start this long after their clock's edge, and the tap and quad0 follow the root
+# root pulses start this long after their clock's edge, and the quads follow the root
 ROOT_DELAY = 53 * PS
-TAP_DELAY  = 60 * PS
 QUAD_DELAY = 150 * PS
 Q_DELAY    = 300 * PS
 RQ_DELAY   = 290 * PS
@@ -175,14 +174,13 @@ def bench(points=60, bounds=None, neither=None, wrong=None, runt=None, sign_wron
         root = trapezoid(times, root_changes, 0)
     else:
         root = pulses(times, starts)
-    tap = pulses(times, starts, TAP_DELAY)
     quads = [pulses(times, starts, QUAD_DELAY + skew) for skew in skews]
 
     # every bit and its registered copy
     vss = 0.01 + 0.02 * np.sin(5 * 2 * np.pi * times / PERIOD + 1.0)
     waves = {"v(lo_p)": lo * VDD, "v(sign)": sign * VDD, "v(xregisters.sign_rq)": vss + registered * VDD,
              "v(root)": vss + root * VDD,
-             "v(tap)": vss + tap * VDD, "v(vss_core)": vss}
+             "v(vss_core)": vss}
     waves.update({f"v(quad{index})": vss + quad * VDD for index, quad in enumerate(quads)})
     outputs = {}
     for bit in range(BITS):

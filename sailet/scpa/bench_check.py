@@ -118,11 +118,9 @@ def run(what, setting, corner, netlists, out, feed):
     """One run in its own folder, one thread; returns its waveforms and CPU seconds."""
     folder = Path(out) / f"{what}_{setting}_{corner}_{'feed' if feed else 'ideal'}"
     folder.mkdir(parents=True, exist_ok=True)
-    log = run_deck(folder, deck(what, setting, corner, netlists, feed), 6 * 3600)
-    seconds = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
-    if not seconds:
-        raise RuntimeError(f"{folder / 'run.log'} gives no analysis time")
-    return read_wrdata(folder / "wave.txt"), float(seconds.group(1))
+    resources = {}
+    run_deck(folder, deck(what, setting, corner, netlists, feed), 6 * 3600, resources)
+    return read_wrdata(folder / "wave.txt"), resources["cpu"]
 
 
 def solver_figures(waves, vdd):
