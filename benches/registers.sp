@@ -35,10 +35,17 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 *              over the eight phase steps, as a share of the period
 *   tree_skew  largest spread of the eight quad outputs' half-VDD
 *              crossings of one edge, periods 2 to 8
+*   unit_lead  least time from a q answer to the next rising crossing
+*              of any quad output, the set-up that the units get
+*   unit_lag   least time from the rising quad crossing before a q
+*              answer to it, the hold that the units get
 * Set-up and hold may be negative. Each is the worst over rising and
 * falling data, for d also over both sign states, and errs on the long
 * side by up to one step of offset (11 ps for d, 25 ps for the sign
-* from 75 to 275 ps). A change is captured on its edge when its
+* from -50 to 150 ps). The units' lead and lag are read only on answers
+* to d changes 0.06 of a period (25 ps) or more outside their step's
+* set-up and hold, and on q at the block's port, before the core's
+* wiring to the units. A change is captured on its edge when its
 * register answers a whole period earlier than it answers the changes
 * of the same sense that missed, and an answer between the two counts as
 * neither. The answer is the first half-VDD crossing towards the new
@@ -48,7 +55,10 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * eight phase steps must each give one hand-over gap at the root.
 
 * ----------------------- second simulation ------------------------
-* Scratch decks built from the first version of this deck, whose sign
+* The table below is the record of a check on the registers as first
+* drawn, whose sign register then ran on the boundary bank's clock; it
+* gives no figure of today's registers. Scratch decks built from the
+* first version of this deck, whose sign
 * steps all stood 7 periods apart and were read at the root, stepped, on
 * the schematic, d0 alone, with the other bits held, and the sign alone,
 * with the code held, at offsets near each boundary found there. The
@@ -83,9 +93,9 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 *                        k/8 + 1/16. The code falls to 1 with the sign
 *                        and returns to 31 three periods later.
 *   periods 69 to 106    19 sign steps 2 periods apart, at -100 ps
-*                        (against the block's second edge) and at 75 to
-*                        250 ps in 25 ps steps, each once rising and once
-*                        falling, and at 275 ps rising. The code falls
+*                        (against the block's second edge) and at -50
+*                        to 125 ps in 25 ps steps, each once rising and
+*                        once falling, and at 150 ps rising. The code falls
 *                        with the sign and returns a period later.
 *   periods 114 and 116  the d steps again, with the sign high
 * Every sign step alternates its sense. A sign change that misses its
@@ -110,23 +120,23 @@ Vcode code 0 PWL(0 {vdd}
 + {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0 {(64 + 7/8 + 1/16)*period} 0 {(64 + 7/8 + 1/16)*period + edge} {vdd}
 + {70*period - 100p} {vdd} {70*period - 100p + edge} 0 {71*period - 100p} 0 {71*period - 100p + edge} {vdd}
 + {72*period - 100p} {vdd} {72*period - 100p + edge} 0 {73*period - 100p} 0 {73*period - 100p + edge} {vdd}
-+ {73*period + 75p} {vdd} {73*period + 75p + edge} 0 {74*period + 75p} 0 {74*period + 75p + edge} {vdd}
-+ {75*period + 75p} {vdd} {75*period + 75p + edge} 0 {76*period + 75p} 0 {76*period + 75p + edge} {vdd}
-+ {77*period + 100p} {vdd} {77*period + 100p + edge} 0 {78*period + 100p} 0 {78*period + 100p + edge} {vdd}
-+ {79*period + 100p} {vdd} {79*period + 100p + edge} 0 {80*period + 100p} 0 {80*period + 100p + edge} {vdd}
-+ {81*period + 125p} {vdd} {81*period + 125p + edge} 0 {82*period + 125p} 0 {82*period + 125p + edge} {vdd}
-+ {83*period + 125p} {vdd} {83*period + 125p + edge} 0 {84*period + 125p} 0 {84*period + 125p + edge} {vdd}
-+ {85*period + 150p} {vdd} {85*period + 150p + edge} 0 {86*period + 150p} 0 {86*period + 150p + edge} {vdd}
-+ {87*period + 150p} {vdd} {87*period + 150p + edge} 0 {88*period + 150p} 0 {88*period + 150p + edge} {vdd}
-+ {89*period + 175p} {vdd} {89*period + 175p + edge} 0 {90*period + 175p} 0 {90*period + 175p + edge} {vdd}
-+ {91*period + 175p} {vdd} {91*period + 175p + edge} 0 {92*period + 175p} 0 {92*period + 175p + edge} {vdd}
-+ {93*period + 200p} {vdd} {93*period + 200p + edge} 0 {94*period + 200p} 0 {94*period + 200p + edge} {vdd}
-+ {95*period + 200p} {vdd} {95*period + 200p + edge} 0 {96*period + 200p} 0 {96*period + 200p + edge} {vdd}
-+ {97*period + 225p} {vdd} {97*period + 225p + edge} 0 {98*period + 225p} 0 {98*period + 225p + edge} {vdd}
-+ {99*period + 225p} {vdd} {99*period + 225p + edge} 0 {100*period + 225p} 0 {100*period + 225p + edge} {vdd}
-+ {101*period + 250p} {vdd} {101*period + 250p + edge} 0 {102*period + 250p} 0 {102*period + 250p + edge} {vdd}
-+ {103*period + 250p} {vdd} {103*period + 250p + edge} 0 {104*period + 250p} 0 {104*period + 250p + edge} {vdd}
-+ {105*period + 275p} {vdd} {105*period + 275p + edge} 0 {106*period + 275p} 0 {106*period + 275p + edge} {vdd}
++ {73*period - 50p} {vdd} {73*period - 50p + edge} 0 {74*period - 50p} 0 {74*period - 50p + edge} {vdd}
++ {75*period - 50p} {vdd} {75*period - 50p + edge} 0 {76*period - 50p} 0 {76*period - 50p + edge} {vdd}
++ {77*period - 25p} {vdd} {77*period - 25p + edge} 0 {78*period - 25p} 0 {78*period - 25p + edge} {vdd}
++ {79*period - 25p} {vdd} {79*period - 25p + edge} 0 {80*period - 25p} 0 {80*period - 25p + edge} {vdd}
++ {81*period + 0p} {vdd} {81*period + 0p + edge} 0 {82*period + 0p} 0 {82*period + 0p + edge} {vdd}
++ {83*period + 0p} {vdd} {83*period + 0p + edge} 0 {84*period + 0p} 0 {84*period + 0p + edge} {vdd}
++ {85*period + 25p} {vdd} {85*period + 25p + edge} 0 {86*period + 25p} 0 {86*period + 25p + edge} {vdd}
++ {87*period + 25p} {vdd} {87*period + 25p + edge} 0 {88*period + 25p} 0 {88*period + 25p + edge} {vdd}
++ {89*period + 50p} {vdd} {89*period + 50p + edge} 0 {90*period + 50p} 0 {90*period + 50p + edge} {vdd}
++ {91*period + 50p} {vdd} {91*period + 50p + edge} 0 {92*period + 50p} 0 {92*period + 50p + edge} {vdd}
++ {93*period + 75p} {vdd} {93*period + 75p + edge} 0 {94*period + 75p} 0 {94*period + 75p + edge} {vdd}
++ {95*period + 75p} {vdd} {95*period + 75p + edge} 0 {96*period + 75p} 0 {96*period + 75p + edge} {vdd}
++ {97*period + 100p} {vdd} {97*period + 100p + edge} 0 {98*period + 100p} 0 {98*period + 100p + edge} {vdd}
++ {99*period + 100p} {vdd} {99*period + 100p + edge} 0 {100*period + 100p} 0 {100*period + 100p + edge} {vdd}
++ {101*period + 125p} {vdd} {101*period + 125p + edge} 0 {102*period + 125p} 0 {102*period + 125p + edge} {vdd}
++ {103*period + 125p} {vdd} {103*period + 125p + edge} 0 {104*period + 125p} 0 {104*period + 125p + edge} {vdd}
++ {105*period + 150p} {vdd} {105*period + 150p + edge} 0 {106*period + 150p} 0 {106*period + 150p + edge} {vdd}
 + )
 Vsign sign 0 PWL(0 0
 + {(12 + 0/8 + 1/16)*period} 0 {(12 + 0/8 + 1/16)*period + edge} {vdd}
@@ -139,23 +149,23 @@ Vsign sign 0 PWL(0 0
 + {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0
 + {70*period - 100p} 0 {70*period - 100p + edge} {vdd}
 + {72*period - 100p} {vdd} {72*period - 100p + edge} 0
-+ {73*period + 75p} 0 {73*period + 75p + edge} {vdd}
-+ {75*period + 75p} {vdd} {75*period + 75p + edge} 0
-+ {77*period + 100p} 0 {77*period + 100p + edge} {vdd}
-+ {79*period + 100p} {vdd} {79*period + 100p + edge} 0
-+ {81*period + 125p} 0 {81*period + 125p + edge} {vdd}
-+ {83*period + 125p} {vdd} {83*period + 125p + edge} 0
-+ {85*period + 150p} 0 {85*period + 150p + edge} {vdd}
-+ {87*period + 150p} {vdd} {87*period + 150p + edge} 0
-+ {89*period + 175p} 0 {89*period + 175p + edge} {vdd}
-+ {91*period + 175p} {vdd} {91*period + 175p + edge} 0
-+ {93*period + 200p} 0 {93*period + 200p + edge} {vdd}
-+ {95*period + 200p} {vdd} {95*period + 200p + edge} 0
-+ {97*period + 225p} 0 {97*period + 225p + edge} {vdd}
-+ {99*period + 225p} {vdd} {99*period + 225p + edge} 0
-+ {101*period + 250p} 0 {101*period + 250p + edge} {vdd}
-+ {103*period + 250p} {vdd} {103*period + 250p + edge} 0
-+ {105*period + 275p} 0 {105*period + 275p + edge} {vdd}
++ {73*period - 50p} 0 {73*period - 50p + edge} {vdd}
++ {75*period - 50p} {vdd} {75*period - 50p + edge} 0
++ {77*period - 25p} 0 {77*period - 25p + edge} {vdd}
++ {79*period - 25p} {vdd} {79*period - 25p + edge} 0
++ {81*period + 0p} 0 {81*period + 0p + edge} {vdd}
++ {83*period + 0p} {vdd} {83*period + 0p + edge} 0
++ {85*period + 25p} 0 {85*period + 25p + edge} {vdd}
++ {87*period + 25p} {vdd} {87*period + 25p + edge} 0
++ {89*period + 50p} 0 {89*period + 50p + edge} {vdd}
++ {91*period + 50p} {vdd} {91*period + 50p + edge} 0
++ {93*period + 75p} 0 {93*period + 75p + edge} {vdd}
++ {95*period + 75p} {vdd} {95*period + 75p + edge} 0
++ {97*period + 100p} 0 {97*period + 100p + edge} {vdd}
++ {99*period + 100p} {vdd} {99*period + 100p + edge} 0
++ {101*period + 125p} 0 {101*period + 125p + edge} {vdd}
++ {103*period + 125p} {vdd} {103*period + 125p + edge} 0
++ {105*period + 150p} 0 {105*period + 150p + edge} {vdd}
 + )
 
 * Each bit's own steps, added to the code; bit 0 stays high at code 1.

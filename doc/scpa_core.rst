@@ -92,40 +92,60 @@ error before any netlist is written.
 3.2 Boundary registers and clock selection
 ------------------------------------------
 
-``d0`` to ``d30`` and ``sign`` are registered together on ``lo_p`` rising,
-clocked through a chain of four inverters. The data bits use true
-single-phase flip-flops. The sign uses a static master-slave flip-flop,
+``d0`` to ``d30`` and ``sign`` are registered together on ``lo_p`` rising.
+The data bits use true single-phase flip-flops clocked through a chain of
+four inverters (``ckp``). The sign uses a static master-slave flip-flop,
 which regenerates: a true single-phase flip-flop whose input changes
 inside its set-up window holds a half level until its next edge, and on
-the sign path that half level reached the clock selection and cut a pulse
-at the tree root at ss_hot. The data bits still have that weakness, so a
-data change inside their set-up window can give one unit a short pulse.
-The codes bench keeps its data changes clear of the window, and the
-window itself is measured with the registers' own bench (section 4.1).
-A second bank of true single-phase flip-flops takes the code
-into the selected clock's domain. It is clocked from the tree's tap through four more
-inverters, so that it samples about two gate delays after the first bank
-changes with sign low, and half a period later with sign high. Its outputs
-change a little after each unit's LO rises, while the unit latch is
-closed, which leaves each unit its full set-up time before the next edge.
+the sign path that half level could reach the clock selection and cut a
+pulse at the tree root. The data bits still have that weakness, so a data
+change inside their set-up window can give one unit a short pulse. The
+codes bench keeps its data changes clear of the window, and the window
+itself is measured with the registers' own bench (section 4.1).
+
+The sign register's pass gates take ``lo_p`` and ``lo_n`` from the ports,
+with no local inverter, so that its master and slave overlap only by the
+skew of the two clocks and the new sign reaches the request flip-flops
+well inside the period at ss_hot. In the registers as first drawn, the
+sign register ran on ``ckp`` through two local inverters; extracted at
+ss_hot they lagged about 0.2 period each, and the registered sign then
+reached a request flip-flop at its own edge (section 4.1 gives that run).
+
+A second bank of true single-phase flip-flops takes the code into the
+selected clock's domain. It is clocked from the tree's tap through four
+more inverters (``ck2``). Its window has two edges. With the sign low it
+must sample after the first bank has changed, and with the sign high,
+when it samples half a period later, before the first bank changes again.
+Its outputs must also change after the units' LO rises and a unit set-up
+(188 ps at ss_hot) before it rises again. The first bank's clock chain
+sets where its outputs change, and the second bank's chain sets where it
+samples, so that the first window's two margins are about equal at
+ss_hot; both chains scale with the corner while the half period does
+not, which leaves ff_cold with the smaller set-up margin and ss_hot with
+the smaller hold margin and unit set-up. The flip-flops' input PMOS pair
+is 3 um: at 1.5 um it did not charge its node in the 120 to 160 ps that
+the second bank's input leaves it at ss_hot, and that bank's outputs
+then rose about 200 ps after its clock, past the units' set-up.
 
 The clock selection gates ``lo_p`` and ``lo_n`` with two NAND2 gates whose
 enables come from latches that are open only while their own clock is low,
 so each gated clock stops or starts with a whole pulse. The latches are
 clocked inverters switched by the ports themselves. Each enable latch is
-fed, through two buffer inverters, by a flip-flop on its own clock, so
-that its input is ready a whole period before the latch closes and the
-enable settles within the half period before its clock rises again. With
-the latches first drawn at 1 um, the enable at ss_hot was still rising when
-its clock rose, and the first pulse of ``lo_n`` after a sign change was cut
-to about 30 % of the period. The ``lo_p`` side asks to run only while
-the sign is low and the ``lo_n`` side's enable is low, and the ``lo_n``
-side asks only while the sign is high and the ``lo_p`` side's enable is
-low. Each side sees the other's enable one period late, so the new clock
-starts at its falling edge 1.5 periods after the old one stopped, and the
-tree root is low for two periods at every sign change. A symmetric NAND2,
-its series stack split in two of opposite order, joins the gated clocks at
-the tree root.
+fed directly by a flip-flop on its own clock, whose output is ready before
+the latch opens, so the latch's delay from its clock's falling edge is the
+path that must end before the clock rises again. Each side's request
+flip-flop, its enable latch, its gate and the other side's request gate sit
+together in one row, in the order the loop runs, which keeps their nets
+short. With the enable latches fed through two buffers from the selection
+row, as first drawn, the enable at ss_hot settled after its clock rose,
+and the first pulse after a sign change was cut. The ``lo_p`` side asks to
+run only while the sign is low and the ``lo_n`` side's enable is low, and
+the ``lo_n`` side asks only while the sign is high and the ``lo_p`` side's
+enable is low. Each side sees the other's enable one period late, so the
+new clock starts at its falling edge 1.5 periods after the old one
+stopped, and the tree root is low for two periods at every sign change. A
+symmetric NAND2, its series stack split in two of opposite order, joins
+the gated clocks at the tree root.
 
 A sign change takes effect at the output about one period after a code
 change registered at the same edge. The first pulses after a change that
@@ -134,9 +154,10 @@ the specification measures this, and it is not corrected here.
 
 The registers are drawn from the same netlist, flattened, in six rows of
 NMOS under PMOS with a routed Metal3 channel between the two, and every
-device keeps the fingers of its netlist. The lower two rows hold the
-clock chains, the sign register, the request flip-flops, the enable
-latches and the gated clocks with the root NAND2. Each of the upper four
+device keeps the fingers of its netlist, of at most 8 um. The lowest row
+holds the boundary clock chain, the sign register and the sign latch; the
+second the request and enable loops of both sides, the gated clocks with
+the root NAND2 and the second bank's clock chain. Each of the upper four
 holds eight bits, every boundary flip-flop beside the selected-clock
 flip-flop of the same bit. The two bank clocks cross the rows on Metal4,
 and Metal4 straps every 20 um join the rows' supply rails.

@@ -28,9 +28,9 @@ _env = jinja2.Environment(
 FINGER_W_MAX = 4.0
 
 
-def fingers(width):
-    """Finger count for a device of this total width: the fewest of at most FINGER_W_MAX um on the grid."""
-    count = max(1, math.ceil(width / FINGER_W_MAX - 1e-9))
+def fingers(width, most=FINGER_W_MAX):
+    """Finger count for a device of this total width: the fewest of at most `most` um on the grid."""
+    count = max(1, math.ceil(width / most - 1e-9))
     while not kit.on_grid(round(width / count, 6)) and count < kit.MOS_FINGER_MAX:
         count += 1
     if not kit.on_grid(round(width / count, 6)):

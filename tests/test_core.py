@@ -138,6 +138,8 @@ def test_core_refuses_a_bad_grid_or_order(change, words):
     (Registers(flop_wn=0.1), "flop_wn"),
     (Registers(out_wp=1.003), "grid"),
     (Registers(length=0.12), "outside"),
+    (Registers(finger_max=8.01), "finger_max"),
+    (Registers(finger_max=0.99), "finger_max"),
     (LoTree(levels=((1, 2.0, 4.0), (4, 5.0, 10.0), (8, 6.0, 12.0))), "antiphase"),
     (LoTree(levels=((1, 2.0, 4.0), (4, 5.0, 10.0), (1, 4.0, 8.0), (4, 6.0, 12.0))), "16 leaves"),
     (LoTree(levels=((1, 2.0, 4.0), (4, 5.0, 10.0), (4, 4.0, 8.0), (2, 6.0, 12.0))), "2 by 2 quad"),
@@ -219,17 +221,25 @@ def test_fingers_stay_at_most_4_um_on_the_grid(width, count):
     assert kit.on_grid(round(width / count, 6)) and width / count <= 4.0
 
 
+@pytest.mark.parametrize("width, most, count", [(8.0, 8.0, 1), (8.01, 8.0, 2), (27.0, 8.0, 4), (108.0, 8.0, 15)])
+def test_fingers_take_a_block_s_own_widest_finger(width, most, count):
+    assert fingers(width, most) == count
+    assert kit.on_grid(round(width / count, 6)) and width / count <= most
+
+
 def test_clock_devices_are_folded_in_the_netlist():
-    """Every MOS but the decoupling's wide fingers."""
-    netlist = ScpaCore().netlist()
-    decoupling = False
+    """Every MOS but the decoupling's wide fingers, the registers' at most their own widest finger."""
+    core = ScpaCore()
+    netlist = core.netlist()
+    block = None
     for line in netlist.splitlines():
         if line.startswith((".subckt", ".ends")):
-            decoupling = line.startswith(".subckt scpa_decap ")
-        if line.startswith("XM") and "sg13_lv" in line and not decoupling:
+            block = line.split()[1] if line.startswith(".subckt") else None
+        if line.startswith("XM") and "sg13_lv" in line and block != "scpa_decap":
             values = dict(field.split("=") for field in line.split() if "=" in field)
             width, count = float(values["w"].rstrip("u")), int(values["ng"])
-            assert width / count <= 4.0 + 1e-9, line
+            most = core.registers.finger_max if block and block.startswith("scpa_registers") else 4.0
+            assert width / count <= most + 1e-9, line
 
 
 # ------------------------------ build -----------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sailet.measure.registers_post import boundary, figures, main, read_wrdata
+from sailet.measure.registers_post import boundary, figures, main, read_wrdata, unit_window
 from tests.benchrun import run_deck, write_wrdata
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -37,7 +37,7 @@ RQ_DELAY   = 290 * PS
 
 # boundaries of the clean run, offsets in seconds, the new value captured below them
 CLEAN   = {"fall_low": 100 * PS, "rise_low": 160 * PS, "fall_high": 100 * PS, "rise_high": 160 * PS,
-           "code": 100 * PS, "sign_rise": 137 * PS, "sign_fall": 112 * PS}
+           "code": 100 * PS, "sign_rise": 37 * PS, "sign_fall": 12 * PS}
 SUMMARY = ["pulse_pct", "setup_ps", "hold_ps", "sign_setup_ps", "sign_hold_ps", "tree_skew_ps"]
 
 # each quad output's delay beyond QUAD_DELAY, so the clean tree's skew is 1.1 ps
@@ -54,7 +54,7 @@ def sign_change(step):
     start = SWEEP0 + SPACING * (step - PHASES)
     if step < PHASES + 2:
         return (start + 1) * PERIOD - 100 * PS
-    return start * PERIOD + (75 + 25 * ((step - PHASES - 2) // 2)) * PS
+    return start * PERIOD + (-50 + 25 * ((step - PHASES - 2) // 2)) * PS
 
 
 def code_return(step):
@@ -206,9 +206,19 @@ def clean_figures(bounds=None):
     result["sign_setup_ps"] = 1e12 * max(setup for setup, _ in signs.values())
     result["sign_hold_ps"] = 1e12 * max(hold for _, hold in signs.values())
     result["tree_skew_ps"] = 1.1
+    # q answers Q_DELAY after its edge; the quads rise QUAD_DELAY after the root,
+    # on lo_p with the sign low and on lo_n with it high
+    rise = ROOT_DELAY + QUAD_DELAY
+    window = {"low": (PERIOD + rise + min(SKEWS) - Q_DELAY, Q_DELAY - rise - max(SKEWS)),
+              "high": (PERIOD / 2 + rise + min(SKEWS) - Q_DELAY, Q_DELAY - (PERIOD / 2 + rise + max(SKEWS) - PERIOD))}
+    windows = {event: window[event.split("_")[1]] for event in EVENTS}
+    result["unit_lead_ps"] = 1e12 * min(lead for lead, _ in windows.values())
+    result["unit_lag_ps"] = 1e12 * min(lag for _, lag in windows.values())
     for event, (setup, hold) in steps.items():
         result[f"{event}_setup_ps"] = 1e12 * setup
         result[f"{event}_hold_ps"] = 1e12 * hold
+        result[f"{event}_unit_lead_ps"] = 1e12 * windows[event][0]
+        result[f"{event}_unit_lag_ps"] = 1e12 * windows[event][1]
     for direction, (setup, hold) in signs.items():
         result[f"sign_{direction}_setup_ps"] = 1e12 * setup
         result[f"sign_{direction}_hold_ps"] = 1e12 * hold
@@ -232,8 +242,10 @@ def test_clean_run():
     wanted = clean_figures()
     assert wanted["setup_ps"] == pytest.approx(-96.0)
     assert wanted["hold_ps"] == pytest.approx(162.0)
-    assert wanted["sign_setup_ps"] == pytest.approx(-100.0)
-    assert wanted["sign_hold_ps"] == pytest.approx(150.0)
+    assert wanted["sign_setup_ps"] == pytest.approx(0.0)
+    assert wanted["sign_hold_ps"] == pytest.approx(50.0)
+    assert wanted["unit_lead_ps"] == pytest.approx(111.33, abs=0.01)
+    assert wanted["unit_lag_ps"] == pytest.approx(95.9, abs=0.01)
     assert_figures(figures(bench(), VDD), wanted)
     assert list(figures(bench(), VDD))[:6] == SUMMARY
 
@@ -243,7 +255,7 @@ def test_clean_run():
 # ------------------------------------------------------------------
 @pytest.mark.parametrize("bounds, name, value", [
     ({"rise_high": 247 * PS}, "hold_ps", 250.0),
-    ({"sign_rise": 260 * PS}, "sign_hold_ps", 275.0),
+    ({"sign_fall": 260 * PS}, "sign_hold_ps", 286.5),
     ({"sign_fall": -90 * PS}, "sign_setup_ps", 100.0),
     ({"fall_low": 175 * PS, "fall_high": 170 * PS}, "hold_ps", 184.0),
     ({"fall_low": 170 * PS, "fall_high": 175 * PS}, "hold_ps", 184.0),
@@ -287,6 +299,50 @@ def test_slow_answer_is_neither_captured_nor_missed():
     result = figures(bench(neither={"fall_low": 16}), VDD)
     assert result["fall_low_setup_ps"] == pytest.approx(-85.0, abs=0.05)
     assert result["fall_low_hold_ps"] == pytest.approx(107.0, abs=0.05)
+
+
+# ------------------------------------------------------------------
+# the units' lead and lag
+# ------------------------------------------------------------------
+RISES = np.array([0.0, 1.0, 2.0]) * PERIOD
+
+
+@pytest.mark.parametrize("moment, lead, lag", [
+    (PERIOD - 187.9 * PS, 187.9, 228.77),    # just under the units' 188 ps set-up at ss_hot
+    (20.9 * PS, 395.77, 20.9),               # just under 21 ps
+])
+def test_unit_window_just_past_its_limits(moment, lead, lag):
+    found = unit_window([RISES], [(-100 * PS, moment)], 0.0, 0.0, PERIOD, "step")
+    assert 1e12 * found[0] == pytest.approx(lead, abs=0.01)
+    assert 1e12 * found[1] == pytest.approx(lag, abs=0.01)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_unit_window_takes_the_worst_quad_and_answer(late):
+    quads = [RISES, RISES + 5 * PS]
+    answers = [(-100 * PS, 100 * PS), (300 * PS, 300 * PS)]
+    lead, lag = unit_window(quads[::1 - 2 * late], answers[::1 - 2 * late], 0.0, 0.0, PERIOD, "step")
+    assert 1e12 * lead == pytest.approx(116.67, abs=0.01)
+    assert 1e12 * lag == pytest.approx(95.0, abs=0.01)
+
+
+def test_unit_window_reads_clean_answers_only():
+    """An answer to a change inside the step's window plus CLEAN periods is not read."""
+    answers = [(-60 * PS, 390 * PS), (40 * PS, 200 * PS)]
+    lead, _ = unit_window([RISES], answers, 30 * PS, 0.0, PERIOD, "step")
+    assert 1e12 * lead == pytest.approx(26.67, abs=0.01)
+    lead, _ = unit_window([RISES], answers, 50 * PS, 0.0, PERIOD, "step")
+    assert 1e12 * lead == pytest.approx(216.67, abs=0.01)
+
+
+@pytest.mark.parametrize("answers, rises, message", [
+    ([(0.0, 100 * PS)], RISES, "no d change"),
+    ([(-100 * PS, 3 * PERIOD)], RISES, "no rising quad crossing"),
+    ([(-100 * PS, 100 * PS)], np.array([]), "no rising quad crossing"),
+])
+def test_unit_window_fails_without_what_it_reads(answers, rises, message):
+    with pytest.raises(ValueError, match=message):
+        unit_window([rises], answers, 0.0, 0.0, PERIOD, "step")
 
 
 def test_boundary_between_two_equal_offsets_fails():
@@ -439,6 +495,10 @@ def test_bench_on_ideal_registers(tmp_path, ngspice):
 
     wanted = clean_figures()
     wanted["tree_skew_ps"] = 0.0
+    # the deck's quads run on lo_p, 20 ps late, whatever the sign
+    for prefix in ["", *(f"{event}_" for event in EVENTS)]:
+        wanted[f"{prefix}unit_lead_ps"] = 1e12 * (PERIOD + 20 * PS - Q_DELAY)
+        wanted[f"{prefix}unit_lag_ps"] = 1e12 * (Q_DELAY - 20 * PS)
     assert_figures(result, wanted)
 
 

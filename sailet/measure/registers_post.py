@@ -28,6 +28,10 @@ ROOT      = "v(root)"
 REGISTERED = "v(xregisters.sign_rq)"
 QUADS     = 8
 
+# a d change this far, in periods, outside its step's set-up and hold is clean,
+# and only the answers to clean changes give the units' lead and lag
+CLEAN     = 0.06
+
 # periods at code 31 and sign low, before the first d step, that give the tree's skew
 SKEW_FROM = 2
 SKEW_TO   = 8
@@ -137,8 +141,11 @@ def answer(times, values, level, change, up, period):
     return None
 
 
-def data_step(waves, bits, edges, end, vdd, period, name, period_index, rising):
-    """Set-up and hold of every d bit stepping near one lo_p edge, from the lag of its q's answer."""
+def data_step(waves, bits, edges, end, vdd, period, name, period_index, rising, answers=None):
+    """Set-up and hold of every d bit stepping near one lo_p edge, from the lag of its q's answer.
+
+    Where answers is a list, every (offset, answer instant) pair is added to it.
+    """
     edge = nearest(edges, period_index * period, period, name)
     found = []
     for bit in range(bits):
@@ -154,7 +161,32 @@ def data_step(waves, bits, edges, end, vdd, period, name, period_index, rising):
         if moment is None:
             raise ValueError(f"{name}: {output(bit)} never holds its new level after {change:.6g} s")
         found.append((change - edge, moment - edge))
+        if answers is not None:
+            answers.append((change - edge, moment))
     return answer_boundary(found, period, name)
+
+
+def unit_window(quads, answers, setup, hold, period, what):
+    """Least lead of a clean answer before the next rising quad crossing, and least lag after the one before it.
+
+    quads holds each quad output's rising VDD/2 crossings. A clean answer follows a change at least
+    CLEAN periods outside the step's set-up and hold; the lead is what the units get as their set-up,
+    and the lag as their hold.
+    """
+    clean = [moment for offset, moment in answers
+             if offset <= -setup - CLEAN * period or offset >= hold + CLEAN * period]
+    if not clean:
+        raise ValueError(f"{what}: no d change lies {CLEAN:g} period outside the set-up and hold")
+    lead = lag = math.inf
+    for rises in quads:
+        for moment in clean:
+            before, after = rises[rises < moment], rises[rises > moment]
+            if not len(before) or not len(after):
+                raise ValueError(f"{what}: an answer at {moment:.6g} s has no rising quad crossing "
+                                 "on both sides")
+            lag = min(lag, moment - before[-1])
+            lead = min(lead, after[0] - moment)
+    return lead, lag
 
 
 def sign_steps(sign, registered, root, level, edges, end, period, first, steps, phases):
@@ -210,7 +242,7 @@ def answer_boundary(found, period, what):
 def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SIGN_FROM, sweep_from=SWEEP_FROM,
             phases=PHASES, steps=STEPS, run=RUN):
     """Shortest clock pulse at the root over the sign steps, set-up and hold of d and sign against lo_p,
-    and the skew of the tree's quad outputs."""
+    the skew of the tree's quad outputs, and the lead and lag of q against the quads' rising edges."""
     vdd = float(vdd)
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"VDD must be a positive voltage, not {vdd}")
@@ -231,8 +263,15 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
 
     # d against lo_p
     results = {"pulse_pct": 100 * shortest / period}
-    steps_d = {name: data_step(waves, bits, edges, end, vdd, period, name, index, up)
+    answers = {name: [] for name, _, _ in events}
+    steps_d = {name: data_step(waves, bits, edges, end, vdd, period, name, index, up, answers[name])
                for name, index, up in events}
+    skew = tree_skew(waves, vdd, end, period, SKEW_FROM * period, SKEW_TO * period)
+    quads = []
+    for index in range(QUADS):
+        instants, up = crossings(*_between(waves, quad(index), end, period), vdd / 2)
+        quads.append(instants[up])
+    windows = {name: unit_window(quads, answers[name], *steps_d[name], period, name) for name in steps_d}
 
     # sign against lo_p, each direction alone
     sign = crossings(*_wave(waves, SIGN, end, period), vdd / 2)
@@ -246,10 +285,14 @@ def figures(waves, vdd, period=1 / 2.4e9, bits=BITS, events=EVENTS, sign_from=SI
     results["hold_ps"] = 1e12 * max(hold for _, hold in steps_d.values())
     results["sign_setup_ps"] = 1e12 * max(setup for setup, _ in steps_sign.values())
     results["sign_hold_ps"] = 1e12 * max(hold for _, hold in steps_sign.values())
-    results["tree_skew_ps"] = 1e12 * tree_skew(waves, vdd, end, period, SKEW_FROM * period, SKEW_TO * period)
+    results["tree_skew_ps"] = 1e12 * skew
+    results["unit_lead_ps"] = 1e12 * min(lead for lead, _ in windows.values())
+    results["unit_lag_ps"] = 1e12 * min(lag for _, lag in windows.values())
     for name, (setup, hold) in steps_d.items():
         results[f"{name}_setup_ps"] = 1e12 * setup
         results[f"{name}_hold_ps"] = 1e12 * hold
+        results[f"{name}_unit_lead_ps"] = 1e12 * windows[name][0]
+        results[f"{name}_unit_lag_ps"] = 1e12 * windows[name][1]
     for direction, (setup, hold) in steps_sign.items():
         results[f"sign_{direction}_setup_ps"] = 1e12 * setup
         results[f"sign_{direction}_hold_ps"] = 1e12 * hold

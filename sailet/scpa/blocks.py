@@ -19,6 +19,9 @@ BUS          = 1.00    # Metal1 supply buses under the grid
 BUS_GAP      = 0.70
 WIRE         = 0.30    # Metal4 tree wires
 
+# The rows contact each gate at one end, so no finger is wider than this.
+FINGER_MAX   = 8.0
+
 
 def check_widths(block, names):
     """Every named width on the grid and at least the kit's least W."""
@@ -47,30 +50,42 @@ class Registers(Cell):
     name: str = "scpa_registers"
     bits: int = 31
     flop_wn: float = 1.0
-    flop_wp: float = 1.5
+    # The input stage's two series PMOS charge x in the low phase; at 1.5 um
+    # they did not within the 120 to 160 ps that the selected-clock bank gets
+    # at ss_hot, and its output then rose 200 ps after its clock.
+    flop_wp: float = 3.0
+    precharge_wp: float = 1.5
+    eval_wn: float = 2.0
     out_wn: float = 1.0
     out_wp: float = 2.25
-    latch_wn: float = 8.0
-    latch_wp: float = 18.0
+    req_wn: float = 3.0
+    req_wp: float = 6.75
+    latch_wn: float = 6.0
+    latch_wp: float = 13.5
     keep_wn: float = 0.3
     keep_wp: float = 0.3
-    local_wn: float = 1.0
-    local_wp: float = 2.25
-    enable_wn: float = 6.0
-    enable_wp: float = 13.5
+    static_wn: float = 2.0
+    static_wp: float = 3.0
+    sign_wn: float = 2.0
+    sign_wp: float = 4.5
+    sign_latch_wn: float = 2.0
+    sign_latch_wp: float = 4.5
+    enable_wn: float = 3.0
+    enable_wp: float = 6.75
     nand_wn: float = 2.0
     nand_wp: float = 2.25
-    gate_wn: float = 20.0
-    gate_wp: float = 15.75
+    gate_wn: float = 12.0
+    gate_wp: float = 9.5
     root_wn: float = 10.0
     root_wp: float = 22.5
-    # request and sign buffers, two inverters each
-    buffer_chain: tuple = ((2.0, 4.5), (6.0, 13.5))
     # (Wn, Wp) of the inverter chains from lo_p to the boundary bank and
     # from the tree tap to the selected-clock bank, each at a fanout near 2
-    boundary_chain: tuple = ((4.0, 9.0), (8.0, 18.0), (16.0, 36.0), (30.0, 67.5))
-    bank_chain: tuple = ((4.0, 9.0), (8.0, 18.0), (16.0, 36.0), (30.0, 67.5))
+    boundary_chain: tuple = ((6.0, 13.5), (12.0, 27.0), (24.0, 54.0), (40.0, 90.0))
+    bank_chain: tuple = ((8.0, 18.0), (36.0, 81.0))
     length: float = kit.MOS_L_MIN
+    # Every finger extracts as its own MOS and costs simulation time, so
+    # wide devices take fingers of up to this width.
+    finger_max: float = 8.0
 
     template = "scpa_registers.spice.j2"
     bank_rows = 4
@@ -80,7 +95,9 @@ class Registers(Cell):
             raise kit.KitError(f"{self.name}: the core has 31 thermometer bits, not {self.bits}")
         check_length(self, self.length)
         check_widths(self, width_fields(self))
-        for chain in ("boundary_chain", "bank_chain", "buffer_chain"):
+        if not 1.0 <= self.finger_max <= FINGER_MAX:
+            raise kit.KitError(f"{self.name}: finger_max = {self.finger_max} um is outside 1 to {FINGER_MAX} um")
+        for chain in ("boundary_chain", "bank_chain"):
             stages = getattr(self, chain)
             if not stages or len(stages) % 2:
                 raise kit.KitError(f"{self.name}: {chain} needs an even number of inverters, not {len(stages)}")
@@ -124,7 +141,7 @@ class Registers(Cell):
             ]
 
         def static(prefix):
-            clusters = [inverter("cn", prefix), inverter("cp", prefix)]
+            clusters = []
             for stage in ("m", "s"):
                 clusters += [
                     (take([f"{prefix}XMN_{stage}_in"]), take([f"{prefix}XMP_{stage}_in"])),
@@ -135,13 +152,13 @@ class Registers(Cell):
 
         boundary = [inverter(f"ckp{index}") for index in range(1, len(self.boundary_chain) + 1)]
         bank = [inverter(f"ck2{index}") for index in range(1, len(self.bank_chain) + 1)]
-        selection = boundary + [inverter("ckn1")] + static("Xsign/") + [
-            inverter("sign_b1"), inverter("sign_b2"), *latch("Xsign_l"),
-            nand("want_a"), nand("want_b"), flop("Xreq_a"), flop("Xreq_b"),
-            inverter("req_a1"), inverter("req_a2"), inverter("req_b1"), inverter("req_b2"),
-        ]
-        clocks = [*latch("Xena"), *latch("Xenb"),
+        selection = boundary + [inverter("ckn1")] + static("Xsign/")
+        # The request and enable loop of each side sits together, in the
+        # order the loop runs, so that its nets stay short: each enable
+        # latch must pass its request inside one low phase at ss_hot.
+        clocks = [nand("want_a"), flop("Xreq_a"), *latch("Xena"),
                   (take(["XMN_ga_en", "XMN_ga_lo"]), take(["XMP_ga_lo", "XMP_ga_en"])),
+                  *latch("Xsign_l"), nand("want_b"), flop("Xreq_b"), *latch("Xenb"),
                   (take(["XMN_gb_en", "XMN_gb_lo"]), take(["XMP_gb_lo", "XMP_gb_en"])),
                   (take(["XMN_root_b1", "XMN_root_a1", "XMN_root_a2", "XMN_root_b2"]),
                    take(["XMP_root_a", "XMP_root_b"]))] + bank
