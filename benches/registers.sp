@@ -97,10 +97,13 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 *                        to 125 ps in 25 ps steps, each once rising and
 *                        once falling, and at 150 ps rising. The code falls
 *                        with the sign and returns a period later.
-*   periods 114 and 116  the d steps again, with the sign high
-* Every sign step alternates its sense. A sign change that misses its
-* edge at ss_hot ends its hand-over gap about 6.2 periods after the
-* step, hence the 7-period spacing of the phase steps. The offset steps
+*   periods 114 and 116  the d steps again, with the sign high; the run
+*                        ends at 120 periods, so that the last answers
+*                        have a rising quad crossing after them
+* Every sign step alternates its sense. In the registers as first drawn,
+* a sign change that missed its edge at ss_hot ended its hand-over gap
+* about 6.2 periods after the step, hence the 7-period spacing of the
+* phase steps. The offset steps
 * are read at the sign register, which settles within a period, and the
 * clock selection is left 8 periods after them before the d steps.
 .param stagger   = 11p
@@ -401,7 +404,7 @@ Xload73 quad7 drv_core vss_core lo_input
 * rshunt ties every node to ground through 1 Tohm, which found the point
 * in under a minute and takes 1.2 pA from a node held at VDD.
 .options klu rshunt=1e12
-.tran 5p {119*period} 0 5p
+.tran 5p {120*period} 0 5p
 
 .control
 run

@@ -112,20 +112,22 @@ ss_hot they lagged about 0.2 period each, and the registered sign then
 reached a request flip-flop at its own edge (section 4.1 gives that run).
 
 A second bank of true single-phase flip-flops takes the code into the
-selected clock's domain. It is clocked from the tree's tap through four
+selected clock's domain. It is clocked from the tree's tap through two
 more inverters (``ck2``). Its window has two edges. With the sign low it
 must sample after the first bank has changed, and with the sign high,
-when it samples half a period later, before the first bank changes again.
-Its outputs must also change after the units' LO rises and a unit set-up
-(188 ps at ss_hot) before it rises again. The first bank's clock chain
-sets where its outputs change, and the second bank's chain sets where it
-samples, so that the first window's two margins are about equal at
-ss_hot; both chains scale with the corner while the half period does
-not, which leaves ff_cold with the smaller set-up margin and ss_hot with
-the smaller hold margin and unit set-up. The flip-flops' input PMOS pair
-is 3 um: at 1.5 um it did not charge its node in the 120 to 160 ps that
-the second bank's input leaves it at ss_hot, and that bank's outputs
-then rose about 200 ps after its clock, past the units' set-up.
+when it samples half a period later, before the first bank changes again,
+which leaves it half a period less the first bank's spread and its own
+set-up and hold. Its outputs must also change after the units' LO rises
+and a unit set-up (188 ps at ss_hot) before it rises again. Both clock
+chains scale with the corner while the half period does not, so the
+second bank's clock is placed for ss_hot, where its window is narrowest,
+and ff_cold then has the least set-up margin. The last inverter of each
+chain is 64/144 um, because the chains first drawn (30/67.5 and 48/108
+um into about 600 fF each) gave edges of about 130 ps at tt after
+extraction, and the flip-flops sampled late and unevenly on them. The
+flip-flops' input PMOS pair is 3 um: at 1.5 um it did not charge its node
+in the 120 to 160 ps that the second bank's input leaves it at ss_hot,
+and that bank's outputs then rose about 200 ps after its clock.
 
 The clock selection gates ``lo_p`` and ``lo_n`` with two NAND2 gates whose
 enables come from latches that are open only while their own clock is low,
@@ -284,8 +286,10 @@ feed. Every data bit has its own source to ground. Its 31 data bits
 change at offsets staggered by 11 ps from -80 to 250 ps around one lo_p
 rising edge, once with the sign low and once high. Between the two, the
 eight phase steps of the sign bench stand 7 periods apart, and 19 more
-sign steps at offsets from -100 to 275 ps stand 2 periods apart. The run
-is 119 periods. ``sailet.measure.registers_post`` gives the figures below.
+sign steps at offsets of -100 ps and from -50 to 150 ps stand 2 periods
+apart. The run is 120 periods, so that the last answer has a rising
+quad crossing after it. ``sailet.measure.registers_post`` gives
+the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +307,12 @@ is 119 periods. ``sailet.measure.registers_post`` gives the figures below.
    * - ``tree_skew_ps``
      - largest spread of the eight quad outputs' half-VDD crossings of one
        edge, periods 2 to 8
+   * - ``unit_lead_ps``
+     - least time from a q answer to the next rising crossing of any quad
+       output: the set-up that the units get
+   * - ``unit_lag_ps``
+     - least time from the rising quad crossing before a q answer to that
+       answer: the hold that the units get
 
 A change is captured on an edge when its register answers a whole period
 earlier than it answers the changes that missed that edge. The answer of
@@ -314,93 +324,173 @@ not wait for the clock hand-over. An answer between the two, from a
 register that resolves slowly inside its window, counts as neither, so
 the figure errs on the long side. A negative set-up means that data
 changing after the lo_p edge is still captured, because the boundary
-bank samples through its four-inverter clock chain.
+bank samples through its four-inverter clock chain. The units' lead and
+lag are read only on answers to d changes at least 0.06 period (25 ps)
+outside their step's set-up and hold, at q on the block's port, before
+the core's wiring to the units. Their limits are the unit's own set-up
+at ss_hot (188 ps, section 4 of the unit's datasheet), taken at every
+corner, and 21 ps, one step of the unit's data sweep, for the lag.
 
 The table below gives the figures of ``signoff sim signoff/scpa.toml
-registers -j 3`` on the extracted blocks of commit 04a547b with the deck
-of commit 8aabb10, read again by the post script of this commit from the
-saved waveforms. They are not figures of a sign-off run.
+registers -j 3`` on the registers and tree of this commit, extracted,
+with the deck of 119 periods that this commit lengthens to 120. At tt
+and ff_cold the post script stopped on the last answer, which had no
+rising quad crossing after it within 119 periods; their figures are from
+the same waveforms read by a scratch copy of the post script that took
+that crossing as the one before plus a period. The sign-off run of the
+120-period deck gives the figures of record.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt
      - ss_hot
      - ff_cold
    * - pulse_pct (%)
-     - 47.0
-     - none
-     - 48.0
+     - at least 40
+     - 45.6
+     - 42.9
+     - 47.9
    * - setup_ps
+     - at most 80
+     - -96
+     - -129
      - -74
-     - none
-     - -63
    * - hold_ps
+     - at most 250
      - 184
-     - over 250
+     - 250
      - 140
    * - sign_setup_ps
-     - -100
-     - none
-     - -78
+     - at most 80
+     - 50
+     - 100 (not met)
+     - 50
    * - sign_hold_ps
-     - 175
+     - at most 250
+     - -25
+     - -50
+     - 0
+   * - unit_lead_ps
+     - at least 188
+     - 270
+     - 179.5 (not met)
+     - 314
+   * - unit_lag_ps
+     - at least 21
+     - 96
+     - 148
+     - 70
+   * - tree_skew_ps (stretch)
+     - at most 2
+     - 8.1
+     - 7.7
+     - 8.4
+
+The hold at ss_hot lies between 239 and 250 ps, the last two offsets of
+the sweep, so the row holds only at its limit. The sign's set-up at
+ss_hot lies between 50 and 100 ps, because the static register's master
+must settle before lo_p rises and the sweep has no offset between -100
+and -50 ps. The tree skew grew from 5.6 ps with the registers as first
+drawn; the second bank's chain now loads the tap with 52 um of gate
+instead of 13 um, a likely cause that was not checked.
+
+The registers as first drawn (commit 04a547b) did not give these
+figures at ss_hot after extraction. In ``signoff sim signoff/scpa.toml
+registers -j 3`` with the deck of commit 8aabb10 they gave, at tt and
+ff_cold, a pulse of 47.0 and 48.0 %, a d set-up of -74 and -63 ps and
+hold of 184 and 140 ps, a sign set-up of -100 and -78 ps and hold of 175
+and 150 ps, and a tree skew of 5.6 and 5.7 ps; at ss_hot the rising data
+were still captured at 250 ps, the sign register answered 2.3 periods
+late, the root showed a 4 ps runt, and the selected-clock bank's q
+settled only about 188 ps, one unit set-up, before the units' LO rose.
+Sixteen-period scratch decks of the extracted registers and tree (every
+data bit toggling each period, the sign stepped twice, the inner nodes
+kept; not part of the project) then showed why, and the redesign of this
+commit took each cause in turn:
+
+1. The sign register's local inverters lagged about 0.2 period each at
+   ss_hot, so its master and slave were open together. It now takes
+   ``lo_p`` and ``lo_n`` from the ports: the registered sign reaches the
+   request flip-flop about 325 ps after the lo_p edge at ss_hot, against
+   about 420 ps before.
+2. The enable latches were fed through two buffers from another row; at
+   ss_hot the enable then settled after its clock rose, 55 to 80 ps late.
+   Without the buffers the request flip-flop's own output, which falls
+   only while its clock is high, sat at a third of VDD through the low
+   phase. With a wider output stage on the request flip-flops and each
+   side's loop in one row, the enable settles about 65 ps before its
+   clock rises at ss_hot.
+3. The flip-flops' input PMOS pair (1.5 um) did not charge its node in
+   the time the second bank gets at ss_hot, and that bank's outputs rose
+   about 200 ps after its clock. At 3 um they rise 110 to 140 ps after it.
+4. The bank clocks' last inverters drove about 600 fF each with edges of
+   about 130 ps at tt, and the flip-flops sampled late and unevenly. They
+   are now 64/144 um.
+
+The second bank's clock then sets the margins at ss_hot. Its rising edge
+must come after the first bank's outputs have changed (set-up) and, with
+the sign high, half a period later, before they change again (hold),
+and its outputs must reach the units one unit set-up before their LO
+rises. The scratch decks give that window at ss_hot as about 255 to
+365 ps after the tree root rises, with a spread of about 17 ps from one
+period to the next as all bits switch together. The attempts, at
+ss_hot in those decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Second bank's clock chain from the tap (Wn/Wp, um)
+     - Its edge after the root (ps)
+     - Result at ss_hot
+   * - 4/9, 8/18, 16/36, 30/67.5 (as first drawn, 1.5 um inputs)
+     - about 360
+     - q rose 200 ps after the clock, past the units' set-up
+   * - 12/27, 36/81 (boundary chain of two inverters)
+     - 265 to 305
+     - bank-2 hold with the sign high 5 to 50 ps
+   * - 6/13.5, 12/27, 24/54, 48/108
+     - 365 to 395
+     - bank-2 hold 36 to 50 ps, units' lead 2 ps over their set-up
+   * - 8/18, 36/81
+     - 205 to 250
+     - bank 2 sampled while the first bank changed
+   * - 4/9, 36/81 and 8/18, 64/144
      - none
-     - 150
-   * - tree_skew_ps
-     - 5.6
+     - the first inverter's pulse vanished
+   * - 16/36, 64/144
+     - 225 to 295
+     - bank-2 set-up -1 ps
+   * - 16/36, 24/54, 40/90, 64/144 (this commit)
+     - 350 to 385
+     - bank-2 hold 8 ps, units' lead 10 ps over their set-up
+   * - 16/36 at L = 0.35 and 0.5 um, 64/144
      - none
-     - 5.7
+     - the first inverter's pulse vanished
 
-The codes bench changes its data a quarter period after lo_p falls,
-104 ps before the edge that registers it and 313 ps after the edge before,
-so hold is the tight side, and the block's own rows would hold set-up to
-at most 80 ps and hold to at most 250 ps. At ss_hot the extracted
-registers do not give the bench's figures, for three reasons found in
-that run and in a 16-period run of the same deck that kept the sign
-register's inner nodes:
+A chain from the tap gives about 250 ps with two inverters and about
+365 ps with four at ss_hot, and slower inverters lose the 2.4 GHz pulse
+there, so no chain of this form lands in the middle of the window. The
+drawn registers keep the four-inverter chain, whose margins the bench
+above measures. The levers left are the units' window itself (the tree's
+delay to the units), a clock for the second bank taken from the other
+edge of the selected clock, or the registers as a block beside the core
+(architecture section 9.3, lever 5).
 
-1. The boundary clock ``ckp`` rises about 0.5 period after lo_p at
-   ss_hot, so the boundary bank samples late. Every rising data bit, to
-   the last at 250 ps, was still captured on its own edge, so the hold of
-   rising data is over 250 ps and the staggered offsets do not span the
-   boundary. Falling data gave a set-up of -85 and -118 ps and a hold of
-   96 and 129 ps with the sign low and high.
-2. The sign register's master and slave switches are driven partly by
-   ``ckp`` itself and partly by its local inverters ``cn`` and ``cp``,
-   each of which lags by about 0.2 period at ss_hot. Both latches are then
-   open together for about 0.2 period, and the register answered a change
-   made 30 ps after the edge 2.3 periods later, instead of 0.55 period as
-   in the schematic at tt. It cannot follow steps 2 periods apart, and
-   the root showed a 4 ps runt during the offset steps.
-3. The selected-clock bank's q outputs change about 1.34 periods after
-   the lo_p edge with the sign low, 0.07 period before the units'
-   latches open, and dip below half VDD for about 0.1 period at every
-   edge of that bank's clock while high. The unit's data set-up before its
-   LO rises is 188 ps at ss_hot, and the q outputs settle about 0.45
-   period (188 ps) before the units' LO next rises, so that margin is
-   used up.
-
-The first two are design faults of the registers and are not mended
-here. The bench is therefore not in ``signoff/scpa.toml`` yet, and the
-block's own rows are not signed off. The runs above used the bench's
-``[[bench]]`` entry of commit 8aabb10 (with ``post`` set to
-``sailet.measure.registers_post`` and ``minutes = 60``), which
-``signoff sim`` needs in the configuration.
-
-Each corner of the run above took about 35 CPU-minutes, about 17 CPU-s
-a period, on a machine shared with other runs. A 10-period run of the
-same deck at tt with ``rusage`` gave 8109 equations, 3.2 Newton iterations
-a time point and 61 % of the transient's time in factorisation, because
-the coupling capacitors add 219,550 fill-in non-zeroes to the matrix's
-74,344. The default solver had not finished 4 periods of the same deck
-after 4.6 CPU-minutes, against 1.7 with KLU, and was stopped. Without a
-shunt the operating point of the extracted registers was still in gmin
-and then source stepping after more than 10 CPU-minutes at tt. The option
-``rshunt=1e12`` (1 pS from every node to ground, 1.2 pA at VDD) found it
-at tt in a run of 69 CPU-s with two periods of transient, and the runs
-above started with it at every corner.
+Each corner of the first-drawn registers' run took about 35 CPU-minutes,
+about 17 CPU-s a period, on a machine shared with other runs. A 10-period
+run of the same deck at tt with ``rusage`` gave 8109 equations, 3.2 Newton
+iterations a time point and 61 % of the transient's time in
+factorisation, because the coupling capacitors add 219,550 fill-in
+non-zeroes to the matrix's 74,344. The default solver had not finished 4
+periods of the same deck after 4.6 CPU-minutes, against 1.7 with KLU, and
+was stopped. Without a shunt the operating point of the extracted
+registers was still in gmin and then source stepping after more than 10
+CPU-minutes at tt. The option ``rshunt=1e12`` (1 pS from every node to
+ground, 1.2 pA at VDD) found it at tt in a run of 69 CPU-s with two
+periods of transient, and every run since starts with it.
 
 The tree skew was read a second time from a run of the extracted tree
 alone with an ideal root and the same unit loads (a scratch deck, not

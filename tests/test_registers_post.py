@@ -14,7 +14,7 @@ PERIOD  = 1 / 2.4e9
 PS      = 1e-12
 EDGE    = 20 * PS
 VDD     = 1.2
-RUN     = 119
+RUN     = 120
 BITS    = 31
 
 # the bench's schedule: d steps and the sign steps

@@ -43,7 +43,7 @@ SIGN_FROM = 12
 SWEEP_FROM = 69
 PHASES    = 8
 STEPS     = 27
-RUN       = 119
+RUN       = 120
 
 
 def data(bit):

@@ -80,8 +80,8 @@ class Registers(Cell):
     root_wp: float = 22.5
     # (Wn, Wp) of the inverter chains from lo_p to the boundary bank and
     # from the tree tap to the selected-clock bank, each at a fanout near 2
-    boundary_chain: tuple = ((6.0, 13.5), (12.0, 27.0), (24.0, 54.0), (40.0, 90.0))
-    bank_chain: tuple = ((8.0, 18.0), (36.0, 81.0))
+    boundary_chain: tuple = ((6.0, 13.5), (12.0, 27.0), (24.0, 54.0), (64.0, 144.0))
+    bank_chain: tuple = ((16.0, 36.0), (24.0, 54.0), (40.0, 90.0), (64.0, 144.0))
     length: float = kit.MOS_L_MIN
     # Every finger extracts as its own MOS and costs simulation time, so
     # wide devices take fingers of up to this width.
