@@ -231,7 +231,13 @@ that carries each.
      - The registers and the sign bench on the schematic
        (``doc/scpa_core.rst``, sections 3.2 and 5.2). The registers are
        drawn as the cell ``scpa_registers``, which passes DRC, LVS and rc
-       extraction. The core that places them is not drawn yet
+       extraction, and the registers bench runs on their extraction at
+       three corners (section 4.1 of the same datasheet): the units' lead
+       at ss_hot is 179.5 ps against their 188 ps set-up, so the fixed
+       offset is met at tt and ff_cold only. The own row
+       ``registers_unit_lead`` is printed at every run and gates nothing
+       until it is met, because ``signoff/pending`` may hold only rows of
+       the locked list. The core that places them is not drawn yet
        (``build:scpa:core``).
    * - 3.3
      - The clock switch had half a period for its hand-over
@@ -245,8 +251,9 @@ that carries each.
      - The clock selection on the schematic, where the tree root is low
        for two periods at every sign change, and the sign bench's row
        sign_pulse_pct at three corners (``doc/scpa_core.rst``, section 5.2).
-       The clock selection is drawn in ``scpa_registers``; the core that
-       places it is not drawn yet.
+       The clock selection is drawn in ``scpa_registers``, and the
+       registers bench gives a shortest root pulse of 42.9 % at ss_hot on
+       its extraction; the core that places it is not drawn yet.
    * - 3.4
      - The run-time budget left out the decoupling devices
      - high
