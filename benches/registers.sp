@@ -84,6 +84,11 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * with the sign.
 * The root's high and low times from the post script matched ngspice's
 * meas of the same 16 stretches, at tt and ss_hot, within 0.001 ps.
+* The units' lead and lag at tt, 270.2 and 96.3 ps from the 119-period
+* version of this deck on the registers of commit 1a4f799, were read a
+* second time from a 16-period scratch deck of the same extracted
+* registers and tree with every d bit toggling each period and the sign
+* stepped twice: at q0 against quad0 and quad7, 280.0 and 97.8 ps.
 
 * ------------------------- data and sign --------------------------
 * Code 31 and sign low for 8 periods, then:

@@ -547,6 +547,12 @@ no run here measures.
 5 Figures of the schematic
 ==========================
 
+The figures of this section come from runs on the core's schematic with
+the registers as first drawn. The registers redrawn in commit 1a4f799
+change the schematic's sign path and clock chains, and the codes and sign
+benches were not run again for this datasheet; the sign-off run of CI
+prints their figures of today.
+
 5.1 Codes bench
 ---------------
 

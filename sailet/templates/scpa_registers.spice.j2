@@ -88,8 +88,8 @@ XMN_k1 n2 q   vss vss sg13_lv_nmos w={{ size.keep_wn }}u l={{ l }}u ng=1 m=1
 {% for bit in range(size.bits) %}
 Xd{{ bit }} d{{ bit }} rb{{ bit }} ckp {{ vdd }} vss {{ cell }}_flop
 {% endfor %}
-* The sign register takes lo_p itself, so that the request flops see the
-* new sign well inside the period, at ss_hot too.
+* The sign register takes lo_p and lo_n themselves, so that the request
+* flops see the new sign well inside the period, at ss_hot too.
 Xsign sign sign_rq lo_p lo_n {{ vdd }} vss {{ cell }}_static
 
 * clock selection
@@ -97,10 +97,10 @@ Xsign sign sign_rq lo_p lo_n {{ vdd }} vss {{ cell }}_static
 * enable latch, which is open only while the clock is low and so sees the
 * request before it opens. The flop's output falls only while its clock
 * is high; with the banks' output stage it left the latch's input at a
-* third of VDD through the low phase at ss_hot, so its own is wider. A side asks to run
-* only while the other side's enable is low, which it sees one period
-* late, so the new clock starts at its falling edge 1.5 periods after the
-* old one stops.
+* third of VDD through the low phase at ss_hot, so its own is wider. A
+* side asks to run only while the other side's enable is low, which it
+* sees one period late, so the new clock starts at its falling edge 1.5
+* periods after the old one stops.
 Xsign_l sign_rq sign_l sign_lb lo_n lo_p {{ vdd }} vss {{ cell }}_sign_latch
 {{ nand("want_a", "sign_rq", "enb_x", "want_a", size.nand_wn, size.nand_wp, vdd) }}
 {{ nand("want_b", "sign_l", "ena_x", "want_b", size.nand_wn, size.nand_wp, vdd) }}
@@ -128,8 +128,9 @@ XMN_root_a2 root_m2 ga vss vss sg13_lv_nmos w={{ size.root_wn }}u l={{ l }}u ng=
 XMP_root_a root ga {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.root_wp }}u l={{ l }}u ng={{ fingers(size.root_wp, size.finger_max) }} m=1
 XMP_root_b root gb {{ vdd }} {{ vdd }} sg13_lv_pmos w={{ size.root_wp }}u l={{ l }}u ng={{ fingers(size.root_wp, size.finger_max) }} m=1
 
-* selected-clock bank, clocked from the tree's tap so that it samples
-* about two gate delays after the boundary bank changes: q = d
+* selected-clock bank, clocked from the tree's tap through four inverters,
+* so that with the sign low it samples after the boundary bank changes and
+* with the sign high, half a period later, before it changes again: q = d
 {% for wn, wp in size.bank_chain %}
 {{ inv("ck2" ~ loop.index, "tap" if loop.first else "ck2" ~ (loop.index - 1), "ck2" if loop.last else "ck2" ~ loop.index, wn, wp, vdd) }}
 {% endfor %}
