@@ -42,7 +42,7 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * Set-up and hold may be negative. Each is the worst over rising and
 * falling data, for d also over both sign states, and errs on the long
 * side by up to one step of offset (11 ps for d, 25 ps for the sign
-* from -50 to 150 ps). The units' lead and lag are read only on answers
+* from -100 to 150 ps). The units' lead and lag are read only on answers
 * to d changes 0.06 of a period (25 ps) or more outside their step's
 * set-up and hold, and on q at the block's port, before the core's
 * wiring to the units. A change is captured on its edge when its
@@ -97,13 +97,13 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 *   periods 12 to 68     the eight phase steps, 7 periods apart, at phase
 *                        k/8 + 1/16. The code falls to 1 with the sign
 *                        and returns to 31 three periods later.
-*   periods 69 to 106    19 sign steps 2 periods apart, at -100 ps
-*                        (against the block's second edge) and at -50
+*   periods 69 to 111    21 sign steps about 2 periods apart, at -100 ps
+*                        (against the block's second edge) and at -75
 *                        to 125 ps in 25 ps steps, each once rising and
 *                        once falling, and at 150 ps rising. The code falls
 *                        with the sign and returns a period later.
-*   periods 114 and 116  the d steps again, with the sign high; the run
-*                        ends at 120 periods, so that the last answers
+*   periods 119 and 121  the d steps again, with the sign high; the run
+*                        ends at 125 periods, so that the last answers
 *                        have a rising quad crossing after them
 * Every sign step alternates its sense. In the registers as first drawn,
 * a sign change that missed its edge at ss_hot ended its hand-over gap
@@ -114,8 +114,8 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 .param stagger   = 11p
 .param fall_low  = {8*period - 80p}
 .param rise_low  = {10*period - 80p}
-.param fall_high = {114*period - 80p}
-.param rise_high = {116*period - 80p}
+.param fall_high = {119*period - 80p}
+.param rise_high = {121*period - 80p}
 Vone  one  0 {vdd}
 Vcode code 0 PWL(0 {vdd}
 + {(12 + 0/8 + 1/16)*period} {vdd} {(12 + 0/8 + 1/16)*period + edge} 0 {(15 + 0/8 + 1/16)*period} 0 {(15 + 0/8 + 1/16)*period + edge} {vdd}
@@ -128,23 +128,25 @@ Vcode code 0 PWL(0 {vdd}
 + {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0 {(64 + 7/8 + 1/16)*period} 0 {(64 + 7/8 + 1/16)*period + edge} {vdd}
 + {70*period - 100p} {vdd} {70*period - 100p + edge} 0 {71*period - 100p} 0 {71*period - 100p + edge} {vdd}
 + {72*period - 100p} {vdd} {72*period - 100p + edge} 0 {73*period - 100p} 0 {73*period - 100p + edge} {vdd}
-+ {73*period - 50p} {vdd} {73*period - 50p + edge} 0 {74*period - 50p} 0 {74*period - 50p + edge} {vdd}
-+ {75*period - 50p} {vdd} {75*period - 50p + edge} 0 {76*period - 50p} 0 {76*period - 50p + edge} {vdd}
-+ {77*period - 25p} {vdd} {77*period - 25p + edge} 0 {78*period - 25p} 0 {78*period - 25p + edge} {vdd}
-+ {79*period - 25p} {vdd} {79*period - 25p + edge} 0 {80*period - 25p} 0 {80*period - 25p + edge} {vdd}
-+ {81*period + 0p} {vdd} {81*period + 0p + edge} 0 {82*period + 0p} 0 {82*period + 0p + edge} {vdd}
-+ {83*period + 0p} {vdd} {83*period + 0p + edge} 0 {84*period + 0p} 0 {84*period + 0p + edge} {vdd}
-+ {85*period + 25p} {vdd} {85*period + 25p + edge} 0 {86*period + 25p} 0 {86*period + 25p + edge} {vdd}
-+ {87*period + 25p} {vdd} {87*period + 25p + edge} 0 {88*period + 25p} 0 {88*period + 25p + edge} {vdd}
-+ {89*period + 50p} {vdd} {89*period + 50p + edge} 0 {90*period + 50p} 0 {90*period + 50p + edge} {vdd}
-+ {91*period + 50p} {vdd} {91*period + 50p + edge} 0 {92*period + 50p} 0 {92*period + 50p + edge} {vdd}
-+ {93*period + 75p} {vdd} {93*period + 75p + edge} 0 {94*period + 75p} 0 {94*period + 75p + edge} {vdd}
-+ {95*period + 75p} {vdd} {95*period + 75p + edge} 0 {96*period + 75p} 0 {96*period + 75p + edge} {vdd}
-+ {97*period + 100p} {vdd} {97*period + 100p + edge} 0 {98*period + 100p} 0 {98*period + 100p + edge} {vdd}
-+ {99*period + 100p} {vdd} {99*period + 100p + edge} 0 {100*period + 100p} 0 {100*period + 100p + edge} {vdd}
-+ {101*period + 125p} {vdd} {101*period + 125p + edge} 0 {102*period + 125p} 0 {102*period + 125p + edge} {vdd}
-+ {103*period + 125p} {vdd} {103*period + 125p + edge} 0 {104*period + 125p} 0 {104*period + 125p + edge} {vdd}
-+ {105*period + 150p} {vdd} {105*period + 150p + edge} 0 {106*period + 150p} 0 {106*period + 150p + edge} {vdd}
++ {74*period - 75p} {vdd} {74*period - 75p + edge} 0 {75*period - 75p} 0 {75*period - 75p + edge} {vdd}
++ {76*period - 75p} {vdd} {76*period - 75p + edge} 0 {77*period - 75p} 0 {77*period - 75p + edge} {vdd}
++ {78*period - 50p} {vdd} {78*period - 50p + edge} 0 {79*period - 50p} 0 {79*period - 50p + edge} {vdd}
++ {80*period - 50p} {vdd} {80*period - 50p + edge} 0 {81*period - 50p} 0 {81*period - 50p + edge} {vdd}
++ {82*period - 25p} {vdd} {82*period - 25p + edge} 0 {83*period - 25p} 0 {83*period - 25p + edge} {vdd}
++ {84*period - 25p} {vdd} {84*period - 25p + edge} 0 {85*period - 25p} 0 {85*period - 25p + edge} {vdd}
++ {86*period + 0p} {vdd} {86*period + 0p + edge} 0 {87*period + 0p} 0 {87*period + 0p + edge} {vdd}
++ {88*period + 0p} {vdd} {88*period + 0p + edge} 0 {89*period + 0p} 0 {89*period + 0p + edge} {vdd}
++ {90*period + 25p} {vdd} {90*period + 25p + edge} 0 {91*period + 25p} 0 {91*period + 25p + edge} {vdd}
++ {92*period + 25p} {vdd} {92*period + 25p + edge} 0 {93*period + 25p} 0 {93*period + 25p + edge} {vdd}
++ {94*period + 50p} {vdd} {94*period + 50p + edge} 0 {95*period + 50p} 0 {95*period + 50p + edge} {vdd}
++ {96*period + 50p} {vdd} {96*period + 50p + edge} 0 {97*period + 50p} 0 {97*period + 50p + edge} {vdd}
++ {98*period + 75p} {vdd} {98*period + 75p + edge} 0 {99*period + 75p} 0 {99*period + 75p + edge} {vdd}
++ {100*period + 75p} {vdd} {100*period + 75p + edge} 0 {101*period + 75p} 0 {101*period + 75p + edge} {vdd}
++ {102*period + 100p} {vdd} {102*period + 100p + edge} 0 {103*period + 100p} 0 {103*period + 100p + edge} {vdd}
++ {104*period + 100p} {vdd} {104*period + 100p + edge} 0 {105*period + 100p} 0 {105*period + 100p + edge} {vdd}
++ {106*period + 125p} {vdd} {106*period + 125p + edge} 0 {107*period + 125p} 0 {107*period + 125p + edge} {vdd}
++ {108*period + 125p} {vdd} {108*period + 125p + edge} 0 {109*period + 125p} 0 {109*period + 125p + edge} {vdd}
++ {110*period + 150p} {vdd} {110*period + 150p + edge} 0 {111*period + 150p} 0 {111*period + 150p + edge} {vdd}
 + )
 Vsign sign 0 PWL(0 0
 + {(12 + 0/8 + 1/16)*period} 0 {(12 + 0/8 + 1/16)*period + edge} {vdd}
@@ -157,23 +159,25 @@ Vsign sign 0 PWL(0 0
 + {(61 + 7/8 + 1/16)*period} {vdd} {(61 + 7/8 + 1/16)*period + edge} 0
 + {70*period - 100p} 0 {70*period - 100p + edge} {vdd}
 + {72*period - 100p} {vdd} {72*period - 100p + edge} 0
-+ {73*period - 50p} 0 {73*period - 50p + edge} {vdd}
-+ {75*period - 50p} {vdd} {75*period - 50p + edge} 0
-+ {77*period - 25p} 0 {77*period - 25p + edge} {vdd}
-+ {79*period - 25p} {vdd} {79*period - 25p + edge} 0
-+ {81*period + 0p} 0 {81*period + 0p + edge} {vdd}
-+ {83*period + 0p} {vdd} {83*period + 0p + edge} 0
-+ {85*period + 25p} 0 {85*period + 25p + edge} {vdd}
-+ {87*period + 25p} {vdd} {87*period + 25p + edge} 0
-+ {89*period + 50p} 0 {89*period + 50p + edge} {vdd}
-+ {91*period + 50p} {vdd} {91*period + 50p + edge} 0
-+ {93*period + 75p} 0 {93*period + 75p + edge} {vdd}
-+ {95*period + 75p} {vdd} {95*period + 75p + edge} 0
-+ {97*period + 100p} 0 {97*period + 100p + edge} {vdd}
-+ {99*period + 100p} {vdd} {99*period + 100p + edge} 0
-+ {101*period + 125p} 0 {101*period + 125p + edge} {vdd}
-+ {103*period + 125p} {vdd} {103*period + 125p + edge} 0
-+ {105*period + 150p} 0 {105*period + 150p + edge} {vdd}
++ {74*period - 75p} 0 {74*period - 75p + edge} {vdd}
++ {76*period - 75p} {vdd} {76*period - 75p + edge} 0
++ {78*period - 50p} 0 {78*period - 50p + edge} {vdd}
++ {80*period - 50p} {vdd} {80*period - 50p + edge} 0
++ {82*period - 25p} 0 {82*period - 25p + edge} {vdd}
++ {84*period - 25p} {vdd} {84*period - 25p + edge} 0
++ {86*period + 0p} 0 {86*period + 0p + edge} {vdd}
++ {88*period + 0p} {vdd} {88*period + 0p + edge} 0
++ {90*period + 25p} 0 {90*period + 25p + edge} {vdd}
++ {92*period + 25p} {vdd} {92*period + 25p + edge} 0
++ {94*period + 50p} 0 {94*period + 50p + edge} {vdd}
++ {96*period + 50p} {vdd} {96*period + 50p + edge} 0
++ {98*period + 75p} 0 {98*period + 75p + edge} {vdd}
++ {100*period + 75p} {vdd} {100*period + 75p + edge} 0
++ {102*period + 100p} 0 {102*period + 100p + edge} {vdd}
++ {104*period + 100p} {vdd} {104*period + 100p + edge} 0
++ {106*period + 125p} 0 {106*period + 125p + edge} {vdd}
++ {108*period + 125p} {vdd} {108*period + 125p + edge} 0
++ {110*period + 150p} 0 {110*period + 150p + edge} {vdd}
 + )
 
 * Each bit's own steps, added to the code; bit 0 stays high at code 1.
@@ -409,7 +413,7 @@ Xload73 quad7 drv_core vss_core lo_input
 * rshunt ties every node to ground through 1 Tohm, which found the point
 * in under a minute and takes 1.2 pA from a node held at VDD.
 .options klu rshunt=1e12
-.tran 5p {120*period} 0 5p
+.tran 5p {125*period} 0 5p
 
 .control
 run

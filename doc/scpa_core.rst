@@ -285,10 +285,10 @@ the free slot's quad, beside the tree's dummy) and the bond wires of the
 feed. Every data bit has its own source to ground. Its 31 data bits
 change at offsets staggered by 11 ps from -80 to 250 ps around one lo_p
 rising edge, once with the sign low and once high. Between the two, the
-eight phase steps of the sign bench stand 7 periods apart, and 19 more
-sign steps at offsets of -100 ps and from -50 to 150 ps stand 2 periods
-apart. The run is 120 periods, so that the last answer has a rising
-quad crossing after it. ``sailet.measure.registers_post`` gives
+eight phase steps of the sign bench stand 7 periods apart, and 21 more
+sign steps at offsets from -100 to 150 ps in 25 ps steps stand about 2
+periods apart. The run is 125 periods, so that the last answer has a
+rising quad crossing after it. ``sailet.measure.registers_post`` gives
 the figures below.
 
 .. list-table::
@@ -332,13 +332,11 @@ at ss_hot (188 ps, section 4 of the unit's datasheet), taken at every
 corner, and 21 ps, one step of the unit's data sweep, for the lag.
 
 The table below gives the figures of ``signoff sim signoff/scpa.toml
-registers -j 3`` on the registers and tree of this commit, extracted,
-with the deck of 119 periods that this commit lengthens to 120. At tt
-and ff_cold the post script stopped on the last answer, which had no
-rising quad crossing after it within 119 periods; their figures are from
-the same waveforms read by a scratch copy of the post script that took
-that crossing as the one before plus a period. The sign-off run of the
-120-period deck gives the figures of record.
+registers -j 3`` with the 125-period deck of this commit, on the
+registers and tree of commit 1a4f799, extracted. The 120-period deck
+before it gave the same figures within 0.4 ps (CI run of commit
+f46bbc4), but for the sign's set-up, which it could read only as 50 or
+100 ps.
 
 .. list-table::
    :header-rows: 1
@@ -375,14 +373,14 @@ that crossing as the one before plus a period. The sign-off run of the
      - 0
    * - unit_lead_ps
      - at least 188
-     - 270
-     - 179.5 (not met)
-     - 314
+     - 270.2
+     - 179.7 (not met)
+     - 313.7
    * - unit_lag_ps
      - at least 21
-     - 96
-     - 148
-     - 70
+     - 96.3
+     - 148.3
+     - 69.6
    * - tree_skew_ps (stretch)
      - at most 2
      - 8.1
@@ -394,10 +392,11 @@ met at ss_hot. ``signoff/pending`` may hold only rows of the locked list,
 so both are stretch rows in ``signoff/scpa.toml`` for now: printed at
 every run, gating nothing, with their limits unchanged. The hold at
 ss_hot lies between 239 and 250 ps, the last two offsets of the sweep, so
-the row holds only at its limit. The sign's set-up at
-ss_hot lies between 50 and 100 ps, because the static register's master
-must settle before lo_p rises and the sweep has no offset between -100
-and -50 ps. The tree skew grew from 5.6 ps with the registers as first
+the row holds only at its limit. At ss_hot a falling sign 75 ps before
+the edge is captured, but a rising one is not, so the sign's set-up there
+lies between 75 and 100 ps. The static register's master must pass the
+new sign through its input gate and forward inverter before lo_p rises,
+and a rising sign enters through the PMOS alone. The tree skew grew from 5.6 ps with the registers as first
 drawn; the second bank's chain now loads the tap with 52 um of gate
 instead of 13 um, a likely cause that was not checked.
 
@@ -478,9 +477,70 @@ A chain from the tap gives about 250 ps with two inverters and about
 365 ps with four at ss_hot, and slower inverters lose the 2.4 GHz pulse
 there, so no chain of this form lands in the middle of the window. The
 drawn registers keep the four-inverter chain, whose margins the bench
-above measures. The levers left are the units' window itself (the tree's
-delay to the units), a clock for the second bank taken from the other
-edge of the selected clock, or the registers as a block beside the core
+above measures.
+
+The bench's own waveforms at ss_hot (the run of the registers of commit
+1a4f799 with the 120-period deck, read bit by bit with a scratch script)
+show where the units' lead is lost. With the sign low, rising data
+changing from 70 ps before the edge to 128 ps after it is answered at q
+between 595 and 601 ps after the edge, a lead of 204 to 211 ps. Rising
+data changing 150 to 216 ps after the edge is still captured, because
+the boundary bank samples through its clock chain and a rising input
+resolves later than a falling one (set-up -217 ps against -129 ps). Its
+answer then reaches the second bank late, and q follows 608 to 626 ps
+after the edge, a lead of 180 to 198 ps. The row reads every answer
+outside its own step's set-up and hold, so it takes these late captures.
+Falling data gave a lead of 231 to 239 ps. The specification's set-up
+asks for data 80 ps before the edge, so the data of the codes bench
+(104 ps before it) lie in the first group.
+
+Seven more scratch attempts at ss_hot then aimed at the second bank's
+clock and output. Each is a 16-period deck of the extracted registers and
+tree, every data bit toggling 104 ps before the edge. The table gives the
+mean shift of the second bank's rising clock edge over five periods with
+the sign low, and the units' least lead at q0, q15 and q30 against quad0
+and quad7. The drawn
+registers give 203 ps with the sign low and 219 ps with it high in this
+deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Second bank's clock
+     - Units' lead, sign low and high (ps)
+   * - output stage of the second bank 2/4.5 um, evaluation pair 3 um
+     - 5 ps later
+     - 174, 213
+   * - output stage of the second bank 2/4.5 um
+     - 4 ps later
+     - 183, 202
+   * - chain 24/54, 36/81, 64/144, 96/216 um
+     - 13 ps later
+     - 197, 207
+   * - chain 16/36, 32/72, 64/144, 96/216 um
+     - 17 ps later
+     - 194, 201
+   * - tree's quad drivers 4/9 um, a lighter tap
+     - 7 ps earlier
+     - 202, 221
+   * - chain of six inverters from the root, 6/13.5 to 64/144 um
+     - 17 ps earlier
+     - 204, 235
+   * - chain of six inverters from the root, 8/18 to 64/144 um
+     - 22 ps earlier
+     - 195, 241
+
+A wider output stage loads the flip-flop's inner node and the clock, so
+its outputs rose later. The larger chains were slower, because each
+stage loads the one before it more. An earlier clock gives the second bank less set-up on its rising
+outputs, which then take longer, so the lead with the sign low did not
+grow. The six-inverter chain from the root also cut the units' least
+lag at ff_cold in this deck to 51 ps, against 69 ps for the drawn
+registers. None of these is drawn. The levers left
+are a shorter boundary clock chain, which samples nearer the lo_p edge
+and so stops the late captures, together with a second bank's clock
+placed earlier for it, and the registers as a block beside the core
 (architecture section 9.3, lever 5).
 
 Each corner of the first-drawn registers' run took about 35 CPU-minutes,

@@ -14,20 +14,20 @@ PERIOD  = 1 / 2.4e9
 PS      = 1e-12
 EDGE    = 20 * PS
 VDD     = 1.2
-RUN     = 120
+RUN     = 125
 BITS    = 31
 
 # the bench's schedule: d steps and the sign steps
 STAGGER = 11 * PS
 FIRST   = -80 * PS
 OFFSETS = [FIRST + bit * STAGGER for bit in range(31)]
-EVENTS  = {"fall_low": (8, False), "rise_low": (10, True), "fall_high": (114, False), "rise_high": (116, True)}
+EVENTS  = {"fall_low": (8, False), "rise_low": (10, True), "fall_high": (119, False), "rise_high": (121, True)}
 SIGN0   = 12
 BLOCK   = 7
 SWEEP0  = 69
 SPACING = 2
 PHASES  = 8
-STEPS   = 27
+STEPS   = 29
 
 # root pulses start this long after their clock's edge, and the quads follow the root
 ROOT_DELAY = 53 * PS
@@ -51,10 +51,8 @@ def sign_change(step):
     """Start of the sign's 20 ps ramp, as the bench places it."""
     if step < PHASES:
         return (SIGN0 + BLOCK * step + step / 8 + 1 / 16) * PERIOD
-    start = SWEEP0 + SPACING * (step - PHASES)
-    if step < PHASES + 2:
-        return (start + 1) * PERIOD - 100 * PS
-    return start * PERIOD + (-50 + 25 * ((step - PHASES - 2) // 2)) * PS
+    start = SWEEP0 + SPACING * (step - PHASES) + 1
+    return start * PERIOD + (-100 + 25 * ((step - PHASES) // 2)) * PS
 
 
 def code_return(step):
@@ -242,7 +240,7 @@ def test_clean_run():
     wanted = clean_figures()
     assert wanted["setup_ps"] == pytest.approx(-96.0)
     assert wanted["hold_ps"] == pytest.approx(162.0)
-    assert wanted["sign_setup_ps"] == pytest.approx(0.0)
+    assert wanted["sign_setup_ps"] == pytest.approx(0.0, abs=1e-6)
     assert wanted["sign_hold_ps"] == pytest.approx(50.0)
     assert wanted["unit_lead_ps"] == pytest.approx(111.33, abs=0.01)
     assert wanted["unit_lag_ps"] == pytest.approx(95.9, abs=0.01)

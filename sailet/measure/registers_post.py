@@ -38,12 +38,12 @@ SKEW_TO   = 8
 
 # d steps of the bench: name, period of the lo_p edge, rising data
 EVENTS    = (("fall_low", 8, False), ("rise_low", 10, True),
-             ("fall_high", 114, False), ("rise_high", 116, True))
+             ("fall_high", 119, False), ("rise_high", 121, True))
 SIGN_FROM = 12
 SWEEP_FROM = 69
 PHASES    = 8
-STEPS     = 27
-RUN       = 120
+STEPS     = 29
+RUN       = 125
 
 
 def data(bit):
