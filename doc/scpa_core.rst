@@ -110,6 +110,11 @@ well inside the period at ss_hot. In the registers as first drawn, the
 sign register ran on ``ckp`` through two local inverters; extracted at
 ss_hot they lagged about 0.2 period each, and the registered sign then
 reached a request flip-flop at its own edge (section 4.1 gives that run).
+Its pass gates and forward inverters are 3/6 um and its clocked keepers
+0.3 um. At 2/3 um a rising sign that arrived 75 ps before lo_p rose at
+ss_hot was not captured. Keepers of 1/2 um fought the input while both
+pass gates were half on, and the register then missed every step of
+that sweep.
 
 A second bank of true single-phase flip-flops takes the code into the
 selected clock's domain. It is clocked from the tree's tap through four

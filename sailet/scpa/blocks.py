@@ -64,8 +64,8 @@ class Registers(Cell):
     latch_wp: float = 13.5
     keep_wn: float = 0.3
     keep_wp: float = 0.3
-    static_wn: float = 2.0
-    static_wp: float = 3.0
+    static_wn: float = 3.0
+    static_wp: float = 6.0
     sign_wn: float = 2.0
     sign_wp: float = 4.5
     sign_latch_wn: float = 2.0
