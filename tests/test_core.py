@@ -14,7 +14,7 @@ from sailet.scpa import network
 from sailet.scpa.blocks import LoTree, Registers
 from sailet.scpa.decap import Decoupling
 from sailet.scpa.core import ScpaCore, centred_order, centroid_error
-from sailet.measure import codes_post, sign_post
+from sailet.measure import codes_post, sign_hold_post, sign_post
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.4e9
@@ -169,7 +169,7 @@ def deck_values(path):
     return text, dict(re.findall(r"^\.param (\w+)\s*=\s*(\S+)", text, re.M))
 
 
-@pytest.mark.parametrize("path", ["benches/codes.sp", "benches/sign.sp"])
+@pytest.mark.parametrize("path", ["benches/codes.sp", "benches/sign.sp", "benches/sign_hold.sp"])
 def test_bench_network_comes_from_network_match(path):
     text, params = deck_values(path)
     unit_ff = kit.cmim_value_ff(11.2, 11.2)
@@ -212,6 +212,22 @@ def test_sign_bench_times_match_its_post_script():
     assert int(tran.group(1)) == 15 + 16 * 8
     assert sign_post.figures.__defaults__[1:] == (15, 16, 8, 8)
     assert steps
+
+
+def test_sign_hold_bench_times_match_its_post_script():
+    text, _ = deck_values("benches/sign_hold.sp")
+    code = re.findall(r"^\+ \{\((\d+) \+ 3/4\)\*period( \+ edge)?\} (\S+)$", text.split("Vcode")[1].split("Vsign")[0], re.M)
+    sign = re.findall(r"^\+ \{\((\d+) \+ 3/4\)\*period( \+ edge)?\} (\S+)$", text.split("Vsign")[1], re.M)
+    steps = [(int(start), level) for start, edge, level in code if edge]
+    assert steps == [(29, "{vdd}"), (65, "0"), (95, "{vdd}")]
+    assert [(int(start), level) for start, edge, level in sign if edge] == [(65, "{vdd}")]
+    low, high = sign_hold_post.figures.__defaults__[1:]
+    assert (low, high) == (30, 36)
+
+    # each change registered on the edge that starts its hold
+    assert [start + 1 for start, _ in steps] == [low, low + high, 2 * low + high]
+    tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
+    assert int(tran.group(1)) == 2 * (low + high) <= 135
 
 
 # ----------------------------- fingers ----------------------------
