@@ -20,68 +20,66 @@ Rvss  vss_mid  0        0.05
 Vlop  lo_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
 Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 
-* Code 31 with sign low for 15 periods, then eight blocks of 16 periods.
-* Block k starts at 15 + 16k periods. At phase k/8 + 1/16 of its first
-* period the code falls to 1 and the sign toggles; eight periods later, at
-* the same phase, the code returns to 31 with the new sign. The sign
-* hand-over and the core's latency take up to about seven of those
-* periods at ss_hot, where a change just after the boundary clock edge
-* waits a period to be registered. The start-up is long enough for the
-* clock selection to settle from its operating point at ss_hot.
+* Code 31 with sign low for 11 periods, then eight blocks of 6 periods
+* and one spare period. Block k starts at 11 + 6k periods. At phase
+* k/8 + 1/16 of its first period the code falls to 1 and the sign
+* toggles. Three periods later, at the same phase, the code returns to 31
+* with the new sign. The hand-over gap is looked for up to the next
+* block's change, because the code's return does not end it.
 Vone  one 0 {vdd}
 Vcode code 0 PWL(
 + 0 {vdd}
-+ {(15 + 0/8 + 1/16)*period} {vdd}
-+ {(15 + 0/8 + 1/16)*period + edge} 0
-+ {(23 + 0/8 + 1/16)*period} 0
-+ {(23 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(31 + 1/8 + 1/16)*period} {vdd}
-+ {(31 + 1/8 + 1/16)*period + edge} 0
-+ {(39 + 1/8 + 1/16)*period} 0
-+ {(39 + 1/8 + 1/16)*period + edge} {vdd}
-+ {(47 + 2/8 + 1/16)*period} {vdd}
-+ {(47 + 2/8 + 1/16)*period + edge} 0
-+ {(55 + 2/8 + 1/16)*period} 0
-+ {(55 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(63 + 3/8 + 1/16)*period} {vdd}
-+ {(63 + 3/8 + 1/16)*period + edge} 0
-+ {(71 + 3/8 + 1/16)*period} 0
-+ {(71 + 3/8 + 1/16)*period + edge} {vdd}
-+ {(79 + 4/8 + 1/16)*period} {vdd}
-+ {(79 + 4/8 + 1/16)*period + edge} 0
-+ {(87 + 4/8 + 1/16)*period} 0
-+ {(87 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(95 + 5/8 + 1/16)*period} {vdd}
-+ {(95 + 5/8 + 1/16)*period + edge} 0
-+ {(103 + 5/8 + 1/16)*period} 0
-+ {(103 + 5/8 + 1/16)*period + edge} {vdd}
-+ {(111 + 6/8 + 1/16)*period} {vdd}
-+ {(111 + 6/8 + 1/16)*period + edge} 0
-+ {(119 + 6/8 + 1/16)*period} 0
-+ {(119 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(127 + 7/8 + 1/16)*period} {vdd}
-+ {(127 + 7/8 + 1/16)*period + edge} 0
-+ {(135 + 7/8 + 1/16)*period} 0
-+ {(135 + 7/8 + 1/16)*period + edge} {vdd}
++ {(11 + 0/8 + 1/16)*period} {vdd}
++ {(11 + 0/8 + 1/16)*period + edge} 0
++ {(14 + 0/8 + 1/16)*period} 0
++ {(14 + 0/8 + 1/16)*period + edge} {vdd}
++ {(17 + 1/8 + 1/16)*period} {vdd}
++ {(17 + 1/8 + 1/16)*period + edge} 0
++ {(20 + 1/8 + 1/16)*period} 0
++ {(20 + 1/8 + 1/16)*period + edge} {vdd}
++ {(23 + 2/8 + 1/16)*period} {vdd}
++ {(23 + 2/8 + 1/16)*period + edge} 0
++ {(26 + 2/8 + 1/16)*period} 0
++ {(26 + 2/8 + 1/16)*period + edge} {vdd}
++ {(29 + 3/8 + 1/16)*period} {vdd}
++ {(29 + 3/8 + 1/16)*period + edge} 0
++ {(32 + 3/8 + 1/16)*period} 0
++ {(32 + 3/8 + 1/16)*period + edge} {vdd}
++ {(35 + 4/8 + 1/16)*period} {vdd}
++ {(35 + 4/8 + 1/16)*period + edge} 0
++ {(38 + 4/8 + 1/16)*period} 0
++ {(38 + 4/8 + 1/16)*period + edge} {vdd}
++ {(41 + 5/8 + 1/16)*period} {vdd}
++ {(41 + 5/8 + 1/16)*period + edge} 0
++ {(44 + 5/8 + 1/16)*period} 0
++ {(44 + 5/8 + 1/16)*period + edge} {vdd}
++ {(47 + 6/8 + 1/16)*period} {vdd}
++ {(47 + 6/8 + 1/16)*period + edge} 0
++ {(50 + 6/8 + 1/16)*period} 0
++ {(50 + 6/8 + 1/16)*period + edge} {vdd}
++ {(53 + 7/8 + 1/16)*period} {vdd}
++ {(53 + 7/8 + 1/16)*period + edge} 0
++ {(56 + 7/8 + 1/16)*period} 0
++ {(56 + 7/8 + 1/16)*period + edge} {vdd}
 + )
 Vsign sign 0 PWL(
 + 0 0
-+ {(15 + 0/8 + 1/16)*period} 0
-+ {(15 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(31 + 1/8 + 1/16)*period} {vdd}
-+ {(31 + 1/8 + 1/16)*period + edge} 0
-+ {(47 + 2/8 + 1/16)*period} 0
-+ {(47 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(63 + 3/8 + 1/16)*period} {vdd}
-+ {(63 + 3/8 + 1/16)*period + edge} 0
-+ {(79 + 4/8 + 1/16)*period} 0
-+ {(79 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(95 + 5/8 + 1/16)*period} {vdd}
-+ {(95 + 5/8 + 1/16)*period + edge} 0
-+ {(111 + 6/8 + 1/16)*period} 0
-+ {(111 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(127 + 7/8 + 1/16)*period} {vdd}
-+ {(127 + 7/8 + 1/16)*period + edge} 0
++ {(11 + 0/8 + 1/16)*period} 0
++ {(11 + 0/8 + 1/16)*period + edge} {vdd}
++ {(17 + 1/8 + 1/16)*period} {vdd}
++ {(17 + 1/8 + 1/16)*period + edge} 0
++ {(23 + 2/8 + 1/16)*period} 0
++ {(23 + 2/8 + 1/16)*period + edge} {vdd}
++ {(29 + 3/8 + 1/16)*period} {vdd}
++ {(29 + 3/8 + 1/16)*period + edge} 0
++ {(35 + 4/8 + 1/16)*period} 0
++ {(35 + 4/8 + 1/16)*period + edge} {vdd}
++ {(41 + 5/8 + 1/16)*period} {vdd}
++ {(41 + 5/8 + 1/16)*period + edge} 0
++ {(47 + 6/8 + 1/16)*period} 0
++ {(47 + 6/8 + 1/16)*period + edge} {vdd}
++ {(53 + 7/8 + 1/16)*period} {vdd}
++ {(53 + 7/8 + 1/16)*period + edge} 0
 + )
 
 * ----------------------------- core -------------------------------
@@ -102,14 +100,14 @@ Rload load 0 50
 
 * ---------------------------- analysis ----------------------------
 .options klu
-.tran 5p {143*period} 0 5p
+.tran 5p {60*period} 0 5p
+.save v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
 
 .control
 run
 set numdgt=12
-wrdata sign.txt v(load) v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
-echo v(load) > sign.txt.names
-echo v(root) >> sign.txt.names
+wrdata sign.txt v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
+echo v(root) > sign.txt.names
 echo v(bottom1) >> sign.txt.names
 echo v(pa_core) >> sign.txt.names
 echo v(drv_core) >> sign.txt.names

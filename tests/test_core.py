@@ -199,19 +199,19 @@ def test_codes_bench_times_match_its_post_script():
 
 def test_sign_bench_times_match_its_post_script():
     text, _ = deck_values("benches/sign.sp")
-    steps = re.findall(r"^\+ \{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\} \S+$", text, re.M)
     sign_edges = text.split("Vsign")[1]
     changes = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", sign_edges)
-    assert [(int(b), int(k)) for b, k in changes] == [(15 + 16 * k, k) for k in range(8)]
+    assert [(int(b), int(k)) for b, k in changes] == [(11 + 6 * k, k) for k in range(8)]
     code_edges = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", text.split("Vcode")[1].split("Vsign")[0])
     expected = []
     for k in range(8):
-        expected += [(15 + 16 * k, k), (23 + 16 * k, k)]
+        expected += [(11 + 6 * k, k), (14 + 6 * k, k)]
     assert [(int(b), int(k)) for b, k in code_edges] == expected
     tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
-    assert int(tran.group(1)) == 15 + 16 * 8
-    assert sign_post.figures.__defaults__[1:] == (15, 16, 8, 8)
-    assert steps
+    assert sign_post.figures.__defaults__[1:] == (11, 6, 8)
+
+    # the last step's gap is looked for a block past its change, and the run is at most 60 periods
+    assert 11 + 6 * 7 + 7.5 / 8 + 6 <= int(tran.group(1)) <= 60
 
 
 def test_sign_hold_bench_times_match_its_post_script():

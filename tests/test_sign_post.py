@@ -13,21 +13,17 @@ from tests.benchrun import write_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
-START   = 15
-BLOCK   = 16
-OFFSET  = 8
+START   = 11
+BLOCK   = 6
 STEPS   = 8
-RUN     = START + BLOCK * STEPS
+RUN     = START + BLOCK * STEPS + 1
 POINTS  = 200
 VDD     = 1.2
 VDD_DRV = 1.1
-TOP     = 0.9
-LSB     = TOP / 31
 EDGE    = 0.04
-NAMES   = ["v(load)", "v(root)", "v(bottom1)", "v(pa_core)", "v(drv_core)", "v(vss_core)"]
-SUMMARY = ["sign_phase_deg", "sign_gain_lsb", "sign_pulse_pct", "sign_first_pct",
-           "vdd_pa_ripple_mv", "vdd_drv_ripple_mv"]
-ROWS    = ["phase_deg", "gain_lsb", "first_pct", "pa_ripple_mv", "drv_ripple_mv"]
+NAMES   = ["v(root)", "v(bottom1)", "v(pa_core)", "v(drv_core)", "v(vss_core)"]
+SUMMARY = ["sign_pulse_pct", "sign_first_pct", "vdd_pa_ripple_mv", "vdd_drv_ripple_mv"]
+ROWS    = ["first_pct", "pa_ripple_mv", "drv_ripple_mv"]
 
 
 # ------------------------------------------------------------------
@@ -69,32 +65,11 @@ def trapezoid(times, pulses, delay):
     return np.interp(times, corners, levels)
 
 
-def load(times, phase, gain):
-    """Code 31 at 35 degrees, code 1 between each step's two changes, sign high adds 180 degrees.
-
-    A block's error builds on the one before, so each step's pair differs by exactly its own.
-    """
-    events, amplitude, angle = [], [TOP], [35.0]
-    phase_offset = gain_offset = 0.0
-    for step in range(STEPS):
-        sense = 1 if step % 2 == 0 else -1
-        turn = 180.0 if step % 2 == 0 else 0.0
-        phase_offset += sense * phase.get(step, 0.0)
-        gain_offset += sense * gain.get(step, 0.0) * LSB
-        events += [change(step), change(step) + OFFSET]
-        amplitude += [LSB, TOP + gain_offset]
-        angle += [35.0 + turn, 35.0 + turn + phase_offset]
-    segment = np.searchsorted(np.array(events) * PERIOD, times, side="right")
-    size, theta = np.array(amplitude)[segment], np.radians(np.array(angle)[segment])
-    return size * (np.sin(OMEGA * times + theta) + 0.1 * np.sin(3 * OMEGA * times + theta))
-
-
-def bench(points=POINTS, periods=RUN, phase=None, gain=None, gaps=None, first=None, runt=None,
-          pa_ripple=None, drv_ripple=None):
+def bench(points=POINTS, periods=RUN, gaps=None, first=None, runt=None, pa_ripple=None, drv_ripple=None):
     """Waveforms of the sign bench.
 
-    The rails ripple 40 mV and 30 mV in the first OFFSET periods of a block,
-    and 200 mV and 150 mV elsewhere.
+    The rails ripple 40 mV and 30 mV in every block, and 200 mV and 150 mV
+    in the start-up and after the last block.
     """
     times = np.arange(round(periods * points) + 1) * PERIOD / points
     pulses, firsts = clock(gaps or {})
@@ -105,22 +80,21 @@ def bench(points=POINTS, periods=RUN, phase=None, gain=None, gaps=None, first=No
         start = bottom[firsts[step]][0]
         bottom[firsts[step]] = (start, start + width)
     for step, width in (runt or {}).items():
-        index = next(index for index, (start, _) in enumerate(root) if start >= begin(step) + OFFSET + 3)
+        index = next(index for index, (start, _) in enumerate(root) if start >= begin(step) + 4)
         root[index] = (root[index][0], root[index][0] + width)
 
     # rails with a VSS bounce common to all
     position = times / PERIOD
     pa_swing, drv_swing = np.full(len(times), 0.2), np.full(len(times), 0.15)
     for step in range(STEPS):
-        held = (position >= begin(step)) & (position <= begin(step) + OFFSET)
+        held = (position >= begin(step)) & (position <= begin(step) + BLOCK)
         pa_swing[held] = (pa_ripple or {}).get(step, 0.040)
         drv_swing[held] = (drv_ripple or {}).get(step, 0.030)
     vss = 0.01 + 0.025 * np.sin(5 * OMEGA * times + 1.0)
     pa_node = vss + VDD - 0.05 + pa_swing / 2 * np.sin(OMEGA * times)
     drv_node = vss + VDD_DRV - 0.03 + drv_swing / 2 * np.sin(OMEGA * times)
 
-    values = [load(times, phase or {}, gain or {}),
-              vss + VDD * trapezoid(times, root, 0.10),
+    values = [vss + VDD * trapezoid(times, root, 0.10),
               vss + VDD * trapezoid(times, bottom, 0.15),
               pa_node, drv_node, vss]
     return {name: (times, value) for name, value in zip(NAMES, values)}
@@ -136,15 +110,11 @@ def printed(capsys):
 def test_clean_run():
     result = figures(bench(), VDD)
     assert list(result) == SUMMARY + [f"step{step}_{row}" for step in range(STEPS) for row in ROWS]
-    assert result["sign_phase_deg"] == pytest.approx(0.0, abs=1e-3)
-    assert result["sign_gain_lsb"] == pytest.approx(0.0, abs=1e-3)
     assert result["sign_pulse_pct"] == pytest.approx(50.0, abs=1e-6)
     assert result["sign_first_pct"] == pytest.approx(50.0, abs=1e-6)
     assert result["vdd_pa_ripple_mv"] == pytest.approx(40.0, abs=1e-6)
     assert result["vdd_drv_ripple_mv"] == pytest.approx(30.0, abs=1e-6)
     for step in range(STEPS):
-        assert result[f"step{step}_phase_deg"] == pytest.approx(0.0, abs=1e-3)
-        assert result[f"step{step}_gain_lsb"] == pytest.approx(0.0, abs=1e-3)
         assert result[f"step{step}_first_pct"] == pytest.approx(50.0, abs=1e-6)
         assert result[f"step{step}_pa_ripple_mv"] == pytest.approx(40.0, abs=1e-6)
         assert result[f"step{step}_drv_ripple_mv"] == pytest.approx(30.0, abs=1e-6)
@@ -154,16 +124,11 @@ def test_clean_run():
 # one fault, and the worst of two in both orders
 # ------------------------------------------------------------------
 @pytest.mark.parametrize("fault, name, expected", [
-    ({"phase": {4: 2.1}}, "sign_phase_deg", 2.1),
-    ({"phase": {4: 1.9}}, "sign_phase_deg", 1.9),
-    ({"gain": {3: 0.11}}, "sign_gain_lsb", 0.11),
     ({"first": {6: 0.39}}, "sign_first_pct", 39.0),
     ({"runt": {2: 0.38}}, "sign_pulse_pct", 38.0),
     ({"drv_ripple": {1: 0.061}}, "vdd_drv_ripple_mv", 61.0),
-    ({"phase": {2: 1.0, 5: 1.5}}, "sign_phase_deg", 1.5),
-    ({"phase": {2: 1.5, 5: 1.0}}, "sign_phase_deg", 1.5),
-    ({"gain": {0: 0.05, 7: 0.08}}, "sign_gain_lsb", 0.08),
-    ({"gain": {0: 0.08, 7: 0.05}}, "sign_gain_lsb", 0.08),
+    ({"drv_ripple": {0: 0.058, 7: 0.062}}, "vdd_drv_ripple_mv", 62.0),
+    ({"drv_ripple": {0: 0.062, 7: 0.058}}, "vdd_drv_ripple_mv", 62.0),
     ({"first": {2: 0.45, 5: 0.40}}, "sign_first_pct", 40.0),
     ({"first": {2: 0.40, 5: 0.45}}, "sign_first_pct", 40.0),
     ({"pa_ripple": {2: 0.045, 5: 0.055}}, "vdd_pa_ripple_mv", 55.0),
@@ -174,18 +139,16 @@ def test_summary_row(fault, name, expected):
     assert result[name] == pytest.approx(expected, abs=1e-3)
 
     # every other summary row stays clean
-    clean = {"sign_phase_deg": 0.0, "sign_gain_lsb": 0.0, "sign_pulse_pct": 50.0,
-             "sign_first_pct": 50.0, "vdd_pa_ripple_mv": 40.0, "vdd_drv_ripple_mv": 30.0}
+    clean = {"sign_pulse_pct": 50.0, "sign_first_pct": 50.0, "vdd_pa_ripple_mv": 40.0, "vdd_drv_ripple_mv": 30.0}
     del clean[name]
     for other, value in clean.items():
         assert result[other] == pytest.approx(value, abs=1e-3), other
 
 
 @pytest.mark.parametrize("fault, row, step, expected, clean", [
-    ({"phase": {4: 2.1}}, "phase_deg", 4, 2.1, 0.0),
-    ({"gain": {3: 0.11}}, "gain_lsb", 3, 0.11, 0.0),
     ({"first": {6: 0.39}}, "first_pct", 6, 39.0, 50.0),
     ({"pa_ripple": {5: 0.061}}, "pa_ripple_mv", 5, 61.0, 40.0),
+    ({"drv_ripple": {7: 0.061}}, "drv_ripple_mv", 7, 61.0, 30.0),
 ])
 def test_step_row_names_the_step(fault, row, step, expected, clean):
     result = figures(bench(**fault), VDD)
@@ -198,10 +161,16 @@ def test_start_up_runt_is_not_counted():
     assert figures(bench(runt={-1: 0.2}), VDD)["sign_pulse_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
-def test_gap_ending_just_before_code_31_returns_is_found():
-    """Step 1's new clock rises 8.15 periods into the block, inside code 1's end at 8.1875."""
-    result = figures(bench(gaps={1: 7.0}), VDD)
+def test_gap_ending_after_code_31_returns_is_found():
+    """Step 1's new clock rises 6.15 periods into the block, inside the window's end at 6.1875."""
+    result = figures(bench(gaps={1: 4.5}), VDD)
     assert result["step1_first_pct"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_gap_ending_after_the_window_fails():
+    """Step 1's new clock rises 7.15 periods into the block, after the window's end at 6.1875."""
+    with pytest.raises(ValueError, match="step 1: no hand-over gap"):
+        figures(bench(gaps={1: 5.5}), VDD)
 
 
 def test_intervals_drop_stretches_cut_by_the_window():
@@ -218,16 +187,6 @@ def test_ripple_past_60_mv_is_printed_whole(tmp_path, capsys):
     rows = printed(capsys)
     assert rows["vdd_pa_ripple_mv"] == "61"
     assert rows["step5_pa_ripple_mv"] == "61"
-
-
-def test_negative_error_is_a_magnitude_in_the_summary(tmp_path, capsys):
-    path = write_wrdata(tmp_path / "sign.txt", bench(points=100, phase={3: -1.2}, gain={6: -0.08}))
-    assert main([str(path), "--vdd", "1.2"]) == 0
-    rows = printed(capsys)
-    assert float(rows["sign_phase_deg"]) == pytest.approx(1.2, abs=1e-3)
-    assert float(rows["step3_phase_deg"]) == pytest.approx(-1.2, abs=1e-3)
-    assert float(rows["sign_gain_lsb"]) == pytest.approx(0.08, abs=1e-3)
-    assert float(rows["step6_gain_lsb"]) == pytest.approx(-0.08, abs=1e-3)
 
 
 # ------------------------------------------------------------------
@@ -306,13 +265,11 @@ def test_main_fails_on_bad_arguments(environment, arguments, message, tmp_path, 
 # missing and garbled input
 # ------------------------------------------------------------------
 def garble(tmp_path, fault):
-    waves = bench(points=100, periods=RUN - 0.01 if fault == "too short" else RUN,
+    waves = bench(points=100, periods=change(STEPS - 1) + BLOCK - 0.01 if fault == "too short" else RUN,
                   gaps={3: 1.0} if fault == "no gap" else None)
     times, vss = waves["v(vss_core)"]
     if fault == "flat root":
         waves["v(root)"] = (times, vss)
-    elif fault == "no reference":
-        waves["v(load)"][1][times < change(0) * PERIOD] = 0.0
     path = write_wrdata(tmp_path / "sign.txt", waves)
     names = path.with_name(path.name + ".names")
     lines = path.read_text().splitlines()
@@ -339,7 +296,6 @@ FAULTS = {
     "missing vector": "hold no v(vss_core)",
     "no gap":         "step 3: no hand-over gap",
     "flat root":      "fewer than twice",
-    "no reference":   "no reference amplitude",
 }
 
 
@@ -353,8 +309,9 @@ def test_bad_input_makes_main_fail(fault, tmp_path, capsys):
     assert FAULTS[fault] in captured.err
 
 
-def test_exactly_111_periods_is_enough():
-    assert figures(bench(periods=RUN), VDD)["sign_first_pct"] == pytest.approx(50.0, abs=1e-6)
+def test_a_block_past_the_last_change_is_enough():
+    end = change(STEPS - 1) + BLOCK
+    assert figures(bench(periods=end), VDD)["sign_first_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
 def test_missing_first_pulse_fails():

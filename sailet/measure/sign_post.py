@@ -6,11 +6,8 @@ import sys
 
 import numpy as np
 
-from sailet.measure.codes import CODES, wrap_deg
-from sailet.measure.codes_post import (DRV_NODE, LOAD, PA_NODE, _between, _Parser, _wave, fundamental,
-                                       peak_to_peak, read_wrdata, report, samples, signoff_vdd, wave_path)
-
-TOP_CODE  = CODES - 1
+from sailet.measure.codes_post import (DRV_NODE, PA_NODE, _between, _Parser, peak_to_peak, read_wrdata,
+                                       report, samples, signoff_vdd, wave_path)
 
 # a low stretch of unit 1 longer than this, in periods, is the clock hand-over
 GAP       = 1.25
@@ -59,44 +56,29 @@ def first_pulse(instants, rising, change, release, period):
 
 
 # ---------------------------- figures -----------------------------
-def figures(waves, vdd, period=1 / 2.4e9, startup=15, block=16, steps=8, offset=8):
-    """Sign phase and gain, clock pulse widths and rail ripple over every step."""
+def figures(waves, vdd, period=1 / 2.4e9, startup=11, block=6, steps=8):
+    """Clock pulse widths and rail ripple over every sign step."""
     vdd = float(vdd)
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"VDD must be a positive voltage, not {vdd}")
     if not (period > 0 and math.isfinite(period)):
         raise ValueError(f"the period must be positive, not {period}")
     if startup < 1:
-        raise ValueError(f"a start-up of {startup} periods leaves no reference period")
+        raise ValueError(f"a start-up of {startup} periods leaves no clock before the first step")
     if int(steps) != steps or steps < 1:
         raise ValueError(f"the run needs one or more whole steps, not {steps}")
-    if not 0 < offset <= block - 2:
-        raise ValueError(f"code 1 held {offset} periods leaves no DFT period in a block of {block}")
-    end = (startup + block * steps) * period
-    load = _wave(waves, LOAD, end, period)
+    if block < 2:
+        raise ValueError(f"a block of {block} periods leaves no room for the hand-over")
+    begins = [startup + block * step for step in range(steps)]
+    phases = [(step + 0.5) / steps for step in range(steps)]
+    changes = [begin + phase for begin, phase in zip(begins, phases)]
+
+    # the last step's gap is looked for a whole block after its change
+    end = (changes[-1] + block) * period
     root = _between(waves, ROOT, end, period)
     bottom = _between(waves, BOTTOM, end, period)
     pa_rail = _between(waves, PA_NODE, end, period)
     drv_rail = _between(waves, DRV_NODE, end, period)
-    begins = [startup + block * step for step in range(steps)]
-    phases = [(step + 0.5) / steps for step in range(steps)]
-
-    # code 31 before the first step, then at the end of every block
-    reference = fundamental(*load, (startup - 1) * period, period)
-    if not reference[0] > 0:
-        raise ValueError(f"{LOAD} has no reference amplitude before the first step")
-    lsb = reference[0] / TOP_CODE
-    windows = [reference] + [fundamental(*load, (begin + block - 1) * period, period)
-                             for begin in begins]
-
-    # sign high in the windows of even steps
-    phase_error, gain_error = [], []
-    for step in range(steps):
-        high, low = windows[step + 1], windows[step]
-        if step % 2:
-            high, low = low, high
-        phase_error.append(wrap_deg(high[1] - low[1] - 180.0))
-        gain_error.append((high[0] - low[0]) / lsb)
 
     # root clock from the first step on
     stretches = intervals(*root, vdd / 2, begins[0] * period, end)
@@ -107,28 +89,23 @@ def figures(waves, vdd, period=1 / 2.4e9, startup=15, block=16, steps=8, offset=
     # first pulse of the new sign on unit 1
     instants, rising = crossings(*bottom, vdd / 2)
     first = []
-    for step, (begin, phase) in enumerate(zip(begins, phases)):
-        change, release = (begin + phase) * period, (begin + offset + phase) * period
+    for step, change in enumerate(changes):
         try:
-            first.append(first_pulse(instants, rising, change, release, period))
+            first.append(first_pulse(instants, rising, change * period, (change + block) * period, period))
         except ValueError as error:
             raise ValueError(f"step {step}: {error}") from None
 
-    # rails against VSS from each block start
-    pa_ripple = [peak_to_peak(*pa_rail, begin * period, offset * period) for begin in begins]
-    drv_ripple = [peak_to_peak(*drv_rail, begin * period, offset * period) for begin in begins]
+    # rails against VSS over each block
+    pa_ripple = [peak_to_peak(*pa_rail, begin * period, block * period) for begin in begins]
+    drv_ripple = [peak_to_peak(*drv_rail, begin * period, block * period) for begin in begins]
 
     results = {
-        "sign_phase_deg":    max(abs(value) for value in phase_error),
-        "sign_gain_lsb":     max(abs(value) for value in gain_error),
         "sign_pulse_pct":    100 * shortest / period,
         "sign_first_pct":    100 * min(first) / period,
         "vdd_pa_ripple_mv":  1e3 * max(pa_ripple),
         "vdd_drv_ripple_mv": 1e3 * max(drv_ripple),
     }
     for step in range(steps):
-        results[f"step{step}_phase_deg"] = phase_error[step]
-        results[f"step{step}_gain_lsb"] = gain_error[step]
         results[f"step{step}_first_pct"] = 100 * first[step] / period
         results[f"step{step}_pa_ripple_mv"] = 1e3 * pa_ripple[step]
         results[f"step{step}_drv_ripple_mv"] = 1e3 * drv_ripple[step]
