@@ -20,66 +20,67 @@ Rvss  vss_mid  0        0.05
 Vlop  lo_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
 Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 
-* Code 31 with sign low for 11 periods, then eight blocks of 6 periods
-* and one spare period. Block k starts at 11 + 6k periods. At phase
+* Code 31 with sign low for 9 periods, then eight blocks of 6 periods and
+* three spare periods. Block k starts at 9 + 6k periods. At phase
 * k/8 + 1/16 of its first period the code falls to 1 and the sign
 * toggles. Three periods later, at the same phase, the code returns to 31
-* with the new sign. The hand-over gap is looked for up to the next
-* block's change, because the code's return does not end it.
+* with the new sign. At ss_hot the first pulse of unit 1 with the new sign
+* comes about 6.2 periods after the change, so each change is followed for
+* 7.5 periods, into the next block, whose own gap starts later than that.
 Vone  one 0 {vdd}
 Vcode code 0 PWL(
 + 0 {vdd}
-+ {(11 + 0/8 + 1/16)*period} {vdd}
-+ {(11 + 0/8 + 1/16)*period + edge} 0
-+ {(14 + 0/8 + 1/16)*period} 0
-+ {(14 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(17 + 1/8 + 1/16)*period} {vdd}
-+ {(17 + 1/8 + 1/16)*period + edge} 0
-+ {(20 + 1/8 + 1/16)*period} 0
-+ {(20 + 1/8 + 1/16)*period + edge} {vdd}
-+ {(23 + 2/8 + 1/16)*period} {vdd}
-+ {(23 + 2/8 + 1/16)*period + edge} 0
-+ {(26 + 2/8 + 1/16)*period} 0
-+ {(26 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(29 + 3/8 + 1/16)*period} {vdd}
-+ {(29 + 3/8 + 1/16)*period + edge} 0
-+ {(32 + 3/8 + 1/16)*period} 0
-+ {(32 + 3/8 + 1/16)*period + edge} {vdd}
-+ {(35 + 4/8 + 1/16)*period} {vdd}
-+ {(35 + 4/8 + 1/16)*period + edge} 0
-+ {(38 + 4/8 + 1/16)*period} 0
-+ {(38 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(41 + 5/8 + 1/16)*period} {vdd}
-+ {(41 + 5/8 + 1/16)*period + edge} 0
-+ {(44 + 5/8 + 1/16)*period} 0
-+ {(44 + 5/8 + 1/16)*period + edge} {vdd}
-+ {(47 + 6/8 + 1/16)*period} {vdd}
-+ {(47 + 6/8 + 1/16)*period + edge} 0
-+ {(50 + 6/8 + 1/16)*period} 0
-+ {(50 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(53 + 7/8 + 1/16)*period} {vdd}
-+ {(53 + 7/8 + 1/16)*period + edge} 0
-+ {(56 + 7/8 + 1/16)*period} 0
-+ {(56 + 7/8 + 1/16)*period + edge} {vdd}
++ {(9 + 0/8 + 1/16)*period} {vdd}
++ {(9 + 0/8 + 1/16)*period + edge} 0
++ {(12 + 0/8 + 1/16)*period} 0
++ {(12 + 0/8 + 1/16)*period + edge} {vdd}
++ {(15 + 1/8 + 1/16)*period} {vdd}
++ {(15 + 1/8 + 1/16)*period + edge} 0
++ {(18 + 1/8 + 1/16)*period} 0
++ {(18 + 1/8 + 1/16)*period + edge} {vdd}
++ {(21 + 2/8 + 1/16)*period} {vdd}
++ {(21 + 2/8 + 1/16)*period + edge} 0
++ {(24 + 2/8 + 1/16)*period} 0
++ {(24 + 2/8 + 1/16)*period + edge} {vdd}
++ {(27 + 3/8 + 1/16)*period} {vdd}
++ {(27 + 3/8 + 1/16)*period + edge} 0
++ {(30 + 3/8 + 1/16)*period} 0
++ {(30 + 3/8 + 1/16)*period + edge} {vdd}
++ {(33 + 4/8 + 1/16)*period} {vdd}
++ {(33 + 4/8 + 1/16)*period + edge} 0
++ {(36 + 4/8 + 1/16)*period} 0
++ {(36 + 4/8 + 1/16)*period + edge} {vdd}
++ {(39 + 5/8 + 1/16)*period} {vdd}
++ {(39 + 5/8 + 1/16)*period + edge} 0
++ {(42 + 5/8 + 1/16)*period} 0
++ {(42 + 5/8 + 1/16)*period + edge} {vdd}
++ {(45 + 6/8 + 1/16)*period} {vdd}
++ {(45 + 6/8 + 1/16)*period + edge} 0
++ {(48 + 6/8 + 1/16)*period} 0
++ {(48 + 6/8 + 1/16)*period + edge} {vdd}
++ {(51 + 7/8 + 1/16)*period} {vdd}
++ {(51 + 7/8 + 1/16)*period + edge} 0
++ {(54 + 7/8 + 1/16)*period} 0
++ {(54 + 7/8 + 1/16)*period + edge} {vdd}
 + )
 Vsign sign 0 PWL(
 + 0 0
-+ {(11 + 0/8 + 1/16)*period} 0
-+ {(11 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(17 + 1/8 + 1/16)*period} {vdd}
-+ {(17 + 1/8 + 1/16)*period + edge} 0
-+ {(23 + 2/8 + 1/16)*period} 0
-+ {(23 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(29 + 3/8 + 1/16)*period} {vdd}
-+ {(29 + 3/8 + 1/16)*period + edge} 0
-+ {(35 + 4/8 + 1/16)*period} 0
-+ {(35 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(41 + 5/8 + 1/16)*period} {vdd}
-+ {(41 + 5/8 + 1/16)*period + edge} 0
-+ {(47 + 6/8 + 1/16)*period} 0
-+ {(47 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(53 + 7/8 + 1/16)*period} {vdd}
-+ {(53 + 7/8 + 1/16)*period + edge} 0
++ {(9 + 0/8 + 1/16)*period} 0
++ {(9 + 0/8 + 1/16)*period + edge} {vdd}
++ {(15 + 1/8 + 1/16)*period} {vdd}
++ {(15 + 1/8 + 1/16)*period + edge} 0
++ {(21 + 2/8 + 1/16)*period} 0
++ {(21 + 2/8 + 1/16)*period + edge} {vdd}
++ {(27 + 3/8 + 1/16)*period} {vdd}
++ {(27 + 3/8 + 1/16)*period + edge} 0
++ {(33 + 4/8 + 1/16)*period} 0
++ {(33 + 4/8 + 1/16)*period + edge} {vdd}
++ {(39 + 5/8 + 1/16)*period} {vdd}
++ {(39 + 5/8 + 1/16)*period + edge} 0
++ {(45 + 6/8 + 1/16)*period} 0
++ {(45 + 6/8 + 1/16)*period + edge} {vdd}
++ {(51 + 7/8 + 1/16)*period} {vdd}
++ {(51 + 7/8 + 1/16)*period + edge} 0
 + )
 
 * ----------------------------- core -------------------------------

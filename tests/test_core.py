@@ -201,17 +201,17 @@ def test_sign_bench_times_match_its_post_script():
     text, _ = deck_values("benches/sign.sp")
     sign_edges = text.split("Vsign")[1]
     changes = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", sign_edges)
-    assert [(int(b), int(k)) for b, k in changes] == [(11 + 6 * k, k) for k in range(8)]
+    assert [(int(b), int(k)) for b, k in changes] == [(9 + 6 * k, k) for k in range(8)]
     code_edges = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", text.split("Vcode")[1].split("Vsign")[0])
     expected = []
     for k in range(8):
-        expected += [(11 + 6 * k, k), (14 + 6 * k, k)]
+        expected += [(9 + 6 * k, k), (12 + 6 * k, k)]
     assert [(int(b), int(k)) for b, k in code_edges] == expected
     tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
-    assert sign_post.figures.__defaults__[1:] == (11, 6, 8)
+    assert sign_post.figures.__defaults__[1:] == (9, 6, 8, 7.5)
 
-    # the last step's gap is looked for a block past its change, and the run is at most 60 periods
-    assert 11 + 6 * 7 + 7.5 / 8 + 6 <= int(tran.group(1)) <= 60
+    # the last step's gap is looked for 7.5 periods past its change, and the run is at most 60 periods
+    assert 9 + 6 * 7 + 7.5 / 8 + 7.5 <= int(tran.group(1)) <= 60
 
 
 def test_sign_hold_bench_times_match_its_post_script():

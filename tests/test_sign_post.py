@@ -13,10 +13,11 @@ from tests.benchrun import write_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
-START   = 11
+START   = 9
 BLOCK   = 6
 STEPS   = 8
-RUN     = START + BLOCK * STEPS + 1
+REACH   = 7.5
+RUN     = START + BLOCK * STEPS + 3
 POINTS  = 200
 VDD     = 1.2
 VDD_DRV = 1.1
@@ -40,15 +41,15 @@ def change(step):
 def clock(gaps):
     """Half-level pulses in periods, and the index of each step's first new-sign pulse.
 
-    lo_p runs until the first step. The old clock keeps every pulse that starts before
-    the register edge after a sign change, and the new one starts a gap after the last.
+    lo_p runs until the first step. The old clock runs three periods into the next block,
+    and the new one starts a gap after its last pulse.
     """
     pulses = [(n, n + 0.5) for n in range(1, START + 1)]
     firsts = []
     for step in range(STEPS):
         shift = 0.5 if step % 2 == 0 else 0.0
         earliest = pulses[-1][1] + gaps.get(step, 2.0)
-        stop = min(begin(step + 1) + 1, RUN - 1)
+        stop = min(begin(step + 1) + 3, RUN - 1)
         starts = [n + shift for n in range(begin(step), stop) if earliest <= n + shift < stop]
         firsts.append(len(pulses))
         pulses += [(start, start + 0.5) for start in starts]
@@ -161,16 +162,16 @@ def test_start_up_runt_is_not_counted():
     assert figures(bench(runt={-1: 0.2}), VDD)["sign_pulse_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
-def test_gap_ending_after_code_31_returns_is_found():
-    """Step 1's new clock rises 6.15 periods into the block, inside the window's end at 6.1875."""
-    result = figures(bench(gaps={1: 4.5}), VDD)
+def test_gap_ending_in_the_next_block_is_found():
+    """Step 1's new clock rises 7.15 periods into the block, inside the window's end at 7.6875."""
+    result = figures(bench(gaps={1: 4.0}), VDD)
     assert result["step1_first_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
 def test_gap_ending_after_the_window_fails():
-    """Step 1's new clock rises 7.15 periods into the block, after the window's end at 6.1875."""
+    """Step 1's new clock rises 8.15 periods into the block, after the window's end at 7.6875."""
     with pytest.raises(ValueError, match="step 1: no hand-over gap"):
-        figures(bench(gaps={1: 5.5}), VDD)
+        figures(bench(gaps={1: 4.5}), VDD)
 
 
 def test_intervals_drop_stretches_cut_by_the_window():
@@ -265,7 +266,7 @@ def test_main_fails_on_bad_arguments(environment, arguments, message, tmp_path, 
 # missing and garbled input
 # ------------------------------------------------------------------
 def garble(tmp_path, fault):
-    waves = bench(points=100, periods=change(STEPS - 1) + BLOCK - 0.01 if fault == "too short" else RUN,
+    waves = bench(points=100, periods=change(STEPS - 1) + REACH - 0.01 if fault == "too short" else RUN,
                   gaps={3: 1.0} if fault == "no gap" else None)
     times, vss = waves["v(vss_core)"]
     if fault == "flat root":
@@ -309,8 +310,8 @@ def test_bad_input_makes_main_fail(fault, tmp_path, capsys):
     assert FAULTS[fault] in captured.err
 
 
-def test_a_block_past_the_last_change_is_enough():
-    end = change(STEPS - 1) + BLOCK
+def test_reach_past_the_last_change_is_enough():
+    end = change(STEPS - 1) + REACH
     assert figures(bench(periods=end), VDD)["sign_first_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
@@ -318,7 +319,7 @@ def test_missing_first_pulse_fails():
     """Unit 1 rises after the last hand-over gap and never falls."""
     waves = bench()
     times, vss = waves["v(vss_core)"]
-    stuck = times > (begin(STEPS - 1) + 3.5) * PERIOD
+    stuck = times > (begin(STEPS - 1) + 5.3) * PERIOD
     waves["v(bottom1)"][1][stuck] = vss[stuck] + VDD
     with pytest.raises(ValueError, match="step 7: .*no complete pulse"):
         figures(waves, VDD)

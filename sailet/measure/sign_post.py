@@ -56,7 +56,7 @@ def first_pulse(instants, rising, change, release, period):
 
 
 # ---------------------------- figures -----------------------------
-def figures(waves, vdd, period=1 / 2.4e9, startup=11, block=6, steps=8):
+def figures(waves, vdd, period=1 / 2.4e9, startup=9, block=6, steps=8, reach=7.5):
     """Clock pulse widths and rail ripple over every sign step."""
     vdd = float(vdd)
     if not (math.isfinite(vdd) and vdd > 0):
@@ -69,12 +69,14 @@ def figures(waves, vdd, period=1 / 2.4e9, startup=11, block=6, steps=8):
         raise ValueError(f"the run needs one or more whole steps, not {steps}")
     if block < 2:
         raise ValueError(f"a block of {block} periods leaves no room for the hand-over")
+    if not GAP < reach:
+        raise ValueError(f"{reach} periods after a change leave no room for the hand-over gap")
     begins = [startup + block * step for step in range(steps)]
     phases = [(step + 0.5) / steps for step in range(steps)]
     changes = [begin + phase for begin, phase in zip(begins, phases)]
 
-    # the last step's gap is looked for a whole block after its change
-    end = (changes[-1] + block) * period
+    # the last step's gap is looked for up to reach after its change
+    end = (changes[-1] + reach) * period
     root = _between(waves, ROOT, end, period)
     bottom = _between(waves, BOTTOM, end, period)
     pa_rail = _between(waves, PA_NODE, end, period)
@@ -91,7 +93,7 @@ def figures(waves, vdd, period=1 / 2.4e9, startup=11, block=6, steps=8):
     first = []
     for step, change in enumerate(changes):
         try:
-            first.append(first_pulse(instants, rising, change * period, (change + block) * period, period))
+            first.append(first_pulse(instants, rising, change * period, (change + reach) * period, period))
         except ValueError as error:
             raise ValueError(f"step {step}: {error}") from None
 
