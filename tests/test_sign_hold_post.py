@@ -146,7 +146,8 @@ def test_hold_that_never_settles_gives_no_figure(tmp_path, capsys):
     assert main([str(path)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "sign low never settles" in captured.err
+    assert "sign low never settles in its 36 periods, so the states are not compared" in captured.err
+    assert "low None and 2, high 2 and 2)" in captured.err
 
 
 def test_settled_period_needs_the_last_period_inside():

@@ -95,8 +95,11 @@ def figures(waves, period=1 / 2.4e9, low=30, high=36):
         elif first > limit:
             late.append(f"sign {name} settles in period {first} of {high}, after its last fifth begins at {limit:g}")
     if late:
-        found = ", ".join(f"{name} {first}" for name, first in zip(STATES, settled))
-        raise ValueError(f"{' and '.join(late)} (settled periods {found}), so the states are not compared")
+        found = ", ".join(f"{name} {first} and {rail}" for name, first, rail in zip(STATES, settled, ring))
+        raise ValueError(
+            f"{' and '.join(late)}, so the states are not compared (first periods inside "
+            f"{SETTLED[0]:g} LSB and {SETTLED[1]:g} degrees and inside {RING[0]:g} LSB and "
+            f"{RING[1]:g} degrees: {found})")
 
     low_state, high_state = holds
     low_first, high_first = settled
