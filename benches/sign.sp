@@ -25,8 +25,8 @@ Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 * k/8 + 1/16 of its first period the code falls to 1 and the sign
 * toggles. Three periods later, at the same phase, the code returns to 31
 * with the new sign. At ss_hot the first pulse of unit 1 with the new sign
-* comes about 6.2 periods after the change, so each change is followed for
-* 7.5 periods, into the next block, whose own gap starts later than that.
+* comes 5.1 to 6.5 periods after the change, so each change is followed
+* for 7.5 periods, into the next block, whose own gap starts later.
 Vone  one 0 {vdd}
 Vcode code 0 PWL(
 + 0 {vdd}
