@@ -645,12 +645,85 @@ of VDD_PA, about 53 mW at tt against the plan's estimate of 35 mW, because
 the registers and the LO tree switch every period besides the units'
 drivers.
 
-5.2 Sign bench
---------------
+5.2 Sign benches
+----------------
 
-The sign bench's rows from the same runs are given below, those of commit
-aadb9cd in parentheses. They are the core's own rows, written as stretch
-rows while the layout is missing.
+The sign rows come from two benches on the core's schematic, each with the
+supply feed and the network of section 4. They replace the first sign
+bench, which took its DFT three periods after each step, on the ring of
+the bond wires and the decoupling. That bench read 5.9 degrees and
+0.63 LSB at tt in the run of commit aadb9cd.
+
+``benches/sign.sp`` holds code 31 with sign low for 9 periods and then
+runs eight blocks of 6 periods, 60 periods in all. At phase k/8 + 1/16 of
+the first period of block k the code falls to 1 and the sign toggles.
+Three periods later, at the same phase, the code returns to 31 with the
+new sign. ``sailet.measure.sign_post`` gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``sign_pulse_pct``
+     - shortest high or low time at the tree root from the first block on,
+       as a share of the period
+   * - ``sign_first_pct``
+     - width of the pulse of unit 1's bottom plate after the longest low
+       stretch (over 1.25 periods) that ends within 7.5 periods of each
+       change, the least of the eight steps
+   * - ``vdd_pa_ripple_mv``, ``vdd_drv_ripple_mv``
+     - peak-to-peak voltage of each rail against ``vss`` over each block,
+       the largest of the eight
+
+The window of 7.5 periods reaches into the next block. In the run of
+commit c0381e8, with a window of one block (6 periods), the first pulse
+with the new sign came 6.2 periods after the change at step 1 at ss_hot,
+and no gap was found there. The next block's own gap starts at least
+3.4 periods after its change, so it cannot end inside the window.
+
+``benches/sign_hold.sp`` holds, in each sign state, code 1 for 30 periods
+and then code 31 for 36, sign low first, 132 periods in all. Each change
+comes a quarter period after lo_p falls and is registered on the lo_p
+edge that starts period 30, 66 or 96. ``sailet.measure.sign_hold_post``
+takes a coherent DFT of each of the 36 periods from the registering edge
+of each step to code 31, and compares each with the mean phasor of the
+hold's last four periods. The LSB is the sign-low final amplitude over
+31. The figures are defined below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - settled period
+     - first period from which every residue is under 0.02 LSB and
+       0.2 degrees, counted from the registering edge
+   * - ``sign_phase_deg``
+     - phase on the sign-high settled period less that on the sign-low
+       settled period, less 180 degrees, as a magnitude
+       (``phase_error_deg`` keeps the sign)
+   * - ``sign_gain_lsb``
+     - amplitude on the sign-high settled period less that on the
+       sign-low settled period, in LSB, as a magnitude
+       (``gain_error_lsb`` keeps the sign)
+   * - ``rail_settle_periods``
+     - first period from which the fundamental stays within 0.1 LSB and
+       0.5 degrees of the final value, counted from the registering edge,
+       the larger of the two states (each state's is printed as well)
+
+A state whose last period lies outside the band, or whose settled period
+comes after period 28.8 (the hold's last fifth), gives no figure. The
+post script then exits with an error that names both states' first
+periods in both bands, so the run fails and no sign or settling figure
+is printed. The counts from the registering edge include the core's
+latency. At tt code 31 reaches the output within period 2 in both
+states, and at ss_hot with sign high within period 3.
+
+The figures below come from ``signoff sim signoff/scpa.toml sign
+sign_hold -j 3 --out /tmp/wt_sign_runs`` on commit fb0360d, on the
+schematic of ``scpa_core``. Where a run gave no figure, the table gives
+the reason from its post script.
 
 .. list-table::
    :header-rows: 1
@@ -660,57 +733,132 @@ rows while the layout is missing.
      - ss_hot
      - ff_cold
      - Limit
-   * - sign_phase_deg
-     - 6.1 (5.9)
-     - 13.9 (13.6)
-     - 7.6 (6.9)
+   * - sign_phase_deg (sign_hold)
+     - no figure, neither state settles
+     - no figure, sign low settles in period 35 and sign high not at all
+     - no figure, neither state settles
      - at most 2
-   * - sign_gain_lsb
-     - 0.72 (0.63)
-     - 0.89 (0.69)
-     - 0.86 (0.76)
+   * - sign_gain_lsb (sign_hold)
+     - no figure, as above
+     - no figure, as above
+     - no figure, as above
      - at most 0.1
-   * - sign_pulse_pct
-     - 47.1 (47.0)
-     - 46.2 (46.3)
-     - 47.3 (47.4)
+   * - rail_settle_periods (sign_hold)
+     - no figure (band from periods 29 and 29)
+     - no figure (band from periods 31 and 31)
+     - no figure (band from periods 28 and 29)
+     - at most 10
+   * - sign_pulse_pct (sign)
+     - 45.5
+     - 42.0
+     - 47.0
      - at least 40
-   * - sign_first_pct
-     - 55.7 (55.3)
-     - 60.5 (60.0)
-     - 53.8 (53.4)
+   * - sign_first_pct (sign)
+     - 56.4
+     - 60.4
+     - 53.0
      - at least 40
-   * - vdd_pa_ripple_mv
-     - 72.9 (61.1)
-     - 48.4 (47.6)
-     - 73.2 (74.7)
+   * - vdd_pa_ripple_mv (sign)
+     - 120.7
+     - 112.9
+     - 160.0
      - at most 60
-   * - vdd_drv_ripple_mv
-     - 96.4 (86.1)
-     - 74.7 (72.5)
-     - 115.6 (106.5)
+   * - vdd_drv_ripple_mv (sign)
+     - 152.0
+     - 125.8
+     - 202.4
      - at most 60
 
-The clock selection gives whole pulses at every phase and corner: the
-shortest high or low time at the tree root is 46 % of the period, and the
-first pulse of unit 1 after a change is at least 53.8 %. The tree root is
-low for two periods at each sign change.
+The clock selection gives whole pulses at every corner. The tree root is
+low for 1.9 to 2.0 periods at each sign change, and unit 1's first pulse
+after it is at least 53.0 % of the period. The shortest time at the root
+is a low stretch of 0.42 period at ss_hot, just before the hand-over gap
+of step 1. At ss_hot unit 1's gap starts 3.4 to 4.6 periods after the
+change and ends 5.1 to 6.5 periods after it.
 
-The sign rows are not met. The phase and gain errors are systematic: in
-the run of commit b015bb5 the last four steps gave -5.2 degrees and -0.44 LSB at tt, -6.8 degrees and
--0.23 LSB at ss_hot and -3.5 degrees and -0.36 LSB at ff_cold in both
-directions, and the larger figures of the table come from single earlier
-steps. They come from the supply feed. The same bench at tt with ideal
-supplies in place of the bond wires gives 0.08 degrees and 0.06 LSB,
-inside both limits (scratch deck built from ``benches/sign.sp``, not part
-of the project). A likely mechanism, not yet shown by a run, is that the
-boundary registers and their clock chain switch on ``lo_p`` in both sign
-states, so their supply and VSS current meets the units' edges at another
-point of the period with sign high.
+The ripple rows are not met at any corner. Each step follows the one
+before by 6 periods while the rails ring for about 30, so the rings add,
+and the largest ripple comes at step 1 or 2. Step 0, which follows
+9 periods at code 31, gives 28 and 63 mV at tt, 24 and 51 mV at ss_hot
+and 38 and 99 mV at ff_cold on VDD_PA and VDD_DRV. The first bench, with
+16-period blocks and its ripple taken over the 8 periods of code 1, gave
+48 to 73 mV on VDD_PA and 75 to 116 mV on VDD_DRV (CI run of commit
+6d908fc).
 
-The ripple across a sign change is the ring of the bond wires after the
-code falls from 31 to 1 with the sign. Without the damping branch it was
-120 to 280 mV (commit 486eb1c, CI run).
+The sign_hold bench gives no sign or settling figure at any corner,
+because the ring of the rails outlasts the hold. At tt, the fundamental
+after the step to code 31 rings with a cycle of about 9 LO periods
+(about 270 MHz). In the sign-low hold its phase residue peaks at 7.0 degrees
+in period 9, 2.4 degrees in period 18 and 0.7 degrees in period 27,
+about a third a cycle, so its decay time is about 8 periods. It enters
+the band of 0.1 LSB and 0.5 degrees for good at period 29 in both states
+at tt, 31 at ss_hot and 28 (sign low) and 29 (sign high) at ff_cold,
+each within or after the hold's last fifth. It enters the band of
+0.02 LSB and 0.2 degrees only in period 35, the last, of the sign-low
+hold at ss_hot. The phase residue of the last four periods alone spans
+about 0.5 degrees at tt. The means of the last four periods of the two states
+differ by -0.018 degrees and 0.006 LSB at tt. This is given for
+information only, because those periods are not settled by the rule.
+The rail settling is therefore far above its target of 10 periods at
+every corner. The levers of the plan's section 5.7 (the damping branch's
+resistance against the loop's characteristic impedance, and the loop
+inductance) were not tried for this datasheet.
+
+The settled-period reading was compared once with a second reading of
+the same tt run. A scratch script, not part of the project, replays
+``v(load)`` from the run's waveform file through an ngspice file source
+and takes ngspice's own ``fourier`` (200 points, linear interpolation)
+over each period of both holds, and then applies the band rule itself.
+The two readings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading at tt
+     - final sign low
+     - final sign high
+     - settled period, low and high
+     - in 0.1 LSB and 0.5 degrees, low and high
+     - residue in period 5 of sign high
+   * - ``sign_hold_post`` (512-point DFT)
+     - 1.24175 V, -43.261 degrees
+     - 1.24200 V, 136.721 degrees
+     - none, none
+     - 29, 29
+     - -0.944 LSB, -16.00 degrees
+   * - ngspice ``fourier``
+     - 1.24174 V, -43.261 degrees
+     - 1.24198 V, 136.721 degrees
+     - none, none
+     - 29, 29
+     - -0.943 LSB, -16.00 degrees
+
+From period 5 of each hold on, the two readings' residues agree within
+0.005 LSB and 0.008 degrees, while the ring's residues reach 0.94 LSB and
+16 degrees, so a factor of 2 in amplitude or a swapped sense of phase
+would show at once. In periods 2 and 3, where the output steps inside
+the period, the two DFT grids differ by up to 0.04 LSB and 0.25 degrees.
+
+Each run's time is given below, as wall time from deck to post output
+(file times) and ngspice's process CPU time (read with ``ps`` every 5 s,
+so up to 5 s short), with three runs side by side and the other cores of
+the 8-core machine mostly busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sign_hold, wall and CPU
+     - 950 s, 844 s
+     - 883 s, 788 s
+     - 1014 s, 911 s
+   * - sign, wall and CPU
+     - 397 s, 379 s
+     - 350 s, 340 s
+     - 371 s, 362 s
 
 6 Bench settings
 ================
