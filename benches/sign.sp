@@ -20,68 +20,67 @@ Rvss  vss_mid  0        0.05
 Vlop  lo_p 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
 Vlon  lo_n 0 PULSE({vdd} 0 0 {edge} {edge} {period/2 - edge} {period})
 
-* Code 31 with sign low for 15 periods, then eight blocks of 16 periods.
-* Block k starts at 15 + 16k periods. At phase k/8 + 1/16 of its first
-* period the code falls to 1 and the sign toggles; eight periods later, at
-* the same phase, the code returns to 31 with the new sign. The sign
-* hand-over and the core's latency take up to about seven of those
-* periods at ss_hot, where a change just after the boundary clock edge
-* waits a period to be registered. The start-up is long enough for the
-* clock selection to settle from its operating point at ss_hot.
+* Code 31 with sign low for 9 periods, then eight blocks of 6 periods and
+* three spare periods. Block k starts at 9 + 6k periods. At phase
+* k/8 + 1/16 of its first period the code falls to 1 and the sign
+* toggles. Three periods later, at the same phase, the code returns to 31
+* with the new sign. At ss_hot the first pulse of unit 1 with the new sign
+* comes 5.1 to 6.5 periods after the change, so each change is followed
+* for 7.5 periods, into the next block, whose own gap starts later.
 Vone  one 0 {vdd}
 Vcode code 0 PWL(
 + 0 {vdd}
-+ {(15 + 0/8 + 1/16)*period} {vdd}
-+ {(15 + 0/8 + 1/16)*period + edge} 0
-+ {(23 + 0/8 + 1/16)*period} 0
-+ {(23 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(31 + 1/8 + 1/16)*period} {vdd}
-+ {(31 + 1/8 + 1/16)*period + edge} 0
-+ {(39 + 1/8 + 1/16)*period} 0
-+ {(39 + 1/8 + 1/16)*period + edge} {vdd}
-+ {(47 + 2/8 + 1/16)*period} {vdd}
-+ {(47 + 2/8 + 1/16)*period + edge} 0
-+ {(55 + 2/8 + 1/16)*period} 0
-+ {(55 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(63 + 3/8 + 1/16)*period} {vdd}
-+ {(63 + 3/8 + 1/16)*period + edge} 0
-+ {(71 + 3/8 + 1/16)*period} 0
-+ {(71 + 3/8 + 1/16)*period + edge} {vdd}
-+ {(79 + 4/8 + 1/16)*period} {vdd}
-+ {(79 + 4/8 + 1/16)*period + edge} 0
-+ {(87 + 4/8 + 1/16)*period} 0
-+ {(87 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(95 + 5/8 + 1/16)*period} {vdd}
-+ {(95 + 5/8 + 1/16)*period + edge} 0
-+ {(103 + 5/8 + 1/16)*period} 0
-+ {(103 + 5/8 + 1/16)*period + edge} {vdd}
-+ {(111 + 6/8 + 1/16)*period} {vdd}
-+ {(111 + 6/8 + 1/16)*period + edge} 0
-+ {(119 + 6/8 + 1/16)*period} 0
-+ {(119 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(127 + 7/8 + 1/16)*period} {vdd}
-+ {(127 + 7/8 + 1/16)*period + edge} 0
-+ {(135 + 7/8 + 1/16)*period} 0
-+ {(135 + 7/8 + 1/16)*period + edge} {vdd}
++ {(9 + 0/8 + 1/16)*period} {vdd}
++ {(9 + 0/8 + 1/16)*period + edge} 0
++ {(12 + 0/8 + 1/16)*period} 0
++ {(12 + 0/8 + 1/16)*period + edge} {vdd}
++ {(15 + 1/8 + 1/16)*period} {vdd}
++ {(15 + 1/8 + 1/16)*period + edge} 0
++ {(18 + 1/8 + 1/16)*period} 0
++ {(18 + 1/8 + 1/16)*period + edge} {vdd}
++ {(21 + 2/8 + 1/16)*period} {vdd}
++ {(21 + 2/8 + 1/16)*period + edge} 0
++ {(24 + 2/8 + 1/16)*period} 0
++ {(24 + 2/8 + 1/16)*period + edge} {vdd}
++ {(27 + 3/8 + 1/16)*period} {vdd}
++ {(27 + 3/8 + 1/16)*period + edge} 0
++ {(30 + 3/8 + 1/16)*period} 0
++ {(30 + 3/8 + 1/16)*period + edge} {vdd}
++ {(33 + 4/8 + 1/16)*period} {vdd}
++ {(33 + 4/8 + 1/16)*period + edge} 0
++ {(36 + 4/8 + 1/16)*period} 0
++ {(36 + 4/8 + 1/16)*period + edge} {vdd}
++ {(39 + 5/8 + 1/16)*period} {vdd}
++ {(39 + 5/8 + 1/16)*period + edge} 0
++ {(42 + 5/8 + 1/16)*period} 0
++ {(42 + 5/8 + 1/16)*period + edge} {vdd}
++ {(45 + 6/8 + 1/16)*period} {vdd}
++ {(45 + 6/8 + 1/16)*period + edge} 0
++ {(48 + 6/8 + 1/16)*period} 0
++ {(48 + 6/8 + 1/16)*period + edge} {vdd}
++ {(51 + 7/8 + 1/16)*period} {vdd}
++ {(51 + 7/8 + 1/16)*period + edge} 0
++ {(54 + 7/8 + 1/16)*period} 0
++ {(54 + 7/8 + 1/16)*period + edge} {vdd}
 + )
 Vsign sign 0 PWL(
 + 0 0
-+ {(15 + 0/8 + 1/16)*period} 0
-+ {(15 + 0/8 + 1/16)*period + edge} {vdd}
-+ {(31 + 1/8 + 1/16)*period} {vdd}
-+ {(31 + 1/8 + 1/16)*period + edge} 0
-+ {(47 + 2/8 + 1/16)*period} 0
-+ {(47 + 2/8 + 1/16)*period + edge} {vdd}
-+ {(63 + 3/8 + 1/16)*period} {vdd}
-+ {(63 + 3/8 + 1/16)*period + edge} 0
-+ {(79 + 4/8 + 1/16)*period} 0
-+ {(79 + 4/8 + 1/16)*period + edge} {vdd}
-+ {(95 + 5/8 + 1/16)*period} {vdd}
-+ {(95 + 5/8 + 1/16)*period + edge} 0
-+ {(111 + 6/8 + 1/16)*period} 0
-+ {(111 + 6/8 + 1/16)*period + edge} {vdd}
-+ {(127 + 7/8 + 1/16)*period} {vdd}
-+ {(127 + 7/8 + 1/16)*period + edge} 0
++ {(9 + 0/8 + 1/16)*period} 0
++ {(9 + 0/8 + 1/16)*period + edge} {vdd}
++ {(15 + 1/8 + 1/16)*period} {vdd}
++ {(15 + 1/8 + 1/16)*period + edge} 0
++ {(21 + 2/8 + 1/16)*period} 0
++ {(21 + 2/8 + 1/16)*period + edge} {vdd}
++ {(27 + 3/8 + 1/16)*period} {vdd}
++ {(27 + 3/8 + 1/16)*period + edge} 0
++ {(33 + 4/8 + 1/16)*period} 0
++ {(33 + 4/8 + 1/16)*period + edge} {vdd}
++ {(39 + 5/8 + 1/16)*period} {vdd}
++ {(39 + 5/8 + 1/16)*period + edge} 0
++ {(45 + 6/8 + 1/16)*period} 0
++ {(45 + 6/8 + 1/16)*period + edge} {vdd}
++ {(51 + 7/8 + 1/16)*period} {vdd}
++ {(51 + 7/8 + 1/16)*period + edge} 0
 + )
 
 * ----------------------------- core -------------------------------
@@ -102,14 +101,14 @@ Rload load 0 50
 
 * ---------------------------- analysis ----------------------------
 .options klu
-.tran 5p {143*period} 0 5p
+.tran 5p {60*period} 0 5p
+.save v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
 
 .control
 run
 set numdgt=12
-wrdata sign.txt v(load) v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
-echo v(load) > sign.txt.names
-echo v(root) >> sign.txt.names
+wrdata sign.txt v(xdut.lo_root) v(xdut.xunit01.bottom) v(pa_core) v(drv_core) v(vss_core)
+echo v(root) > sign.txt.names
 echo v(bottom1) >> sign.txt.names
 echo v(pa_core) >> sign.txt.names
 echo v(drv_core) >> sign.txt.names

@@ -14,7 +14,7 @@ from sailet.scpa import network
 from sailet.scpa.blocks import LoTree, Registers
 from sailet.scpa.decap import Decoupling
 from sailet.scpa.core import ScpaCore, centred_order, centroid_error
-from sailet.measure import codes_post, sign_post
+from sailet.measure import codes_post, sign_hold_post, sign_post
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.4e9
@@ -169,7 +169,7 @@ def deck_values(path):
     return text, dict(re.findall(r"^\.param (\w+)\s*=\s*(\S+)", text, re.M))
 
 
-@pytest.mark.parametrize("path", ["benches/codes.sp", "benches/sign.sp"])
+@pytest.mark.parametrize("path", ["benches/codes.sp", "benches/sign.sp", "benches/sign_hold.sp"])
 def test_bench_network_comes_from_network_match(path):
     text, params = deck_values(path)
     unit_ff = kit.cmim_value_ff(11.2, 11.2)
@@ -199,19 +199,35 @@ def test_codes_bench_times_match_its_post_script():
 
 def test_sign_bench_times_match_its_post_script():
     text, _ = deck_values("benches/sign.sp")
-    steps = re.findall(r"^\+ \{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\} \S+$", text, re.M)
     sign_edges = text.split("Vsign")[1]
     changes = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", sign_edges)
-    assert [(int(b), int(k)) for b, k in changes] == [(15 + 16 * k, k) for k in range(8)]
+    assert [(int(b), int(k)) for b, k in changes] == [(9 + 6 * k, k) for k in range(8)]
     code_edges = re.findall(r"\{\((\d+) \+ (\d)/8 \+ 1/16\)\*period\}", text.split("Vcode")[1].split("Vsign")[0])
     expected = []
     for k in range(8):
-        expected += [(15 + 16 * k, k), (23 + 16 * k, k)]
+        expected += [(9 + 6 * k, k), (12 + 6 * k, k)]
     assert [(int(b), int(k)) for b, k in code_edges] == expected
     tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
-    assert int(tran.group(1)) == 15 + 16 * 8
-    assert sign_post.figures.__defaults__[1:] == (15, 16, 8, 8)
-    assert steps
+    assert sign_post.figures.__defaults__[1:] == (9, 6, 8, 7.5)
+
+    # the last step's gap is looked for 7.5 periods past its change, and the run is at most 60 periods
+    assert 9 + 6 * 7 + 7.5 / 8 + 7.5 <= int(tran.group(1)) <= 60
+
+
+def test_sign_hold_bench_times_match_its_post_script():
+    text, _ = deck_values("benches/sign_hold.sp")
+    code = re.findall(r"^\+ \{\((\d+) \+ 3/4\)\*period( \+ edge)?\} (\S+)$", text.split("Vcode")[1].split("Vsign")[0], re.M)
+    sign = re.findall(r"^\+ \{\((\d+) \+ 3/4\)\*period( \+ edge)?\} (\S+)$", text.split("Vsign")[1], re.M)
+    steps = [(int(start), level) for start, edge, level in code if edge]
+    assert steps == [(29, "{vdd}"), (65, "0"), (95, "{vdd}")]
+    assert [(int(start), level) for start, edge, level in sign if edge] == [(65, "{vdd}")]
+    low, high = sign_hold_post.figures.__defaults__[1:]
+    assert (low, high) == (30, 36)
+
+    # each change registered on the edge that starts its hold
+    assert [start + 1 for start, _ in steps] == [low, low + high, 2 * low + high]
+    tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
+    assert int(tran.group(1)) == 2 * (low + high) <= 135
 
 
 # ----------------------------- fingers ----------------------------
