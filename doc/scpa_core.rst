@@ -212,27 +212,28 @@ Each supply has its own bank of lv NMOS gate capacitance to ``vss``:
 296 fingers of 40 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
 1 um long because the kit's MOS model is quasi-static and would show a
 longer finger's channel resistance as nothing. Beside it, a damping
-branch of 74 fingers of 40 by 4 um, another 150 pF, sits behind a 1.75 ohm
-rsil resistor (10 by 1.22 um, drawn as two parts of 5 um in parallel). The
-4 um fingers' own channel, about 0.45 ohm for the branch in a hand
+branch of 148 fingers of 40 by 4 um, about 300 pF, sits behind a 3.0 ohm
+rsil resistor (10 by 3.0 um, drawn as two parts of 5 um in parallel). The
+4 um fingers' own channel, about 0.23 ohm for the branch in a hand
 calculation with 4 kohm a square for the inverted channel, is taken off
-the resistor, so that the branch still damps with about 2.2 ohm. Both
+the resistor, so that the branch damps with about 3.2 ohm. Both
 rails use the one cell ``scpa_decap``. A main finger longer than 1 um, a
 damping finger longer than 4 um or any finger wider than 40 um is refused.
 At 40 um the gate poly, contacted at both ends, adds about 0.08 ohm to the
 main bank in a hand calculation (0.044 ohm at 30 um), which neither the
 extraction nor the model shows.
 
-The fingers stand in four rows, with every gate contacted at both ends.
-The rsil lies in the gap between the main and the damping rows. A ptap
+The fingers stand in five rows, two of main fingers under three of
+damping fingers, with every gate contacted at both ends. The rsil lies in
+the gap between the main and the damping rows. A ptap
 ring and a ptap stripe between each pair of rows keep every device near a
-substrate tap. Over the array, 49 cap_cmim add 39.8 pF. Each has its own
+substrate tap. Over the array, 63 cap_cmim add 54.3 pF. Each has its own
 Metal5 bottom plate and TopMetal1 pad, linked to ``vss`` through one Via4
 area (about 0.4 ohm) and to ``rail`` through one TopVia2 area (about
 0.3 ohm). With one shared plate and one shared sheet, most of the
 extraction's resistors under 0.1 ohm lay between the capacitors. TopMetal2
 carries two combs: ``rail`` from the bottom edge and ``vss`` from the top
-edge, where each port is labelled. The cell is 210.14 by 173.12 um.
+edge, where each port is labelled. The cell is 223.3 by 217.24 um.
 
 The cell of commit 04a547b had 394 main fingers of 30 um and 197 damping
 fingers of 30 by 2 um (591 MOS, 188.06 by 198.44 um). The figures of both
@@ -1058,6 +1059,12 @@ times are the range of five runs of the same deck.
      - 210.14 by 173.12
      - 370 lv MOS, 49 cap_cmim, 2 rsil
      - 7193 R (30 under 0.1 ohm), 30 C
+     - not run
+     - not run
+   * - ``scpa_decap`` (damping branch doubled)
+     - 223.3 by 217.24
+     - 444 lv MOS, 63 cap_cmim, 2 rsil
+     - 9661 R, 30 C
      - not run
      - not run
 

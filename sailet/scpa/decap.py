@@ -208,12 +208,12 @@ class Decoupling(Cell):
     fingers: int = 296
     finger_w: float = 40.0
     finger_l: float = 1.0
-    damper_fingers: int = 74
+    damper_fingers: int = 148
     damper_finger_l: float = 4.0
     resistor_w: float = 10.0
-    resistor_l: float = 1.22
+    resistor_l: float = 3.0
     resistor_parts: int = 2
-    rows: int = 4
+    rows: int = 5
 
     template = "scpa_decap.spice.j2"
 
