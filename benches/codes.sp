@@ -60,6 +60,40 @@ Vd28 d28 0 PULSE(0 {vdd} {(119 - lead)*period} {edge} {edge} 1 2)
 Vd29 d29 0 PULSE(0 {vdd} {(123 - lead)*period} {edge} {edge} 1 2)
 Vd30 d30 0 PULSE(0 {vdd} {(127 - lead)*period} {edge} {edge} 1 2)
 
+* -------------------------- quiet start-up ------------------------
+* The flip-flops float while their clocks rest, so the operating point
+* alone may leave the registers at any code, and the units then fire
+* before the first edge clears them. Hold code 0 with sign low: both
+* banks, the sign register, the request flops and the idle enable latch.
+.ic v(xdut.q0)=0 v(xdut.q1)=0 v(xdut.q2)=0 v(xdut.q3)=0 v(xdut.q4)=0 v(xdut.q5)=0 v(xdut.q6)=0 v(xdut.q7)=0
++ v(xdut.q8)=0 v(xdut.q9)=0 v(xdut.q10)=0 v(xdut.q11)=0 v(xdut.q12)=0 v(xdut.q13)=0 v(xdut.q14)=0 v(xdut.q15)=0
++ v(xdut.q16)=0 v(xdut.q17)=0 v(xdut.q18)=0 v(xdut.q19)=0 v(xdut.q20)=0 v(xdut.q21)=0 v(xdut.q22)=0 v(xdut.q23)=0
++ v(xdut.q24)=0 v(xdut.q25)=0 v(xdut.q26)=0 v(xdut.q27)=0 v(xdut.q28)=0 v(xdut.q29)=0 v(xdut.q30)=0
+.ic v(xdut.xscpa_registers.rb0)={vdd} v(xdut.xscpa_registers.rb1)={vdd} v(xdut.xscpa_registers.rb2)={vdd}
++ v(xdut.xscpa_registers.rb3)={vdd} v(xdut.xscpa_registers.rb4)={vdd} v(xdut.xscpa_registers.rb5)={vdd}
++ v(xdut.xscpa_registers.rb6)={vdd} v(xdut.xscpa_registers.rb7)={vdd} v(xdut.xscpa_registers.rb8)={vdd}
++ v(xdut.xscpa_registers.rb9)={vdd} v(xdut.xscpa_registers.rb10)={vdd} v(xdut.xscpa_registers.rb11)={vdd}
++ v(xdut.xscpa_registers.rb12)={vdd} v(xdut.xscpa_registers.rb13)={vdd} v(xdut.xscpa_registers.rb14)={vdd}
++ v(xdut.xscpa_registers.rb15)={vdd} v(xdut.xscpa_registers.rb16)={vdd} v(xdut.xscpa_registers.rb17)={vdd}
++ v(xdut.xscpa_registers.rb18)={vdd} v(xdut.xscpa_registers.rb19)={vdd} v(xdut.xscpa_registers.rb20)={vdd}
++ v(xdut.xscpa_registers.rb21)={vdd} v(xdut.xscpa_registers.rb22)={vdd} v(xdut.xscpa_registers.rb23)={vdd}
++ v(xdut.xscpa_registers.rb24)={vdd} v(xdut.xscpa_registers.rb25)={vdd} v(xdut.xscpa_registers.rb26)={vdd}
++ v(xdut.xscpa_registers.rb27)={vdd} v(xdut.xscpa_registers.rb28)={vdd} v(xdut.xscpa_registers.rb29)={vdd}
++ v(xdut.xscpa_registers.rb30)={vdd}
+.ic v(xdut.xscpa_registers.xsign.s1)={vdd} v(xdut.xscpa_registers.xsign.s2)=0
++ v(xdut.xscpa_registers.xsign.s3)={vdd}
+.ic v(xdut.xscpa_registers.req_a)={vdd} v(xdut.xscpa_registers.req_b)=0
++ v(xdut.xscpa_registers.xreq_b.y)={vdd}
++ v(xdut.xscpa_registers.enb)=0 v(xdut.xscpa_registers.enb_x)={vdd}
+
+* The registers and the LO tree draw 20 to 27 mA of VDD_DRV at code 0
+* once the LO runs. Ipre draws about that current through the bond wires
+* at the operating point, so the feed does not step at t = 0 and ring for
+* tens of periods. The clock chains reach their full current at once at
+* ff_cold but only after about a quarter of a period at tt and a third at
+* ss_hot, so Ipre stays on for an eighth of a period.
+Ipre  drv_core vss_core PULSE({19.3m*vdd} 0 {period/8} {edge} {edge} 1 2)
+
 * ----------------------------- core -------------------------------
 Xdut lo_p lo_n sign
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
