@@ -25,8 +25,10 @@ Vsign sign 0 0
 
 * Code n starts at 3 + 4n periods. Bit k rises a quarter period after
 * lo_p falls, 2.25 periods before code k + 1 starts: the core registers it
-* on the next lo_p edge, and its first bottom-plate pulse follows 1.6 to
-* 2.3 periods later, so about three periods settle before each DFT period.
+* on the next lo_p edge, and its first bottom-plate pulse follows 1.7
+* (ff_cold) to 2.5 (ss_hot) periods later. The post script therefore takes
+* each code's DFT from 2.5 to 3.5 periods into its hold, which ends 0.2
+* period before the next code's first pulse at ff_cold.
 .param lead = 2.25
 Vd0  d0  0 PULSE(0 {vdd} {(7 - lead)*period} {edge} {edge} 1 2)
 Vd1  d1  0 PULSE(0 {vdd} {(11 - lead)*period} {edge} {edge} 1 2)

@@ -56,18 +56,18 @@ def ramp(top=1.0, bottom=0.0):
 
 
 def sweep(amplitude, phase_deg=None, pa_mean=None, drv_mean=None,
-          pa_ripple=0.040, drv_ripple=0.030, times=None, points=600):
+          pa_ripple=0.040, drv_ripple=0.030, times=None, points=600, takeover=0.125):
     """Code n drives a_n sin(w t + phi_n) with a third harmonic into the load.
 
-    Each code takes over an eighth of a period after its register edge, as the core's
-    output lags its registers, so no DFT period ends on a step.
+    Each code takes over an eighth of a period after its hold starts unless told
+    otherwise, so no DFT period ends on a step.
     """
     amplitude = np.asarray(amplitude, dtype=float)
     phase = np.radians(np.full(CODES, 35.0) if phase_deg is None else np.asarray(phase_deg))
     pa_mean = 0.0005 + 0.0004 * np.arange(CODES) if pa_mean is None else np.asarray(pa_mean)
     drv_mean = 0.001 + 0.00005 * np.arange(CODES) if drv_mean is None else np.asarray(drv_mean)
     t = sample_times(points=points) if times is None else times
-    code = np.clip((t / PERIOD - 3.125) // 4, 0, CODES - 1).astype(int)
+    code = np.clip((t / PERIOD - 3 - takeover) // 4, 0, CODES - 1).astype(int)
 
     # load with a harmonic the DFT must reject
     load = amplitude[code] * (np.sin(OMEGA * t + phase[code]) + 0.2 * np.sin(3 * OMEGA * t + 0.4))
@@ -78,7 +78,7 @@ def sweep(amplitude, phase_deg=None, pa_mean=None, drv_mean=None,
 
     # VSS bounce common to every rail; larger ripple until half a period before code 31's DFT
     bounce = 0.01 + 0.025 * np.sin(5 * OMEGA * t + 1.0)
-    late = t >= (RUN - 1.5) * PERIOD
+    late = t >= (RUN - 2) * PERIOD
     pa_swing = np.where(late, pa_ripple, 0.2) / 2
     drv_swing = np.where(late, drv_ripple, 0.15) / 2
     pa_node = VDD_PA - 0.05 + pa_swing * np.sin(OMEGA * t) + bounce
@@ -256,6 +256,31 @@ def test_ampm_follows_the_worst_code(shifts, ampm):
         phase[code] += shift
     result = figures(sweep(ramp(1.0, 0.01), phase), VDD_PA, VDD_DRV)
     assert result["ampm_deg"] == pytest.approx(ampm, abs=0.01)
+
+
+# ------------------------------------------------------------------
+# DFT period inside each hold
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("takeover, clean", [(-0.49, True), (-0.51, False), (2.49, True), (2.51, False)])
+def test_dft_period_lies_between_the_code_steps(takeover, clean):
+    """The DFT period runs from 2.5 to 3.5 periods into each hold of 4."""
+    amplitude = ramp(1.0, 0.01)
+    result = figures(sweep(amplitude, takeover=takeover), VDD_PA, VDD_DRV)
+    found = np.array([result[f"code{n:02d}_amplitude_v"] for n in range(CODES)])
+    if clean:
+        assert found == pytest.approx(amplitude, rel=1e-4)
+    else:
+        assert np.max(np.abs(found[:-1] / amplitude[:-1] - 1)) > 1e-3
+
+
+@pytest.mark.parametrize("settle, message", [(3.0, None), (3.01, "leaves no DFT period"), (-0.01, "leaves no DFT period")])
+def test_dft_period_must_fit_its_hold(settle, message):
+    waves = sweep(ramp(1.0))
+    if message is None:
+        assert figures(waves, VDD_PA, VDD_DRV, settle=settle)["pout_dbm"] == pytest.approx(10.0, abs=5e-4)
+    else:
+        with pytest.raises(ValueError, match=message):
+            figures(waves, VDD_PA, VDD_DRV, settle=settle)
 
 
 # ------------------------------------------------------------------

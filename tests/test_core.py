@@ -194,7 +194,7 @@ def test_codes_bench_times_match_its_post_script():
     assert lead == 2.25
     tran = re.search(r"^\.tran \S+ \{(\d+)\*period\}", text, re.M)
     assert int(tran.group(1)) == 3 + 4 * 32
-    assert codes_post.figures.__defaults__[1:] == (3, 4, 3, 32)
+    assert codes_post.figures.__defaults__[1:] == (3, 4, 2.5, 32)
 
 
 def test_sign_bench_times_match_its_post_script():

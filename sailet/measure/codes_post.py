@@ -17,6 +17,14 @@ BACKOFF   = 10 ** (6 / 10)
 # share of a period by which a window may overrun the samples, since wrdata prints 9 digits
 TOLERANCE = 1e-6
 
+# Sweep timing in periods. A code's first bottom-plate pulse comes 0.3 period
+# before its hold starts at ff_cold and 0.5 after at ss_hot, so its DFT period
+# starts 2.5 periods into the hold and ends before the next code's first pulse.
+STARTUP   = 3
+HOLD      = 4
+SETTLE    = 2.5
+CODES     = 32
+
 LOAD      = "v(load)"
 PA_FEED   = "i(vpa)"
 DRV_FEED  = "i(vdrv)"
@@ -174,11 +182,11 @@ def _supply(name, volts):
     return volts
 
 
-def figures(waves, vdd_pa, vdd_drv, period=1 / 2.4e9, startup=3, hold=4, settle=3, codes=32):
+def figures(waves, vdd_pa, vdd_drv, period=1 / 2.4e9, startup=STARTUP, hold=HOLD, settle=SETTLE, codes=CODES):
     """Power, efficiency, linearity and ripple of a code sweep, then A and phase of every code."""
     vdd_pa = _supply("VDD_PA", vdd_pa)
     vdd_drv = _supply("VDD_DRV", vdd_drv)
-    if not (0 <= settle < hold and startup >= 0):
+    if not (0 <= settle <= hold - 1 and startup >= 0):
         raise ValueError(f"a hold of {hold} periods leaves no DFT period after {settle} to settle")
     if codes < 2:
         raise ValueError(f"a sweep needs two or more codes, not {codes}")
