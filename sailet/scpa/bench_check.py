@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
-# bench_check.py            solver, step and settling of the codes bench
+# bench_check.py            solver, step, settling and start-up of the codes bench
 # ------------------------------------------------------------------
 import argparse
+import cmath
 import math
 import os
 import re
@@ -13,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sailet import kit
-from sailet.measure.codes_post import LOAD_OHM, average, fundamental, read_wrdata
+from sailet.measure.codes_post import LOAD_OHM, SETTLE as DFT_START, average, fundamental, read_wrdata
 from sailet.scpa.phasor_check import CORNERS, corner_lines
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -28,9 +29,24 @@ SETTINGS = {
     "klu_10ps":    ("klu", "10p", "10p"),
 }
 
+
+def sweep(top, offset=0):
+    """The codes bench's own schedule up to code top, its start-up lengthened by offset periods."""
+    return [(0, 0)] + [(code, offset + 3 + 4 * code) for code in range(1, top + 1)]
+
+
 # code held from each start period, with the run's length in periods
-SOLVER = ([(0, 3), (16, 3), (31, 8)], 13)
-SETTLE = ([(0, 3), (15, 3), (16, 10)], 22)
+HOLD    = 36
+SOLVER  = ([(0, 3), (16, 3), (31, 8)], 13)
+SETTLE  = (sweep(16), 3 + 4 * 16 + HOLD)
+SHORT   = (sweep(5), 3 + 4 * 5)
+LONG    = (sweep(5, 27), 30 + 4 * 5)
+
+PARTS = ("solver", "settle", "startup")
+
+# bounds of the start-up comparison
+STARTUP_LSB = 0.02
+STARTUP_DEG = 0.2
 
 HEADER = """\
 * bench_check: {what}, {setting}, {corner}
@@ -45,7 +61,7 @@ HEADER = """\
 # the operating point gives the registers, which differs between solvers.
 # The solver comparison therefore runs on ideal supplies.
 IDEAL_FEED = "Vpa pa_core 0 {vdd}\nVdrv drv_core 0 {vdd}\nVvss vss_core 0 0"
-FEED = re.compile(r"(Vpa|Lpa|Rpa|Vdrv|Ldrv|Rdrv|Lvss|Rvss)\s")
+FEED = re.compile(r"(Vpa|Lpa|Rpa|Vdrv|Ldrv|Rdrv|Lvss|Rvss|Ipre)\s")
 
 
 def bench_body(text, feed=True):
@@ -77,7 +93,7 @@ def data_sources(schedule):
 
 
 def deck(what, setting, corner, netlists, feed=True):
-    schedule, periods = {"solver": SOLVER, "settle": SETTLE}[what]
+    schedule, periods = {"solver": SOLVER, "settle": SETTLE, "short": SHORT, "long": LONG}[what]
     solver, step, largest = SETTINGS[setting]
     header = HEADER.format(what=what, setting=setting, corner=corner, corner_lines=corner_lines(corner),
                            root=ROOT, netlists=Path(netlists).resolve())
@@ -135,13 +151,48 @@ def solver_figures(waves, vdd):
 
 
 def settle_figures(waves):
-    """Code 16 three periods after its start against the same code held 11."""
+    """Code 16 in its DFT period of the sweep against the last period of its 36-period hold."""
     load = waves["v(load)"]
-    early, early_phase = fundamental(*load, 13 * PERIOD, PERIOD)
-    late, late_phase = fundamental(*load, 21 * PERIOD, PERIOD)
+    start = dict(SETTLE[0])[16]
+    early, early_phase = fundamental(*load, (start + DFT_START) * PERIOD, PERIOD)
+    late, late_phase = fundamental(*load, (start + HOLD - 1) * PERIOD, PERIOD)
     lsb = late / 16
-    return {"a16_settle3_v": early, "a16_settle11_v": late,
+    return {"a16_sweep_v": early, "a16_held_v": late,
             "settle_error_lsb": (early - late) / lsb, "settle_phase_deg": early_phase - late_phase}
+
+
+def startup_figures(short, long):
+    """Codes 0 to 4 after the bench's 3-period start-up against the same after 30 periods.
+
+    The LSB is a quarter of code 4 less code 0 in the long run. Code 0's phase is that of a
+    fraction of an LSB and is compared as part of its vector difference only.
+    """
+    figures = {}
+    phasors = {}
+    for name, waves, (schedule, _) in (("short", short, SHORT), ("long", long, LONG)):
+        if "v(load)" not in waves:
+            raise ValueError(f"the {name} run holds no v(load)")
+        starts = dict(schedule)
+        for code in range(5):
+            begin = starts[code] if code else starts[1] - 4
+            phasors[name, code] = fundamental(*waves["v(load)"], (begin + DFT_START) * PERIOD, PERIOD)
+    lsb = (phasors["long", 4][0] - phasors["long", 0][0]) / 4
+    if not lsb > 0:
+        raise ValueError("code 4 is no larger than code 0 in the long start-up")
+    for code in range(5):
+        (early, early_phase), (late, late_phase) = phasors["short", code], phasors["long", code]
+        step = abs(early * cmath.exp(1j * math.radians(early_phase)) - late * cmath.exp(1j * math.radians(late_phase)))
+        figures[f"code{code}_lsb"] = (early - late) / lsb
+        figures[f"code{code}_vector_lsb"] = step / lsb
+        if code:
+            figures[f"code{code}_deg"] = (early_phase - late_phase + 180) % 360 - 180
+    return figures
+
+
+def startup_misses(figures):
+    """The start-up figures outside 0.02 LSB and 0.2 degrees."""
+    return [name for name, value in figures.items()
+            if abs(value) > (STARTUP_DEG if name.endswith("_deg") else STARTUP_LSB)]
 
 
 def main(argv=None):
@@ -150,6 +201,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--settings", nargs="+", default=list(SETTINGS), choices=list(SETTINGS))
+    parser.add_argument("--parts", nargs="+", default=list(PARTS), choices=list(PARTS))
     parser.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     for name in ("scpa_core.spice", "scpa_unit.spice"):
@@ -159,15 +211,34 @@ def main(argv=None):
 
     vdd = CORNERS[args.corner][1]
     # the slowest run first
-    jobs = ([("solver", setting, False) for setting in args.settings]
-            + [("settle", "klu_5ps", False), ("settle", "klu_5ps", True)])
+    jobs = []
+    if "solver" in args.parts:
+        jobs += [("solver", setting, False) for setting in args.settings]
+    if "settle" in args.parts:
+        jobs += [("settle", "klu_5ps", False), ("settle", "klu_5ps", True)]
+    if "startup" in args.parts:
+        jobs += [("long", "klu_5ps", True), ("short", "klu_5ps", True)]
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         results = list(pool.map(lambda job: run(job[0], job[1], args.corner, args.netlists, args.out, job[2]), jobs))
+    done = {job[0]: waves for job, (waves, _) in zip(jobs, results) if job[2]}
+
     for (what, setting, feed), (waves, seconds) in zip(jobs, results):
-        figures = solver_figures(waves, vdd) if what == "solver" else settle_figures(waves)
-        print(f"{what} {setting} {args.corner} {'feed' if feed else 'ideal supplies'}: cpu {seconds:.0f} s, "
-              + ", ".join(f"{name} {value:.5g}" for name, value in figures.items()))
-    return 0
+        figures = {}
+        if what == "solver":
+            figures = solver_figures(waves, vdd)
+        elif what == "settle":
+            figures = settle_figures(waves)
+        print(f"{what} {setting} {args.corner} {'feed' if feed else 'ideal supplies'}: cpu {seconds:.0f} s"
+              + "".join(f", {name} {value:.5g}" for name, value in figures.items()))
+    if "startup" not in args.parts:
+        return 0
+
+    figures = startup_figures(done["short"], done["long"])
+    misses = startup_misses(figures)
+    print(f"startup {args.corner}: " + ", ".join(f"{name} {value:.4f}" for name, value in figures.items()))
+    print(f"startup {args.corner}: " + (f"outside the bounds: {', '.join(misses)}" if misses
+                                        else f"within {STARTUP_LSB} LSB and {STARTUP_DEG} degrees"))
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ CI runs `.ci/run`, which installs the system packages it needs and calls `make t
 
 `make study` renews the generated tables and plots of the beta study in `doc/` (`scpa_study_figures.rst` and `scpa_study_eta_*.svg`) and runs the 31-unit transients that check the phasor model. It takes several core-minutes a run and is not part of CI.
 
-`build/venv/bin/python -m sailet.scpa.bench_check --out build/bench_check -j 2` compares the codes bench's KLU solver and 5 ps step with the default solver at 0.5 ps, and measures its settling against a code held for 12 periods (`doc/scpa_core.rst`, section 6). Its slowest run takes tens of core-minutes, and it is not part of CI.
+`build/venv/bin/python -m sailet.scpa.bench_check --out build/bench_check -j 2` compares the codes bench's KLU solver and 5 ps step with the default solver at 0.5 ps, measures its settling against a code held for 36 periods, and compares codes 0 to 4 with the same codes after a 30-period start-up (`doc/scpa_core.rst`, section 6). `--parts` picks some of the three and `--corner` the corner. Its slowest run takes tens of core-minutes, and it is not part of CI.
 
 `build/venv/bin/python -m sailet.scpa.cost CELL ...` counts the devices of the extracted netlists in `build/extracted/` (written by `signoff extract signoff/scpa.toml CELL`) and times a 10-period transient of each block on one core. With `--core` it joins the extracted blocks under the core's own subcircuit, finds and saves the operating point at code 31 on the codes bench's feed, and gives the MOS count, equations, Newton iterations a time point and CPU seconds a period of three 3-period runs from that point (their medians) at tt and ss_hot; `--extract signoff/scpa.toml` first times `signoff extract` of each block. It is not part of CI.
 
