@@ -88,13 +88,17 @@ Vd30 d30 0 PULSE(0 {vdd} {(127 - lead)*period} {edge} {edge} 1 2)
 + v(xdut.xscpa_registers.xreq_b.y)={vdd}
 + v(xdut.xscpa_registers.enb)=0 v(xdut.xscpa_registers.enb_x)={vdd}
 
-* The registers and the LO tree draw 20 to 27 mA of VDD_DRV at code 0
-* once the LO runs. Ipre draws about that current through the bond wires
-* at the operating point, so the feed does not step at t = 0 and ring for
-* tens of periods. The clock chains reach their full current at once at
-* ff_cold but only after about a quarter of a period at tt and a third at
-* ss_hot, so Ipre stays on for an eighth of a period.
-Ipre  drv_core vss_core PULSE({19.3m*vdd} 0 {period/8} {edge} {edge} 1 2)
+* The registers and the LO tree draw 20.0, 23.2 and 26.6 mA of VDD_DRV at
+* code 0 at ss_hot, tt and ff_cold once the LO runs. Ipre draws that
+* current through the bond wires at the operating point, so the feed does
+* not step at t = 0 and ring for tens of periods. The clock chains reach
+* their full current at once at ff_cold, but only after about a quarter of
+* a period at tt and 0.38 period at ss_hot, so Ipre stays on that long.
+* VDD tells the corners apart, so the level and the length of Ipre are
+* lines in VDD through the three corners (0.12 period at ff_cold).
+.param ipre = {23.15m + 27.6m*(vdd - 1.2)}
+.param tpre = {(0.25 + 1.06*(1.2 - vdd))*period}
+Ipre  drv_core vss_core PULSE({ipre} 0 {tpre} {edge} {edge} 1 2)
 
 * ----------------------------- core -------------------------------
 Xdut lo_p lo_n sign
