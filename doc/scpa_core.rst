@@ -556,15 +556,17 @@ prints their figures of today.
 5.1 Codes bench
 ---------------
 
-The figures below come from ``signoff run signoff/scpa.toml`` in
-``make test`` on a clean clone of commit 6d908fc (the run of ``.ci/run``,
-report ``build/signoff/scpa/report.json``), which holds the schematic to
-every row while the layout is missing. The schematic then held the 30-MOS
-unit, the LO tree and the 40 um decoupling cell as they are drawn
-(sections 3.3 and 3.4). The figures of the CI run of commit aadb9cd, with
-the 59-MOS unit and the 30 um decoupling cell, follow in parentheses. The
-first four rows are binding; the others are the specification's stretch
-rows and the core's own.
+The figures below come from ``signoff sim signoff/scpa.toml codes -j 2
+--out /tmp/wt_codes_runs --schematic`` on commit f0e4bff, which runs the
+codes bench on the core's schematic at the three corners. The schematic
+holds the registers redrawn in commit 1a4f799, and the bench starts
+quietly and takes each code's DFT from 2.5 to 3.5 periods into its hold
+(section 6). The figures of the CI run of commit 6d908fc, with the
+registers as first drawn, the old start-up and the DFT three periods into
+each hold, follow in parentheses. The sign bench's figures of section 5.2
+and the cost of section 7 come from that CI run and the one of commit
+aadb9cd. The first four rows are binding; the others are the
+specification's stretch rows and the core's own.
 
 .. list-table::
    :header-rows: 1
@@ -575,75 +577,83 @@ rows and the core's own.
      - ff_cold
      - Limit
    * - pout_dbm
-     - 11.90 (11.89)
-     - 10.32 (10.52)
-     - 12.38 (12.37)
+     - 11.87 (11.90)
+     - 9.82 (10.32)
+     - 12.36 (12.38)
      - at least 8
    * - drain_eff_pct
-     - 59.6 (61.0)
-     - 56.7 (58.4)
-     - 58.8 (60.7)
+     - 59.7 (59.6)
+     - 55.0 (56.7)
+     - 58.9 (58.8)
      - at least 30
    * - inl_lsb
-     - 0.063 (0.056)
-     - 0.152 (0.169)
-     - 0.167 (0.179)
+     - 0.072 (0.063)
+     - 0.093 (0.152)
+     - 0.040 (0.167)
      - at most 0.5
    * - dnl_lsb
-     - 0.040 (0.056)
-     - 0.152 (0.156)
-     - 0.167 (0.179)
+     - 0.015 (0.040)
+     - 0.023 (0.152)
+     - 0.008 (0.167)
      - at most 0.5
    * - ampm_deg (stretch)
-     - 15.1 (12.2)
-     - 28.6 (30.4)
-     - 5.4 (6.4)
+     - 15.7 (15.1)
+     - 14.2 (28.6)
+     - 1.3 (5.4)
      - at most 5
    * - eff_6db_pct (stretch)
-     - 28.4 (28.9)
-     - 25.9 (26.9)
-     - 28.0 (28.8)
+     - 28.4 (28.4)
+     - 24.0 (25.9)
+     - 27.7 (28.0)
      - at least 15
    * - total_eff_pct (own, stretch)
-     - 18.3 (19.5)
-     - 17.0 (18.7)
-     - 16.6 (17.8)
+     - 17.3 (18.3)
+     - 14.8 (17.0)
+     - 15.7 (16.6)
      - none
    * - vdd_pa_ripple_mv (own, stretch)
-     - 18.1 (18.0)
-     - 13.4 (13.5)
-     - 20.1 (20.0)
+     - 17.6 (18.1)
+     - 13.1 (13.4)
+     - 19.9 (20.1)
      - at most 60
    * - vdd_drv_ripple_mv (own, stretch)
-     - 19.8 (18.6)
-     - 16.6 (15.0)
-     - 21.5 (19.7)
+     - 21.3 (19.8)
+     - 17.2 (16.6)
+     - 22.0 (21.5)
      - at most 60
 
+The four binding rows are met at every corner. A first run of the same
+command on commit bbf1a75, with the first version of the start-up's
+current source (section 6), gave the same binding figures within 0.0011
+LSB, with the same power and efficiency, and AM-PM 0.23 and 0.43 degrees
+lower at tt and ss_hot.
+
+Code 0 now gives 0.18, 0.40 and 0.32 mV of fundamental at tt, ss_hot and
+ff_cold (0.005, 0.013 and 0.008 LSB), against 0.5, 4.3 and 12.2 mV in the
+run of commit b015bb5. Most of that was the start-up's ring and, at
+ff_cold, the first pulse of code 1 inside the code-0 window. In the run
+above the old window, three periods into the hold, still reads 9.01 mV for
+code 0 at ff_cold. INL and DNL fall at ss_hot and ff_cold, since the
+endpoint line starts from code 0.
+
+AM-PM is met at ff_cold (1.26 degrees) and not at tt and ss_hot. The
+largest AM-PM falls at code 1 at every corner, and code 16 lies 7.0, 6.6
+and 0.5 degrees from code 31 at tt, ss_hot and ff_cold. With code 0 at
+about 0.01 LSB, what remains at tt and ss_hot is the units' own AM-PM,
+which turned code 1 by -13.0 degrees from code 31 at tt with ideal
+supplies (SCPA output stage, the beta study, section 6).
+
 The pre-layout gate of the plan asks for at least 11 dBm at tt and 9.5 dBm
-at ss_hot from the schematic with the supply feed. The schematic gave
-11.87 and 10.49 dBm in the first run (commit b015bb5), so the gate was met
-at the first attempt, and the
-unit, C_total, R_l and the decoupling were not resized for power. The
-decoupling was changed once, for linearity (section 3.4).
+at ss_hot from the schematic with the supply feed. The run above gives
+11.87 and 9.82 dBm. The power at ss_hot is 0.5 dB under the run of commit
+6d908fc. Moving the DFT period by half a period changes code 31 at ss_hot
+by only 0.001 dB in the run of commit bbf1a75, so the drop comes from the
+schematic's changes since that commit. Its cause was not traced.
 
-AM-PM is not met at any corner; in the first run (commit b015bb5) it was
-4.8 degrees at ff_cold. In that run code 0 gave 0.5, 4.3 and 12.2 mV of
-fundamental at tt, ss_hot and ff_cold (0.01, 0.13 and 0.29 LSB), although
-every bottom plate is then held at ``vss``. The drivers, registers and
-tree draw their current through the VSS bond, whose 0.25 nH is 3.8 ohm at
-2.4 GHz, and ``vss`` carries every parked bottom plate with it. This
-vector adds to every code and pulls the phase of the lowest codes
-furthest: the largest AM-PM falls at code 1 or 2 at every corner, while
-code 16 lies 6.3, 11.0 and 0.5 degrees from code 31. The switching units'
-own AM-PM, about 13 degrees at code 1 at tt with ideal supplies
-(``doc/scpa_study.rst``), comes on top.
-
-Total efficiency was 18 to 20 % in the run of commit aadb9cd and is 17 to
-18 % now. At code 31 in that run VDD_DRV drew 2.1 to 2.4 times the power
-of VDD_PA, about 53 mW at tt against the plan's estimate of 35 mW, because
-the registers and the LO tree switch every period besides the units'
-drivers.
+Total efficiency is 17.3, 14.8 and 15.7 % at tt, ss_hot and ff_cold. At
+code 31 VDD_DRV draws 2.4 to 2.8 times the power of VDD_PA, about 63 mW at
+tt against the plan's estimate of 35 mW, because the registers and the LO
+tree switch every period besides the units' drivers.
 
 5.2 Sign bench
 --------------
@@ -758,17 +768,89 @@ KLU at 5 ps meets the bounds of 0.02 dB, 0.2 points of efficiency and
 codes and sign benches keep 5 ps. The CPU times are ngspice's own, with
 the machine shared by other runs.
 
-The settling error was measured in the same way: code 15 from the third
-period, then code 16 held from the tenth for 12 periods, the DFT of code
-16 three periods after its start compared with the one eleven periods
-after. With ideal supplies the difference is 0.0045 LSB and 0.0001
-degrees, under the 0.015 LSB that the network's loaded Q predicts. With
-the bond wires it is -0.38 LSB and 1.5 degrees, because the start-up's
-ringing has not died away ten periods into the run. In the codes bench the
-rails ring as well: over the four periods of code 31 at tt the mean
-VDD_PA current moves between 20.3 and 21.4 mA from one period to the next,
-so a drain efficiency taken over one period, as the specification defines
-it, carries about 3 % of its value in ringing.
+The bench starts quietly. The boundary registers' flip-flops float while
+the LO rests, so the operating point alone left every registered bit at
+0.94 V at tt, and the 31 units fired until the first edges cleared them.
+That step of the feed's current rang through codes 0 to 3. The bench
+therefore sets initial conditions that hold code 0 with sign low in both
+banks, the sign register, the request flip-flops and the idle side's
+enable latch, and the units then stay parked from the first edge. With
+that state the registers and the LO tree draw 20.0, 23.2 and 26.6 mA of
+VDD_DRV at code 0 at ss_hot, tt and ff_cold, and in the first period 61,
+75 and 101 % of that, because the clock chains start from rest (scratch
+runs of the bench's core on ideal supplies, netlists of commit f46bbc4). A
+current source of the bench from ``drv_core`` to ``vss_core`` draws this
+current at the operating point, so that the bond wires start with it, and
+stops 0.38, 0.25 and 0.12 period after the LO starts. Its level and its
+length are lines in VDD through the three corners. No element is added
+inside the core.
+
+Codes 0 to 4 of the bench were compared once with the same codes after a
+30-period start-up, by ``python -m sailet.scpa.bench_check --out
+/tmp/wt_codes_check2 --corner CORNER --parts startup -j 1`` on commit
+f0e4bff at each corner. It runs the bench's core, network and feed for its
+first 23 periods, and again with every data edge 27 periods later, and
+compares the DFTs of the bench's own windows. The largest differences are
+given below, in LSB of a quarter of code 4 less code 0 in the long run.
+Code 0 is about 0.01 LSB, so its phase is compared only through the length
+of the difference of its two phasors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude, codes 0 to 4
+     - Phase, codes 1 to 4
+     - Code 0 phasor
+   * - tt
+     - 0.0009 LSB
+     - 0.12 degrees
+     - 0.0006 LSB
+   * - ss_hot
+     - 0.0003 LSB
+     - 0.05 degrees
+     - 0.0003 LSB
+   * - ff_cold
+     - 0.0013 LSB
+     - 0.04 degrees
+     - 0.0006 LSB
+
+All three lie within the bounds of 0.02 LSB and 0.2 degrees. The first
+version of the current source, 19.3 mA/V times VDD for an eighth of a
+period at every corner (commit bbf1a75), met them at tt (0.0007 LSB, 0.087
+degrees) and ff_cold (0.0013 LSB, 0.051 degrees), but not at ss_hot, where
+it left most of the first period's deficit and 0.8 mA too much after it.
+There codes 1 to 3 turned by 0.47, -0.41 and 0.30 degrees, while their
+amplitudes stayed within 0.0021 LSB.
+
+The data timing was checked on the bench's first 27 periods with the
+bottom plates saved (scratch runs with the quiet start-up on the netlists
+of commit f46bbc4, not part of the project). A code's first bottom-plate
+pulse follows its registering lo_p edge by 1.69 periods at ff_cold, 2.00
+at tt and 2.54 at ss_hot, so it comes 0.31 period before the code's hold
+starts at ff_cold and 0.54 period after it at ss_hot. With the DFT period
+3 to 4 periods into each hold, every DFT at ff_cold ended on the next
+code. In the run of section 5.1 that window reads 9.01 mV for code 0 at
+ff_cold, against 0.32 mV in the new one. ``sailet.measure.codes_post``
+therefore takes each DFT from 2.5 to 3.5 periods into the hold, which ends
+0.19 period before the next code at ff_cold and leaves 1.96 periods to
+settle at ss_hot.
+
+The settling error was measured again by ``python -m
+sailet.scpa.bench_check --out /tmp/wt_codes_check2 --corner tt --parts
+settle -j 1`` on commit f0e4bff. The run sweeps the bench's codes up to 16
+and then holds code 16 for 36 periods, beyond the rails' ring (103
+periods), and compares the DFT of code 16 in its bench window with the one
+in the hold's last period. With ideal supplies the difference is 0.0002
+LSB and -0.04 degrees. With the bond wires it is -0.010 LSB and -0.37
+degrees, which the ring of the sweep's own one-code steps leaves. It was
+not run at ss_hot and ff_cold. The earlier check against a code held for
+12 periods, on the netlists of commit 486eb1c, gave -0.38 LSB and 1.5
+degrees with the bond wires, because its reference lay in the start-up's
+ring. In the codes bench the rails ring as well: over the four periods of
+code 31 at tt the mean VDD_PA current rises from 20.9 to 21.6 mA, so a
+drain efficiency taken over one period, as the specification defines it,
+carries about 3 % of its value in settling.
 
 7 Cost of a run
 ===============
