@@ -837,20 +837,35 @@ therefore takes each DFT from 2.5 to 3.5 periods into the hold, which ends
 settle at ss_hot.
 
 The settling error was measured again by ``python -m
-sailet.scpa.bench_check --out /tmp/wt_codes_check2 --corner tt --parts
-settle -j 1`` on commit f0e4bff. The run sweeps the bench's codes up to 16
-and then holds code 16 for 36 periods, beyond the rails' ring (103
-periods), and compares the DFT of code 16 in its bench window with the one
-in the hold's last period. With ideal supplies the difference is 0.0002
-LSB and -0.04 degrees. With the bond wires it is -0.010 LSB and -0.37
-degrees, which the ring of the sweep's own one-code steps leaves. It was
-not run at ss_hot and ff_cold. The earlier check against a code held for
-12 periods, on the netlists of commit 486eb1c, gave -0.38 LSB and 1.5
-degrees with the bond wires, because its reference lay in the start-up's
-ring. In the codes bench the rails ring as well: over the four periods of
-code 31 at tt the mean VDD_PA current rises from 20.9 to 21.6 mA, so a
-drain efficiency taken over one period, as the specification defines it,
-carries about 3 % of its value in settling.
+sailet.scpa.bench_check --out /tmp/wt_codes_check2 --corner CORNER --parts
+settle`` on commit f0e4bff at tt (``-j 1``) and ss_hot (``-j 2``). The run
+sweeps the bench's codes up to 16 and then holds code 16 for 36 periods,
+beyond the rails' ring (103 periods), and compares the DFT of code 16 in
+its bench window with the one in the hold's last period. The differences
+are given below. It was not run at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ideal supplies
+     - Bond wires
+   * - tt
+     - 0.0002 LSB, -0.04 degrees
+     - -0.010 LSB, -0.37 degrees
+   * - ss_hot
+     - 0.011 LSB, -0.001 degrees
+     - -0.025 LSB, -0.39 degrees
+
+With the bond wires the error grows by the feed's ring after the sweep's
+own one-code steps, and at ss_hot, where the DFT period leaves 1.96
+periods to settle, it is 0.025 LSB. The earlier check against a code held for 12
+periods, on the netlists of commit 486eb1c, gave -0.38 LSB and 1.5 degrees
+with the bond wires, because its reference lay in the start-up's ring. In
+the codes bench the rails ring as well: over the four periods of code 31
+at tt the mean VDD_PA current rises from 20.9 to 21.6 mA, so a drain
+efficiency taken over one period, as the specification defines it, carries
+about 3 % of its value in settling.
 
 7 Cost of a run
 ===============
