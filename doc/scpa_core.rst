@@ -338,11 +338,10 @@ at ss_hot (188 ps, section 4 of the unit's datasheet), taken at every
 corner, and 21 ps, one step of the unit's data sweep, for the lag.
 
 The table below gives the figures of ``signoff sim signoff/scpa.toml
-registers -j 3`` with the 125-period deck of this commit, on the
-registers and tree of commit 1a4f799, extracted. The 120-period deck
-before it gave the same figures within 0.4 ps (CI run of commit
-f46bbc4), but for the sign's set-up, which it could read only as 50 or
-100 ps.
+registers -j 3`` with the 125-period deck, on the registers of commit
+7e551b6 (sign register of 3/6 um) and the tree, extracted. The column
+in brackets is the same run on the registers of commit 1a4f799, whose
+sign register was 2/3 um.
 
 .. list-table::
    :header-rows: 1
@@ -354,55 +353,91 @@ f46bbc4), but for the sign's set-up, which it could read only as 50 or
      - ff_cold
    * - pulse_pct (%)
      - at least 40
-     - 45.6
-     - 42.9
-     - 47.9
+     - 45.7 (45.6)
+     - 42.9 (42.9)
+     - 47.9 (47.9)
    * - setup_ps
      - at most 80
-     - -96
-     - -129
-     - -74
+     - -96 (-96)
+     - -129 (-129)
+     - -74 (-74)
    * - hold_ps
      - at most 250
-     - 184
-     - 250
-     - 140
+     - 184 (184)
+     - 250 (250)
+     - 140 (140)
    * - sign_setup_ps
      - at most 80
-     - 50
-     - 100 (not met)
-     - 50
+     - 50 (50)
+     - 75 (100, not met)
+     - 25 (50)
    * - sign_hold_ps
      - at most 250
-     - -25
-     - -50
-     - 0
+     - -25 (-25)
+     - -25 (-50)
+     - 0 (0)
    * - unit_lead_ps
      - at least 188
-     - 270.2
-     - 179.7 (not met)
-     - 313.7
+     - 270.3 (270.2)
+     - 171.9, not met (179.7, not met)
+     - 313.8 (313.7)
    * - unit_lag_ps
      - at least 21
-     - 96.3
-     - 148.3
-     - 69.6
+     - 96.2 (96.3)
+     - 149.3 (148.3)
+     - 69.5 (69.6)
    * - tree_skew_ps (stretch)
      - at most 2
-     - 8.1
-     - 7.7
-     - 8.4
+     - 8.1 (8.1)
+     - 7.8 (7.7)
+     - 8.4 (8.4)
 
-The rows ``registers_sign_setup`` and ``registers_unit_lead`` are not
-met at ss_hot. ``signoff/pending`` may hold only rows of the locked list,
-so both are stretch rows in ``signoff/scpa.toml`` for now: printed at
-every run, gating nothing, with their limits unchanged. The hold at
+The row ``registers_unit_lead`` is not met at ss_hot. ``signoff/pending``
+may hold only rows of the locked list, so it is a stretch row in
+``signoff/scpa.toml`` for now: printed at every run, gating nothing, with
+its limit unchanged. ``registers_sign_setup``, met in the run above, is a
+binding row again. The hold at
 ss_hot lies between 239 and 250 ps, the last two offsets of the sweep, so
-the row holds only at its limit. At ss_hot a falling sign 75 ps before
-the edge is captured, but a rising one is not, so the sign's set-up there
-lies between 75 and 100 ps. The static register's master must pass the
-new sign through its input gate and forward inverter before lo_p rises,
-and a rising sign enters through the PMOS alone. The tree skew grew from 5.6 ps with the registers as first
+the row holds only at its limit.
+
+With the 2/3 um sign register a falling sign 75 ps before the edge was
+captured at ss_hot but a rising one was not, because the master must pass
+the new sign through its input gate and forward inverter before lo_p
+rises, and a rising sign enters through the PMOS alone. A scratch deck of
+the extracted registers and tree (not part of the project) stepped the
+sign alone at ss_hot, rising and falling, at offsets from -100 to
+-60 ps, and read the sign register's answer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sign register (pass gates and forward inverters, keepers)
+     - Last offset captured, rising and falling (ps)
+     - Answer after the edge at -100 ps (ps)
+   * - 2/3 um, 0.3 um (commit 1a4f799)
+     - -80, -75
+     - 298
+   * - 2/6 um, 0.3 um
+     - -60, -60 (the last offset of the deck)
+     - 244
+   * - 3/6 um, 0.3 um (drawn)
+     - -60, -60 (the last offset of the deck)
+     - 214
+   * - 2/3 um, 1/2 um
+     - none
+     - missed
+   * - 2/6 um, 1/2 um
+     - -85, -85
+     - 296
+
+Near its boundary the 2/3 um register answered up to 110 ps late, at -80 ps
+406 ps after the edge. At ff_cold the drawn register answers 92 to 99 ps
+after the edge, against 110 to 121 ps before, still ahead of the lo_n
+edge that the ``lo_n`` side's request flip-flop samples. The wider
+register cost the units' lead at ss_hot 8 ps on the rising data captured
+late (bits changing 194 and 216 ps after the edge, 172 and 173 ps of lead)
+and 1 to 4 ps on the others (201 to 207 ps), by a bit-by-bit reading of
+the run above. The tree skew grew from 5.6 ps with the registers as first
 drawn; the second bank's chain now loads the tap with 52 um of gate
 instead of 13 um, a likely cause that was not checked.
 
