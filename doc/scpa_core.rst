@@ -611,8 +611,8 @@ between units of the lowest and the highest row pair.
 current at ``rail``, biased at VDD, and prints the capacitance
 -1/(omega Im Z) and the series resistance Re Z at 2.4 GHz and at 10 MHz.
 Its rows from ``signoff sim signoff/scpa.toml decap`` on the cell of
-commit 7a836db are given below, with those of the cell of commit 04a547b
-(the CI run of commit aadb9cd gave the same) in parentheses.
+commit 0f8ed85, whose damping branch is doubled, are given below, with
+those of the cell of commit 7a836db in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -623,27 +623,25 @@ commit 7a836db are given below, with those of the cell of commit 04a547b
      - ff_cold
      - Limit
    * - decap_capacitance (pF at 2.4 GHz)
-     - 203.3 (202.0)
-     - 196.1 (195.6)
-     - 209.8 (207.9)
+     - 210.2 (203.3)
+     - 205.2 (196.1)
+     - 215.0 (209.8)
      - at least 100
    * - decap_esr (ohm at 2.4 GHz)
-     - 0.144 (0.122)
-     - 0.138 (0.116)
-     - 0.148 (0.127)
+     - 0.126 (0.144)
+     - 0.118 (0.138)
+     - 0.134 (0.148)
      - at most 0.2
 
-At 10 MHz the bench gives 341.5 pF at tt, against 340.3 pF in a hand
+At 10 MHz the bench gives 506.6 pF at tt, against 505.2 pF in a hand
 calculation from the drawn gate and MIM areas at 12.7 fF/um2 and
 1.5 fF/um2 (``tests/test_decap.py``, whose fixture is this run). At
 2.4 GHz the damping branch, behind its resistor, adds only part of its
-capacitance. The series resistance rose by about 0.02 ohm with the
-fewer, wider fingers and the capacitors' own links. Neither the extraction
-nor the model holds the gate poly's resistance, so the row does not see
-it. With the hand figure of section 3.4 added, the series resistance at tt
-would be about 0.22 ohm, over the 0.2 ohm of the plan, against about
-0.17 ohm for the 30 um fingers. This is a risk of the 40 um fingers that
-no run here measures.
+capacitance. Neither the extraction nor the model holds the gate poly's
+resistance, so the row does not see it. With the hand figure of section
+3.4 added, the series resistance at tt would be about 0.21 ohm, over the
+0.2 ohm of the plan. This is a risk of the 40 um fingers that no run here
+measures.
 
 5 Figures of the schematic
 ==========================

@@ -20,6 +20,10 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "decap_tt.txt"
 SMALL = Decoupling(name="scpa_decap_small", fingers=40, damper_fingers=20, rows=2)
 
+# the cell drawn before the damping branch was doubled, on which the sizes
+# of the limit cases below were found
+FOUR_ROWS = Decoupling(damper_fingers=74, resistor_l=1.22, rows=4)
+
 
 def placed(script):
     """Fingers of each generated MOS length and the (w, l) of each cap_cmim in a Magic script."""
@@ -60,7 +64,7 @@ def test_drawn_fingers_and_caps_equal_the_netlist(cell):
 
 
 def test_rows_set_the_aspect():
-    square, tall = Decoupling(rows=4), Decoupling(rows=8)
+    square, tall = Decoupling(rows=5), Decoupling(rows=10)
     square.plan()
     tall.plan()
     assert tall.height > 1.8 * square.height and tall.width < 0.6 * square.width
@@ -132,7 +136,7 @@ def test_every_generated_device_is_within_the_kit_finger_limit():
     (dict(resistor_parts=0), "whole number"),
 ])
 def test_a_size_just_past_each_limit_is_refused(change, words, tmp_path):
-    cell = replace(Decoupling(), **change)
+    cell = replace(FOUR_ROWS, **change)
     with pytest.raises(kit.KitError, match=re.escape(words)):
         cell.write(tmp_path)
     assert list(tmp_path.iterdir()) == []
@@ -147,8 +151,24 @@ def test_a_size_just_past_each_limit_is_refused(change, words, tmp_path):
     dict(finger_w=18.175),
 ])
 def test_a_size_at_each_limit_is_drawn(change):
-    cell = replace(Decoupling(), **change)
+    cell = replace(FOUR_ROWS, **change)
     assert "magic::gencell sg13g2::cap_cmim" in cell.draw().finish("/dev/null")
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(resistor_w=217.16), "do not fit"),
+    (dict(resistor_w=217.15), None),
+    (dict(finger_w=10.74), "no room for its rail link"),
+    (dict(finger_w=10.745), None),
+])
+def test_the_drawn_cell_keeps_its_own_limits(change, words, tmp_path):
+    cell = replace(Decoupling(), **change)
+    if words is None:
+        assert "magic::gencell sg13g2::cap_cmim" in cell.draw().finish("/dev/null")
+        return
+    with pytest.raises(kit.KitError, match=re.escape(words)):
+        cell.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_small_cell_reaches_the_gds(tmp_path, magic):
@@ -173,7 +193,7 @@ def test_capacitance_matches_a_hand_calculation_at_10_mhz():
     """At 10 MHz the damping branch's resistor is negligible, so every gate and every MIM counts."""
     cell = Decoupling()
     hand_pf = (cell.gate_area() * GATE_FF_PER_UM2 + cell.mim_area() * kit.CMIM_AREA_FF) / 1000
-    assert 330 < hand_pf < 360
+    assert 490 < hand_pf < 520
     assert figures_of(FIXTURE)["cap_low_pf"] == pytest.approx(hand_pf, rel=0.05)
 
 
