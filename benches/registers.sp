@@ -5,15 +5,15 @@
 
 * -------------------------- supply feed ---------------------------
 * Ideal capacitors stand in for the core's VDD_DRV decoupling: 150 pF,
-* and 150 pF behind 2.2 ohm as in scpa_decap_drv.
+* and 300 pF behind 3.2 ohm as in scpa_decap_drv.
 Vdrv  drv_src  0        {vdd}
 Ldrv  drv_src  drv_mid  0.5n
 Rdrv  drv_mid  drv_core 0.1
 Lvss  vss_core vss_mid  0.25n
 Rvss  vss_mid  0        0.05
 Cdrv  drv_core vss_core 150p
-Rdamp drv_core damp     2.2
-Cdamp damp     vss_core 150p
+Rdamp drv_core damp     3.2
+Cdamp damp     vss_core 300p
 
 * ------------------------------ clock -----------------------------
 .param f      = 2.4e9

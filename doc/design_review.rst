@@ -380,3 +380,71 @@ carries each.
      - The codes bench keeps three settle periods.
      - ``benches/codes.sp`` (three settle periods before each DFT period)
        and the settling check of ``doc/scpa_core.rst``, section 6.
+
+6 Findings of the review of the sign and codes benches' revision
+================================================================
+
+A review of the revision that moved the sign rows to long holds and asked
+for a quiet start-up of the codes bench found the faults below. They are
+listed by their numbers in that review, with the part of the project that
+carries each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 28 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 5.1
+     - A defined register state alone left the start-up loud
+     - high
+     - The registers and the LO tree draw about 18 mW of VDD_DRV at
+       code 0, which stepped the feed at t = 0, and the settling check's
+       12-period reference lay inside the ring.
+     - No step of the feed's current at start-up, codes 0 to 4 compared
+       once with a 30-period start-up, and a 36-period reference for the
+       settling check.
+     - ``benches/codes.sp`` (initial conditions at code 0 and a bench
+       current source that carries the code-0 current through the bond
+       wires) and ``python -m sailet.scpa.bench_check --parts
+       startup,settle``, with their figures in ``doc/scpa_core.rst``,
+       section 6. Those figures were taken with the decoupling as it was
+       before its damping branch was doubled, and were not run again.
+   * - 5.2
+     - A DFT at the settling time can misread a state by 0.1 LSB
+     - high
+     - Residues of +0.06 and -0.05 LSB turn a true 0.018 LSB into 0.128
+       LSB, and residues of -0.06 and 0 turn 0.15 LSB into 0.09 LSB.
+     - Each state's figure from its first period under 0.02 LSB and
+       0.2 degrees against the hold's last four, and no figure where the
+       last exit falls in the hold's last fifth.
+     - ``sailet.measure.sign_hold_post`` and its tests, with a second
+       reading of one run by ngspice's ``fourier``
+       (``doc/scpa_core.rst``, section 5.2).
+   * - 5.3
+     - The state before the step decided the reading
+     - medium
+     - With a ring cycle of 8.9 periods, a code 1 entered from 31 a few
+       periods before the step read about 31 or 17 periods of settling.
+     - Code 1 held for 30 periods in the hold's own sign before each step.
+     - ``benches/sign_hold.sp``.
+   * - 5.4
+     - The settling row from one sign state passed a one-sided core
+     - medium
+     - 9 periods with the sign low and 20 with it high read as 9.
+     - ``rail_settle_periods`` takes the larger of the two states.
+     - ``sailet.measure.sign_hold_post`` and its tests in both orders.
+   * - 5.5
+     - The holds did not fit the run-time slot
+     - medium
+     - Eight steps, a start-up and two holds with their dwells came to
+       211 periods.
+     - The holds run as their own bench of 132 periods beside the phase
+       steps of at most 60, and no core bench exceeds 135 periods.
+     - ``benches/sign.sp`` (60 periods), ``benches/sign_hold.sp``
+       (132 periods) and ``benches/codes.sp``, each with its measured
+       time in ``doc/scpa_core.rst``, sections 5 and 6.

@@ -259,7 +259,7 @@ for the inverted channel, a twentieth of its resistor.
 4 Benches
 =========
 
-Both benches feed ``vdd_pa`` and ``vdd_drv`` from ideal sources through
+The core's benches feed ``vdd_pa`` and ``vdd_drv`` from ideal sources through
 0.5 nH and 0.1 ohm each, and ``vss`` through 0.25 nH and 0.05 ohm, and load
 ``out`` with the L match from 50 ohm down to R_l = 10 ohm. The series coil,
 1.823 nH with the resistance of Q = 15, is the output of
@@ -269,18 +269,16 @@ A test checks the decks' values against ``network.match``.
 
 ``benches/codes.sp`` steps the code from 0 to 31, one code every four
 periods after three periods at code 0, with sign low and 20 ps LO edges,
-131 periods in all. Each data change comes a quarter period after lo_p
-falls, 2.25 periods before its code's first period, because the first
-bottom-plate pulse of a newly registered code follows 1.6 to 2.3 periods
-after the registering edge. ``sailet.measure.codes_post`` takes one
-coherent DFT a code over the fourth period.
+131 periods in all, from a quiet start-up (section 6). Each data change
+comes a quarter period after lo_p falls, 2.25 periods before its code's
+hold, because the first bottom-plate pulse of a newly registered code
+follows 1.7 to 2.5 periods after the registering edge.
+``sailet.measure.codes_post`` takes one coherent DFT a code from 2.5 to
+3.5 periods into its hold.
 
-``benches/sign.sp`` holds code 31 with sign low for 15 periods and then
-runs eight blocks of 16 periods. At phase k/8 + 1/16 of the first period
-of block k, the code falls to 1 and the sign toggles. Eight periods later,
-at the same phase, the code returns to 31. ``sailet.measure.sign_post``
-takes the DFT of code 31 in the last period of each block and compares
-each block with the one before.
+The sign rows come from two benches, ``benches/sign.sp`` with the eight
+phase steps and ``benches/sign_hold.sp`` with the two long holds, which
+section 5.2 describes.
 
 4.1 Registers bench
 -------------------
@@ -646,11 +644,10 @@ measures.
 5 Figures of the schematic
 ==========================
 
-The figures of this section come from runs on the core's schematic with
-the registers as first drawn. The registers redrawn in commit 1a4f799
-change the schematic's sign path and clock chains, and the codes and sign
-benches were not run again for this datasheet; the sign-off run of CI
-prints their figures of today.
+The figures of this section come from runs on the core's schematic,
+each naming its commit. Runs before commit 1a4f799 had the registers as
+first drawn, and runs before commit 0f8ed85 the decoupling with its
+damping branch of 74 fingers.
 
 5.1 Codes bench
 ---------------
@@ -721,8 +718,49 @@ specification's stretch rows and the core's own.
      - 22.0 (21.5)
      - at most 60
 
-The four binding rows are met at every corner. A first run of the same
-command on commit bbf1a75, with the first version of the start-up's
+The four binding rows are met at every corner. With the damping branch
+doubled (commit 0f8ed85), ``signoff sim signoff/scpa.toml codes -j 3`` on
+commit 26fca74 gave the figures below at tt, ss_hot and ff_cold. The
+start-up comparison and the settling check of section 6 were not run
+again with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - pout_dbm
+     - 11.88
+     - 9.81
+     - 12.36
+   * - drain_eff_pct
+     - 59.7
+     - 55.0
+     - 58.9
+   * - inl_lsb
+     - 0.069
+     - 0.097
+     - 0.038
+   * - dnl_lsb
+     - 0.015
+     - 0.024
+     - 0.006
+   * - ampm_deg (stretch)
+     - 15.6
+     - 14.2
+     - 1.4
+   * - vdd_pa_ripple_mv, vdd_drv_ripple_mv (own, stretch)
+     - 17.6, 20.7
+     - 12.4, 16.0
+     - 20.5, 22.4
+   * - code-0 amplitude (mV)
+     - 0.23
+     - 0.33
+     - 0.36
+
+A first run of the same command on commit bbf1a75, with the first version of the start-up's
 current source (section 6), gave the same binding figures within 0.0011
 LSB, with the same power and efficiency, and AM-PM 0.23 and 0.43 degrees
 lower at tt and ss_hot.
@@ -829,10 +867,13 @@ is printed. The counts from the registering edge include the core's
 latency. At tt code 31 reaches the output within period 2 in both
 states, and at ss_hot with sign high within period 3.
 
-The figures below come from ``signoff sim signoff/scpa.toml sign
-sign_hold -j 3 --out /tmp/wt_sign_runs`` on commit fb0360d, on the
-schematic of ``scpa_core``. Where a run gave no figure, the table gives
-the reason from its post script.
+The figures below come from ``signoff sim signoff/scpa.toml sign_hold
+sign -j 4`` on commit 0f8ed85, whose decoupling has its damping branch
+doubled (section 5.3), on the schematic of ``scpa_core``. The figures in
+brackets come from ``signoff sim signoff/scpa.toml sign sign_hold -j 3``
+on commit fb0360d, with the damping branch of 74 fingers behind 1.75 ohm.
+Where a run gave no figure, the table gives the reason from its post
+script.
 
 .. list-table::
    :header-rows: 1
@@ -843,59 +884,68 @@ the reason from its post script.
      - ff_cold
      - Limit
    * - sign_phase_deg (sign_hold)
-     - no figure, neither state settles
-     - no figure, sign low settles in period 35 and sign high not at all
-     - no figure, neither state settles
+     - 0.157 (no figure, neither state settles)
+     - 0.196 (no figure, sign low settles in period 35 and sign high not
+       at all)
+     - 0.105 (no figure, neither state settles)
      - at most 2
    * - sign_gain_lsb (sign_hold)
-     - no figure, as above
-     - no figure, as above
-     - no figure, as above
+     - 0.026 (no figure)
+     - 0.055 (no figure)
+     - 0.031 (no figure)
      - at most 0.1
+   * - settled period, sign low and high (sign_hold)
+     - 20, 20 (none, none)
+     - 26, 23 (35, none)
+     - 21, 21 (none, none)
+     - before period 28.8
    * - rail_settle_periods (sign_hold)
-     - no figure (band from periods 29 and 29)
-     - no figure (band from periods 31 and 31)
-     - no figure (band from periods 28 and 29)
+     - 16, not met (no figure, band from periods 29 and 29)
+     - 19, not met (no figure, band from periods 31 and 31)
+     - 17, not met (no figure, band from periods 28 and 29)
      - at most 10
    * - sign_pulse_pct (sign)
-     - 45.5
-     - 42.0
-     - 47.0
+     - 45.7 (45.5)
+     - 42.2 (42.0)
+     - 47.1 (47.0)
      - at least 40
    * - sign_first_pct (sign)
-     - 56.4
-     - 60.4
-     - 53.0
+     - 58.0 (56.4)
+     - 61.7 (60.4)
+     - 54.0 (53.0)
      - at least 40
    * - vdd_pa_ripple_mv (sign)
-     - 120.7
-     - 112.9
-     - 160.0
+     - 94.1 (120.7)
+     - 99.2 (112.9)
+     - 104.2 (160.0)
      - at most 60
    * - vdd_drv_ripple_mv (sign)
-     - 152.0
-     - 125.8
-     - 202.4
+     - 127.2 (152.0)
+     - 113.3 (125.8)
+     - 145.1 (202.4)
      - at most 60
 
-The clock selection gives whole pulses at every corner. The tree root is
-low for 1.9 to 2.0 periods at each sign change, and unit 1's first pulse
-after it is at least 53.0 % of the period. The shortest time at the root
+The clock selection gives whole pulses at every corner. In the run of
+commit fb0360d the tree root was low for 1.9 to 2.0 periods at each sign
+change, and unit 1's first pulse after it was at least 53.0 % of the
+period. The shortest time at the root
 is a low stretch of 0.42 period at ss_hot, just before the hand-over gap
 of step 1. At ss_hot unit 1's gap starts 3.4 to 4.6 periods after the
 change and ends 5.1 to 6.5 periods after it.
 
 The ripple rows are not met at any corner. Each step follows the one
-before by 6 periods while the rails ring for about 30, so the rings add,
-and the largest ripple comes at step 1 or 2. Step 0, which follows
-9 periods at code 31, gives 28 and 63 mV at tt, 24 and 51 mV at ss_hot
-and 38 and 99 mV at ff_cold on VDD_PA and VDD_DRV. The first bench, with
+before by 6 periods while the rails still ring, so the rings add, and the
+largest ripple comes at step 1 or 2. In the run of commit fb0360d step 0,
+which follows 9 periods at code 31, gave 28 and 63 mV at tt, 24 and 51 mV
+at ss_hot and 38 and 99 mV at ff_cold on VDD_PA and VDD_DRV, and in the
+run of commit 0f8ed85 36 and 67 mV at tt and 32 and 52 mV at ss_hot. The first bench, with
 16-period blocks and its ripple taken over the 8 periods of code 1, gave
 48 to 73 mV on VDD_PA and 75 to 116 mV on VDD_DRV (CI run of commit
 6d908fc).
 
-The sign_hold bench gives no sign or settling figure at any corner,
-because the ring of the rails outlasts the hold. At tt, the fundamental
+With the damping branch of commit fb0360d the sign_hold bench gave no
+sign or settling figure at any corner, because the ring of the rails
+outlasted the hold. At tt, the fundamental
 after the step to code 31 rings with a cycle of about 9 LO periods
 (about 270 MHz). In the sign-low hold its phase residue peaks at 7.0 degrees
 in period 9, 2.4 degrees in period 18 and 0.7 degrees in period 27,
@@ -908,10 +958,10 @@ hold at ss_hot. The phase residue of the last four periods alone spans
 about 0.5 degrees at tt. The means of the last four periods of the two states
 differ by -0.018 degrees and 0.006 LSB at tt. This is given for
 information only, because those periods are not settled by the rule.
-The rail settling is therefore far above its target of 10 periods at
-every corner. The levers of the plan's section 5.7 (the damping branch's
-resistance against the loop's characteristic impedance, and the loop
-inductance) were not tried for this datasheet.
+The damping branch doubled in commit 0f8ed85 (section 5.3) lets both
+states settle by period 26 at every corner, and the two states then
+differ by at most 0.20 degrees and 0.055 LSB. The rails' settling, 16 to
+19 periods, is still over its target of 10.
 
 The settled-period reading was compared once with a second reading of
 the same tt run. A scratch script, not part of the project, replays
@@ -968,6 +1018,76 @@ the 8-core machine mostly busy.
      - 397 s, 379 s
      - 350 s, 340 s
      - 371 s, 362 s
+
+5.3 Rails' settling
+-------------------
+
+After a large step the two rails ring together through the shared VSS
+bond. A lumped model of the feed (each rail's bond of 0.5 nH and 0.1 ohm,
+the VSS bond of 0.25 nH and 0.05 ohm, 190 pF of main gate and MIM
+capacitance on each rail, and the damping branch) gives that mode at
+about 275 MHz, with the decay times below. It is an eigenvalue
+calculation in a scratch script, not part of the project, and leaves out
+the units and the rest of the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping branch
+     - Decay time at its resistance (LO periods)
+     - Best resistance and decay time
+   * - 150 pF
+     - 7.6 at 2.2 ohm, 6.2 at 3 ohm, 5.4 at 4 ohm
+     - 5 ohm, 5.2 periods
+   * - 300 pF
+     - 4.3 at 2.2 ohm, 3.4 at 3 ohm, 3.6 at 4 ohm
+     - 3.25 ohm, 3.4 periods
+   * - 450 pF
+     - 2.9 at 2.2 ohm, 2.9 at 3 ohm, 4.1 at 4 ohm
+     - 2.75 ohm, 2.7 periods
+
+The sign_hold bench showed a decay time of about 8 periods with 150 pF
+behind 1.75 ohm, the simulated resistance, where the model gives 8.8. From a residue of
+16 degrees, the band of 0.5 degrees needs 3.5 decay times, so 10 periods
+need a decay time under 3 periods. The levers were tried at tt on the
+sign_hold bench, each a scratch copy of the run of commit fb0360d with the
+decoupling's netlist changed (not part of the project). The resistances
+are the kit model's rsil, without the damping fingers' channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping branch
+     - Settled period, sign low and high
+     - Rails' settling, sign low and high
+   * - 150 pF behind 1.75 ohm (commit fb0360d)
+     - none, none
+     - 29, 29
+   * - 150 pF behind 3.5 ohm
+     - 30 (after period 28.8), 27
+     - 22, 23
+   * - 150 pF behind 4.0 ohm
+     - 29 (after period 28.8), 25
+     - 19, 22
+   * - 300 pF behind 1.75 ohm
+     - 26, 27
+     - 21, 18
+   * - 300 pF behind 2.49 ohm
+     - 21, 21
+     - 16, 17
+
+The model's decay times for these five are 8.8, 5.7, 5.4, 5.2 and 3.8
+periods, in the order of the settling that the bench gave.
+
+The drawn cell takes the second row of the model: 148 damping fingers of
+40 by 4 um, 300 pF, behind 3.0 ohm of rsil, about 3.2 ohm with the
+fingers' channel (section 3.4). It settles both states by period 20 at
+tt and by period 26 at ss_hot, and the rails' settling is 16, 19 and
+17 periods at tt, ss_hot and ff_cold (section 5.2), so
+``rail_settle_periods`` is not met. It cost 74 MOS and 12,131 um2 a
+cell. The next lever of the model is a damping branch of 450 pF, about
+another 74 fingers a cell, or a smaller loop inductance, which is the
+tile's bonding and not the core's.
 
 6 Bench settings
 ================

@@ -64,11 +64,11 @@ def test_tree_leaves_are_in_phase_and_each_quad_is_driven_once():
     assert {depth[net] for net in outputs} == {4}
 
 
-def test_decoupling_is_near_150_pf_with_a_damped_branch():
+def test_decoupling_is_near_150_pf_with_a_300_pf_damped_branch():
     decap = ScpaCore().decap
-    assert 145 < decap.cap_pf < 155 and 145 < decap.damper_pf < 155
+    assert 145 < decap.cap_pf < 155 and 295 < decap.damper_pf < 305
     assert decap.finger_l <= 1.0 and decap.damper_finger_l <= 4.0
-    assert decap.damper_ohm + decap.channel_ohm == pytest.approx(2.2, abs=0.01)
+    assert decap.damper_ohm + decap.channel_ohm == pytest.approx(3.22, abs=0.01)
 
 
 def test_one_decoupling_cell_sits_on_each_rail():
