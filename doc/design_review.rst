@@ -269,7 +269,10 @@ that carries each.
        blocks, with the 30-MOS unit, hold 2728 MOS and cost about 32 CPU-s
        a period at tt once their last resistors under 0.1 ohm are merged,
        and converge slowly without that (``doc/scpa_core.rst``, section
-       7.3). The drawn core is not timed yet.
+       7.3). The damping branch has since been doubled to 148 fingers, 444
+       MOS a cell, so that the rails settle inside the sign_hold bench's
+       holds (``doc/scpa_core.rst``, section 5.3), and the joined blocks were not timed
+       again. The drawn core is not timed yet.
    * - 3.5
      - The decoupling was sized at the limit of its own ripple rows
      - medium
@@ -279,10 +282,10 @@ that carries each.
      - About 150 pF on each rail, sized at ff_cold, with at most 0.2 ohm of
        series resistance on VDD_PA, and the ripple rows held in the codes
        and the sign bench.
-     - 150 pF on each rail and a damped branch of another 150 pF behind
-       2.2 ohm, added because the undamped ring of the bond wires moved the
-       INL (``doc/scpa_core.rst``, section 3.4). The codes bench holds the
-       ripple under 30 mV at every corner, but the sign bench, whose code
+     - 150 pF on each rail and a damped branch of 300 pF behind about
+       3.2 ohm, added because the undamped ring of the bond wires moved the
+       INL (``doc/scpa_core.rst``, sections 3.4 and 5.3). The codes bench
+       holds the ripple under 30 mV at every corner, but the sign bench, whose code
        steps from 31 to 1 with every sign change, rings both rails by far
        more than 60 mV (section 5.2). The ripple rows are the core's own
        stretch rows and are not met there. ``sailet/scpa/network.py`` takes the VSS bond

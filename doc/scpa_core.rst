@@ -659,9 +659,8 @@ holds the registers redrawn in commit 1a4f799, and the bench starts
 quietly and takes each code's DFT from 2.5 to 3.5 periods into its hold
 (section 6). The figures of the CI run of commit 6d908fc, with the
 registers as first drawn, the old start-up and the DFT three periods into
-each hold, follow in parentheses. The sign bench's figures of section 5.2
-and the cost of section 7 come from that CI run and the one of commit
-aadb9cd. The first four rows are binding; the others are the
+each hold, follow in parentheses. The cost of section 7 comes from that
+CI run and the one of commit aadb9cd. The first four rows are binding; the others are the
 specification's stretch rows and the core's own.
 
 .. list-table::
