@@ -35,3 +35,24 @@ def write_wrdata(path, waves):
     np.savetxt(path, np.column_stack(columns), fmt="% .8e")
     path.with_name(path.name + ".names").write_text("\n".join(waves) + "\n")
     return path
+
+
+def spoil(path, fault, line=500):
+    """Apply one of the file faults that every post script must refuse; False if fault is none of them."""
+    names = path.with_name(path.name + ".names")
+    lines = path.read_text().splitlines()
+    if fault == "missing file":
+        path.unlink()
+    elif fault == "missing names":
+        names.unlink()
+    elif fault == "empty file":
+        path.write_text("")
+    elif fault == "garbled line":
+        lines[line] = lines[line].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif fault == "short line":
+        lines[line] = " ".join(lines[line].split()[:-1])
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        return False
+    return True

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sailet.measure.sign_hold_post import figures, main, settled_period
-from tests.benchrun import write_wrdata
+from tests.benchrun import spoil, write_wrdata
 
 PERIOD = 1 / 2.4e9
 OMEGA  = 2 * math.pi / PERIOD
@@ -188,20 +188,9 @@ def garble(tmp_path, fault):
     waves = bench(periods=RUN - 0.01 if fault == "too short" else RUN, step=fault != "no step")
     path = write_wrdata(tmp_path / "sign_hold.txt", waves)
     names = path.with_name(path.name + ".names")
-    lines = path.read_text().splitlines()
-    if fault == "missing file":
-        path.unlink()
-    elif fault == "missing names":
-        names.unlink()
-    elif fault == "empty file":
-        path.write_text("")
-    elif fault == "garbled line":
-        lines[500] = lines[500].replace("e-", "x-", 1)
-        path.write_text("\n".join(lines) + "\n")
-    elif fault == "short line":
-        lines[500] = " ".join(lines[500].split()[:-1])
-        path.write_text("\n".join(lines) + "\n")
-    elif fault == "missing vector":
+    if spoil(path, fault):
+        return path
+    if fault == "missing vector":
         names.write_text("\n".join(["v(out)"] + NAMES[1:]) + "\n")
     elif fault == "no output":
         table = np.loadtxt(path)

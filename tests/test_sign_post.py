@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from sailet.measure.sign_post import figures, intervals, main, read_wrdata
-from tests.benchrun import write_wrdata
+from tests.benchrun import spoil, write_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
@@ -276,17 +276,9 @@ def garble(tmp_path, fault):
         waves["v(root)"] = (times, vss)
     path = write_wrdata(tmp_path / "sign.txt", waves)
     names = path.with_name(path.name + ".names")
-    lines = path.read_text().splitlines()
-    if fault == "missing file":
-        path.unlink()
-    elif fault == "missing names":
-        names.unlink()
-    elif fault == "empty file":
-        path.write_text("")
-    elif fault == "garbled line":
-        lines[500] = lines[500].replace("e-", "x-", 1)
-        path.write_text("\n".join(lines) + "\n")
-    elif fault == "missing vector":
+    if spoil(path, fault):
+        return path
+    if fault == "missing vector":
         names.write_text("\n".join(NAMES[:-1] + ["v(vss)"]) + "\n")
     return path
 
