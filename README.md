@@ -57,7 +57,7 @@ The Python packages are listed in `requirements.txt` (Jinja2, numpy, scipy, pyte
 | `sailet/fixups/` | GDS fix-ups run by `make` after Magic (`extblock.py`) |
 | `sailet/templates/` | Jinja2 SPICE templates, one for each cell |
 | `benches/` | ngspice decks run by `signoff` |
-| `sailet/measure/` | post scripts of the benches (`codes_post.py`, `sign_post.py`), product code with tests |
+| `sailet/measure/` | post scripts of the benches (`codes_post.py`, `sign_post.py`, `sign_hold_post.py`, `registers_post.py`), product code with tests |
 | `models/` | the project's own models for testbenches |
 | `signoff/` | configurations, locked limits files and the pending list |
 | `tests/` | pytest cases, with inputs written here in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
