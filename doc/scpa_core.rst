@@ -336,10 +336,12 @@ at ss_hot (188 ps, section 4 of the unit's datasheet), taken at every
 corner, and 21 ps, one step of the unit's data sweep, for the lag.
 
 The table below gives the figures of ``signoff sim signoff/scpa.toml
-registers -j 3`` with the 125-period deck, on the registers of commit
-7e551b6 (sign register of 3/6 um) and the tree, extracted. The column
-in brackets is the same run on the registers of commit 1a4f799, whose
-sign register was 2/3 um.
+registers -j 3`` with the 125-period deck of commit b10bcbc, whose ideal
+stand-in for the VDD_DRV decoupling has 300 pF behind 3.2 ohm as the
+drawn cell now does, on the registers of commit 7e551b6 (sign register of
+3/6 um) and the tree, extracted. The figures in brackets come from the
+same command with the deck of commit e6efea0 (150 pF behind 2.2 ohm) on
+the registers of commit 1a4f799, whose sign register was 2/3 um.
 
 .. list-table::
    :header-rows: 1
@@ -352,8 +354,8 @@ sign register was 2/3 um.
    * - pulse_pct (%)
      - at least 40
      - 45.7 (45.6)
-     - 42.9 (42.9)
-     - 47.9 (47.9)
+     - 43.0 (42.9)
+     - 47.8 (47.9)
    * - setup_ps
      - at most 80
      - -96 (-96)
@@ -376,14 +378,14 @@ sign register was 2/3 um.
      - 0 (0)
    * - unit_lead_ps
      - at least 188
-     - 270.3 (270.2)
-     - 171.9, not met (179.7, not met)
-     - 313.8 (313.7)
+     - 269.8 (270.2)
+     - 175.6, not met (179.7, not met)
+     - 313.5 (313.7)
    * - unit_lag_ps
      - at least 21
-     - 96.2 (96.3)
-     - 149.3 (148.3)
-     - 69.5 (69.6)
+     - 96.4 (96.3)
+     - 149.9 (148.3)
+     - 69.7 (69.6)
    * - tree_skew_ps (stretch)
      - at most 2
      - 8.1 (8.1)
@@ -431,11 +433,14 @@ sign alone at ss_hot, rising and falling, at offsets from -100 to
 Near its boundary the 2/3 um register answered up to 110 ps late, at -80 ps
 406 ps after the edge. At ff_cold the drawn register answers 92 to 99 ps
 after the edge, against 110 to 121 ps before, still ahead of the lo_n
-edge that the ``lo_n`` side's request flip-flop samples. The wider
-register cost the units' lead at ss_hot 8 ps on the rising data captured
-late (bits changing 194 and 216 ps after the edge, 172 and 173 ps of lead)
+edge that the ``lo_n`` side's request flip-flop samples. With the
+earlier deck (150 pF behind 2.2 ohm), the wider register cost the units'
+lead at ss_hot 8 ps on the rising data captured late (bits changing 194
+and 216 ps after the edge, 172 and 173 ps of lead, 171.9 ps for the row)
 and 1 to 4 ps on the others (201 to 207 ps), by a bit-by-bit reading of
-the run above. The tree skew grew from 5.6 ps with the registers as first
+that run. With the deck's decoupling brought up to the drawn cell, the
+row reads 175.6 ps; the late captures move by several picoseconds with
+the supply's ring, and the other figures by under 1 ps. The tree skew grew from 5.6 ps with the registers as first
 drawn; the second bank's chain now loads the tap with 52 um of gate
 instead of 13 um, a likely cause that was not checked.
 
