@@ -578,8 +578,8 @@ deck.
 A wider output stage loads the flip-flop's inner node and the clock, so
 its outputs rose later. The larger chains were slower, because each
 stage loads the one before it more. An earlier clock gives the second bank less set-up on its rising
-outputs, which then take longer, so the lead with the sign low did not
-grow. The six-inverter chain from the root also cut the units' least
+outputs, which then take longer, so the lead with the sign low grew by
+at most 1 ps. The six-inverter chain from the root also cut the units' least
 lag at ff_cold in this deck to 51 ps, against 69 ps for the drawn
 registers. None of these is drawn. The levers left
 are a shorter boundary clock chain, which samples nearer the lo_p edge

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from sailet.measure.codes_post import average, figures, fundamental, main, read_wrdata
-from tests.benchrun import write_wrdata
+from tests.benchrun import spoil, write_wrdata
 
 PERIOD  = 1 / 2.4e9
 OMEGA   = 2 * math.pi / PERIOD
@@ -463,13 +463,9 @@ def garble(tmp_path, fault):
     path = write_wrdata(tmp_path / "codes.txt", sweep(ramp(1.0), points=60))
     names = path.with_name(path.name + ".names")
     lines = path.read_text().splitlines()
-    if fault == "missing file":
-        path.unlink()
-    elif fault == "missing names":
-        names.unlink()
-    elif fault == "empty file":
-        path.write_text("")
-    elif fault == "blank file":
+    if spoil(path, "garbled line" if fault == "non-numeric" else fault):
+        return path
+    if fault == "blank file":
         path.write_text("\n  \n")
     elif fault == "empty names":
         names.write_text("\n")
@@ -479,12 +475,6 @@ def garble(tmp_path, fault):
         names.write_text("\n".join(NAMES[:-1] + ["V(LOAD)"]) + "\n")
     elif fault == "missing vector":
         names.write_text("\n".join(NAMES[:-1] + ["v(vss)"]) + "\n")
-    elif fault == "non-numeric":
-        lines[500] = lines[500].replace("e-", "x-", 1)
-        path.write_text("\n".join(lines) + "\n")
-    elif fault == "short line":
-        lines[500] = " ".join(lines[500].split()[:-1])
-        path.write_text("\n".join(lines) + "\n")
     elif fault == "long line":
         lines[500] += " 1.0 2.0"
         path.write_text("\n".join(lines) + "\n")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sailet.measure.registers_post import boundary, figures, main, read_wrdata, unit_window
-from tests.benchrun import run_deck, write_wrdata
+from tests.benchrun import run_deck, spoil, write_wrdata
 
 ROOT    = Path(__file__).resolve().parents[1]
 PERIOD  = 1 / 2.4e9
@@ -559,16 +559,7 @@ def test_bad_input_makes_main_fail(fault, written, tmp_path, capsys):
     lines = written.read_text().splitlines()
     path.write_text("\n".join(lines[:-50] if fault == "too short" else lines) + "\n")
     names.write_text(written.with_name("registers.txt.names").read_text())
-    if fault == "missing file":
-        path.unlink()
-    elif fault == "missing names":
-        names.unlink()
-    elif fault == "empty file":
-        path.write_text("")
-    elif fault == "garbled line":
-        lines[700] = lines[700].replace("e-", "x-", 1)
-        path.write_text("\n".join(lines) + "\n")
-    elif fault == "missing vector":
+    if not spoil(path, fault, line=700) and fault == "missing vector":
         names.write_text(names.read_text().replace("v(q30)", "v(q31)"))
     assert main([str(path), "--vdd", "1.2"]) == 1
     captured = capsys.readouterr()
