@@ -451,3 +451,27 @@ carries each.
      - ``benches/sign.sp`` (60 periods), ``benches/sign_hold.sp``
        (132 periods) and ``benches/codes.sp``, each with its measured
        time in ``doc/scpa_core.rst``, sections 5 and 6.
+
+7 Findings of the extracted blocks
+==================================
+
+The finding below comes from simulation of the drawn registers and LO tree
+after extraction, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 28 28 14
+
+   * - No.
+     - Finding
+     - Status
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 7.1
+     - The drawn clock selection's two paths are unmatched
+     - open
+     - After extraction the sign turn fails the 2 degree limit of
+       ``sign_phase``.
+     - None. No row of the specification binds the turn.
+     - No bench. The sign benches use the registers' schematic.

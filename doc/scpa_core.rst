@@ -38,8 +38,10 @@ The ports are listed below in the order of the subcircuit. The plan's bus
      - complementary LO clocks, CMOS levels, 2.4 GHz
    * - ``sign``
      - in
-     - high selects ``lo_n``, which turns the output phase by 180 degrees,
-       registered with ``d``
+     - registered with ``d``, high selects ``lo_n``, which turns the output
+       phase by 180 degrees on the registers' schematic. With the drawn
+       registers and LO tree extracted, the turn falls several degrees short
+       and fails the 2 degree limit of ``sign_phase``.
    * - ``d0`` to ``d30``
      - in
      - thermometer code, registered on ``lo_p`` rising
@@ -877,7 +879,9 @@ doubled (section 5.3), on the schematic of ``scpa_core``. The figures in
 brackets come from ``signoff sim signoff/scpa.toml sign sign_hold -j 3``
 on commit fb0360d, with the damping branch of 74 fingers behind 1.75 ohm.
 Where a run gave no figure, the table gives the reason from its post
-script.
+script. These are figures of the registers' schematic, and with the drawn
+registers and LO tree extracted the sign turn fails the 2 degree limit of
+``sign_phase``.
 
 .. list-table::
    :header-rows: 1
