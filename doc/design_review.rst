@@ -272,7 +272,9 @@ that carries each.
        7.3). The damping branch has since been doubled to 148 fingers, 444
        MOS a cell, so that the rails settle inside the sign_hold bench's
        holds (``doc/scpa_core.rst``, section 5.3), and the joined blocks were not timed
-       again. The drawn core is not timed yet.
+       again. Its fingers are now 37.5 um wide, 316 and 158 of them, 474
+       MOS a cell, so that every part of a diffusion lies within 20 um of
+       a substrate tap (LU.b). The drawn core is not timed yet.
    * - 3.5
      - The decoupling was sized at the limit of its own ripple rows
      - medium

@@ -297,6 +297,12 @@ Magic after ``gds readonly true``. The writer takes the pin boxes (C and B
 on Metal1, E on Metal2) from that GDS. The collectors leave upwards and the
 bases downwards on Metal2 across both rings, and each emitter leaves on
 Metal3 towards its own side, so that the two halves are mirror images.
+The emitter's Metal2 is wider than 0.39 um, so the Metal2 of each via
+strip keeps 0.24 um from it (Mn.e): at Nx = 1 the collector's strip sits
+0.01 um above its pin's middle and the base's 0.015 um below, each cut
+still over its pin's Metal1, and at Nx = 4 the base's strip sits 0.015 um
+below. The writer refuses a pin too short to hold its cut that far off
+its middle.
 ``sailet/pcells.py`` holds the one list of cells built this way, given
 below.
 

@@ -211,31 +211,38 @@ core draws.
 --------------
 
 Each supply has its own bank of lv NMOS gate capacitance to ``vss``:
-296 fingers of 40 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
+316 fingers of 37.5 by 1 um, about 150 pF at 12.7 fF/um2. The fingers are
 1 um long because the kit's MOS model is quasi-static and would show a
 longer finger's channel resistance as nothing. Beside it, a damping
-branch of 148 fingers of 40 by 4 um, about 300 pF, sits behind a 3.0 ohm
+branch of 158 fingers of 37.5 by 4 um, about 300 pF, sits behind a 3.0 ohm
 rsil resistor (10 by 3.0 um, drawn as two parts of 5 um in parallel). The
 4 um fingers' own channel, about 0.23 ohm for the branch in a hand
 calculation with 4 kohm a square for the inverted channel, is taken off
 the resistor, so that the branch damps with about 3.2 ohm. Both
 rails use the one cell ``scpa_decap``. A main finger longer than 1 um, a
-damping finger longer than 4 um or any finger wider than 40 um is refused.
-At 40 um the gate poly, contacted at both ends, adds about 0.08 ohm to the
-main bank in a hand calculation (0.044 ohm at 30 um), which neither the
+damping finger longer than 4 um or any finger wider than 40 um is refused,
+and so is a finger so wide that a part of its diffusion lies more than
+20 um from a substrate tap (LU.b), which with the taps of the rows is any
+finger over 37.93 um. At 37.5 um the gate poly, contacted at both ends,
+adds about 0.07 ohm to the main bank in a hand calculation (0.08 ohm for
+296 fingers of 40 um, 0.044 ohm for 394 of 30 um), which neither the
 extraction nor the model shows.
 
 The fingers stand in five rows, two of main fingers under three of
 damping fingers, with every gate contacted at both ends. The rsil lies in
 the gap between the main and the damping rows. A ptap
-ring and a ptap stripe between each pair of rows keep every device near a
-substrate tap. Over the array, 63 cap_cmim add 54.3 pF. Each has its own
+ring, a ptap stripe between each pair of rows and a second stripe between
+the rsil and the damping rows keep every part of each diffusion within
+20 um of a tap (LU.b); the farthest part, in the bottom and top rows, lies
+19.79 um from one. Over the array, 56 cap_cmim add 55.3 pF. Each has its own
 Metal5 bottom plate and TopMetal1 pad, linked to ``vss`` through one Via4
 area (about 0.4 ohm) and to ``rail`` through one TopVia2 area (about
 0.3 ohm). With one shared plate and one shared sheet, most of the
 extraction's resistors under 0.1 ohm lay between the capacitors. TopMetal2
 carries two combs: ``rail`` from the bottom edge and ``vss`` from the top
-edge, where each port is labelled. The cell is 223.3 by 217.24 um.
+edge, where each port is labelled. Their fingers, wider than 5 um, run
+side by side for 173.75 um and stand 5 um apart (TM2.bR). The cell is
+237.24 by 205.75 um.
 
 The cell of commit 04a547b had 394 main fingers of 30 um and 197 damping
 fingers of 30 by 2 um (591 MOS, 188.06 by 198.44 um). The figures of both
@@ -616,8 +623,9 @@ between units of the lowest and the highest row pair.
 current at ``rail``, biased at VDD, and prints the capacitance
 -1/(omega Im Z) and the series resistance Re Z at 2.4 GHz and at 10 MHz.
 Its rows from ``signoff sim signoff/scpa.toml decap`` on the cell of
-commit 0f8ed85, whose damping branch is doubled, are given below, with
-those of the cell of commit 7a836db in parentheses.
+316 and 158 fingers of 37.5 um drawn now are given below, with those of
+the cell of commit 0f8ed85 (296 and 148 fingers of 40 um, combs 2 um
+apart) in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -628,25 +636,25 @@ those of the cell of commit 7a836db in parentheses.
      - ff_cold
      - Limit
    * - decap_capacitance (pF at 2.4 GHz)
-     - 210.2 (203.3)
-     - 205.2 (196.1)
-     - 215.0 (209.8)
+     - 211.3 (210.2)
+     - 206.5 (205.2)
+     - 215.9 (215.0)
      - at least 100
    * - decap_esr (ohm at 2.4 GHz)
-     - 0.126 (0.144)
-     - 0.118 (0.138)
-     - 0.134 (0.148)
+     - 0.125 (0.126)
+     - 0.117 (0.118)
+     - 0.133 (0.134)
      - at most 0.2
 
-At 10 MHz the bench gives 506.6 pF at tt, against 505.2 pF in a hand
+At 10 MHz the bench gives 508.2 pF at tt, against 506.6 pF in a hand
 calculation from the drawn gate and MIM areas at 12.7 fF/um2 and
 1.5 fF/um2 (``tests/test_decap.py``, whose fixture is this run). At
 2.4 GHz the damping branch, behind its resistor, adds only part of its
 capacitance. Neither the extraction nor the model holds the gate poly's
 resistance, so the row does not see it. With the hand figure of section
-3.4 added, the series resistance at tt would be about 0.21 ohm, over the
-0.2 ohm of the plan. This is a risk of the 40 um fingers that no run here
-measures.
+3.4 added, the series resistance at tt would be about 0.195 ohm, just
+under the 0.2 ohm of the plan. This is a risk of the wide fingers that no
+run here measures.
 
 5 Figures of the schematic
 ==========================
@@ -1087,8 +1095,8 @@ are the kit model's rsil, without the damping fingers' channel.
 The model's decay times for these five are 8.8, 5.7, 5.4, 5.2 and 3.8
 periods, in the order of the settling that the bench gave.
 
-The drawn cell takes the second row of the model: 148 damping fingers of
-40 by 4 um, 300 pF, behind 3.0 ohm of rsil, about 3.2 ohm with the
+The drawn cell takes the second row of the model: 158 damping fingers of
+37.5 by 4 um, 300 pF, behind 3.0 ohm of rsil, about 3.2 ohm with the
 fingers' channel (section 3.4). It settles both states by period 20 at
 tt and by period 26 at ss_hot, and the rails' settling is 16, 19 and
 17 periods at tt, ss_hot and ff_cold (section 5.2), so
@@ -1265,8 +1273,12 @@ the cells of commit ba3a7af, with the machine shared with other runs, so
 they vary by up to about a factor of 2 between runs. They are ngspice's own
 analysis times, which are elapsed times, not CPU times, so on a loaded
 machine they are larger than the CPU time. The rows marked lever 1 or 2
-are the blocks as drawn now, with their counts from ``signoff extract``. The decoupling cell's
-times are the range of five runs of the same deck.
+are the blocks as drawn with those levers, with their counts from ``signoff extract``. The decoupling cell's
+times of commit ba3a7af are the range of five runs of the same deck. Its
+row marked drawn now comes from one run each of ``python -m
+sailet.scpa.cost scpa_decap --periods 10`` and ``--periods 20`` on the
+extraction of ``signoff sim signoff/scpa.toml decap``, with only short
+test runs beside them on the machine, and its counts from that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -1325,6 +1337,12 @@ times are the range of five runs of the same deck.
      - 9661 R, 30 C
      - not run
      - not run
+   * - ``scpa_decap`` (fingers of 37.5 um, drawn now)
+     - 237.24 by 205.75
+     - 474 lv MOS, 56 cap_cmim, 2 rsil
+     - 10461 R, 30 C
+     - 21.6 (19.8 in the transient)
+     - 25.8 (24.6 in the transient)
 
 The registers' operating point takes about 100 s of their run, because
 the true single-phase flip-flops need source stepping to converge. Their

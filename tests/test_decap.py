@@ -14,14 +14,14 @@ from tests.benchrun import run_deck
 from sailet import gds, kit
 from sailet.cell import run_magic
 from sailet.magic import Rect
-from sailet.scpa.decap import GATE_FF_PER_UM2, Decoupling, holds, subtract
+from sailet.scpa.decap import GATE_FF_PER_UM2, LATCHUP_REACH, TM2_RUN, TM2_SPACE, TM2_WIDE, Decoupling, holds, subtract
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "decap_tt.txt"
 SMALL = Decoupling(name="scpa_decap_small", fingers=40, damper_fingers=20, rows=2)
 
-# the cell drawn before the damping branch was doubled, on which the sizes
-# of the limit cases below were found
+# four rows with the damping branch of 74 fingers that the cell had before
+# it was doubled; the sizes of the limit cases below were found on it
 FOUR_ROWS = Decoupling(damper_fingers=74, resistor_l=1.22, rows=4)
 
 
@@ -121,17 +121,18 @@ def test_every_generated_device_is_within_the_kit_finger_limit():
     (dict(finger_l=1.005), "outside 0.13 to 1.0"),
     (dict(damper_finger_l=4.005), "outside 0.13 to 4.0"),
     (dict(finger_w=40.005), "outside 0.15 to 40.0"),
+    (dict(finger_w=37.935), "N+ diffusion 20.0025 um from a substrate tap, over 20 um (LU.b)"),
     (dict(finger_w=0.145), "outside 0.15 to 40.0"),
     (dict(finger_w=30.001), "grid"),
     (dict(resistor_w=0.495), "under 0.5"),
     (dict(resistor_l=0.495), "under 0.5"),
     (dict(resistor_w=0.99, resistor_parts=2), "parts of 0.495 um are under 0.5"),
-    (dict(resistor_w=160.3), "do not fit"),
+    (dict(resistor_w=160.22), "do not fit"),
     (dict(rows=1), "need one each"),
     (dict(fingers=2, damper_fingers=1, rows=4), "more than the fingers fill"),
-    (dict(fingers=21, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1), "too narrow"),
+    (dict(fingers=30, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1, finger_w=25.0), "too narrow"),
     (dict(finger_w=7.92), "no room for cap_cmim"),
-    (dict(finger_w=18.17), "no room for its rail link"),
+    (dict(finger_w=17.62), "no room for its rail link"),
     (dict(fingers=2.5), "whole number"),
     (dict(resistor_parts=0), "whole number"),
 ])
@@ -143,12 +144,12 @@ def test_a_size_just_past_each_limit_is_refused(change, words, tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    dict(finger_l=1.0, damper_finger_l=4.0, finger_w=40.0),
+    dict(finger_l=1.0, damper_finger_l=4.0, finger_w=37.93),
     dict(resistor_w=1.0, resistor_parts=2),
-    dict(resistor_w=160.2),
-    dict(fingers=22, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1),
+    dict(resistor_w=160.21),
+    dict(fingers=31, damper_fingers=1, rows=2, resistor_w=1.0, resistor_parts=1, finger_w=25.0),
     dict(finger_w=7.925),
-    dict(finger_w=18.175),
+    dict(finger_w=17.625),
 ])
 def test_a_size_at_each_limit_is_drawn(change):
     cell = replace(FOUR_ROWS, **change)
@@ -156,10 +157,10 @@ def test_a_size_at_each_limit_is_drawn(change):
 
 
 @pytest.mark.parametrize("change, words", [
-    (dict(resistor_w=217.16), "do not fit"),
-    (dict(resistor_w=217.15), None),
-    (dict(finger_w=10.74), "no room for its rail link"),
-    (dict(finger_w=10.745), None),
+    (dict(resistor_w=231.1), "do not fit"),
+    (dict(resistor_w=231.09), None),
+    (dict(finger_w=10.375), "no room for its rail link"),
+    (dict(finger_w=10.38), None),
 ])
 def test_the_drawn_cell_keeps_its_own_limits(change, words, tmp_path):
     cell = replace(Decoupling(), **change)
@@ -169,6 +170,47 @@ def test_the_drawn_cell_keeps_its_own_limits(change, words, tmp_path):
     with pytest.raises(kit.KitError, match=re.escape(words)):
         cell.write(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cell", [Decoupling(), SMALL, Decoupling(rows=9)], ids=["default", "small", "nine_rows"])
+def test_every_row_lies_within_reach_of_a_tap(cell):
+    rows, _ = cell.plan()
+    assert max(cell.latchup_reach(row) for row in rows) <= LATCHUP_REACH
+
+
+def test_reach_of_the_bottom_row_matches_a_hand_figure():
+    """The ring's tap ends 1.07 um below the first diffusion and a stripe starts 1.0 um above it."""
+    cell = Decoupling()
+    rows, _ = cell.plan()
+    assert cell.latchup_reach(rows[0]) == pytest.approx((1.07 + cell.finger_w + 1.0) / 2)
+    assert cell.latchup_reach(rows[2]) == pytest.approx((1.0 + cell.finger_w + 1.0) / 2)
+
+
+def test_the_damper_row_above_the_rsil_has_its_own_stripe():
+    cell = Decoupling()
+    _, boundaries = cell.plan()
+    rsil = next(boundary for boundary in boundaries if boundary.kind == "rsil")
+    (low0, low1), (high0, high1) = cell.stripes(rsil)
+    assert low0 - rsil.low == pytest.approx(0.6) and rsil.high - high1 == pytest.approx(0.6)
+    assert high0 - (rsil.low + cell.rsil_body) == pytest.approx(0.84)
+
+
+def test_combs_keep_the_wide_space_beside_long_fingers():
+    """TM2.bR: fingers over 5 um wide that run side by side for more than 50 um are 5 um apart."""
+    cell = Decoupling()
+    rail, vss = cell.combs()
+    for finger in rail[1:]:
+        for strap in vss[1:]:
+            run = min(finger.y1, strap.y1) - max(finger.y0, strap.y0)
+            gap = max(strap.x0 - finger.x1, finger.x0 - strap.x1)
+            assert run > TM2_RUN and gap >= TM2_WIDE - 1e-9
+        assert vss[0].y0 - finger.y1 >= TM2_SPACE - 1e-9
+    assert all(strap.y0 - rail[0].y1 >= TM2_SPACE - 1e-9 for strap in vss[1:])
+
+
+@pytest.mark.parametrize("finger, space", [(50.0, TM2_SPACE), (50.005, TM2_WIDE), (10.0, TM2_SPACE)])
+def test_a_finger_wider_than_the_run_ends_at_the_wide_space(finger, space):
+    assert Decoupling.end_space(finger) == space
 
 
 def test_small_cell_reaches_the_gds(tmp_path, magic):
@@ -181,6 +223,14 @@ def test_small_cell_reaches_the_gds(tmp_path, magic):
         sorted((w, l) for _, _, w, l in SMALL.mims())
     poly = gds.layer_region(layout, top, (5, 0)).count()
     assert poly == SMALL.fingers + SMALL.damper_fingers + 2 * SMALL.resistor_parts
+
+    # LU.b read from the drawing: no N+ diffusion is left once the taps
+    # grow by the reach, and some is left a half micron short of it
+    activ, psd = gds.layer_region(layout, top, (1, 0)), gds.layer_region(layout, top, (14, 0))
+    taps, diffusion = activ & psd, activ - psd
+    reach = max(SMALL.latchup_reach(row) for row in SMALL.plan()[0])
+    assert (diffusion - taps.sized(round(reach / layout.dbu) + 1, 2)).is_empty()
+    assert not (diffusion - taps.sized(round((reach - 0.5) / layout.dbu), 2)).is_empty()
 
 
 # --------------------------- bench figures ------------------------

@@ -204,6 +204,44 @@ def test_pcell_pins_of_one_emitter(tmp_path):
     assert pins["B"][3] < pins["E"][1] < pins["E"][3] < pins["C"][1]
 
 
+# Pin boxes of the kit's npn13G2 at Nx = 1 (test_pcell_pins_of_one_emitter)
+NX1_PINS = {"C": (-0.925, 1.01, 0.925, 1.25), "B": (-0.975, -1.26, 0.975, -1.02), "E": (-0.745, -0.785, 0.745, 0.77)}
+
+
+@pytest.mark.parametrize("pin, shift", [("C", 0.01), ("B", -0.015)])
+def test_via_strips_keep_the_wide_space_from_the_emitter(pin, shift):
+    """Nx = 1: the strips move off their pins' middles until their Metal2 is 0.24 um from the emitter's."""
+    assert NpnPair(nx=1).strip_shift(NX1_PINS, pin) == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("pin, emitter, refused", [
+    ("C", (-0.785, 0.785), False), ("C", (-0.785, 0.79), True),
+    ("B", (-0.795, 0.77), False), ("B", (-0.8, 0.77), True),
+])
+def test_a_strip_moved_past_its_pin_is_refused(pin, emitter, refused):
+    """A 0.24 um pin holds a 0.19 um cut at most 0.025 um off its middle."""
+    pins = dict(NX1_PINS, E=(-0.745, emitter[0], 0.745, emitter[1]))
+    if refused:
+        with pytest.raises(kit.KitError, match=f"the {pin} pin of 0.24 um has no room"):
+            NpnPair(nx=1).strip_shift(pins, pin)
+    else:
+        assert abs(NpnPair(nx=1).strip_shift(pins, pin)) == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("name", ["npn_pair_small", "npn_pair_large"])
+def test_drawn_metal2_keeps_the_wide_space(tmp_path, magic, name):
+    """Every Metal2 gap across the pins is at least Mn.e's 0.24 um, read from the written GDS."""
+    paths = BY_NAME[name].write(tmp_path)
+    run_magic(paths["script"], gds_path=paths["gds"])
+    layout = kdb.Layout()
+    layout.read(str(paths["gds"]))
+    metal2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(10, 0))).merged()
+    gaps = metal2.space_check(round(0.3 / layout.dbu), False, kdb.Metrics.Projection, None,
+                              round(1.0 / layout.dbu), None)
+    widths = sorted({round(pair.distance() * layout.dbu, 3) for pair in gaps.each()})
+    assert widths and min(widths) >= 0.24, widths
+
+
 def test_unknown_pcell_is_refused(tmp_path):
     with pytest.raises(kit.KitError, match="no PCell entry 'npn13g2_nx9'"):
         pcells.build("npn13g2_nx9", tmp_path)

@@ -16,7 +16,9 @@ NTAP_INSET   = 0.30    # ntap diffusion inside the nwell bar, 1 um wide (NBL.a)
 CUT_INSET    = 0.17    # tap contacts inside their Metal1
 VIA_INSET    = 0.10    # via strips inside a pin
 VIA_HEIGHT   = 0.26
+VIA_CUT      = 0.19    # the via1 cut that Magic puts in a strip
 END_CAP      = 0.05    # Metal2 past the via strip's ends (M2.c1)
+WIDE_SPACE   = 0.24    # Metal2 beside the emitter's Metal2, which is wider than 0.39 um (Mn.e)
 LABEL        = 0.60
 
 
@@ -91,6 +93,25 @@ class NpnPair(Cell):
     def ports(self):
         return ["c1", "b1", "e1", "c2", "b2", "e2", "sub", "iso"]
 
+    def strip_shift(self, pins, pin):
+        """How far the via strip on the collector ("C") or base ("B") pin moves off the pin's middle.
+
+        The strip's Metal2 runs beside the emitter's, which is wide, so it
+        keeps Mn.e's space; the cut stays over the pin's Metal1.
+        """
+        x0, y0, x1, y1 = pins[pin]
+        emitter = pins["E"]
+        middle = (y0 + y1) / 2
+        if pin == "C":
+            shift = max(0.0, emitter[3] + WIDE_SPACE - (middle - VIA_HEIGHT / 2))
+        else:
+            shift = min(0.0, emitter[1] - WIDE_SPACE - (middle + VIA_HEIGHT / 2))
+        shift = round(shift, 3)
+        if abs(shift) > (y1 - y0 - VIA_CUT) / 2 + 1e-9:
+            raise kit.KitError(f"{self.name}: the {pin} pin of {y1 - y0:g} um has no room for a via strip "
+                               f"{WIDE_SPACE:g} um from the emitter's Metal2")
+        return shift
+
     def draw(self):
         pins = pcells.pins(self.pcell_gds)
         bx0, by0, bx1, by1 = pins["bbox"]
@@ -120,7 +141,7 @@ class NpnPair(Cell):
             # collector up and base down on Metal2, across both rings
             for pin, net, up in (("C", f"c{side}", True), ("B", f"b{side}", False)):
                 box = place(pins[pin])
-                middle = (box.y0 + box.y1) / 2
+                middle = (box.y0 + box.y1) / 2 + self.strip_shift(pins, pin)
                 strip = Rect(box.x0 + VIA_INSET, middle - VIA_HEIGHT / 2, box.x1 - VIA_INSET, middle + VIA_HEIGHT / 2)
                 s.paint("via1", strip)
                 wire = strip.grow(END_CAP, 0)

@@ -23,6 +23,11 @@ DECAP_L_MAX = 1.0
 # gate resistance, even contacted at both ends, is no longer small.
 DECAP_W_MAX = 40.0
 
+# LU.b: every part of an N+ diffusion lies within 20 um of a substrate tap.
+# The taps run above and below each row, so this bounds the fingers' width
+# more tightly than DECAP_W_MAX does.
+LATCHUP_REACH = 20.0
+
 # The damping branch's fingers may be 4 um long because its rsil sets its
 # loss. Their channel resistance, which the model does not show, is about
 # a fifth of the branch at 4 um, so the rsil is drawn that much smaller.
@@ -61,7 +66,10 @@ TAP_CUT      = 0.11    # tap contacts inside their Metal1
 GAP          = 1.60    # poly end to poly start across a rail or damp boundary
 RSIL_RISE    = 1.85    # rsil poly start above the lower row's poly end
 RSIL_PAD     = 0.50    # rail Metal1 below the rsil poly, room for two rows of via1
-RSIL_TOP     = 0.39    # rsil poly to the damper row's poly, its EXTBlock 0.21 clear
+HEAD_PAD     = 0.46    # damp Metal1 on the rsil's upper head, tall enough for a row of via1
+STRIPE_SPACE = 0.25    # Metal1 between a tap stripe and a gate or head piece
+EXTB_OVER    = 0.53    # the rsil generator's EXTBlock past each end of the body
+EXTB_SPACE   = 0.31    # EXTBlock to a tap stripe's pSD, which is its Metal1 (EXTB.c)
 RSIL_SPACE   = 1.00    # between rsil parts
 BOTTOM_RISE  = 0.60    # ring to the first row's poly
 BAR_HIGH     = 1.83    # rail bar top above the lower row's poly end
@@ -114,10 +122,12 @@ TV2_BORDER   = 0.50    # TopMetal1 and TopMetal2 past a TopVia2 cut
 TM2_STRAP    = 10.0    # vss finger over each channel
 TM2_BAR      = 14.0    # each comb's bar
 TM2_SPACE    = 2.00    # TM2.b
+TM2_WIDE     = 5.00    # TM2.bR: beside a line wider than 5 um over a run of more than 50 um
+TM2_RUN      = 50.0
 LABEL        = 4.00
 
 # a column's rail finger must hold its pads' links
-COLUMN_MIN   = max(MIM_SIDE_MIN, TM2_STRAP + 2 * TM2_SPACE - CHANNEL + PAD_LINK)
+COLUMN_MIN   = max(MIM_SIDE_MIN, TM2_STRAP + 2 * TM2_WIDE - CHANNEL + PAD_LINK)
 
 # The cap_cmim generator rounds its sides to 10 nm, so the tiles are sized on
 # that step to keep MIM.b between them.
@@ -205,10 +215,10 @@ class Decoupling(Cell):
     """
 
     name: str = "scpa_decap"
-    fingers: int = 296
-    finger_w: float = 40.0
+    fingers: int = 316
+    finger_w: float = 37.5
     finger_l: float = 1.0
-    damper_fingers: int = 148
+    damper_fingers: int = 158
     damper_finger_l: float = 4.0
     resistor_w: float = 10.0
     resistor_l: float = 3.0
@@ -266,8 +276,14 @@ class Decoupling(Cell):
         return RSIL_RISE + RSIL_HEAD + self.resistor_l
 
     @property
+    def upper_stripe(self):
+        """The second tap stripe's lower edge above the lower poly end: past the head's pad and the EXTBlock."""
+        return self.rsil_body + max(DAMP_PIECE + HEAD_PAD + STRIPE_SPACE, EXTB_OVER + EXTB_SPACE)
+
+    @property
     def rsil_gap(self):
-        return snap(self.rsil_body + RSIL_HEAD + RSIL_TOP)
+        """Lower poly end to the damper row's poly: the rsil, its head's pad and a tap stripe."""
+        return snap(self.upper_stripe + TAP[1] - TAP[0] + STRIPE_SPACE + PIECE_OUT)
 
     def split(self):
         """(decoupling rows, damper rows) that give the shortest rows; raises KitError on too few."""
@@ -326,6 +342,7 @@ class Decoupling(Cell):
         self.width = snap(self.x_inner[1] + RING_WIDTH)
         self.height = snap(self.y_inner[1] + RING_WIDTH)
         self.row_list, self.boundary_list = rows, boundaries
+        self.check_latchup()
         damper = [row for row in rows if row.kind == "damper"]
         self.rsil_span = (damper[0].devices[0][0], max(row.strips()[-1] for row in damper))
         if (self.rsil_span[1] - self.rsil_span[0]) / self.resistor_parts < self.part_w + RSIL_SPACE:
@@ -333,6 +350,36 @@ class Decoupling(Cell):
                                f"do not fit along the damper rows")
         self.mim_plan()
         return rows, boundaries
+
+    def stripes(self, boundary):
+        """Metal1 (y0, y1) of the tap stripes across a boundary: one, and a second above an rsil."""
+        if boundary.kind not in ("rail", "damp", "rsil"):
+            return []
+        found = [(boundary.low + TAP[0], boundary.low + TAP[1])]
+        if boundary.kind == "rsil":
+            found.append((boundary.low + self.upper_stripe, boundary.low + self.upper_stripe + TAP[1] - TAP[0]))
+        return [(snap(y0), snap(y1)) for y0, y1 in found]
+
+    def taps(self):
+        """(y0, y1) of every ptap diffusion across the array, the ring's bottom and top bars too."""
+        found = [(RING_TAP, RING_WIDTH - RING_TAP), (self.y_inner[1] + RING_TAP, self.height - RING_TAP)]
+        for boundary in self.boundary_list:
+            found += [(snap(y0 + TAP_DIFF), snap(y1 - TAP_DIFF)) for y0, y1 in self.stripes(boundary)]
+        return sorted(found)
+
+    def latchup_reach(self, row):
+        """The farthest that a part of the row's diffusion lies from a tap above or below it."""
+        low, high = row.y + POLY_OVER, row.y + POLY_OVER + self.finger_w
+        below = max(y1 for _, y1 in self.taps() if y1 <= low + 1e-9)
+        above = min(y0 for y0, _ in self.taps() if y0 >= high - 1e-9)
+        middle = min(max((below + above) / 2, low), high)
+        return round(min(middle - below, above - middle), 6)
+
+    def check_latchup(self):
+        worst = max(self.latchup_reach(row) for row in self.row_list)
+        if worst > LATCHUP_REACH + 1e-9:
+            raise kit.KitError(f"{self.name}: fingers of {self.finger_w:g} um leave N+ diffusion {worst:g} um "
+                               f"from a substrate tap, over {LATCHUP_REACH:g} um (LU.b)")
 
     def bar(self, boundary):
         """Rail or damp Metal2 to Metal4 over a boundary."""
@@ -426,12 +473,18 @@ class Decoupling(Cell):
         top = self.height
         channels = self.channels()
         vss = [Rect(left, top - TM2_BAR, right, top)]
-        vss += [Rect(x - TM2_STRAP / 2, TM2_BAR + TM2_SPACE, x + TM2_STRAP / 2, top) for x in channels]
+        vss += [Rect(x - TM2_STRAP / 2, TM2_BAR + self.end_space(TM2_STRAP), x + TM2_STRAP / 2, top) for x in channels]
         rail = [Rect(left, 0.0, right, TM2_BAR)]
-        edges = [left - TM2_SPACE] + [x + sign * TM2_STRAP / 2 for x in channels for sign in (-1, 1)] + [right + TM2_SPACE]
+        edges = [left - TM2_WIDE] + [x + sign * TM2_STRAP / 2 for x in channels for sign in (-1, 1)] + [right + TM2_WIDE]
         for x0, x1 in zip(edges[::2], edges[1::2]):
-            rail.append(Rect(x0 + TM2_SPACE, 0.0, x1 - TM2_SPACE, top - TM2_BAR - TM2_SPACE))
+            x0, x1 = x0 + TM2_WIDE, x1 - TM2_WIDE
+            rail.append(Rect(x0, 0.0, x1, top - TM2_BAR - self.end_space(x1 - x0)))
         return rail, vss
+
+    @staticmethod
+    def end_space(finger):
+        """A finger's end to the other comb's bar: TM2.b, or TM2.bR where the finger is wider than the run."""
+        return TM2_WIDE if finger > TM2_RUN else TM2_SPACE
 
     def links(self):
         """(TopVia2 area on the pad, Via4 area under the plate) of every MIM."""
@@ -538,14 +591,16 @@ class Decoupling(Cell):
         if boundary.kind == "bottom":
             pieces.append(Rect(left, boundary.high - PIECE_OUT, right, boundary.high + PIECE_IN))
         if boundary.kind == "rsil":
-            pieces.append(Rect(left, boundary.low + self.rsil_body + DAMP_PIECE, right, boundary.high + PIECE_IN))
+            head = boundary.low + self.rsil_body + DAMP_PIECE
+            pieces.append(Rect(left, head, right, head + HEAD_PAD))
+            pieces.append(Rect(left, boundary.high - PIECE_OUT, right, boundary.high + PIECE_IN))
         for piece in pieces:
             s.paint("metal1", piece)
             s.via_run("via1", piece.grow(-VIA_INSET), *RUN)
 
-        # tap stripe, joined to the ring at both ends
-        if boundary.kind in ("rail", "damp", "rsil"):
-            stripe = Rect(self.x_inner[0] - 0.01, boundary.low + TAP[0], self.x_inner[1] + 0.01, boundary.low + TAP[1])
+        # tap stripes, joined to the ring at both ends
+        for y0, y1 in self.stripes(boundary):
+            stripe = Rect(self.x_inner[0] - 0.01, y0, self.x_inner[1] + 0.01, y1)
             s.paint("metal1", stripe)
             s.paint("psd", Rect(RING_TAP, stripe.y0 + TAP_DIFF, self.width - RING_TAP, stripe.y1 - TAP_DIFF))
             s.paint("psc", Rect(stripe.x0 + 0.2, stripe.y0 + TAP_CUT, stripe.x1 - 0.2, stripe.y1 - TAP_CUT))
