@@ -302,7 +302,9 @@ strip keeps 0.24 um from it (Mn.e): at Nx = 1 the collector's strip sits
 0.01 um above its pin's middle and the base's 0.015 um below, each cut
 still over its pin's Metal1, and at Nx = 4 the base's strip sits 0.015 um
 below. The writer refuses a pin too short to hold its cut that far off
-its middle.
+its middle. The kit's KLayout deck, as run here by signoff and on its own
+with every table, finds no break of Mn.e, so ``tests/test_primitives.py``
+measures the Metal2 gaps on the GDS of both pairs.
 ``sailet/pcells.py`` holds the one list of cells built this way, given
 below.
 

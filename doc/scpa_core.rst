@@ -242,7 +242,10 @@ extraction's resistors under 0.1 ohm lay between the capacitors. TopMetal2
 carries two combs: ``rail`` from the bottom edge and ``vss`` from the top
 edge, where each port is labelled. Their fingers, wider than 5 um, run
 side by side for 173.75 um and stand 5 um apart (TM2.bR). The cell is
-237.24 by 205.75 um.
+237.24 by 205.75 um. The kit's KLayout deck, as run here by signoff and
+on its own with every table, finds no break of TM2.bR or LU.b, so the
+writer draws to both rules and ``tests/test_decap.py`` measures them on
+its plan and, for LU.b, on the GDS of a small cell.
 
 The cell of commit 04a547b had 394 main fingers of 30 um and 197 damping
 fingers of 30 by 2 um (591 MOS, 188.06 by 198.44 um). The figures of both
@@ -622,10 +625,10 @@ between units of the lowest and the highest row pair.
 ``benches/decap.sp`` drives the extracted ``scpa_decap`` with a small AC
 current at ``rail``, biased at VDD, and prints the capacitance
 -1/(omega Im Z) and the series resistance Re Z at 2.4 GHz and at 10 MHz.
-Its rows from ``signoff sim signoff/scpa.toml decap`` on the cell of
-316 and 158 fingers of 37.5 um drawn now are given below, with those of
-the cell of commit 0f8ed85 (296 and 148 fingers of 40 um, combs 2 um
-apart) in parentheses.
+Its rows from ``signoff sim signoff/scpa.toml decap`` on the cell drawn
+now (316 and 158 fingers of 37.5 um) are given below, with those of the
+cell of commit 0f8ed85 (296 and 148 fingers of 40 um, combs 2 um apart)
+in parentheses.
 
 .. list-table::
    :header-rows: 1

@@ -99,7 +99,7 @@ class NpnPair(Cell):
         The strip's Metal2 runs beside the emitter's, which is wide, so it
         keeps Mn.e's space; the cut stays over the pin's Metal1.
         """
-        x0, y0, x1, y1 = pins[pin]
+        _, y0, _, y1 = pins[pin]
         emitter = pins["E"]
         middle = (y0 + y1) / 2
         if pin == "C":

@@ -69,7 +69,7 @@ RSIL_PAD     = 0.50    # rail Metal1 below the rsil poly, room for two rows of v
 HEAD_PAD     = 0.46    # damp Metal1 on the rsil's upper head, tall enough for a row of via1
 STRIPE_SPACE = 0.25    # Metal1 between a tap stripe and a gate or head piece
 EXTB_OVER    = 0.53    # the rsil generator's EXTBlock past each end of the body
-EXTB_SPACE   = 0.31    # EXTBlock to a tap stripe's pSD, which is its Metal1 (EXTB.c)
+EXTB_SPACE   = 0.31    # EXTBlock to a tap stripe's pSD, whose edge is its Metal1's (EXTB.c)
 RSIL_SPACE   = 1.00    # between rsil parts
 BOTTOM_RISE  = 0.60    # ring to the first row's poly
 BAR_HIGH     = 1.83    # rail bar top above the lower row's poly end
@@ -475,7 +475,8 @@ class Decoupling(Cell):
         vss = [Rect(left, top - TM2_BAR, right, top)]
         vss += [Rect(x - TM2_STRAP / 2, TM2_BAR + self.end_space(TM2_STRAP), x + TM2_STRAP / 2, top) for x in channels]
         rail = [Rect(left, 0.0, right, TM2_BAR)]
-        edges = [left - TM2_WIDE] + [x + sign * TM2_STRAP / 2 for x in channels for sign in (-1, 1)] + [right + TM2_WIDE]
+        edges = [left - TM2_WIDE] + [x + sign * TM2_STRAP / 2 for x in channels for sign in (-1, 1)]
+        edges.append(right + TM2_WIDE)
         for x0, x1 in zip(edges[::2], edges[1::2]):
             x0, x1 = x0 + TM2_WIDE, x1 - TM2_WIDE
             rail.append(Rect(x0, 0.0, x1, top - TM2_BAR - self.end_space(x1 - x0)))
@@ -483,7 +484,7 @@ class Decoupling(Cell):
 
     @staticmethod
     def end_space(finger):
-        """A finger's end to the other comb's bar: TM2.b, or TM2.bR where the finger is wider than the run."""
+        """A finger's end to the other comb's bar: TM2.b, or TM2.bR where its run along the bar is over 50 um."""
         return TM2_WIDE if finger > TM2_RUN else TM2_SPACE
 
     def links(self):
