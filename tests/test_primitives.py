@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from sailet import kit
+from sailet import gds, kit
 from sailet.cell import run_magic
 from sailet.primitives.catalogue import PRIMITIVES
 from sailet import pcells
@@ -233,9 +233,8 @@ def test_drawn_metal2_keeps_the_wide_space(tmp_path, magic, name):
     """Every Metal2 gap across the pins is at least Mn.e's 0.24 um, read from the written GDS."""
     paths = BY_NAME[name].write(tmp_path)
     run_magic(paths["script"], gds_path=paths["gds"])
-    layout = kdb.Layout()
-    layout.read(str(paths["gds"]))
-    metal2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(10, 0))).merged()
+    layout = gds.read(paths["gds"])
+    metal2 = gds.layer_region(layout, layout.top_cell(), (10, 0))
     gaps = metal2.space_check(round(0.3 / layout.dbu), False, kdb.Metrics.Projection, None,
                               round(1.0 / layout.dbu), None)
     widths = sorted({round(pair.distance() * layout.dbu, 3) for pair in gaps.each()})
